@@ -1,0 +1,1 @@
+"""OKALO measurement code"""
