@@ -3,10 +3,10 @@
 .subckt okalo_tail vdd vss pbias fs top
 
 * Tail source
-* 100 units of the bias diode (8/0.5 each), so 2 mA from 20 uA a unit in
-* high-performance mode. L = 0.5 keeps its flicker corner low and its
+* 108 units of the bias diode (8/0.5 each). The diode gets 18.7 uA of
+* the 20 uA reference at tt, so this gives 2 mA in high-performance mode. L = 0.5 keeps its flicker corner low and its
 * V_SD,sat near 0.2 V.
-xmtail top gate vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=100 ad=116 as=118.3 pd=829 ps=845.6
+xmtail top gate vdd vdd sky130_fd_pr__pfet_01v8 w=864 l=0.5 nf=108 ad=125.28 as=127.6 pd=895.32 ps=911.9
 
 * Gate filter
 * 250 kOhm with 6 pF to vdd plus the tail's own 3.5 pF puts the corner
