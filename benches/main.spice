@@ -1,11 +1,67 @@
-* probe
-xl a b 0 okalo_inductor
-v1 a 0 dc {vdd}
-r1 b 0 1k
-.param mode=1
-c1 a 0 {mode}p
+* OKALO main function at the middle code
+
+.param code=4 vt=0.8 probe=0
+.include netlist/okalo_vco.spice
+.include benches/fixture.spice
+
+* Enable and fast-settle
+* Held steady here, so the operating point is the settled state
+ven en_drv 0 {vdd}
+ren en_drv en 1k
+vfs fs_drv 0 0
+rfs fs_drv fs 1k
+
+* Differential kick
+ikick xdut.tp xdut.tn pulse(0 1m 0.5n 20p 20p 0.2n 1)
+
+* Core conductance probe
+* A copy of the pairs and tail on the oscillator's own bias, with an ideal
+* inductor for a DC short across its drains, so that the core's own
+* differential admittance can be read apart from the tank's loss. Its
+* supply is off during the transient, where the copy would oscillate.
+vprobe vdd_probe 0 {probe*vdd}
+xpairs_probe tp_probe tn_probe top_probe xdut.vbp 0 0 okalo_pairs
+xtail_probe vdd_probe 0 xdut.pbias 0 top_probe okalo_tail
+lprobe tp_probe tn_probe 1u
+iac_probe tp_probe tn_probe dc 0 ac 1
+iac_tank xdut.tp xdut.tn dc 0 ac 1
+
 .control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(divp) v(divn)
+
+* Oscillate at the middle code and tuning voltage
+tran 2p 45n 0 2p
+let out_cm = (v(outp)+v(outn))/2
+meas tran latch_cm avg out_cm from=15n to=45n
+echo "latch_cm_v = $&latch_cm"
+linearize v(outp) v(outn) v(divp) v(divn)
+wrdata main_out.txt v(outp) v(outn)
+wrdata main_div.txt v(divp) v(divn)
+
+* Read the core's conductance against the tank's loss at code 7
+alterparam code=7
+alterparam probe=1
+reset
+save all
 op
-echo "f_ghz = 2.44"
+ac lin 41 2.0g 2.8g
+let y_tank = -1/(v(xdut.tp)-v(xdut.tn))
+let y_core = -1/(v(tp_probe)-v(tn_probe))
+let g_core = -real(y_core)
+let g_loss = real(y_tank) + g_core
+let b_tank = imag(y_tank)
+meas ac f0 when b_tank=0
+meas ac gc find g_core at=f0
+meas ac gl find g_loss at=f0
+let f0_ghz = f0/1e9
+let gc_ms = gc*1e3
+let gl_ms = gl*1e3
+let ratio = gc/gl
+echo "f_small_signal_code7_ghz = $&f0_ghz"
+echo "g_core_ms = $&gc_ms"
+echo "g_loss_ms = $&gl_ms"
+echo "gneg_ratio = $&ratio"
 .endc
 .end

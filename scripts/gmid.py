@@ -144,13 +144,17 @@ def read_record(path, lengths):
     lines = [line for line in text.splitlines() if line.strip()]
     if len(lines) < 2:
         raise RunError(f"{path}: record holds no data")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise RunError(f"{path}: record holds a non-numeric field") from None
     expected = 3 + len(QUANTITIES) * len(lengths)
-    if data.ndim != 2 or data.shape[1] != expected:
-        raise RunError(f"{path}: record has {data.shape[-1]} columns where {expected} are expected")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != expected:
+            raise RunError(f"{path}: line {number}: {len(fields)} columns where {expected} are expected")
+        try:
+            values.append([float(field) for field in fields])
+        except ValueError:
+            raise RunError(f"{path}: line {number}: non-numeric field") from None
+    data = np.array(values)
     if data.shape[0] != VGS_POINTS * len(VDS_VALUES):
         raise RunError(
             f"{path}: record has {data.shape[0]} points where {VGS_POINTS * len(VDS_VALUES)} are expected")
@@ -195,8 +199,11 @@ def sweep(device, corner, pdk_root, ngspice, folder):
     deck_path = folder / f"{stem}.spice"
     record = folder / f"{stem}.txt"
     deck_path.write_text(deck(device, corner, pdk_root, record.name), encoding="ascii")
-    result = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder,
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"{stem}: cannot run {ngspice} ({error.strerror})") from None
     (folder / f"{stem}.log").write_text(result.stdout + result.stderr, encoding="utf-8")
     if result.returncode != 0:
         raise RunError(f"{stem}: ngspice exited with status {result.returncode}, "
@@ -242,8 +249,14 @@ def main(argv=None):
     if not (Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous").is_dir():
         print(f"gmid.py: no sky130A combined models under {pdk_root}", file=sys.stderr)
         return 1
+    # Resolve ngspice before the runs change folder
+    ngspice = shutil.which(args.ngspice)
+    if ngspice is None:
+        print(f"gmid.py: cannot find {args.ngspice}", file=sys.stderr)
+        return 1
+    ngspice = str(Path(ngspice).resolve())
     try:
-        version = ngspice_version(args.ngspice)
+        version = ngspice_version(ngspice)
     except RunError as error:
         print(f"gmid.py: {error}", file=sys.stderr)
         return 1
@@ -258,7 +271,7 @@ def main(argv=None):
     tables = {}
     failures = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {pool.submit(sweep, device, corner, pdk_root, args.ngspice, folder): (device, corner)
+        futures = {pool.submit(sweep, device, corner, pdk_root, ngspice, folder): (device, corner)
                    for device, corner in runs}
         for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
             device, corner = futures[future]
