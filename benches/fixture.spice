@@ -2,7 +2,8 @@
 
 * Supply
 * The macro's own supply, through the package and grid resistance
-vsup vdd_pad 0 {vdd}
+.param dvdd=0
+vsup vdd_pad 0 {vdd+dvdd}
 rsup vdd_pad vdd 0.3
 
 * Reference current

@@ -20,9 +20,12 @@ xmmn vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Follower bias replica
+* One finger of the buffer follower at one unit of current, with its body
+* on its source like the follower. 38 kOhm sets the output common mode
+* near 0.7 V.
 xmmb vbb iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrep vbb vbb rep_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=70
+xmrep vbb vbb rep_s rep_s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=80
 
 * Tail mirror diode
 * One unit at 20 uA in high-performance mode. A second unit joins in

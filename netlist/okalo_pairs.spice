@@ -6,15 +6,16 @@
 .subckt okalo_pairs tp tn top vbp fs vss
 
 * NMOS pair, cross-coupled directly
-* 24 fingers of 5 um at L = 0.15. Wider buys little at 85 C, where gm/ID
-* is already near 12 at 0.5 mA a side, and every finger adds tank
-* capacitance.
+* 24 fingers of 5 um at L = 0.15. At 0.5 mA a side gm/ID is 19 at tt and
+* 16.6 at ss_hot (gm/ID tables), near the weak-inversion ceiling, so a
+* wider pair buys little gm and only adds tank capacitance.
 xmn1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 xmn2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
 * PMOS pair, cross-coupled through MIM capacitors
 * Sources and n-well on the common node, so V_SG,p does not stack on the
-* tail. Twice the NMOS width for the lower hole mobility.
+* tail. Twice the NMOS width gives gm/ID of 12.7 at tt and 11.1 at ss_hot
+* at 0.5 mA a side (gm/ID tables).
 xmp1 tp gp1 top top sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 xmp2 tn gp2 top top sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 

@@ -1,0 +1,34 @@
+# OKALO build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: test unit signoff main gmid sim clean
+
+# Unit tests, then every sign-off configuration
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit $$?; \
+	done
+
+# The main bench at the typical corner
+main:
+	signoff sim signoff/okalo.toml main --corner tt
+
+# One bench at one corner while designing, e.g. make sim BENCH=startup CORNER=ss_cold
+sim:
+	signoff sim signoff/okalo.toml $(BENCH) --corner $(CORNER)
+
+# gm/ID tables from ngspice sweeps of the kit's devices
+gmid:
+	$(PYTHON) scripts/gmid.py
+
+clean:
+	rm -rf build

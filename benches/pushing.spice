@@ -1,0 +1,37 @@
+* OKALO supply pushing
+
+* The middle code and tuning voltage put the carrier near 2.44 GHz. The
+* supply moves by 50 mV either way about its corner value.
+.param code=4 vt=0.8
+.include netlist/okalo_vco.spice
+.include benches/fixture.spice
+
+* Enable and fast-settle
+* Held steady here, so the operating point is the settled state
+ven en_drv 0 {vdd}
+ren en_drv en 1k
+vfs fs_drv 0 0
+rfs fs_drv fs 1k
+
+* Differential kick
+ikick xdut.tp xdut.tn pulse(0 1m 0.5n 20p 20p 0.2n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn)
+
+* Run below and above the corner supply
+alterparam dvdd=-0.05
+reset
+tran 1p 40n 0 1p
+linearize v(xdut.tp) v(xdut.tn)
+wrdata push_low.txt v(xdut.tp) v(xdut.tn)
+destroy all
+alterparam dvdd=0.05
+reset
+tran 1p 40n 0 1p
+linearize v(xdut.tp) v(xdut.tn)
+wrdata push_high.txt v(xdut.tp) v(xdut.tn)
+.endc
+.end

@@ -1,0 +1,27 @@
+* OKALO output swing
+
+* The middle code at the varactor's high-capacitance end, where the
+* tank's parallel loss is lowest among the codes that the trim uses
+.param code=4 vt=0.2
+.include netlist/okalo_vco.spice
+.include benches/fixture.spice
+
+* Enable and fast-settle
+* Held steady here, so the operating point is the settled state
+ven en_drv 0 {vdd}
+ren en_drv en 1k
+vfs fs_drv 0 0
+rfs fs_drv fs 1k
+
+* Differential kick
+ikick xdut.tp xdut.tn pulse(0 1m 0.5n 20p 20p 0.2n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 2p 45n 0 2p
+linearize v(outp) v(outn)
+wrdata swing_out.txt v(outp) v(outn)
+.endc
+.end
