@@ -1,0 +1,73 @@
+# Tank capacitors and varactors
+
+The `okalo_tank` block holds every tuning element of the oscillator tank: a fixed capacitor, a 3-bit binary switched-capacitor bank for band selection and a pair of inversion-mode PMOS varactors for fine tuning. It connects across the tank nodes `tp` and `tn`, in parallel with the inductor and the cross-coupled pairs.
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| vdd | supply | bit drivers and off-state bias of the bank |
+| vss | supply | ground, varactor gate bias, substrate |
+| tp, tn | analog | tank nodes |
+| vtune | input | tuning voltage from the PLL loop filter, 0.2 to 1.4 V |
+| b0, b1, b2 | input | band code, CMOS levels at vdd |
+
+## Band code
+
+A bit at 1 connects its capacitors, so the capacitance rises with the code and the frequency falls. Code 7 is the lowest band. Bit k carries 2^k units, and one unit adds 80 fF of differential capacitance at tt (69 fF at ff_cold, 92 fF at the ss corners, which follow the MIM capacitor's own spread).
+
+Each branch is a capacitor from each tank node to a floating node, with one NMOS switch between the two floating nodes. Two inverters per bit drive the branch. The first gives the complement of the bit, which returns the two 150 kOhm pull resistors of the floating nodes. The second drives the switch gate. An on branch therefore has its switch gate at vdd and its channel at vss. An off branch has its gate at vss and its floating nodes at vdd, so the switch junctions stay reverse-biased. Neither state draws static current. The pull resistors and the bit 2 capacitors give a time constant of about 0.15 us (0.17 us at ss_hot).
+
+## Varactors
+
+The varactors are pfet_01v8 devices with source, drain and n-well tied together at one node (`vwell`), which is fed from `vtune` through a 710 Ohm res_high_po resistor. Their gates are AC-coupled from `tp` and `tn` through 2.5 pF MIM capacitors and biased to vss through 1.2 MOhm res_high_po resistors. No varactor terminal follows vdd. Raising `vtune` inverts the channel, so the capacitance rises with `vtune` and the frequency falls.
+
+The varactor array is split into cells of 40 fingers. The PMOS model gives each instance a fixed body resistance network, regardless of its width, so one large instance would show a Q near 10 in depletion. The layout must give every cell its own well tap to match this.
+
+## Sizes
+
+| Element | Size | Reason |
+| --- | --- | --- |
+| Fixed capacitor | 12.4 x 12.4 um, 0.31 pF across the tank | sets 1.10 pF differential at code 4, vtune = 0.8 V, tt |
+| Bank unit capacitor | 9.9 x 9.9 um, 0.2 pF, one per side | 80 fF differential step at tt |
+| Bank unit switch | nfet_01v8_lvt, 120/0.15, 60 fingers | on-state branch Q above 50 at ss_hot |
+| Bank pull resistors | res_high_po 0.35 x 150 um, 150 kOhm | low off-state loss, short settling |
+| Varactor | pfet_01v8, 18 cells of 40 fingers, 1/0.15 a finger, per side | 0.13 to 0.15 pF differential span at every corner |
+| Varactor coupling | 35.2 x 35.2 um, 2.5 pF | 2.5 times the largest varactor capacitance |
+| Varactor gate bias | res_high_po 0.35 x 1200 um, 1.03 to 1.36 MOhm | gate corner near 50 kHz, negligible Q loss |
+| Tuning resistor | res_high_po 2.85 x 5 um, 600 to 830 Ohm | at most 1.33 kOhm with a 500 Ohm PLL source |
+
+To move the band, change the fixed capacitor. To change the step, scale the unit capacitors and the unit switch together, so that the branch Q is held. The tuning span scales with the number of varactor cells.
+
+## Results
+
+All figures are differential, at 2.44 GHz, from an AC analysis with `tp` and `tn` driven in antiphase around a common mode of 0.65 V and the bit inputs at vdd or 0. The branch Q is taken from the change in admittance between code 2^k and code 0 at vtune = 0.8 V. The frequencies assume 3 nH and 0.3 pF outside the block, as a guide only.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- |
+| Code 0, vtune 0.2 V (pF) | 0.673 | 0.736 | 0.723 | 0.620 |
+| Code 0, vtune 1.4 V (pF) | 0.813 | 0.877 | 0.877 | 0.751 |
+| Code 4, vtune 0.8 V (pF) | 1.099 | 1.218 | 1.174 | 0.985 |
+| Code 7, vtune 0.2 V (pF) | 1.237 | 1.384 | 1.372 | 1.105 |
+| Code 7, vtune 1.4 V (pF) | 1.377 | 1.525 | 1.526 | 1.237 |
+| Bank step, bit 0 (fF) | 80.0 | 91.9 | 92.0 | 69.0 |
+| Smallest varactor span over the codes (pF) | 0.140 | 0.141 | 0.154 | 0.131 |
+| Smallest branch Q, on | 103 | 58 | 86 | 175 |
+| Smallest tank capacitance Q | 160 | 103 | 136 | 225 |
+| Frequency range, code 7 at 1.4 V to code 0 at 0.2 V (GHz) | 2.24 to 2.95 | 2.15 to 2.85 | 2.15 to 2.87 | 2.34 to 3.03 |
+| Smallest varactor tuning range over the codes (MHz) | 100 | 88 | 97 | 107 |
+| Smallest overlap of adjacent codes (MHz) | 44 | 32 | 40 | 52 |
+| `cv_v_mid` (V) | 0.65 | 0.59 | 0.79 | 0.72 |
+| `cv_monotonic` | 1 | 1 | 0 | 0 |
+
+The gate-bias resistors cost less than 0.01% of the tank Q at every corner.
+
+## C-V testbench
+
+The `varactor_cv` testbench holds the bank at code 0, steps `vtune` from 0 to 1.6 V in 25 mV steps and runs an AC analysis at 2.44 GHz at each step. It prints the differential capacitance at 0.2 and 1.4 V in fF (`cv_c_low_ff`, `cv_c_high_ff`), their difference (`cv_span_ff`), the `vtune` at which the capacitance is half-way between them (`cv_v_mid`) and whether it never falls between 0.2 and 1.4 V (`cv_monotonic`). The figures in the table above come from this testbench, and they are the same in both modes. It prints no figure when the sweep is incomplete.
+
+## Known limitations
+
+The small-signal C-V is not monotonic at ss_cold and ff_cold. A MOS capacitance falls through depletion before it rises with inversion, and at these corners the minimum lies just above 0.2 V. At ss_cold the capacitance falls by 1.6 fF between 0.2 and 0.3 V, about 1% of the span. At ff_cold the drop is below 0.01 fF. With a 1 V peak differential swing, the effective capacitance (the fundamental of a transient current) rises from 0.2 V at both corners. With a 0.5 V peak swing, it still falls by 0.8 fF between 0.2 and 0.3 V at ss_cold. The C-V midpoint (0.59 to 0.79 V) is lower than 0.8 V at three of the four corners, but it lies well inside the tuning range.
+
+An off switch sees vdd plus half the differential swing on its drain, with its gate at vss. At ff_cold with a 1 V peak differential swing, the floating nodes reach 2.38 V, which exceeds the 1.98 V rating of the 1.8 V devices. The gate-drain stress must be reviewed against the swing of the final oscillator.
+
+The MIM model has no bottom-plate capacitance. In layout, the bottom plates of the bank capacitors should face the tank nodes, so that their parasitic capacitance adds to the fixed capacitance and not to the off-state capacitance of the switches.
