@@ -27,7 +27,7 @@ def write_deck(path, header, netlist, root):
 alterparam code = {code}
 alterparam vt = {vtune}
 reset
-tran 2p 30n 0 2p
+tran 4p 25n 0 4p
 linearize v(xdut.tp) v(xdut.tn)
 wrdata {record_name(code, vtune)} v(xdut.tp) v(xdut.tn)
 destroy all""")

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of OKALO was reviewed before design work began, and again later against the specification. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where a finding is not covered yet, the table says so and why. Runs named here are ``signoff run signoff/okalo.toml`` (all rows at all of their corners) and ``signoff sim signoff/okalo.toml BENCH`` (one bench).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At 1.62 V and -20 C a DC-coupled complementary stack needs 1.33 to 1.59 V of V_GS,n plus V_SG,p, so the tail falls into triode.
+     - Serious
+     - The pfet_01v8 pair is cross-coupled through cap_mim_m3_1 with its n-well and sources on the common node. Its gates are held at ``vss`` (``vbp``), the lowest bias that keeps it saturated, because a replica would clamp there anyway.
+     - The ``startup`` row at ss_cold, and ``tail_vsd_margin_mv`` printed by the ``startup`` bench.
+   * - DR-2
+     - With the varactor gates on the tank, inversion needs ``vtune`` of 1.2 to 1.7 V, and the code overlap at ss_cold in low-power mode falls to 4 to 13 MHz.
+     - Serious
+     - Varactor gates are AC-coupled through 2.5 pF and biased to ``vss`` through 1.2 MOhm, with source, drain and n-well on the tuning node. The C-V midpoint lies at 0.59 to 0.79 V.
+     - ``band_overlap`` at every corner and mode, and the ``varactor_cv`` bench at every corner with the design's own rows ``varactor_transition`` and ``varactor_monotonic``. The C-V dips by about 1% of its span between 0.2 and 0.3 V at ss_cold, so ``varactor_monotonic`` is listed as unmet.
+   * - DR-3
+     - With the varactor well on ``vdd``, pushing reaches 23 to 47 MHz/V.
+     - Serious
+     - The varactor n-well is tied to its source and drain on the tuning node.
+     - The ``pushing`` row in both modes at tt.
+   * - DR-4
+     - DC-coupled followers put the buffer output near 0 V, so the sinks have no V_DS.
+     - Serious
+     - Followers are AC-coupled through 0.39 pF and biased from a replica (``vbb``). Each follower sits in its own deep n-well with its body on its source.
+     - ``swing`` at ss_hot, ``main_corners`` at every corner, and the design's own row ``latch_common_mode`` on the output common mode that ``main`` prints.
+   * - DR-5
+     - Three times the tank loss at ss_hot in low-power mode needs more pair capacitance than the tank can hold.
+     - Serious
+     - The target is twice the loss, switch loss included.
+     - The ``startup`` row, and the design's own row ``startup_gain`` on the ratio that ``main`` prints at ss_hot, low-power, code 7.
+   * - DR-6
+     - Without the inductor's series loss and the harmonic shift, the frequency model is 0.5 to 1% high.
+     - Serious
+     - The model is to solve the zero-phase frequency with R_s and the pad capacitance.
+     - Not covered yet, because the frequency model is not built. ``model_agreement`` is on the pending list.
+   * - DR-7
+     - Settling the tail gate to 1% of its voltage leaves 8 to 14% of the tail current missing at release, and a short run makes its own final value low.
+     - Serious
+     - A replica diode of 20 units (40 in low-power mode) at the mirror's density is switched onto ``pbias`` while ``fs`` is held. The filter switch is complementary with half-size dummies. The final amplitude comes from a second run of the same sample started settled.
+     - The ``startup`` row at both slow corners, and the design's own row ``fast_settle`` on the tail current at release against its settled value (2% budget).
+   * - DR-8
+     - Separate impulse transients would take the phase-noise bench to 290 to 520 CPU-minutes.
+     - Serious
+     - Impulses are to be chained in one transient per node.
+     - The phase-noise model is not built. Every bench's CPU time in the CI run is recorded in the cost table (CI cost).
+   * - DR-9
+     - 2.22 to 2.68 GHz needs a capacitance ratio of 1.457.
+     - Minor
+     - The tank gives 1.67 to 1.79 with the outside capacitance.
+     - ``band_low`` and ``band_high`` at every corner and mode.
+   * - DR-10
+     - The phase-noise budget lines add to -118.9 dBc/Hz.
+     - Minor
+     - Totals corrected in the budget.
+     - Not covered yet, because the phase-noise model is not built.
+   * - DR-11
+     - A 10 kOhm tuning resistor alone gives -120 to -116 dBc/Hz.
+     - Minor
+     - The tuning resistor is 710 Ohm, so with 500 Ohm from the loop filter the total stays under 1.5 kOhm at every corner.
+     - Not covered yet. The phase-noise model, which is to include every poly resistor, is not built. The noise of the 1.2 MOhm varactor gate-bias resistors has not been estimated.
+   * - DR-12
+     - An impulse of 1% of the tank charge moves the ISF's mean by less than the step-to-step noise of two transients.
+     - Minor
+     - Antisymmetric impulse pairs in one transient.
+     - Not covered yet, because the sensitivity extractor is not built.
+   * - DR-13
+     - A kicked tank that cannot oscillate rings for 13 ns and is read as an oscillator.
+     - Minor
+     - The frequency finder drops the first 10 ns and rejects a record whose envelope is not steady or lies below a floor.
+     - ``tests/test_frequency.py`` (decaying and growing sinusoids).
+   * - DR-14
+     - A counter on the first divide-by-two output cannot be timed at the slow corner.
+     - Minor
+     - The logic is to count the divide-by-32 output as a clock of its own.
+     - Not covered yet, because the control logic is not built.
+   * - DR-15
+     - A mode change shifts the frequency at a fixed code by more than the overlap.
+     - Minor
+     - The logic is to hold ``fs`` and trim again after every mode change.
+     - Not covered yet, because the control logic and the mode-toggle bench are not built.
+
+Second review
+-------------
+
+These cases concern the control logic, which is not built yet. Each rule is written into the control logic's description, and each case stands on the pending list until the logic bench covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - A binary search with a one-sided count comparison can end one code away from the channel. At tt the codes lie 60 to 90 MHz apart and each spans 87 to 156 MHz (``tuning`` bench), so the code chosen can leave the channel outside its varactor range.
+     - Serious
+     - After the search, compare the counts of the chosen code and its neighbour and keep the code nearer the target. The logic bench must check that the channel lies inside the chosen code's range.
+     - Not covered yet (pending key ``trim_nearest_code``).
+   * - SR-2
+     - A channel change with ``en`` high and ``mode`` unchanged does not start a trim, so a hop from 2.402 to 2.480 GHz keeps a code that cannot reach the new channel.
+     - Serious
+     - Start a trim whenever the channel target changes while enabled, and restart one that is running. The logic bench must hop from 2.402 to 2.480 GHz and back.
+     - Not covered yet (pending key ``trim_on_channel_change``).
+   * - SR-3
+     - The first count window can open before the oscillator has reached its amplitude, so the first count reads low by tens of MHz. The ``startup`` bench shows the amplitude reaching 90% 130 to 150 ns after enable with a scratch tank, and the row allows 300 ns.
+     - Serious
+     - Open the first count window at least 300 ns after ``en`` rises, plus the divider's settling. The behavioural oscillator in the logic bench must give no output edges for its first 300 ns.
+     - Not covered yet (pending key ``trim_count_after_startup``).
