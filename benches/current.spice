@@ -22,5 +22,8 @@ tran 2p 40n 0 2p
 meas tran iavg avg i(vsup) from=20n to=40n
 let idd = -iavg*1e3
 echo "idd_ma = $&idd"
+
+* Report the simulation cost
+rusage time
 .endc
 .end

@@ -63,5 +63,8 @@ echo "f_small_signal_code7_ghz = $&f0_ghz"
 echo "g_core_ms = $&gc_ms"
 echo "g_loss_ms = $&gl_ms"
 echo "gneg_ratio = $&ratio"
+
+* Report the simulation cost
+rusage time
 .endc
 .end

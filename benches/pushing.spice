@@ -33,5 +33,8 @@ reset
 tran 1p 40n 0 1p
 linearize v(xdut.tp) v(xdut.tn)
 wrdata push_high.txt v(xdut.tp) v(xdut.tn)
+
+* Report the simulation cost
+rusage time
 .endc
 .end

@@ -59,5 +59,8 @@ let margin_mv = margin_min*1e3
 echo "tail_vsd_margin_mv = $&margin_mv"
 linearize v(xdut.tp) v(xdut.tn)
 wrdata startup_settled.txt v(xdut.tp) v(xdut.tn)
+
+* Report the simulation cost
+rusage time
 .endc
 .end

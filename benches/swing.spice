@@ -23,5 +23,8 @@ save v(outp) v(outn)
 tran 2p 45n 0 2p
 linearize v(outp) v(outn)
 wrdata swing_out.txt v(outp) v(outn)
+
+* Report the simulation cost
+rusage time
 .endc
 .end

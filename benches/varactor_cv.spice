@@ -80,6 +80,9 @@ if done = points
 else
   echo "sweep stopped after $&done of $&points points"
 end
+
+* Report the simulation cost
+rusage time
 .endc
 
 .end

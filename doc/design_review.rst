@@ -48,7 +48,7 @@ First review
    * - DR-7
      - Settling the tail gate to 1% of its voltage leaves 8 to 14% of the tail current missing at release, and a short run makes its own final value low.
      - Serious
-     - A replica diode of 20 units (40 in low-power mode) at the mirror's density is switched onto ``pbias`` while ``fs`` is held. The filter switch is complementary with half-size dummies. The final amplitude comes from a second run of the same sample started settled.
+     - The tail mirror diode is sized as the replica, ten units at 200 uA (twenty in low-power mode), and stays on, so the same devices set the tail gate before and after release. A replica switched in only while ``fs`` was held left the tail up to 5% off at release in mismatch samples. The filter switch is complementary with half-size dummies. The final amplitude comes from a second run of the same sample started settled.
      - The ``startup`` row at both slow corners, and the design's own row ``fast_settle`` on the tail current at release against its settled value (2% budget).
    * - DR-8
      - Separate impulse transients would take the phase-noise bench to 290 to 520 CPU-minutes.

@@ -3,8 +3,8 @@
 .subckt okalo_tail vdd vss pbias fs top
 
 * Tail source
-* 108 units of the bias diode (8/0.5 each). The diode gets 18.7 uA of
-* the 20 uA reference at tt, so this gives 2 mA in high-performance mode.
+* 108 units of the bias diode (8/0.5 each). Each diode unit carries
+* 18.7 uA at tt, so this gives 2 mA in high-performance mode.
 * L = 0.5 keeps its flicker corner low, and V_DS,sat is 0.2 V at ss_cold
 * (gm/ID tables), well inside the 0.6 V that the core leaves it.
 xmtail top gate vdd vdd sky130_fd_pr__pfet_01v8 w=864 l=0.5 nf=108 ad=125.28 as=127.6 pd=895.32 ps=911.9

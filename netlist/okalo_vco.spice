@@ -6,7 +6,7 @@
 xpairs tp tn top vbp fs vss okalo_pairs
 xtail vdd vss pbias fs top okalo_tail
 xtank vdd vss tp tn vtune_in b0 b1 b2 okalo_tank
-xbias vdd vss iref en mode fs pbias vbp vbb vbn okalo_bias
+xbias vdd vss iref en mode pbias vbp vbb vbn okalo_bias
 xbuf vdd vss tp tn vbb vbn outp outn okalo_buffer
 xind tp tn vss okalo_inductor
 

@@ -40,7 +40,7 @@ An lvt transistor needs 0.69 to 0.77 V of V_GS at 10 uA/um at the slow corners. 
 
 ## Results
 
-The figures below come from an ngspice transient of the buffer driving `prescaler_div2` with 20 fF wire loads on outp and outn. An ideal differential sine drives tp and tn (common mode 0.65 V, 2.44 GHz), and vbb and vbn come from the bias generation described above, fed by an ideal 20 uA `iref`. The run is 20 ns long with a 2 ps step, and every figure is taken over the last 10 ns. The gain is the output peak differential voltage divided by the input peak differential voltage. The current is the mean current from the buffer's own supply.
+The figures below come from a block-level ngspice transient, run once while the block was designed and not part of the sign-off benches, of the buffer driving `prescaler_div2` with 20 fF wire loads on outp and outn. An ideal differential sine drives tp and tn (common mode 0.65 V, 2.44 GHz), and vbb and vbn come from the bias generation described above, fed by an ideal 20 uA `iref`. The run is 20 ns long with a 2 ps step, and every figure is taken over the last 10 ns. The gain is the output peak differential voltage divided by the input peak differential voltage. The current is the mean current from the buffer's own supply.
 
 | Corner | Input (V peak diff) | Gain | Output common mode (V) | Output (V peak diff) | Current (mA) | Divider output (GHz) | Divider output (V peak diff) |
 | --- | --- | --- | --- | --- | --- | --- | --- |

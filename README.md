@@ -1,0 +1,86 @@
+# OKALO
+
+OKALO is a 2.4 GHz LC voltage-controlled oscillator, delivered as a hard macro on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It runs from 1.62 to 1.98 V over -20 to 85 C. A complementary cross-coupled core reuses one tail current in an nfet_01v8_lvt pair and a pfet_01v8 pair across one differential 3 nH inductor. The PMOS tail's gate is fed through an RC low-pass, and a capacitor on the common node shorts the tail's noise near twice the carrier. A 3-bit bank of switched MIM capacitors sets the band and a pair of inversion-mode PMOS varactors tunes within it. A source-follower buffer drives the first divide-by-two latch of the PLL prescaler. The `mode` pin selects high-performance mode (2 mA of core current) or low-power mode (1 mA).
+
+This release is the first cut: every analog block exists as a hand-written SPICE subcircuit of kit devices, the whole oscillator runs in ngspice at every corner, and every transistor row of the specification has its testbench. The drawn core, the phase-noise and frequency model and the control logic are not built yet.
+
+## Block diagram
+
+```
+              vdd
+               |
+        +------+------+          pbias   +-----------+  iref, en, mode, fs
+        |  okalo_tail |<-----------------| okalo_bias|<-------------------
+        | tail, RC    |                  |  mirror,  |
+        | filter, fs  |                  |  replicas |---+ vbp, vbb, vbn
+        +------+------+                  +-----------+   |
+               | top                                     |
+        +------+------+      +---------------+           |
+        | okalo_pairs |------| okalo_inductor|           |
+        | PMOS + NMOS | tp   |  3 nH, Q = 9  |           |
+        |   pairs     |------|               |           |
+        +------+------+ tn   +---------------+           |
+               |                                         |
+        +------+------+  b2 b1 b0, vtune   +-------------+--+
+        | okalo_tank  |<------------------ | okalo_buffer   |---> outp, outn
+        | bank,       |    tp, tn -------> | source         |     (prescaler)
+        | varactors   |                    | followers      |
+        +-------------+                    +----------------+
+```
+
+| Block | Contents |
+| --- | --- |
+| `okalo_pairs` | nfet_01v8_lvt pair cross-coupled directly; pfet_01v8 pair cross-coupled through MIM capacitors with its gates biased from `vbp` and its n-well on the common node |
+| `okalo_tail` | PMOS tail, res_high_po and MIM low-pass on its gate, complementary fast-settle switch with half-size dummies, MIM capacitor on the common node |
+| `okalo_tank` | 3-bit binary MIM bank with NMOS switches and their drivers, AC-coupled pfet_01v8 varactors on the tuning node |
+| `okalo_bias` | 20 uA mirror switched by `mode`, fast-settle replica diode, follower bias replica, enable switches |
+| `okalo_buffer` | AC-coupled nfet source followers with mirrored sinks |
+| `okalo_inductor` | lumped 3 nH inductor with Q = 9 at 2.45 GHz and pad capacitance, outside the drawn core |
+
+## Pins
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `iref` | input | 20 uA reference current, drawn out of the pin |
+| `en` | input | 1 runs the oscillator, 0 turns every branch off |
+| `mode` | input | 1 is high-performance, 0 is low-power |
+| `fs` | input | 1 shorts the tail filter resistor and switches in the replica diode |
+| `b2 b1 b0` | input | bank code, code 7 is the lowest band |
+| `vtune` | input | tuning voltage, 0.2 to 1.4 V, from at most 500 Ohm |
+| `outp`, `outn` | output | buffered differential output |
+
+## Results
+
+RESULTS_TABLE
+
+## Using the project
+
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+
+To run the main job (the `main` bench at the typical corner):
+
+```
+make main
+```
+
+To pass the tests (the unit tests, then `signoff run` on every configuration in `signoff/`):
+
+```
+make test
+```
+
+`.ci/run` installs what the tests need and runs `make test`. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, and `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `netlist/` | one subcircuit a block, and the top level `okalo_vco` with estimated wire loads |
+| `benches/` | ngspice testbenches, the shared fixture and the prescaler load |
+| `okalo/` | measurement code: frequency finder, trim search, bench figures, gm/ID lookup |
+| `scripts/` | the gm/ID table generator |
+| `tables/gmid/` | generated gm/ID tables |
+| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review, design failures and the CI cost table |
