@@ -28,15 +28,16 @@ xmrep vbb vbb rep_s rep_s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58
 xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=80
 
 * Tail mirror diode
-* Ten units at 200 uA in high-performance mode. Ten more join in
-* low-power mode, which halves the density and so the tail current. The
+* Ten units at 200 uA in high-performance mode. Eight more join in
+* low-power mode, which sets the tail to 1.1 mA, so the pairs keep twice
+* the tank's loss in gm at ss_hot and code 7. The
 * diode is large enough to settle the tail gate through the fast-settle
 * switch in about 10 ns, so it also serves as the fast-settle replica.
 * A separate replica switched in while fs is held left the tail 5% off
 * at release in mismatch samples, because the tail then settles to a
 * different diode from the one that set it.
 xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=90.9 ps=109.08
-xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=90.9 ps=109.08
+xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=72.72 ps=90.9
 xswlp lp_d mode_b pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * Diode sink

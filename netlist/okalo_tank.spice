@@ -11,9 +11,9 @@
 * the number of varactor cells.
 
 * Fixed capacitance
-* 0.17 pF across the tank puts code 4 at vtune = 0.8 V at 2.437 GHz at
+* 0.1 pF across the tank puts code 4 at vtune = 0.8 V at 2.446 GHz at
 * tt in high-performance mode, with the pairs, buffer and wires on it
-xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Bit drivers
 * n0 to n2 return the bias resistors and g0 to g2 drive the switch gates.

@@ -26,7 +26,7 @@ The varactor array is split into cells of 40 fingers. The PMOS model gives each 
 
 | Element | Size | Reason |
 | --- | --- | --- |
-| Fixed capacitor | 9.2 x 9.2 um, 0.17 pF across the tank | puts code 4 at vtune = 0.8 V at 2.437 GHz at tt in the whole oscillator |
+| Fixed capacitor | 7 x 7 um, 0.1 pF across the tank | puts code 4 at vtune = 0.8 V at 2.446 GHz at tt in the whole oscillator |
 | Bank unit capacitor | 9.9 x 9.9 um, 0.2 pF, one per side | 80 fF differential step at tt |
 | Bank unit switch | nfet_01v8_lvt, 120/0.15, 60 fingers | on-state branch Q above 50 at ss_hot |
 | Bank pull resistors | res_high_po 0.35 x 150 um, 150 kOhm | low off-state loss, short settling |
@@ -39,7 +39,7 @@ To move the band, change the fixed capacitor. To change the step, scale the unit
 
 ## Results
 
-All figures are differential, at 2.44 GHz, from a block-level AC analysis with `tp` and `tn` driven in antiphase around a common mode of 0.65 V and the bit inputs at vdd or 0. That analysis was run once while the block was designed and is not part of the sign-off benches, except for the last two rows, which `varactor_cv` repeats in every sign-off run. It was run with a fixed capacitor of 0.31 pF. The fixed capacitor is now 0.17 pF, which lowers the first five rows by 0.14 pF and raises the frequencies. The branch Q is taken from the change in admittance between code 2^k and code 0 at vtune = 0.8 V. The frequencies assume 3 nH and 0.3 pF outside the block, as a guide only.
+All figures are differential, at 2.44 GHz, from a block-level AC analysis with `tp` and `tn` driven in antiphase around a common mode of 0.65 V and the bit inputs at vdd or 0. That analysis was run once while the block was designed and is not part of the sign-off benches, except for the last two rows, which `varactor_cv` repeats in every sign-off run. It was run with a fixed capacitor of 0.31 pF. The fixed capacitor is now 0.1 pF, which lowers the first five rows by about 0.2 pF, while the pairs, now wider, add capacitance outside the block. The branch Q is taken from the change in admittance between code 2^k and code 0 at vtune = 0.8 V. The frequencies assume 3 nH and 0.3 pF outside the block, as a guide only.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
