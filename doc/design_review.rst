@@ -48,7 +48,7 @@ First review
    * - DR-7
      - Settling the tail gate to 1% of its voltage leaves 8 to 14% of the tail current missing at release, and a short run makes its own final value low.
      - Serious
-     - The tail mirror diode is sized as the replica, ten units at 200 uA (twenty in low-power mode), and stays on, so the same devices set the tail gate before and after release. A replica switched in only while ``fs`` was held left the tail up to 5% off at release in mismatch samples. The filter switch is complementary with half-size dummies. The final amplitude comes from a second run of the same sample started settled.
+     - The tail mirror diode is sized as the replica, twenty units at 400 uA (thirty-six in low-power mode), and stays on, so the same devices set the tail gate before and after release. A replica switched in only while ``fs`` was held left the tail up to 5% off at release in mismatch samples, and a diode of half the present size left it 6 to 8% low at ss_hot because the bias chain had not settled. The bias block now draws 0.45 mA at tt (operating point), over the plan's 0.3 mA. The filter switch is complementary with half-size dummies. The final amplitude comes from a second run of the same sample started settled.
      - The ``startup`` row at both slow corners, and the design's own row ``fast_settle`` on the tail current at release against its settled value (2% budget).
    * - DR-8
      - Separate impulse transients would take the phase-noise bench to 290 to 520 CPU-minutes.
@@ -116,7 +116,7 @@ These cases concern the control logic, which is not built yet. Each rule is writ
      - Start a trim whenever the channel target changes while enabled, and restart one that is running. The logic bench must hop from 2.402 to 2.480 GHz and back.
      - Not covered yet (pending key ``trim_on_channel_change``).
    * - SR-3
-     - The first count window can open before the oscillator has reached its amplitude, so the first count reads low by tens of MHz. The ``startup`` bench shows the amplitude reaching 90% 130 to 150 ns after enable with a scratch tank, and the row allows 300 ns.
+     - The first count window can open before the oscillator has reached its amplitude, so the first count reads low by tens of MHz. In ``signoff sim`` runs of the ``startup`` bench in low-power mode, four mismatch samples each, the amplitude reached 90% 86 to 89 ns after enable at ss_hot and 97 to 119 ns at ss_cold, and the row allows 300 ns; the logic cannot rely on the shorter figures.
      - Serious
      - Open the first count window at least 300 ns after ``en`` rises, plus the divider's settling. The behavioural oscillator in the logic bench must give no output edges for its first 300 ns.
      - Not covered yet (pending key ``trim_count_after_startup``).

@@ -16,8 +16,10 @@ ximo_p mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS reference, also the buffer's sink bias
-xmmn vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two units at 40 uA. vbn carries the gates of more than a hundred sink
+* units, and the doubled current settles it within 60 ns of enable.
+xmmn vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.18 ps=36.36
+xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * Follower bias replica
 * One finger of the buffer follower at one unit of current, with its body
@@ -28,23 +30,24 @@ xmrep vbb vbb rep_s rep_s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58
 xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=80
 
 * Tail mirror diode
-* Ten units at 200 uA in high-performance mode. Eight more join in
+* Twenty units at 400 uA in high-performance mode. Sixteen more join in
 * low-power mode, which sets the tail to 1.1 mA, so the pairs keep twice
 * the tank's loss in gm at ss_hot and code 7. The
-* diode is large enough to settle the tail gate through the fast-settle
-* switch in about 10 ns, so it also serves as the fast-settle replica.
+* diode slews the 10 pF tail gate from vdd in about 30 ns and settles it
+* through the fast-settle switch with a 5 ns time constant, so it also
+* serves as the fast-settle replica.
 * A separate replica switched in while fs is held left the tail 5% off
 * at release in mismatch samples, because the tail then settles to a
 * different diode from the one that set it.
-xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=90.9 ps=109.08
-xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=72.72 ps=90.9
-xswlp lp_d mode_b pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=181.8 ps=199.98
+xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=145.44 ps=163.62
+xswlp lp_d mode_b pbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 
 * Diode sink
-* Ten units of the vbn reference (2/1 at 20 uA each). The source device
+* Twenty units of the vbn reference (2/1 at 20 uA each). The source device
 * is always on and keeps the sink's drop as it was sized with.
-xmsink pbias vbn sink_s vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=25.8 ps=30.96
-xmsink_on sink_s vdd vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=47.25 ps=54.25
+xmsink pbias vbn sink_s vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmsink_on sink_s vdd vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.325 pd=91.45 ps=97.15
 
 * PMOS pair gate bias
 * Held at vss. The pfet_01v8 threshold is 0.3 V or more above V_GS of

@@ -18,11 +18,13 @@ xcfilt gate vdd sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * Fast-settle switch across the filter resistor
 * Complementary so that its charge cancels. Half-size dummies with
-* shorted channels on the gate side take up the rest.
-xsw_n pbias fs gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw_p pbias fs_b gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdum_n gate fs_b gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdum_p gate fs gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shorted channels on the gate side take up the rest. W = 8 um keeps the
+* switch's resistance small beside the diode's, so the 10 pF gate
+* settles at the diode's 5 ns time constant while fs is held.
+xsw_n pbias fs gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xsw_p pbias fs_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xdum_n gate fs_b gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdum_p gate fs gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Switch drive
 xinv_n fs_b fs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,7 +9,7 @@ This release is the first cut: every analog block exists as a hand-written SPICE
 ```
               vdd
                |
-        +------+------+          pbias   +-----------+  iref, en, mode, fs
+        +------+------+          pbias   +-----------+  iref, en, mode
         |  okalo_tail |<-----------------| okalo_bias|<-------------------
         | tail, RC    |                  |  mirror,  |
         | filter, fs  |                  |  replicas |---+ vbp, vbb, vbn
@@ -33,7 +33,7 @@ This release is the first cut: every analog block exists as a hand-written SPICE
 | `okalo_pairs` | nfet_01v8_lvt pair cross-coupled directly; pfet_01v8 pair cross-coupled through MIM capacitors with its gates biased from `vbp` and its n-well on the common node |
 | `okalo_tail` | PMOS tail, res_high_po and MIM low-pass on its gate, complementary fast-settle switch with half-size dummies, MIM capacitor on the common node |
 | `okalo_tank` | 3-bit binary MIM bank with NMOS switches and their drivers, AC-coupled pfet_01v8 varactors on the tuning node |
-| `okalo_bias` | 20 uA mirror switched by `mode`, fast-settle replica diode, follower bias replica, enable switches |
+| `okalo_bias` | 20 uA mirror switched by `mode`, whose always-on diode is also the fast-settle replica, follower bias replica, enable switches |
 | `okalo_buffer` | AC-coupled nfet source followers with mirrored sinks |
 | `okalo_inductor` | lumped 3 nH inductor with Q = 9 at 2.45 GHz and pad capacitance, outside the drawn core |
 
@@ -45,7 +45,7 @@ This release is the first cut: every analog block exists as a hand-written SPICE
 | `iref` | input | 20 uA reference current, drawn out of the pin |
 | `en` | input | 1 runs the oscillator, 0 turns every branch off |
 | `mode` | input | 1 is high-performance, 0 is low-power |
-| `fs` | input | 1 shorts the tail filter resistor and switches in the replica diode |
+| `fs` | input | 1 shorts the tail filter resistor and the PMOS pair's gate bias resistors, for fast settling after `en` |
 | `b2 b1 b0` | input | bank code, code 7 is the lowest band |
 | `vtune` | input | tuning voltage, 0.2 to 1.4 V, from at most 500 Ohm |
 | `outp`, `outn` | output | buffered differential output |

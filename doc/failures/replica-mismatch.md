@@ -10,4 +10,4 @@ While `fs` was held, a large replica diode set `pbias`. After release the tail g
 
 ## Fix
 
-The mirror diode is the replica: ten units at 200 uA in high-performance mode and twenty in low-power mode, on all the time. The same devices set `pbias` before and after release, so mismatch no longer moves the tail at release. It costs 180 uA of supply current, which keeps the bias inside its 0.3 mA budget, and `okalo_bias` no longer needs `fs`.
+The mirror diode is the replica: ten units at 200 uA in high-performance mode and eighteen in low-power mode, on all the time. The same devices set `pbias` before and after release, so mismatch no longer moves the tail at release. It cost 180 uA of supply current, which kept the bias inside its 0.3 mA budget, and `okalo_bias` no longer needs `fs`. The diode was later doubled again to settle the tail at ss_hot (see the note on the tail current at release at ss_hot), which takes the bias over its budget.
