@@ -1,11 +1,11 @@
 """Bench figures from transient records"""
 
-import argparse
 import sys
 
 import numpy as np
 
 from okalo.frequency import NotOscillating, RecordError, amplitude, find_frequency, read_record
+from okalo.textio import ExitParser
 
 
 def divider_error(out_time, out_signal, div_time, div_signal, skip=10e-9):
@@ -58,14 +58,6 @@ def pushing(low_time, low_signal, high_time, high_signal, step, skip=10e-9):
     return f_low, f_high, abs(f_high - f_low) / step
 
 
-class _Parser(argparse.ArgumentParser):
-    """Argument parser that exits with status 1 and a one-line message."""
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(1)
-
-
 def _main_figures(args):
     out_time, out_signal = read_record(args.output)
     div_time, div_signal = read_record(args.divider)
@@ -99,8 +91,8 @@ def _pushing_figures(args):
 
 
 def main(argv=None):
-    parser = _Parser(prog="okalo.figures", description="Print bench figures from ngspice wrdata records.")
-    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+    parser = ExitParser(prog="okalo.figures", description="Print bench figures from ngspice wrdata records.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=ExitParser)
 
     # Frequency and divider
     command = commands.add_parser("main", help="oscillator and divider frequencies")

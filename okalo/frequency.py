@@ -1,11 +1,11 @@
 """Oscillation frequency finder"""
 
-import argparse
-import math
 import re
 import sys
 
 import numpy as np
+
+from okalo.textio import ExitParser, finite_numbers, is_number, read_lines
 
 MIN_CROSSINGS = 8
 
@@ -25,13 +25,7 @@ def read_record(path):
     and one or more signals. With two or more signal columns the signal is
     the first minus the second, else it is the single signal column.
     """
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"{path}: cannot read record ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise RecordError(f"{path}: not a text record") from None
+    lines = read_lines(path, RecordError, "record")
 
     # Split header and data
     header = None
@@ -42,7 +36,7 @@ def read_record(path):
         fields = line.split()
         if not fields:
             continue
-        if header is None and not rows and not _is_number(fields[0]):
+        if header is None and not rows and not is_number(fields[0]):
             header = fields
             width = len(fields)
             continue
@@ -51,14 +45,7 @@ def read_record(path):
         if len(fields) != width:
             raise RecordError(
                 f"{path}: line {number}: ragged line with {len(fields)} fields where {width} are expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            bad = next(field for field in fields if not _is_number(field))
-            raise RecordError(f"{path}: line {number}: non-numeric field '{bad}'") from None
-        if not all(math.isfinite(value) for value in values):
-            bad = next(field for field, value in zip(fields, values) if not math.isfinite(value))
-            raise RecordError(f"{path}: line {number}: non-finite value '{bad}'")
+        values = finite_numbers(fields, f"{path}: line {number}", RecordError)
         rows.append(values)
         numbers.append(number)
 
@@ -132,14 +119,6 @@ def amplitude(time, signal, skip=10e-9):
     return float(peak.mean())
 
 
-def _is_number(field):
-    try:
-        float(field)
-    except ValueError:
-        return False
-    return True
-
-
 def _after_skip(time, signal, skip):
     # Check inputs
     time = np.asarray(time, dtype=float)
@@ -188,16 +167,8 @@ def _cycles(time, signal):
     return high - low, peak
 
 
-class _Parser(argparse.ArgumentParser):
-    """Argument parser that exits with status 1 and a one-line message."""
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(1)
-
-
 def main(argv=None):
-    parser = _Parser(
+    parser = ExitParser(
         prog="okalo.frequency",
         description="Print the oscillation frequency of an ngspice wrdata record in GHz.")
     parser.add_argument("record", help="wrdata file with time and one or two signal columns")

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from okalo.textio import finite_numbers, read_lines
+
 TABLES = Path(__file__).resolve().parent.parent / "tables" / "gmid"
 COLUMNS = ("l_um", "vds_v", "vgs_v", "id_per_w_a_per_um", "gm_over_id_per_v",
            "gm_over_gds", "ft_hz", "cgg_per_w_f_per_um")
@@ -133,13 +135,7 @@ class Table:
 
 def read_table(path):
     """Read one CSV table written by scripts/gmid.py and return a Table."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read table ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise TableError(f"{path}: not a text table") from None
+    lines = read_lines(path, TableError, "table")
 
     # Find the header after the comments
     header = None
@@ -156,13 +152,7 @@ def read_table(path):
         if len(fields) != len(COLUMNS):
             raise TableError(
                 f"{path}: line {number}: {len(fields)} fields where {len(COLUMNS)} are expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            bad = next(field for field in fields if not _is_number(field))
-            raise TableError(f"{path}: line {number}: non-numeric field '{bad}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}: line {number}: non-finite value")
+        values = finite_numbers(fields, f"{path}: line {number}", TableError)
         if values[3] <= 0:
             raise TableError(f"{path}: line {number}: ID/W is not positive")
         rows.append(values)
@@ -195,11 +185,3 @@ def load(device, corner, folder=TABLES):
 def lookup(device, corner, l_um, vds_v, gm_over_id=None, id_per_w=None, folder=TABLES):
     """Return the Point of a device at a corner, L, V_DS and either gm/ID or ID/W."""
     return load(device, corner, folder).lookup(l_um, vds_v, gm_over_id=gm_over_id, id_per_w=id_per_w)
-
-
-def _is_number(field):
-    try:
-        float(field)
-    except ValueError:
-        return False
-    return True

@@ -1,9 +1,10 @@
 """Coarse trim coverage and overlap"""
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
+
+from okalo.textio import ExitParser, read_lines
 
 CODES = range(8)
 BAND = (2.38e9, 2.50e9)
@@ -84,13 +85,7 @@ def trim(ranges, band=BAND):
 
 def read_table(path):
     """Read a 'code vtune f_hz' table and return code -> (f at low vtune, f at high vtune)."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise TrimError(f"{path}: cannot read table ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise TrimError(f"{path}: not a text table") from None
+    lines = read_lines(path, TrimError, "table")
 
     # Read header and runs
     header = None
@@ -156,16 +151,8 @@ def _parse_run(path, number, fields):
     return code, vtune, frequency
 
 
-class _Parser(argparse.ArgumentParser):
-    """Argument parser that exits with status 1 and a one-line message."""
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(1)
-
-
 def main(argv=None):
-    parser = _Parser(
+    parser = ExitParser(
         prog="okalo.trim",
         description="Print the band that the trimmed bank codes cover and their least overlap.")
     parser.add_argument("table", help="text table with a 'code vtune f_hz' header")
