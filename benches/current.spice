@@ -23,7 +23,7 @@ meas tran iavg avg i(vsup) from=20n to=40n
 let idd = -iavg*1e3
 echo "idd_ma = $&idd"
 
-* Report the simulation cost
-rusage time
+* Report the process's CPU time (ngspice labels it elapsed time)
+rusage totalcputime
 .endc
 .end

@@ -64,7 +64,7 @@ echo "g_core_ms = $&gc_ms"
 echo "g_loss_ms = $&gl_ms"
 echo "gneg_ratio = $&ratio"
 
-* Report the simulation cost
-rusage time
+* Report the process's CPU time (ngspice labels it elapsed time)
+rusage totalcputime
 .endc
 .end

@@ -34,7 +34,7 @@ tran 1p 40n 0 1p
 linearize v(xdut.tp) v(xdut.tn)
 wrdata push_high.txt v(xdut.tp) v(xdut.tn)
 
-* Report the simulation cost
-rusage time
+* Report the process's CPU time (ngspice labels it elapsed time)
+rusage totalcputime
 .endc
 .end

@@ -60,7 +60,7 @@ echo "tail_vsd_margin_mv = $&margin_mv"
 linearize v(xdut.tp) v(xdut.tn)
 wrdata startup_settled.txt v(xdut.tp) v(xdut.tn)
 
-* Report the simulation cost
-rusage time
+* Report the process's CPU time (ngspice labels it elapsed time)
+rusage totalcputime
 .endc
 .end

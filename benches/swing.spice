@@ -24,7 +24,7 @@ tran 2p 45n 0 2p
 linearize v(outp) v(outn)
 wrdata swing_out.txt v(outp) v(outn)
 
-* Report the simulation cost
-rusage time
+* Report the process's CPU time (ngspice labels it elapsed time)
+rusage totalcputime
 .endc
 .end

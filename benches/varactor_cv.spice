@@ -81,8 +81,8 @@ else
   echo "sweep stopped after $&done of $&points points"
 end
 
-* Report the simulation cost
-rusage time
+* Report the process's CPU time (ngspice labels it elapsed time)
+rusage totalcputime
 .endc
 
 .end

@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn)
 {''.join(runs)}
-rusage time
+rusage totalcputime
 .endc
 .end
 """

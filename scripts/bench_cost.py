@@ -7,24 +7,40 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+# The benches end with 'rusage totalcputime', which prints the ngspice
+# process's user and system time since it started, under the label
+# 'Total elapsed time'.
+PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 LOGS = ("run.log", "tuning.log")
 BUDGET_MINUTES = 240
 
 
-def analysis_seconds(log):
-    """Return the last analysis time that ngspice reported in log, or None."""
+def cpu_seconds(log):
+    """Return the last CPU time that ngspice reported in log, or None."""
     found = PATTERN.findall(log.read_text(errors="replace"))
     return float(found[-1]) if found else None
 
 
+def bench_name(run, build):
+    """Name a run folder's bench, with the planted fault it ran under."""
+    parts = run.relative_to(build).parts
+    if parts[0] == "faults":
+        return f"{run.parent.name} (fault {parts[1]})"
+    return run.parent.name
+
+
 def collect(build):
-    """Return bench -> list of (run folder, seconds or None) under build."""
+    """Return bench -> list of (run folder, seconds or None) under build.
+
+    A run.log counts only beside the deck it logs (run.sp); signoff's own
+    log of a fault's nested run is not an ngspice log."""
     costs = defaultdict(list)
     for name in LOGS:
         for log in sorted(build.rglob(name)):
             run = log.parent
-            costs[run.parent.name].append((run, analysis_seconds(log)))
+            if name == "run.log" and not (run / "run.sp").is_file():
+                continue
+            costs[bench_name(run, build)].append((run, cpu_seconds(log)))
     return costs
 
 
@@ -63,7 +79,7 @@ def main(argv=None):
                  f"together; this run used {total:.1f}.")
     if missing:
         lines.append("")
-        lines.append(f"{len(missing)} runs reported no analysis time and are not counted: "
+        lines.append(f"{len(missing)} runs reported no CPU time and are not counted: "
                      + ", ".join(missing) + ".")
     print("\n".join(lines))
     return 0
