@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit signoff main gmid sim clean
+.PHONY: test unit signoff main gmid sim cost clean
 
 # Unit tests, then every sign-off configuration
 test: unit signoff
@@ -29,6 +29,11 @@ sim:
 # gm/ID tables from ngspice sweeps of the kit's devices
 gmid:
 	$(PYTHON) scripts/gmid.py
+
+# The CI cost table from the last sign-off run, e.g. make cost RUN="the CI run of ..."
+RUN ?= signoff run signoff/okalo.toml
+cost:
+	$(PYTHON) scripts/bench_cost.py build/signoff/okalo --title "$(RUN)" > doc/ci-cost.md
 
 clean:
 	rm -rf build

@@ -52,7 +52,26 @@ This release is the first cut: every analog block exists as a hand-written SPICE
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/okalo.toml` in the CI run of 2026-12-23 at 22:58 UTC (`.ci/run` on a clean clone with an empty HOME). Its verdict was SIGNOFF OPEN: every row was simulated from the schematic netlists with estimated wire loads, since no block is drawn yet, so no row is signed off. The worst value over the row's corners, modes and mismatch samples is given.
+
+| Row | Limit | Worst | Where |
+| --- | --- | --- | --- |
+| `main_typical`, frequency at code 4 and `vtune` = 0.8 V | 2.4 to 2.4835 GHz | 2.4457 GHz, met | tt, high-performance |
+| `main_corners`, prescaler frequency error | at most 1% | 0.0033%, met | ff_cold, low-power |
+| `band_low`, lowest trimmed frequency | at most 2.38 GHz | 2.3665 GHz, met | ff_cold, low-power |
+| `band_high`, highest trimmed frequency | at least 2.5 GHz | 2.5309 GHz, met | ss_hot, high-performance |
+| `band_overlap`, least overlap of adjacent codes | at least 15 MHz | 21.9 MHz, met | ss_hot, high-performance |
+| `startup`, time to 90% amplitude | at most 300 ns | 118.9 ns, met | ss_cold, low-power, sample 2 of 4 |
+| `swing`, peak differential output | at least 250 mV | 445.9 mV, met | ss_hot, low-power |
+| `pushing`, frequency change per volt of supply | at most 30 MHz/V | 16.8 MHz/V, met | tt, high-performance |
+| `supply_current` | at most 5.2 mA | 4.14 mA, met | tt, high-performance |
+| `startup_gain`, pairs' gm over the tank's loss at code 7 (design row) | at least 2 | 2.11, met | ss_hot, low-power |
+| `fast_settle`, tail current error at the release of `fs` (design row) | within 2% | -1.66%, met | ss_cold, low-power, sample 1 of 4 |
+| `latch_common_mode`, buffer output common mode (design row) | 0.6 to 0.8 V | 0.603 V, met | ss_cold, high-performance |
+| `varactor_transition`, middle of the varactor C-V (design row) | 0.2 to 1.4 V | 0.587 to 0.792 V, met | every corner |
+| `varactor_monotonic`, C-V falls monotonically over 0.2 to 1.4 V (design row) | 1 | 0, missed | ss_cold and ff_cold |
+
+Not measured, because what they need is not built yet: `model_agreement`, `phase_noise_hp`, `phase_noise_lp`, the stretch row `tail_filter`, and the seven rows of the control logic. These, the missed `varactor_monotonic` and the parts not yet built are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`: 48.3 CPU-minutes against the plan's 240.
 
 ## Using the project
 
@@ -70,7 +89,7 @@ To pass the tests (the unit tests, then `signoff run` on every configuration in 
 make test
 ```
 
-`.ci/run` installs what the tests need and runs `make test`. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, and `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps.
+`.ci/run` installs what the tests need and runs `make test`. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run.
 
 ## Layout of the repository
 
@@ -79,7 +98,7 @@ make test
 | `netlist/` | one subcircuit a block, and the top level `okalo_vco` with estimated wire loads |
 | `benches/` | ngspice testbenches, the shared fixture and the prescaler load |
 | `okalo/` | measurement code: frequency finder, trim search, bench figures, gm/ID lookup |
-| `scripts/` | the gm/ID table generator |
+| `scripts/` | the gm/ID table generator and the CI cost table generator |
 | `tables/gmid/` | generated gm/ID tables |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |

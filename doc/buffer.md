@@ -30,7 +30,7 @@ The bias resistors and coupling capacitors form a 40 ns time constant, so the ga
 
 The replica in the bias block is one finger of the follower (nfet_01v8_lvt, W = 2, L = 0.15, body on source) in series with a res_high_po resistor (w = 0.69, l = 80, about 38 kOhm) to vss. One PMOS mirror unit feeds it 20 uA from `iref`, which is the current of one sink finger, so the replica runs at the follower current density. Its gate and drain form `vbb`, and its source sits at about 20 uA times 38 kOhm. Because the follower gates carry no DC current, the buffer output common mode equals that source voltage plus the V_GS difference between follower and replica. That difference is 5 to 60 mV, largest at ff_cold, where the follower's higher V_DS lowers its threshold most.
 
-At the slow corners vbb reaches 1.45 V at 1.62 V, so the PMOS feed is at the edge of saturation and delivers about 17 uA instead of 20 uA. The output common mode still stays inside the specification's window.
+At the slow corners vbb reaches 1.45 V at 1.62 V, so the PMOS feed is at the edge of saturation and delivers about 17 uA instead of 20 uA. The output common mode still stays inside the plan's 0.6 to 0.8 V window for the latch's clock pair.
 
 ## Prescaler load
 

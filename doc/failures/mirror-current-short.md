@@ -10,4 +10,4 @@ The NMOS sink that feeds the tail mirror's diode delivered 17.1 uA, not 20 uA. I
 
 ## Fix
 
-The source devices of both sinks were widened four times, which brings the diode current to 18.7 uA at tt, and the tail was raised from 100 to 108 units. The core now draws 1.98 mA at tt in high-performance mode.
+The source devices of both sinks were widened four times, which brings the diode current to 18.7 uA at tt, and the tail was raised from 100 to 108 units. The core then drew 1.98 mA at tt in high-performance mode.

@@ -10,4 +10,4 @@ The replica's current sink was gated by an NMOS pass device between `vbn` (0.89 
 
 ## Fix
 
-The sink gate stays on `vbn`, and the sink is switched at its source by a wide NMOS driven from `fs`. The mirror diode's own sink has an always-on source device of one twentieth the width, so both see the same drop. The tail current at release now lies within 0.7% of its value 240 ns later at ss_cold and ss_hot in low-power mode.
+The sink gate stays on `vbn`, and the sink is switched at its source by a wide NMOS driven from `fs`. The mirror diode's own sink has an always-on source device of one twentieth the width, so both see the same drop. The tail current at release then lay within 0.7% of its value 240 ns later at ss_cold and ss_hot in low-power mode, without mismatch. The switched replica was later dropped for the mismatch it brought (see the note on the tail current off by 5% at release); the mirror diode's always-on source device stays.

@@ -10,4 +10,4 @@ The inductor alone accounts for about 97% of the tank's loss at 2.18 GHz (3.0 of
 
 ## Fix
 
-The low-power tail current was raised to 1.1 mA (eight diode units join in low-power mode instead of ten), the NMOS pair was widened from 120 to 168 um, and the PMOS coupling capacitors were raised from 2 to 2.8 pF. The ratio is now 2.03. A wider PMOS pair was tried and lowered the ratio, because its junctions added more loss than gm.
+The low-power tail current was raised to 1.1 mA (eight diode units join in low-power mode instead of ten), the NMOS pair was widened from 120 to 168 um, and the PMOS coupling capacitors were raised from 2 to 2.8 pF. The ratio rose to 2.03 (`signoff sim ... main --corner ss_hot`). After the bias chain was doubled (see the note on the tail current at release at ss_hot), the CI run of 2026-12-23 at 22:58 UTC gave 2.11. A wider PMOS pair was tried and lowered the ratio, because its junctions added more loss than gm.
