@@ -25,6 +25,14 @@ class Trim:
     overlap: float
     worst_pair: tuple
 
+    def figures(self):
+        """The lines that the benches print: the three figures, then the codes."""
+        return [
+            f"f_low_ghz = {self.f_low / 1e9:.6f}",
+            f"f_high_ghz = {self.f_high / 1e9:.6f}",
+            f"overlap_mhz = {self.overlap / 1e6:.3f}",
+            "trimmed codes: " + " ".join(str(code) for code in self.codes)]
+
 
 def trim(ranges, band=BAND):
     """Return the Trim of the bank codes whose tuning range meets the band.
@@ -169,10 +177,7 @@ def main(argv=None):
         print(f"{parser.prog}: {args.table}: {error}", file=sys.stderr)
         return 1
 
-    print(f"f_low_ghz = {result.f_low / 1e9:.6f}")
-    print(f"f_high_ghz = {result.f_high / 1e9:.6f}")
-    print(f"overlap_mhz = {result.overlap / 1e6:.3f}")
-    print("codes: " + " ".join(str(code) for code in result.codes))
+    print("\n".join(result.figures()))
     return 0
 
 

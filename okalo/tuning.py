@@ -117,10 +117,7 @@ def main(argv=None):
     for code in CODES:
         low, high = sorted(ranges[code])
         print(f"code {code}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz", file=sys.stderr)
-    print(f"f_low_ghz = {result.f_low / 1e9:.6f}")
-    print(f"f_high_ghz = {result.f_high / 1e9:.6f}")
-    print(f"overlap_mhz = {result.overlap / 1e6:.3f}")
-    print("trimmed codes: " + " ".join(str(code) for code in result.codes))
+    print("\n".join(result.figures()))
     return 0
 
 

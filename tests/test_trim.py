@@ -184,7 +184,7 @@ def test_command_line(cases, run_module):
     assert float(values["f_low_ghz"]) == pytest.approx(2.33)
     assert float(values["f_high_ghz"]) == pytest.approx(2.62)
     assert float(values["overlap_mhz"]) == pytest.approx(25.0)
-    assert "codes: 1 2 3 4" in lines
+    assert "trimmed codes: 1 2 3 4" in lines
     print("command line printed: " + "; ".join(lines))
 
 
