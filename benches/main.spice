@@ -4,15 +4,7 @@
 .include netlist/okalo_vco.spice
 .include benches/fixture.spice
 
-* Enable and fast-settle
-* Held steady here, so the operating point is the settled state
-ven en_drv 0 {vdd}
-ren en_drv en 1k
-vfs fs_drv 0 0
-rfs fs_drv fs 1k
-
-* Differential kick
-ikick xdut.tp xdut.tn pulse(0 1m 0.5n 20p 20p 0.2n 1)
+.include benches/running.spice
 
 * Core conductance probe
 * A copy of the pairs and tail on the oscillator's own bias, with an ideal

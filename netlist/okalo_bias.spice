@@ -17,7 +17,8 @@ xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 
 * NMOS reference, also the buffer's sink bias
 * Two units at 40 uA. vbn carries the gates of more than a hundred sink
-* units, and the doubled current settles it within 60 ns of enable.
+* units, and the doubled current charges them sooner after enable, so
+* pbias and the tail have settled when fs is released.
 xmmn vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.18 ps=36.36
 xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
@@ -54,7 +55,7 @@ xmsink_on sink_s vdd vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 a
 * the NMOS pair at every corner, so with its gates at 0 V the pair is
 * saturated with margin and the tail keeps the rest of the headroom. A
 * replica would only clamp at 0 V. It is not released to vdd when
-* disabled, because that step couples through the 2 pF gate capacitors
+* disabled, because that step couples through the 2.8 pF gate capacitors
 * and drives the tank half a volt below ground at the next enable.
 xvbp vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

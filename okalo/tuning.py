@@ -37,15 +37,7 @@ destroy all""")
 .param code=0 vt=0.2
 .include {root}/netlist/okalo_vco.spice
 .include {root}/benches/fixture.spice
-
-* Enable and fast-settle
-ven en_drv 0 {{vdd}}
-ren en_drv en 1k
-vfs fs_drv 0 0
-rfs fs_drv fs 1k
-
-* Differential kick
-ikick xdut.tp xdut.tn pulse(0 1m 0.5n 20p 20p 0.2n 1)
+.include {root}/benches/running.spice
 
 .control
 set num_threads=1

@@ -96,7 +96,7 @@ make test
 | Folder | Contents |
 | --- | --- |
 | `netlist/` | one subcircuit a block, and the top level `okalo_vco` with estimated wire loads |
-| `benches/` | ngspice testbenches, the shared fixture and the prescaler load |
+| `benches/` | ngspice testbenches, the shared fixture, the drive of a running oscillator and the prescaler load |
 | `okalo/` | measurement code: frequency finder, trim search, bench figures, gm/ID lookup |
 | `scripts/` | the gm/ID table generator and the CI cost table generator |
 | `tables/gmid/` | generated gm/ID tables |
