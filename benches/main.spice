@@ -7,15 +7,19 @@
 .include benches/running.spice
 
 * Core conductance probe
-* A copy of the pairs and tail on the oscillator's own bias, with an ideal
-* inductor for a DC short across its drains, so that the core's own
-* differential admittance can be read apart from the tank's loss. Its
-* supply is off during the transient, where the copy would oscillate.
+* Two copies of the core on the oscillator's own bias, each with an ideal
+* inductor for a DC short across its tank. The pairs of the second are
+* off (its tail gate on vdd), so the difference of their admittances is
+* the pairs' own and the rest of the tank's loss is read apart from it.
+* Their supply is off during the transient, where a copy would oscillate.
 vprobe vdd_probe 0 {probe*vdd}
-xpairs_probe tp_probe tn_probe top_probe xdut.vbp 0 0 okalo_pairs
-xtail_probe vdd_probe 0 xdut.pbias 0 top_probe okalo_tail
-lprobe tp_probe tn_probe 1u
-iac_probe tp_probe tn_probe dc 0 ac 1
+vprobe_b2 b2_probe 0 {probe*vdd}
+xprobe_on vdd_probe 0 tp_on tn_on top_on xdut.pbias xdut.vbp 0 xdut.vtune_in b2_probe b2_probe b2_probe okalo_core
+xprobe_off vdd_probe 0 tp_off tn_off top_off vdd_probe xdut.vbp 0 xdut.vtune_in b2_probe b2_probe b2_probe okalo_core
+lprobe_on tp_on tn_on 1u
+lprobe_off tp_off tn_off 1u
+iac_on tp_on tn_on dc 0 ac 1
+iac_off tp_off tn_off dc 0 ac 1
 iac_tank xdut.tp xdut.tn dc 0 ac 1
 
 .control
@@ -40,8 +44,9 @@ save all
 op
 ac lin 41 2.0g 2.8g
 let y_tank = -1/(v(xdut.tp)-v(xdut.tn))
-let y_core = -1/(v(tp_probe)-v(tn_probe))
-let g_core = -real(y_core)
+let y_on = -1/(v(tp_on)-v(tn_on))
+let y_off = -1/(v(tp_off)-v(tn_off))
+let g_core = real(y_off) - real(y_on)
 let g_loss = real(y_tank) + g_core
 let b_tank = imag(y_tank)
 meas ac f0 when b_tank=0

@@ -1,6 +1,87 @@
-* OKALO tank capacitors and varactors
+* OKALO oscillator core
 
-.subckt okalo_tank vdd vss tp tn vtune b0 b1 b2
+* The drawn cell: cross-coupled pairs, tail source with its filter, bank
+* and varactors. Every AC-coupled bias node is shorted to its bias while
+* fs is held, through a tap that an RC keeps free of the tank swing.
+.subckt okalo_core vdd vss tp tn top pbias vbp fs vtune b0 b1 b2
+
+**** Cross-coupled pairs
+
+* NMOS pair, cross-coupled directly
+* 24 fingers of 7 um at L = 0.15. At 0.55 mA a side in low-power mode
+* gm/ID is 19.8 at tt and 17.2 at ss_hot (gm/ID tables), close to the
+* weak-inversion ceiling. The width was raised from 120 um until the
+* pairs gave twice the tank's loss at ss_hot, code 7, low-power mode.
+xmn1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.15 nf=24 ad=24.36 as=26.39 pd=174.96 ps=189.54
+xmn2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=168 l=0.15 nf=24 ad=24.36 as=26.39 pd=174.96 ps=189.54
+
+* PMOS pair, cross-coupled through MIM capacitors
+* Sources and n-well on the common node, so V_SG,p does not stack on the
+* tail. gm/ID is 12.4 at tt and 10.8 at ss_hot at 0.55 mA a side (gm/ID
+* tables). A wider pair added more loss than gm at ss_hot.
+xmp1 tp gp1 top top sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+xmp2 tn gp2 top top sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+
+* Gate coupling
+* 2.8 pF, about eight times the PMOS gate capacitance, so 90% of the drain
+* swing reaches the gates
+xcc1 tn gp1 sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+xcc2 tp gp2 sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+
+* Gate bias
+* 40 kOhm, so its noise current is 20 dB under the pair's own
+xrb1 gp1 vbp vss sky130_fd_pr__res_high_po w=0.69 l=82
+xrb2 gp2 vbp vss sky130_fd_pr__res_high_po w=0.69 l=82
+
+* Gate settle taps
+* The gates swing 0.4 V below vss, where an off NMOS switch would conduct
+* and pump the gate's mean, so the switch sits on a tap behind RS and CS.
+* RS = 15 kOhm settles the gate in about 35 ns while fs is held and
+* costs about 1% of the tank Q; 0.5 pF leaves under 1% of the swing on
+* the tap.
+xrs1 gp1 tg1 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrs2 gp2 tg2 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xcs1 tg1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcs2 tg2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xfs1 tg1 fs vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfs2 tg2 fs vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+**** Tail source and noise filter
+
+* Tail source
+* 108 units of the bias diode (8/0.5 each). Each diode unit carries
+* 18.7 uA at tt, so this gives 2 mA in high-performance mode.
+* L = 0.5 keeps its flicker corner low, and V_DS,sat is 0.2 V at ss_cold
+* (gm/ID tables), well inside the 0.6 V that the core leaves it.
+xmtail top gate vdd vdd sky130_fd_pr__pfet_01v8 w=864 l=0.5 nf=108 ad=125.28 as=127.6 pd=895.32 ps=911.9
+
+* Gate filter
+* 250 kOhm with 6 pF to vdd plus the tail's own 3.5 pF puts the corner
+* near 65 kHz. The capacitor goes to vdd so that supply steps do not
+* move V_SG.
+xrfilt pbias gate vss sky130_fd_pr__res_high_po w=0.35 l=228
+xcfilt gate vdd sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
+* Fast-settle switch across the filter resistor
+* Complementary so that its charge cancels. Half-size dummies with
+* shorted channels on the gate side take up the rest. W = 8 um keeps the
+* switch's resistance small beside the diode's, so the 10 pF gate
+* settles at the diode's 5 ns time constant while fs is held.
+xsw_n pbias fs gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xsw_p pbias fs_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xdum_n gate fs_b gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdum_p gate fs gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Switch drive
+xinv_n fs_b fs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_p fs_b fs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Common-node capacitor
+* 4 pF is 8 Ohm at twice the carrier, which shorts the tail's noise
+* there and holds the common node still over the cycle.
+xctop top vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+**** Bank and varactors
 
 * Bank unit
 * One unit is a pair of 9.9 x 9.9 um capacitors (0.2 pF each, one per
@@ -16,7 +97,7 @@
 xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Bit drivers
-* n0 to n2 return the bias resistors and g0 to g2 drive the switch gates.
+* n0 to n2 return the pull resistors and g0 to g2 drive the switch gates.
 * An off branch rests at vdd and an on branch at vss, with no static
 * current in either state.
 xd0n1 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -34,13 +115,14 @@ xd2p2 g2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * Bit 0
 * The switch is an LVT device because its R_on C_off product is 15% lower
-* than the standard one's. The 150 kOhm pull resistors load the tank less
-* than the switch junctions do, with a time constant under 0.2 us.
+* than the standard one's. The 25 kOhm pull resistors settle the bit 2
+* nodes in about 30 ns, so the enable step is gone while fs is held, and
+* load the tank by about 1% with every bit off.
 xc0p tp s0p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc0n tn s0n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xsw0 s0p g0 s0n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98
-xr0p s0p n0 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xr0n s0n n0 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xr0p s0p n0 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr0n s0n n0 vss sky130_fd_pr__res_high_po w=0.35 l=26
 
 * Bit 1
 xc1pa tp s1p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
@@ -48,8 +130,8 @@ xc1pb tp s1p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1na tn s1n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1nb tn s1n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xsw1 s1p g1 s1n vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
-xr1p s1p n1 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xr1n s1n n1 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xr1p s1p n1 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr1n s1n n1 vss sky130_fd_pr__res_high_po w=0.35 l=26
 
 * Bit 2
 xc2pa tp s2p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
@@ -61,8 +143,8 @@ xc2nb tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2nc tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2nd tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xsw2 s2p g2 s2n vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
-xr2p s2p n2 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xr2n s2n n2 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xr2p s2p n2 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr2n s2n n2 vss sky130_fd_pr__res_high_po w=0.35 l=26
 
 * Varactor coupling
 * 2.5 pF, two and a half times the varactor's largest capacitance
@@ -70,10 +152,19 @@ xccp tp vgp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xccn tn vgn sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * Varactor gate bias
-* 1.2 MOhm, which stays above 1 MOhm at every corner and puts the gate
-* corner near 50 kHz
-xrgp vgp vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
-xrgn vgn vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
+* The gates reach vss through 10 kOhm to a tap, which 1 pF holds still
+* at the carrier, and 1.2 MOhm from the tap to vss. The switch shorts the
+* tap while fs is held, which settles the gates in about 35 ns. The
+* gates swing 0.5 V below vss in high-performance mode, and a switch on
+* them would pump their mean. The 10 kOhm costs about 1% of the tank Q.
+xrgp vgp tvp vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrgn vgn tvn vss sky130_fd_pr__res_high_po w=0.35 l=10
+xctp tvp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xctn tvn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrbp tvp vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
+xrbn tvn vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
+xfsp tvp fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsn tvn fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Varactors
 * 720 fingers of 1/0.15 a side. At L = 0.15 the overlap capacitance
@@ -123,4 +214,4 @@ xvn17 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=
 * 710 Ohm (830 Ohm at ss_hot), so the sum with the PLL's 500 Ohm source
 * stays under 1.5 kOhm
 xrt vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=5
-.ends okalo_tank
+.ends okalo_core
