@@ -32,6 +32,13 @@ tran 2p 45n 0 2p
 let out_cm = (v(outp)+v(outn))/2
 meas tran latch_cm avg out_cm from=15n to=45n
 echo "latch_cm_v = $&latch_cm"
+meas tran outp_low min v(outp) from=15n to=45n
+meas tran outn_low min v(outn) from=15n to=45n
+let sink_low = outp_low
+if outn_low < outp_low
+  let sink_low = outn_low
+end
+echo "sink_vds_min_v = $&sink_low"
 linearize v(outp) v(outn) v(divp) v(divn)
 wrdata main_out.txt v(outp) v(outn)
 wrdata main_div.txt v(divp) v(divn)

@@ -7,13 +7,17 @@ vdd vdd 0 dc {vdd}
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0
 vb2 b2 0 dc 0
+vfs fs 0 dc 0
 vtune vtune 0 dc 0
 
-* Differential drive around the tank common mode
-vp tp 0 dc 0.65 ac 0.5
-vn tn 0 dc 0.65 ac 0.5 180
+* Differential drive
+* The tank nodes and the common node sit at 0 V and the tail gate on vdd,
+* so the pairs are off and only the bank and varactors change with vtune.
+* The varactors are AC-coupled, so the drive level does not move their C-V.
+vp tp 0 dc 0 ac 0.5
+vn tn 0 dc 0 ac 0.5 180
 
-xtank vdd 0 tp tn vtune b0 b1 b2 okalo_tank
+xcore vdd 0 tp tn 0 vdd 0 fs vtune b0 b1 b2 okalo_core
 
 .control
 set num_threads=1

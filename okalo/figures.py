@@ -72,13 +72,30 @@ def _swing_figures(args):
     print(f"vpk_mv = {peak_swing(time, signal, skip=args.skip) * 1e3:.2f}")
 
 
+def window_frequency(time, signal, start, length):
+    """Return the frequency in Hz over the stretch of a record from start to start + length."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    stop = start + length
+    if time.size == 0 or time[-1] < stop:
+        end = time[-1] if time.size else 0.0
+        raise RecordError(f"the record ends at {end * 1e9:g} ns, before {stop * 1e9:g} ns")
+    keep = time <= stop
+    return find_frequency(time[keep], signal[keep], skip=start)
+
+
 def _startup_figures(args):
     settled_time, settled_signal = read_record(args.settled)
     final = peak_swing(settled_time, settled_signal, skip=args.skip)
+    f_settled = find_frequency(settled_time, settled_signal, skip=args.skip)
     time, signal = read_record(args.start)
     t90 = settle_time(time, signal, final) - args.enable
+    f_enable = window_frequency(time, signal, args.enable + args.after, args.length)
     print(f"final_mv = {final * 1e3:.2f}")
     print(f"t90_ns = {t90 * 1e9:.2f}")
+    print(f"f_settled_ghz = {f_settled / 1e9:.6f}")
+    print(f"f_after_enable_ghz = {f_enable / 1e9:.6f}")
+    print(f"f_error_mhz = {(f_enable - f_settled) / 1e6:.3f}")
 
 
 def _pushing_figures(args):
@@ -110,6 +127,9 @@ def main(argv=None):
     command.add_argument("start", help="record from enable on")
     command.add_argument("settled", help="record of the same sample started settled")
     command.add_argument("--enable", type=float, required=True, help="time of the enable edge in seconds")
+    command.add_argument("--after", type=float, default=300e-9,
+                         help="time after enable at which the frequency is read, in seconds")
+    command.add_argument("--length", type=float, default=40e-9, help="length of that reading in seconds")
     command.set_defaults(run=_startup_figures)
 
     # Supply pushing

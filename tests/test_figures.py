@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from okalo.figures import divider_error, peak_swing, pushing, settle_time
+from okalo.figures import divider_error, peak_swing, pushing, settle_time, window_frequency
 from okalo.frequency import NotOscillating, RecordError
 
 F_TEST = 2.437e9
@@ -109,6 +109,31 @@ def test_pushing_both_orders():
 def test_pushing_bad_step():
     with pytest.raises(RecordError):
         pushing(*sine(), *sine(), 0.0)
+
+
+# Frequency over a stretch
+
+def two_tone(first, second, change=60e-9, stop=120e-9):
+    time = grid(stop)
+    phase = 2 * math.pi * np.where(time < change, first * time,
+                                   first * change + second * (time - change))
+    return time, 0.4 * np.sin(phase + 0.2)
+
+
+def test_window_frequency_reads_its_stretch():
+    for first, second in ((F_TEST, F_TEST + 2e6), (F_TEST + 2e6, F_TEST)):
+        time, signal = two_tone(first, second)
+        early = window_frequency(time, signal, 15e-9, 40e-9)
+        late = window_frequency(time, signal, 70e-9, 40e-9)
+        print(f"early {early / 1e6:.3f} MHz, late {late / 1e6:.3f} MHz")
+        assert early == pytest.approx(first, abs=50e3)
+        assert late == pytest.approx(second, abs=50e3)
+
+
+def test_window_frequency_past_the_record():
+    time, signal = sine(stop=40e-9)
+    with pytest.raises(RecordError, match="ends at"):
+        window_frequency(time, signal, 20e-9, 40e-9)
 
 
 # Command line
