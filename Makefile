@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit signoff main gmid sim cost clean
+.PHONY: test unit signoff main gmid sim cost crossings crossing-runs mc clean
 
 # Unit tests, then every sign-off configuration
 test: unit signoff
@@ -34,6 +34,65 @@ gmid:
 RUN ?= signoff run signoff/okalo.toml
 cost:
 	$(PYTHON) scripts/bench_cost.py build/signoff/okalo --title "$(RUN)" > doc/ci-cost.md
+
+# Crossing corners, outside CI
+# Every short bench at every crossing corner in both modes, one signoff sim
+# a run with one core each. Narrow the set while working, e.g.
+# make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main
+JOBS ?= 6
+CROSS_CONFIG := signoff/crossings/okalo_crossings.toml
+CROSS_CORNERS ?= $(shell $(PYTHON) scripts/corner_report.py corners $(CROSS_CONFIG))
+CROSS_MODES ?= 0 1
+CROSS_BENCHES ?= main swing current pushing startup tuning varactor_cv
+CROSS_ALL = $(foreach corner,$(CROSS_CORNERS),$(foreach mode,$(CROSS_MODES),\
+	$(foreach bench,$(CROSS_BENCHES),build/crossings/$(corner)/mode_$(mode)/$(bench).log)))
+
+# Start the long start-up runs first, so that none of them is left to run alone at the end.
+CROSS_RUNS = $(filter %/startup.log,$(CROSS_ALL)) $(filter-out %/startup.log,$(CROSS_ALL))
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(PYTHON) scripts/corner_report.py plan --target "make crossings" --config $(CROSS_CONFIG) \
+		--corners "$(CROSS_CORNERS)" --modes "$(CROSS_MODES)" --benches "$(CROSS_BENCHES)" \
+		> build/crossings/plan.txt
+	$(MAKE) -j $(JOBS) crossing-runs CROSS_CORNERS="$(CROSS_CORNERS)"
+	$(PYTHON) scripts/corner_report.py crossings build/crossings --output doc/crossings.md
+
+# List the runs only when they are asked for, since listing them reads the configuration.
+ifneq ($(filter crossing-runs,$(MAKECMDGOALS)),)
+crossing-runs: $(CROSS_RUNS)
+endif
+
+# Keep the run going past a failed bench, so the record shows every failure.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@set -- $(subst /, ,$*); mode=$${2#mode_}; \
+	echo "crossings: starting $$3 at $$1, mode $$mode"; \
+	signoff sim $(CROSS_CONFIG) $$3 --corner $$1 --at mode=$$mode -j 1 --out build/crossings/$* > $@.part 2>&1; \
+	status=$$?; echo "signoff sim exit status $$status" >> $@.part; \
+	mv $@.part $@; \
+	echo "crossings: finished $$3 at $$1, mode $$mode (exit status $$status)"
+
+# Start-up mismatch, outside CI
+# The start-up corners in low-power mode on 20 fixed-seed samples each.
+# Narrow it while working, e.g. make mc MC_CORNERS=ss_hot MC_SAMPLES=2
+MC_CORNERS ?= ss_hot ss_cold
+MC_SAMPLES ?= 20
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+mc:
+	rm -rf build/mc
+	mkdir -p build/mc
+	$(PYTHON) scripts/corner_report.py plan --target "make mc" --config signoff/okalo.toml \
+		--corners "$(MC_CORNERS)" --modes 0 --benches startup --samples $(MC_SAMPLES) \
+		> build/mc/plan.txt
+	{ signoff sim signoff/okalo.toml startup --corner $(subst $(space),$(comma),$(strip $(MC_CORNERS))) \
+		--at mode=0 --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc/startup 2>&1; \
+		echo "signoff sim exit status $$?"; } | tee build/mc/startup.log
+	$(PYTHON) scripts/corner_report.py mc build/mc --output doc/mc.md
 
 clean:
 	rm -rf build

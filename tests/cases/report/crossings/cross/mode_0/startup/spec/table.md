@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time to 90% amplitude | at most 300 |  | ns |  |  |  | not measured |
+| tail error at release | at least -2, at most 2 |  | % |  |  |  | not measured |
