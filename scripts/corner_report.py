@@ -4,6 +4,7 @@
 import argparse
 import csv
 import datetime
+import fnmatch
 import math
 import re
 import statistics
@@ -20,13 +21,17 @@ MODE_NAMES = {"0": "low-power", "1": "high-performance"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ("Row", "Limit", "Status")
 
+# A deck's run logs to run.log and a command bench's to command.log, and a post script to post.log.
+LOGS = ("run.log", "command.log", "post.log")
+
 # A figure line is "name = number", as signoff reads it from meas, print and
 # echo. Names with spaces, such as ngspice's 'Total elapsed time (seconds)',
 # are not figures.
 FIGURE = re.compile(
     r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)(?=\s|$)",
     re.IGNORECASE)
-TROUBLE = re.compile(r"error|timestep too small|aborted|traceback|exception|cannot|not stay", re.IGNORECASE)
+TROUBLE = re.compile(r"error|timestep too small|aborted|traceback|exception|cannot|not stay|exited|failed",
+                     re.IGNORECASE)
 EXIT_LINE = re.compile(r"^signoff sim exit status (\d+)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 
@@ -47,6 +52,7 @@ class Row:
     modes: list = None
     locked: bool = False
     samples: int = 0
+    pending: bool = False
 
     @property
     def bench(self):
@@ -70,6 +76,8 @@ class Row:
     def scope(self, corner=None, mode=None):
         """Name the row's kind and the corners or modes it is set for, where these differ from the run's."""
         words = ["locked" if self.locked else "design"]
+        if self.pending:
+            words.append("pending")
         if self.corners is not None and (corner is None or corner not in self.corners):
             words.append(f"set for {', '.join(self.corners)}")
         if self.modes is not None and (mode is None or float(mode) not in self.modes):
@@ -111,7 +119,10 @@ class Run:
 # Configuration
 
 def load_config(path, root):
-    """Return the merged tables of a configuration and every file it includes, with the locked files named."""
+    """Return the rows and corners of a configuration and every file it includes.
+
+    Rows from a locked limits file are marked locked, and rows on the
+    project's pending list are marked pending."""
     merged = {"corner": [], "spec": []}
     locked = set()
     seen = set()
@@ -135,8 +146,11 @@ def load_config(path, root):
                 locked.add(entry.get("name"))
             merged["spec"].append(entry)
         merged["corner"] += data.get("corner", [])
+        return data
 
-    read(str(path))
+    top = read(str(path))
+    name = top.get("name", Path(path).stem)
+    pending = read_pending(root, name)
     rows = []
     for entry in merged["spec"]:
         if "name" not in entry or "figure" not in entry or "." not in entry["figure"]:
@@ -147,9 +161,20 @@ def load_config(path, root):
         rows.append(Row(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                         entry.get("unit", ""), entry.get("about", ""), entry.get("corners"),
                         [float(value) for value in modes] if modes is not None else None,
-                        entry["name"] in locked, entry.get("samples", 0)))
+                        entry["name"] in locked, entry.get("samples", 0),
+                        any(fnmatch.fnmatchcase(f"{name}:spec:{entry['name']}", key) for key in pending)))
     corners = {entry["name"]: entry for entry in merged["corner"]}
     return rows, corners
+
+
+def read_pending(root, name):
+    """Return the keys of the pending list that can name a row of the configuration called name."""
+    keys = []
+    for path in (root / "signoff" / "pending", root / "tb" / "pending"):
+        if path.is_file():
+            keys += [line.split()[0] for line in path.read_text().splitlines()
+                     if line.strip() and not line.startswith("#") and ":spec:" in line.split()[0]]
+    return [key for key in keys if fnmatch.fnmatchcase(name, key.split(":")[0])]
 
 
 def own_corners(path):
@@ -224,11 +249,9 @@ def failure_reason(*logs):
         if log.is_file():
             lines += [(log, line.strip()) for line in log.read_text(errors="replace").splitlines()
                       if line.strip() and not FIGURE.match(line)]
-    if not lines:
-        return "no log"
     errors = [(log, line) for log, line in lines if TROUBLE.search(line)]
     if not errors:
-        return f"no error in {', '.join(str(log) for log in logs if log.is_file())}"
+        return ""
     log, line = errors[0]
     return f"{line} ({log.name})"
 
@@ -314,15 +337,18 @@ def read_run(corner, mode, bench, out, log, rows):
     for folder in folders:
         match = SAMPLE_FOLDER.search(folder.name)
         sample = Sample(folder, int(match.group(1)) if match else None)
-        logs = [folder / "run.log", folder / "post.log"]
+        logs = [folder / name for name in LOGS]
         for path in logs:
             sample.figures += read_figures(path)
         printed = {name for name, _ in sample.figures}
-        missing = [row.measure for row in rows if row.measure not in printed]
+        missing = [row for row in rows if row.measure not in printed and not row.pending]
+        fallback = next((run.row_notes[row.name] for row in missing if row.name in run.row_notes), "")
+        fallback = fallback or f"no error in {', '.join(str(path) for path in logs if path.is_file()) or 'any log'}"
         if not sample.figures:
-            sample.reason = failure_reason(*logs)
+            sample.reason = failure_reason(*logs) or fallback
         elif missing:
-            sample.note = f"printed no {', '.join(dict.fromkeys(missing))}: {failure_reason(*logs)}"
+            names = ", ".join(dict.fromkeys(row.measure for row in missing))
+            sample.note = f"printed no {names}: {failure_reason(*logs) or fallback}"
         run.samples.append(sample)
     run.samples.sort(key=lambda sample: sample.number or 0)
 
@@ -339,7 +365,7 @@ def read_run(corner, mode, bench, out, log, rows):
     if not folders:
         run.reason = "; ".join(lines[-2:]) or "signoff sim printed nothing"
     elif exit_status not in (0, None) and not run.status:
-        run.reason = f"signoff sim exited with {exit_status}: " + "; ".join(lines[-2:])
+        run.reason = f"signoff sim exited with {exit_status} and left no table" + "".join(f": {line}" for line in lines[-1:])
     return run
 
 

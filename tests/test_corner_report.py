@@ -126,6 +126,10 @@ def test_crossings(run_report, report, tmp_path):
         "ngspice: Error: unknown subckt: xtank |")
     assert "| `startup` | `t90_ns` | not printed | `startup` (locked; set for hot; set for mode 0) |" in text
 
+    # A pending row's missing figure is shown, and is no failure
+    assert "| `osc` | `model_pct` | not printed | `model` (locked; pending) | at most 1 % | not measured: " in text
+    assert "| `cross` | 0 | `osc` |" not in text
+
 
 def test_mc(run_report, report, tmp_path):
     output = tmp_path / "mc.md"
@@ -143,6 +147,22 @@ def test_mc(run_report, report, tmp_path):
     assert "| 1 | 200.00 | -0.4 | 35.0 | 450.00 |  |" in text
     assert ("| 3 |  | 1.8 | 80.0 |  | printed no t90_ns: okalo.figures startup: the amplitude does not stay "
             "above 90% of 0.45 V") in text
+
+
+def test_command_bench(tmp_path):
+    folder = tmp_path / "out" / "spec" / "tuning" / "cross_mode_1.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code 0: 2.8503 to 2.9931 GHz\nf_low_ghz = 2.355182\n")
+    log = tmp_path / "tuning.log"
+    log.write_text("row high, not measured: no line 'f_high_ghz = number' was printed\nsignoff sim exit status 1\n")
+    (tmp_path / "out" / "spec" / "table.md").write_text("| Row | Limit | Status |\n|---|---|---|\n| high | at least 2.5 | not measured |\n")
+    rows = [corner_report.Row("low", "tuning.f_low_ghz", None, 2.38), corner_report.Row("high", "tuning.f_high_ghz", 2.5)]
+    run = corner_report.read_run("cross", "1", "tuning", tmp_path / "out", log, rows)
+    print(f"samples: {run.samples}")
+    assert run.samples[0].figures == [("f_low_ghz", "2.355182")]
+    assert run.samples[0].note == "printed no f_high_ghz: no line 'f_high_ghz = number' was printed"
+    assert run.reason == ""
+    assert run.status["high"][0] == "not measured"
 
 
 def test_plan_round_trip(tmp_path, monkeypatch):

@@ -37,3 +37,10 @@ corners = ["hot"]
 reason = "the slow corner"
 at = {mode = 0}
 samples = 3
+
+[[spec]]
+name = "model"
+figure = "osc.model_pct"
+max = 1
+unit = "%"
+about = "model against transistors"

@@ -89,7 +89,16 @@ To pass the tests (the unit tests, then `signoff run` on every configuration in 
 make test
 ```
 
-`.ci/run` installs what the tests need and runs `make test`. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run.
+`.ci/run` installs what the tests need and runs `make test`.
+
+Two longer runs close the corners outside CI, and each writes a record in `doc/`:
+
+| Target | Runs | Record | CPU time |
+| --- | --- | --- | --- |
+| `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | about 5 hours |
+| `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | about 2.5 hours |
+
+`JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. The crossing configuration lies outside the top level of `signoff/`, so CI does not run it, and it keeps the name `okalo`, so the locked limits judge it. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run.
 
 ## Layout of the repository
 
@@ -100,6 +109,6 @@ make test
 | `okalo/` | measurement code: frequency finder, trim search, bench figures, gm/ID lookup |
 | `scripts/` | the gm/ID table generator and the CI cost table generator |
 | `tables/gmid/` | generated gm/ID tables |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `signoff/` | the sign-off configuration, the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review, design failures and the CI cost table |
