@@ -47,7 +47,7 @@ CROSS_BENCHES ?= main swing current pushing startup tuning varactor_cv
 CROSS_ALL = $(foreach corner,$(CROSS_CORNERS),$(foreach mode,$(CROSS_MODES),\
 	$(foreach bench,$(CROSS_BENCHES),build/crossings/$(corner)/mode_$(mode)/$(bench).log)))
 
-# Start the long start-up runs first, so that none of them is left to run alone at the end.
+# Start the long start-up runs first, to keep them from running alone at the end.
 CROSS_RUNS = $(filter %/startup.log,$(CROSS_ALL)) $(filter-out %/startup.log,$(CROSS_ALL))
 
 crossings:
@@ -64,7 +64,7 @@ ifneq ($(filter crossing-runs,$(MAKECMDGOALS)),)
 crossing-runs: $(CROSS_RUNS)
 endif
 
-# Keep the run going past a failed bench, so the record shows every failure.
+# Go on past a failed bench. The record must show every failure.
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	@set -- $(subst /, ,$*); mode=$${2#mode_}; \
@@ -79,9 +79,6 @@ build/crossings/%.log:
 # Narrow it while working, e.g. make mc MC_CORNERS=ss_hot MC_SAMPLES=2
 MC_CORNERS ?= ss_hot ss_cold
 MC_SAMPLES ?= 20
-comma := ,
-empty :=
-space := $(empty) $(empty)
 
 mc:
 	rm -rf build/mc
@@ -89,10 +86,19 @@ mc:
 	$(PYTHON) scripts/corner_report.py plan --target "make mc" --config signoff/okalo.toml \
 		--corners "$(MC_CORNERS)" --modes 0 --benches startup --samples $(MC_SAMPLES) \
 		> build/mc/plan.txt
-	{ signoff sim signoff/okalo.toml startup --corner $(subst $(space),$(comma),$(strip $(MC_CORNERS))) \
-		--at mode=0 --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc/startup 2>&1; \
-		echo "signoff sim exit status $$?"; } | tee build/mc/startup.log
+	$(MAKE) -j $(words $(MC_CORNERS)) $(foreach corner,$(MC_CORNERS),build/mc/$(corner).log)
 	$(PYTHON) scripts/corner_report.py mc build/mc --output doc/mc.md
+
+# Run each corner into its own folder, since signoff judges a row over every
+# corner of one run. The corners share the JOBS cores.
+build/mc/%.log:
+	@echo "mc: starting startup at $*, $(MC_SAMPLES) samples"
+	@signoff sim signoff/okalo.toml startup --corner $* --at mode=0 --samples $(MC_SAMPLES) \
+		-j $$(( $(JOBS) / $(words $(MC_CORNERS)) > 0 ? $(JOBS) / $(words $(MC_CORNERS)) : 1 )) \
+		--out build/mc/$* > $@.part 2>&1; \
+	status=$$?; echo "signoff sim exit status $$status" >> $@.part; \
+	mv $@.part $@; \
+	echo "mc: finished startup at $*, $(MC_SAMPLES) samples (exit status $$status)"
 
 clean:
 	rm -rf build

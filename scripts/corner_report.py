@@ -73,14 +73,14 @@ class Row:
             text = "no bound"
         return f"{text} {self.unit}".rstrip()
 
-    def scope(self, corner=None, mode=None):
-        """Name the row's kind and the corners or modes it is set for, where these differ from the run's."""
+    def scope(self, corners, modes):
+        """Name the row's kind, and the corners or modes it is set for where these leave out some of those run."""
         words = ["locked" if self.locked else "design"]
         if self.pending:
             words.append("pending")
-        if self.corners is not None and (corner is None or corner not in self.corners):
+        if self.corners is not None and not set(corners) <= set(self.corners):
             words.append(f"set for {', '.join(self.corners)}")
-        if self.modes is not None and (mode is None or float(mode) not in self.modes):
+        if self.modes is not None and not {float(mode) for mode in modes} <= set(self.modes):
             words.append(f"set for mode {', '.join(f'{value:g}' for value in self.modes)}")
         return "; ".join(words)
 
@@ -497,7 +497,7 @@ def write_crossings(folder, root):
         chosen = worst(row, entries)
         value = f"{chosen['value']:g}" if chosen else "none"
         where = chosen["where"] if chosen else "no run printed it"
-        lines.append(f"| `{row.name}` | {row.scope()} | {row.limit()} | {value} | {cell(where)} | "
+        lines.append(f"| `{row.name}` | {row.scope(plan['corners'], plan['modes'])} | {row.limit()} | {value} | {cell(where)} | "
                      f"{', '.join(missed) or 'none'} |")
 
     # Runs that printed nothing
@@ -540,7 +540,7 @@ def write_crossings(folder, root):
                     if not judged:
                         lines.append(f"| `{run.bench}` | `{name}` | {value} | none | | |")
                     for row in judged:
-                        lines.append(f"| `{run.bench}` | `{name}` | {value} | `{row.name}` ({row.scope(corner, mode)}) "
+                        lines.append(f"| `{run.bench}` | `{name}` | {value} | `{row.name}` ({row.scope([corner], [mode])}) "
                                      f"| {row.limit()} | {cell(row_meets(run, row))} |")
     return "\n".join(lines) + "\n"
 
@@ -558,7 +558,7 @@ def write_mc(folder, root):
     runs = []
     for corner in plan["corners"]:
         print(f"corner_report: reading {bench} at {corner}", file=sys.stderr)
-        runs.append(read_run(corner, "0", bench, folder / bench, folder / f"{bench}.log", rows))
+        runs.append(read_run(corner, "0", bench, folder / corner, folder / f"{corner}.log", rows))
 
     lines, source = heading(plan, runs, "mc")
     lines += [
@@ -571,9 +571,8 @@ def write_mc(folder, root):
 
     # Spread and worst at each corner
     for run in runs:
-        names = list(dict.fromkeys(name for sample in run.samples for name, _ in sample.figures))
-        names = [row.measure for row in rows if row.measure in names] + \
-            [name for name in names if name not in {row.measure for row in rows}]
+        names = list(dict.fromkeys([row.measure for row in rows] +
+                                   [name for sample in run.samples for name, _ in sample.figures]))
         complete = [sample for sample in run.samples if not sample.reason and not sample.note]
         lines += [
             "",
@@ -590,7 +589,7 @@ def write_mc(folder, root):
             "| Figure | Samples | Mean | Sigma | Least | Greatest | Row | Limit | Worst | Meets |",
             "| --- | ---: | ---: | ---: | ---: | ---: | --- | --- | ---: | --- |",
         ]
-        for name in names + [row.measure for row in rows if row.measure not in names]:
+        for name in names:
             numbers = [float(value) for sample in run.samples for figure, value in sample.figures if figure == name]
             numbers = [value for value in numbers if math.isfinite(value)]
             spread = ["", "", "", ""]
@@ -604,7 +603,7 @@ def write_mc(folder, root):
                 chosen = worst(row, [entry for entry in run.values if entry["row"] == row.name])
                 value = f"{chosen['value']:g} ({cell(chosen['where'])})" if chosen else "none"
                 lines.append(f"| `{name}` | {len(numbers)} | " + " | ".join(spread) +
-                             f" | `{row.name}` ({row.scope(run.corner, '0')}) | {row.limit()} | {value} | "
+                             f" | `{row.name}` ({row.scope([run.corner], ['0'])}) | {row.limit()} | {value} | "
                              f"{cell(row_meets(run, row))} |")
 
         # Every sample
@@ -681,7 +680,7 @@ def main(argv=None):
         print(f"corner_report: {error}", file=sys.stderr)
         return 1
 
-    # Write the whole document only once it is complete, so a failure leaves the last one in place.
+    # Write the document only when it is complete, to leave the previous one in place on a failure
     if getattr(args, "output", None):
         args.output.write_text(text)
         print(f"corner_report: wrote {args.output}", file=sys.stderr)
