@@ -76,7 +76,8 @@ build/crossings/%.log:
 
 # Start-up mismatch, outside CI
 # The start-up corners in low-power mode on 20 fixed-seed samples each.
-# Narrow it while working, e.g. make mc MC_CORNERS=ss_hot MC_SAMPLES=2
+# Narrow it while working, e.g. make mc MC_CORNERS=ss_hot MC_SAMPLES=2.
+# signoff takes no fewer than 2 samples.
 MC_CORNERS ?= ss_hot ss_cold
 MC_SAMPLES ?= 20
 
