@@ -8,10 +8,10 @@
 
 .control
 save i(vsup) v(xdut.tp) v(xdut.tn)
-tran 2p 40n 0 2p
+tran 2p 75n 0 2p
 
-* Average over the last 20 ns, about 49 cycles, once the amplitude has settled
-meas tran iavg avg i(vsup) from=20n to=40n
+* Average over the last 35 ns, about 85 cycles, once the amplitude has settled
+meas tran iavg avg i(vsup) from=40n to=75n
 let idd = -iavg*1e3
 echo "idd_ma = $&idd"
 

@@ -28,12 +28,12 @@ set wr_vecnames
 save v(outp) v(outn) v(divp) v(divn)
 
 * Oscillate at the middle code and tuning voltage
-tran 2p 45n 0 2p
+tran 2p 75n 0 2p
 let out_cm = (v(outp)+v(outn))/2
-meas tran latch_cm avg out_cm from=15n to=45n
+meas tran latch_cm avg out_cm from=40n to=75n
 echo "latch_cm_v = $&latch_cm"
-meas tran outp_low min v(outp) from=15n to=45n
-meas tran outn_low min v(outn) from=15n to=45n
+meas tran outp_low min v(outp) from=40n to=75n
+meas tran outn_low min v(outn) from=40n to=75n
 let sink_low = outp_low
 if outn_low < outp_low
   let sink_low = outn_low

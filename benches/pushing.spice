@@ -16,13 +16,13 @@ save v(xdut.tp) v(xdut.tn)
 * Run below and above the corner supply
 alterparam dvdd=-0.05
 reset
-tran 1p 40n 0 1p
+tran 1p 75n 0 1p
 linearize v(xdut.tp) v(xdut.tn)
 wrdata push_low.txt v(xdut.tp) v(xdut.tn)
 destroy all
 alterparam dvdd=0.05
 reset
-tran 1p 40n 0 1p
+tran 1p 75n 0 1p
 linearize v(xdut.tp) v(xdut.tn)
 wrdata push_high.txt v(xdut.tp) v(xdut.tn)
 

@@ -17,11 +17,10 @@ vfs fs_drv 0 dc 0 pwl(0 {fs_start*vdd} 10n {fs_start*vdd} 10.1n {vdd} 160n {vdd}
 rfs fs_drv fs 1k
 
 * Tank noise
-* A unit Gaussian sequence in 10 ps steps, offset by 2.5 ps so that its
-* steps never fall on an edge of en or fs, scaled to the differential
-* noise current that the noise analysis refers to the tank
-vrandom random 0 dc 0 trrandom(1 10p 2.5p 1 0)
-bnoise xdut.tp xdut.tn i={noise_scale}*v(random)
+* A Gaussian sequence in 10 ps steps, offset by 2.5 ps so that its steps
+* never fall on an edge of en or fs, scaled to the differential noise
+* current that the noise analysis refers to the tank
+irandom xdut.tp xdut.tn dc 0 trrandom(1 10p 2.5p {noise_scale} 0)
 inoise xdut.tp xdut.tn dc 0 ac 1
 
 .control

@@ -12,7 +12,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 2p 45n 0 2p
+tran 2p 75n 0 2p
 linearize v(outp) v(outn)
 wrdata swing_out.txt v(outp) v(outn)
 

@@ -11,6 +11,9 @@ from okalo.trim import CODES, TrimError, trim
 
 VTUNE_ENDS = (0.2, 1.4)
 DECK = "tuning.spice"
+
+# Read after the fast-settle hold of the running drive
+SKIP = 35e-9
 TABLE = "tuning_table.txt"
 
 
@@ -27,7 +30,7 @@ def write_deck(path, header, netlist, root):
 alterparam code = {code}
 alterparam vt = {vtune}
 reset
-tran 4p 25n 0 4p
+tran 4p 60n 0 4p
 linearize v(xdut.tp) v(xdut.tn)
 wrdata {record_name(code, vtune)} v(xdut.tp) v(xdut.tn)
 destroy all""")
@@ -61,7 +64,7 @@ def measure(folder):
             record = Path(folder) / record_name(code, vtune)
             time, signal = read_record(record)
             try:
-                ends.append(find_frequency(time, signal))
+                ends.append(find_frequency(time, signal, skip=SKIP))
             except RecordError as error:
                 raise RecordError(f"code {code} at vtune {vtune:g} V: {error}") from None
         ranges[code] = tuple(ends)
