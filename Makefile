@@ -4,13 +4,17 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit signoff main gmid sim cost clean
+.PHONY: test unit layout signoff main gmid sim cost clean
 
-# Unit tests, then every sign-off configuration
-test: unit signoff
+# Unit tests, the drawn core, then every sign-off configuration
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# The core's GDS, and its plot with PLOT=1
+layout:
+	$(PYTHON) layout/okalo_core.py $(if $(PLOT),--plot)
 
 signoff:
 	@for config in $(CONFIGS); do \

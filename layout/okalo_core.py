@@ -11,9 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Device sizes from netlist/okalo_core.spice
 NMOS_PAIR = dict(w=168, l=0.15, finger_w=7)
 PMOS_PAIR = dict(w=240, l=0.15, finger_w=5)
-TAIL = dict(w=864, l=0.5, finger_w=8)
+TAIL = dict(w=864, l=0.5, finger_w=16)
 BANK_SWITCH_W = [120, 240, 480]
-BANK_SWITCH_FINGER_W = 4
+BANK_SWITCH_FINGER_W = 8
 BANK_UNIT_CAP = 9.9
 BANK_PULL_R = dict(w=0.35, l=26)
 VARACTOR_CELLS = 18
@@ -39,9 +39,8 @@ SMALL_P_W = 1
 DRIVER_P2_W = 2
 INVERTER_N_W = 0.42
 
-# Serpentine segment length and the widest MIM side the deck accepts
+# Serpentine segment length
 SEGMENT_MAX = 40
-MIM_SIDE_MAX = 40
 
 # Layers (GDS number, datatype)
 LAYER = {
@@ -74,6 +73,29 @@ GRID = 0.005
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+class Mirror:
+    """Draws through another canvas with x negated, so one side's code draws both halves."""
+
+    def __init__(self, base):
+        self.base = base
+        self.cell = base.cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.base.rect(layer, -x1, y0, -x0, y1)
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        self.base.label(layer, text, -x, y)
+
+    def cuts(self, kind, x0, y0, x1, y1):
+        return self.base.cuts(kind, -x1, y0, -x0, y1)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        return self.base.via(lower, upper, -x1, y0, -x0, y1)
 
 
 class Canvas:
@@ -300,3 +322,382 @@ def mim(canvas, x0, y0, w, l):
     top = canvas.rect("m4", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
     canvas.cuts("via3", x0 + 0.35, y0 + 0.35, x0 + w - 0.35, y0 + l - 0.35)
     return {"top": top, "bottom": bottom, "box": (x0, y0, x0 + w, y0 + l)}
+
+
+def inverter(canvas, x, y, wn, wp, nspan=1.0, pspan=2.0):
+    """A single-finger inverter between a vss tap rail below and a vdd tap rail above.
+
+    Cells 1.6 um wide abut and share rails and well. Returns the input and
+    output met1 pins and the rails.
+    """
+    width = 1.6
+    yn0 = y + 0.74
+    yn1 = yn0 + wn
+    yp0 = yn0 + nspan + 1.0
+    yp1 = yp0 + wp
+    rail = yp0 + pspan + 0.4
+    dx0, dx1 = x + 0.3, x + 1.17
+    gate0 = dx0 + 0.36
+
+    # Tap rails
+    for kind, ty in (("psdm", y), ("nsdm", rail)):
+        canvas.rect("tap", x, ty, x + width, ty + 0.34)
+        canvas.rect(kind, x - 0.125, ty - 0.125, x + width + 0.125, ty + 0.465)
+        canvas.rect("li", x, ty, x + width, ty + 0.34)
+        canvas.rect("m1", x, ty - 0.05, x + width, ty + 0.39)
+        licon_grid(canvas, x + 0.12, ty + 0.12, x + width - 0.12, ty + 0.22)
+        canvas.cuts("mcon", x + 0.06, ty + 0.06, x + width - 0.06, ty + 0.28)
+    canvas.rect("nwell", x - 0.2, yp0 - 0.18, x + width + 0.2, rail + 0.34 + 0.18)
+
+    # Devices
+    for kind, d0, d1 in (("nsdm", yn0, yn1), ("psdm", yp0, yp1)):
+        canvas.rect("diff", dx0, d0, dx1, d1)
+        canvas.rect(kind, dx0 - 0.125, d0 - 0.125, dx1 + 0.125, d1 + 0.125)
+        for xc in (dx0 + 0.18, dx1 - 0.18):
+            count = max(1, int((d1 - d0 - 0.29) / 0.34) + 1)
+            span = (count - 1) * 0.34 + 0.17
+            base = (d0 + d1) / 2 - span / 2
+            for j in range(count):
+                canvas.rect("licon", xc - 0.085, base + j * 0.34, xc + 0.085, base + j * 0.34 + 0.17)
+    canvas.rect("poly", gate0, yn0 - 0.13, gate0 + 0.15, yp1 + 0.13)
+
+    # Input pad in the gap
+    pad0 = yn0 + nspan + 0.335
+    canvas.rect("poly", gate0, pad0, gate0 + 0.44, pad0 + 0.33)
+    canvas.rect("licon", gate0 + 0.19, pad0 + 0.08, gate0 + 0.36, pad0 + 0.25)
+    canvas.rect("npc", gate0 - 0.02, pad0 - 0.1, gate0 + 0.56, pad0 + 0.43)
+    canvas.rect("li", gate0 + 0.19, pad0, gate0 + 0.36, pad0 + 0.33)
+    canvas.rect("mcon", gate0 + 0.19, pad0 + 0.08, gate0 + 0.36, pad0 + 0.25)
+    pin_in = canvas.rect("m1", gate0 + 0.13, pad0 - 0.03, gate0 + 0.42, pad0 + 0.36)
+
+    # Output and rail straps
+    left, right = dx0 + 0.18, dx1 - 0.18
+    canvas.rect("li", left - 0.085, yn0, left + 0.085, yp1)
+    canvas.rect("li", right - 0.085, y + 0.2, right + 0.085, yn1)
+    canvas.rect("li", right - 0.085, yp0, right + 0.085, rail + 0.2)
+    canvas.rect("mcon", left - 0.085, pad0 + 0.08, left + 0.085, pad0 + 0.25)
+    pin_out = canvas.rect("m1", left - 0.145, pad0 - 0.03, left + 0.145, pad0 + 0.36)
+    return {"in": pin_in, "out": pin_out, "vss": (x, y - 0.05, x + width, y + 0.39),
+            "vdd": (x, rail - 0.05, x + width, rail + 0.39), "top": rail + 0.52, "width": width}
+
+
+def pad(canvas, lower, upper, x, y, size=1.0):
+    """A square via stack centred on a point."""
+    half = size / 2
+    canvas.via(lower, upper, x - half, y - half, x + half, y + half)
+    return (x - half, y - half, x + half, y + half)
+
+
+def hline(canvas, layer, x0, x1, y, width):
+    return canvas.rect(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(canvas, layer, x, y0, y1, width):
+    return canvas.rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+class Tally:
+    """Series resistance of the tank branches, from sheet squares and cut counts."""
+
+    def __init__(self):
+        self.branches = {}
+
+    def wire(self, branch, layer, length, width):
+        self.branches.setdefault(branch, 0.0)
+        self.branches[branch] += SHEET[layer] * length / width
+
+    def cuts(self, branch, kind, count):
+        self.branches.setdefault(branch, 0.0)
+        self.branches[branch] += CUT_R[kind] / max(count, 1)
+
+
+def pair_row(nf, bulk, a_drain, b_drain):
+    """Columns and gates of an ABBA row of two-finger units with shorted dummies at both ends."""
+    columns, gates = [bulk, bulk], ["dummy"]
+    for unit in range(2 * nf // 2):
+        side = "ABBA"[unit % 4]
+        columns += [a_drain if side == "A" else b_drain, bulk]
+        gates += [side, side]
+    columns.append(bulk)
+    gates.append("dummy")
+    return columns, gates
+
+
+def ring_around(canvas, device, kind, margin_x=0.6, margin_y=0.35):
+    x0, y0, x1, y1 = device["box"]
+    low, high = y0 - 0.67 - margin_y, y1 + 0.67 + margin_y
+    return tap_ring(canvas, x0 - margin_x, low, x1 + margin_x, high, kind)
+
+
+def tank_cap(canvas, x0, y0, w, l, band):
+    """A MIM whose top plate joins a met5 band through a via4 array."""
+    cap = mim(canvas, x0, y0, w, l)
+    tx0, ty0, tx1, ty1 = cap["top"]
+    count = canvas.cuts("via4", max(tx0, band[0]) + 0.31, ty0 + 0.31, min(tx1, band[1]) - 0.31, ty1 - 0.31)
+    cap["via4"] = count
+    return cap
+
+
+def build(tally):
+    lib = gdstk.Library("okalo", unit=1e-6, precision=5e-9)
+    cell = lib.new_cell("okalo_core")
+    c = Canvas(cell)
+    sides = ((Mirror(c), "p"), (c, "n"))
+    bus = {}
+    taps = []
+
+    def track(net, y, x_far):
+        """A met3 lane track from the left bus line of a net to x_far."""
+        taps.append((net, y))
+        hline(c, "m3", bus[net] - 0.4, x_far, y, 0.5)
+        pad(c, "m3", "m4", bus[net], y, 0.8)
+
+    def drop(canvas, x, y_track, y_pin, pin_layer="m1"):
+        """An m2 riser from a lane track to a pin above or below it."""
+        vline(canvas, "m2", x, min(y_track, y_pin) - 0.25, max(y_track, y_pin) + 0.25, 0.5)
+        pad(canvas, "m2", "m3", x, y_track, 0.5)
+        if pin_layer == "m1":
+            canvas.cuts("via1", x - 0.16, y_pin - 0.075, x + 0.16, y_pin + 0.075)
+
+    nets_on_bus = ["fs", "vbp", "n0", "g0", "n1", "g1", "n2", "g2"]
+    left = -125.0
+    for i, net in enumerate(nets_on_bus):
+        bus[net] = left + 1.0 + 1.6 * i
+
+    # Logic row: bit drivers and the fast-settle inverter
+    x = -14.0
+    cells = []
+    for bit in range(3):
+        cells.append((f"d{bit}a", INVERTER_N_W, SMALL_P_W, f"b{bit}", f"n{bit}"))
+        cells.append((f"d{bit}b", SMALL_N_W, DRIVER_P2_W, f"n{bit}", f"g{bit}"))
+    cells.append(("fsinv", INVERTER_N_W, SMALL_P_W, "fs", "fs_b"))
+    pins = []
+    for name, wn, wp, net_in, net_out in cells:
+        inv = inverter(c, x, 1.0, wn, wp)
+        pins.append((inv, net_in, net_out))
+        x += inv["width"]
+    logic_top = pins[0][0]["top"]
+    lane = logic_top + 1.5
+    order = ["n0", "g0", "n1", "g1", "n2", "g2", "fs", "fs_b"]
+    rows = {net: lane + 1.0 * i for i, net in enumerate(order)}
+    ends = {}
+    for inv, net_in, net_out in pins:
+        for key, net in (("in", net_in), ("out", net_out)):
+            px, py = centre(inv[key])
+            if net.startswith("b"):
+                vline(c, "m2", px, py - 0.25, lane + 9.5, 0.5)
+                c.cuts("via1", px - 0.075, py - 0.16, px + 0.075, py + 0.16)
+                c.label("m2", net, px, lane + 9.0)
+                continue
+            vline(c, "m2", px, py - 0.25, rows[net] + 0.25, 0.4)
+            c.cuts("via1", px - 0.075, py - 0.16, px + 0.075, py + 0.16)
+            pad(c, "m2", "m3", px, rows[net], 0.5)
+            ends[net] = max(ends.get(net, px), px)
+    vdd_rail, vss_rail = pins[0][0]["vdd"], pins[0][0]["vss"]
+    c.rect("m1", vdd_rail[0] - 2.0, vdd_rail[1], x, vdd_rail[3])
+    c.label("m1", "vss", vss_rail[0] + 0.3, (vss_rail[1] + vss_rail[3]) / 2)
+
+    # Fast-settle switch and its dummies, NMOS then PMOS
+    fx = x + 2.5
+    fy = 1.5
+    cols = ["gate", "pbias", "gate", "gate"]
+    nsw = mos(c, fx, fy, SWITCH_W / 2, 0.15, cols, ["fs", "fs", "fs_b"], "n", top=["fs"], bottom=["fs_b"])
+    nring = ring_around(c, nsw, "p")
+    px0 = nring[2] + 2.0
+    psw = mos(c, px0, fy, SWITCH_W / 2, 0.15, cols, ["fs_b", "fs_b", "fs"], "p", top=["fs_b"], bottom=["fs"])
+    pring = ring_around(c, psw, "n")
+    c.rect("nwell", pring[0] - 0.2, pring[1] - 0.2, pring[2] + 0.2, pring[3] + 0.2)
+    for net, (a, b) in {"pbias": (0.3, 1.7), "gate": (2.3, 3.7)}.items():
+        stripe(c, nsw, net, fy + a, fy + b, extend=(0, px0 - nsw["box"][2]))
+        stripe(c, psw, net, fy + a, fy + b, extend=(0, 2.0 if net == "gate" else 0))
+    c.label("m2", "pbias", px0 - 1.0, fy + 1.0)
+    for dev, top_net, bottom_net, side in ((nsw, "fs", "fs_b", -1), (psw, "fs_b", "fs", 1)):
+        tb, bb = dev["bars"][top_net], dev["bars"][bottom_net]
+        tx = (tb[0] + tb[2]) / 2
+        c.cuts("via1", tx - 0.16, tb[1] + 0.07, tx + 0.16, tb[3] - 0.07)
+        vline(c, "m2", tx, tb[1], rows[top_net] + 0.25, 0.5)
+        pad(c, "m2", "m3", tx, rows[top_net], 0.5)
+        ends[top_net] = max(ends.get(top_net, tx), tx)
+        edge = dev["box"][0] - 1.6 if side < 0 else dev["box"][2] + 1.6
+        c.rect("m2", min(bb[0], edge - 0.25), bb[1], max(bb[2], edge + 0.25), bb[3])
+        c.cuts("via1", bb[0] + 0.085, bb[1] + 0.07, bb[2] - 0.085, bb[3] - 0.07)
+        vline(c, "m2", edge, bb[1], rows[bottom_net] + 0.25, 0.5)
+        pad(c, "m2", "m3", edge, rows[bottom_net], 0.5)
+        ends[bottom_net] = max(ends.get(bottom_net, edge), edge)
+    c.via("m1", "m2", pring[2] - 0.34, fy + 0.3, pring[2], fy + 1.7) if False else None
+    # Tie the PMOS switch ring to vdd and the NMOS ring to vss
+    vdd_y = vdd_rail[3] + 0.0
+    c.rect("m1", vdd_rail[2] - 0.1, vdd_rail[1], pring[0] + 0.34, vdd_rail[3])
+    for net in order:
+        if net in ("fs_b",):
+            hline(c, "m3", min(p for p in [ends[net]] ) - 14, ends[net] + 0.25, rows[net], 0.5)
+        elif net in ends:
+            track(net, rows[net], ends[net] + 0.25)
+    y = rows["fs_b"] + 4.0
+
+    # Tank slices, each with its tp half on the left and tn half on the right
+    band = (1.0, 118.0)
+    tank_bottom = y
+
+    # Bank slices, bit 2 at the bottom
+    for bit in (2, 1, 0):
+        units = 2 ** bit
+        fingers = round(BANK_SWITCH_W[bit] / BANK_SWITCH_FINGER_W)
+        fw = BANK_SWITCH_FINGER_W
+        columns = [("s%dp" if i % 2 == 0 else "s%dn") % bit for i in range(fingers + 1)]
+        width = fingers * 0.51 + 0.36
+        sw = mos(c, -width / 2, y + 3.0, fw, 0.15, columns, [f"g{bit}"] * fingers, "n", lvt=True, bottom=[f"g{bit}"])
+        ring = ring_around(c, sw, "p")
+        sy0 = y + 3.0
+        half = fw / 2
+        for net, (a, b), reach in ((f"s{bit}p", (0.3, half - 0.2), -1), (f"s{bit}n", (half + 0.2, fw - 0.3), 1)):
+            ext = 4.0
+            stripe(c, sw, net, sy0 + a, sy0 + b, extend=(ext if reach < 0 else 0, ext if reach > 0 else 0))
+            x_end = -width / 2 - ext if reach < 0 else width / 2 + ext
+            c.via("m2", "m3", min(x_end, x_end - 2 * reach) if reach < 0 else x_end - 2.0, sy0 + a, x_end if reach < 0 else x_end, sy0 + b) if False else None
+            c.via("m2", "m3", x_end - 2.0 if reach > 0 else x_end, sy0 + a, x_end if reach > 0 else x_end + 2.0, sy0 + b)
+        bar = sw["bars"][f"g{bit}"]
+        bx = (bar[0] + bar[2]) / 2
+        c.cuts("via1", bx - 0.16, bar[1] + 0.07, bx + 0.16, bar[3] - 0.07)
+        gate_y = y + 0.8
+        vline(c, "m2", bx, gate_y - 0.25, bar[3], 0.5)
+        pad(c, "m2", "m3", bx, gate_y, 0.5)
+        track(f"g{bit}", gate_y, bx + 0.25)
+        height = ring[3] - y + 1.0
+
+        # Capacitors beside the switch, with their bottom plates joined to the stripes
+        pitch = BANK_UNIT_CAP + 2.0
+        columns_of_caps = min(units, 2)
+        rows_of_caps = math.ceil(units / columns_of_caps)
+        cap_x = width / 2 + 8.0
+        cap_y = y + 3.0
+        for canvas, side in sides:
+            caps = []
+            for k in range(units):
+                cx = cap_x + (k % columns_of_caps) * pitch
+                cy = cap_y + (k // columns_of_caps) * pitch
+                caps.append(tank_cap(canvas, cx, cy, BANK_UNIT_CAP, BANK_UNIT_CAP, band))
+            plate_x0 = cap_x - 0.2
+            canvas.rect("m3", width / 2 + 2.0, sy0 + (half + 0.2 if side == "n" else 0.3), plate_x0 + 0.5,
+                        sy0 + (fw - 0.3 if side == "n" else half - 0.2)) if False else None
+            stripe_box = (sy0 + half + 0.2, sy0 + fw - 0.3) if side == "n" else (sy0 + 0.3, sy0 + half - 0.2)
+            canvas.rect("m3", width / 2 + 2.0, stripe_box[0], plate_x0 + 0.5, stripe_box[1])
+            for k in range(1, units):
+                a, b = caps[k - 1]["bottom"], caps[k]["bottom"]
+                if k % columns_of_caps:
+                    canvas.rect("m3", a[2] - 0.5, a[1] + 2.0, b[0] + 0.5, a[3] - 2.0)
+                else:
+                    first = caps[k - columns_of_caps]["bottom"]
+                    canvas.rect("m3", first[0] + 2.0, first[3] - 0.5, first[2] - 2.0, b[1] + 0.5)
+            tally.wire(f"bank{bit}", "m3", 2 * (cap_x - width / 2 - 2.0), stripe_box[1] - stripe_box[0])
+            tally.wire(f"bank{bit}", "m2", 2 * width / 3, stripe_box[1] - stripe_box[0])
+            height = max(height, rows_of_caps * pitch + 4.0)
+
+            # Pull resistor from the bottom plate to the driver's return
+            res = resistor(canvas, cap_x + columns_of_caps * pitch + 1.0, y + 2.5, BANK_PULL_R["w"], BANK_PULL_R["l"], segment=14)
+            top_head = res["b"] if res["b"][1] > res["a"][1] else res["a"]
+            low_head = res["a"] if top_head is res["b"] else res["b"]
+            hx, hy = centre(top_head)
+            canvas.via("m1", "m3", top_head[0] - 0.3, top_head[1], top_head[2] + 0.3, top_head[3])
+            last = caps[min(columns_of_caps, units) - 1]["bottom"]
+            canvas.rect("m3", last[2] - 0.5, hy - 0.5, top_head[2] + 0.3, hy + 0.5)
+            lx, ly = centre(low_head)
+            drop(canvas, lx, y + 0.8 + 1.0, ly) if False else None
+            vline(canvas, "m2", lx, y + 1.55, ly + 0.3, 0.5)
+            canvas.cuts("via1", lx - 0.075, ly - 0.16, lx + 0.075, ly + 0.16)
+            pad(canvas, "m2", "m3", lx, y + 1.8, 0.5)
+            height = max(height, res["box"][3] - y + 1.0)
+        track(f"n{bit}", y + 1.8, cap_x + columns_of_caps * pitch + 2.0)
+        y += height + 2.0
+
+    # NMOS pair
+    nf = round(NMOS_PAIR["w"] / NMOS_PAIR["finger_w"])
+    columns, gates = pair_row(nf, "vss", "tp", "tn")
+    fw = NMOS_PAIR["finger_w"]
+    width = (len(gates)) * 0.51 + 0.36
+    gates = [{"A": "tn", "B": "tp", "dummy": "vss"}[g] for g in gates]
+    pair = mos(c, -width / 2, y + 2.0, fw, 0.15, columns, gates, "n", lvt=True, top=["tn"], bottom=["tp"], dummy_bulk="vss")
+    ring = ring_around(c, pair, "p")
+    py0 = y + 2.0
+    stripes = {"vss": (0.3, 1.9), "tp": (2.3, 4.5), "tn": (4.9, 6.7)}
+    for net, (a, b) in stripes.items():
+        extend = {"vss": (1.0, 1.0), "tp": (4.5, 0), "tn": (0, 4.5)}[net]
+        stripe(c, pair, net, py0 + a, py0 + b, extend=extend)
+    for sx in (ring[0], ring[2] - 0.34):
+        c.cuts("via1", sx + 0.085, py0 + 0.4, sx + 0.255, py0 + 1.8)
+    for net, sign, bar in (("tp", -1, pair["bars"]["tp"]), ("tn", 1, pair["bars"]["tn"])):
+        c.rect("m2", bar[0], bar[1], bar[2], bar[3])
+        c.cuts("via1", bar[0] + 0.085, bar[1] + 0.07, bar[2] - 0.085, bar[3] - 0.07)
+        x_stack = sign * (width / 2 + 3.5)
+        c.rect("m2", min(bar[0], bar[2], x_stack), bar[1], max(bar[0], bar[2], x_stack), bar[3]) if False else None
+        if sign < 0:
+            c.rect("m2", x_stack - 1.0, bar[1], bar[0], bar[3])
+        else:
+            c.rect("m2", bar[2], bar[1], x_stack + 1.0, bar[3])
+        a, b = stripes[net]
+        c.rect("m2", x_stack - 1.0, min(bar[1], py0 + a), x_stack + 1.0, max(bar[3], py0 + b))
+        c.via("m2", "m5", x_stack - 1.0, py0 + a, x_stack + 1.0, py0 + b)
+    tally.wire("pairs", "m2", width, 2.2)
+    y = ring[3] + 2.0
+
+    # Fixed capacitor across the tank
+    fix = mim(c, -FIXED_CAP / 2, y + 1.0, FIXED_CAP, FIXED_CAP)
+    c.cuts("via4", fix["top"][0] + 0.31, fix["top"][1] + 0.31, -band[0] - 0.31, fix["top"][3] - 0.31)
+    bx = FIXED_CAP / 2 + 0.2
+    c.rect("m3", bx - 0.2, y + 1.0, bx + 3.0, y + 1.0 + FIXED_CAP)
+    c.via("m3", "m5", bx + 0.8, y + 1.5, bx + 3.0, y + FIXED_CAP + 0.5)
+    y += FIXED_CAP + 3.0
+
+    # Tank bands and ports
+    for canvas, side in sides:
+        canvas.rect("m5", band[0], tank_bottom, band[1], y + 3.0)
+        canvas.label("m5", "t" + side, band[0] + 4.0, y + 2.0)
+    return lib, cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw okalo_core")
+    parser.add_argument("--plot", action="store_true", help="also write the PNG plot")
+    args = parser.parse_args()
+    tally = Tally()
+    lib, cell = build(tally)
+    out = ROOT / "build" / "layout"
+    out.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out / "okalo_core.gds")
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"okalo_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, area {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2 (budget 0.15)")
+
+    # Report the tank branches' series resistance against the budget
+    worst = max(tally.branches.values()) if tally.branches else 0.0
+    for branch, ohms in sorted(tally.branches.items()):
+        print(f"tank loop via {branch}: {ohms:.3f} Ohm")
+    print(f"tank loop series resistance: {worst:.3f} Ohm (budget 1.0)")
+
+    if args.plot:
+        plot(out / "okalo_core.gds", ROOT / "doc" / "okalo_core_layout.png")
+
+
+def plot(gds, png):
+    """Render the cell with KLayout's own layer colours."""
+    import subprocess
+    import os
+    script = f"""
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout({str(gds)!r}, 0)
+view.load_layer_props({str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp")!r})
+view.max_hier()
+view.zoom_fit()
+view.save_image({str(png)!r}, 900, 600)
+"""
+    subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", script], check=True)
+    print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    main()
