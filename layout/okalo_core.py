@@ -528,7 +528,6 @@ def build(tally):
         vline(c, "m2", edge, bb[1], rows[bottom_net] + 0.25, 0.5)
         pad(c, "m2", "m3", edge, rows[bottom_net], 0.5)
         ends[bottom_net] = max(ends.get(bottom_net, edge), edge)
-    c.via("m1", "m2", pring[2] - 0.34, fy + 0.3, pring[2], fy + 1.7) if False else None
     # Tie the PMOS switch ring to vdd and the NMOS ring to vss
     vdd_y = vdd_rail[3] + 0.0
     c.rect("m1", vdd_rail[2] - 0.1, vdd_rail[1], pring[0] + 0.34, vdd_rail[3])
@@ -558,7 +557,6 @@ def build(tally):
             ext = 4.0
             stripe(c, sw, net, sy0 + a, sy0 + b, extend=(ext if reach < 0 else 0, ext if reach > 0 else 0))
             x_end = -width / 2 - ext if reach < 0 else width / 2 + ext
-            c.via("m2", "m3", min(x_end, x_end - 2 * reach) if reach < 0 else x_end - 2.0, sy0 + a, x_end if reach < 0 else x_end, sy0 + b) if False else None
             c.via("m2", "m3", x_end - 2.0 if reach > 0 else x_end, sy0 + a, x_end if reach > 0 else x_end + 2.0, sy0 + b)
         bar = sw["bars"][f"g{bit}"]
         bx = (bar[0] + bar[2]) / 2
@@ -583,7 +581,6 @@ def build(tally):
                 caps.append(tank_cap(canvas, cx, cy, BANK_UNIT_CAP, BANK_UNIT_CAP, band))
             plate_x0 = cap_x - 0.2
             canvas.rect("m3", width / 2 + 2.0, sy0 + (half + 0.2 if side == "n" else 0.3), plate_x0 + 0.5,
-                        sy0 + (fw - 0.3 if side == "n" else half - 0.2)) if False else None
             stripe_box = (sy0 + half + 0.2, sy0 + fw - 0.3) if side == "n" else (sy0 + 0.3, sy0 + half - 0.2)
             canvas.rect("m3", width / 2 + 2.0, stripe_box[0], plate_x0 + 0.5, stripe_box[1])
             for k in range(1, units):
@@ -606,7 +603,6 @@ def build(tally):
             last = caps[min(columns_of_caps, units) - 1]["bottom"]
             canvas.rect("m3", last[2] - 0.5, hy - 0.5, top_head[2] + 0.3, hy + 0.5)
             lx, ly = centre(low_head)
-            drop(canvas, lx, y + 0.8 + 1.0, ly) if False else None
             vline(canvas, "m2", lx, y + 1.55, ly + 0.3, 0.5)
             canvas.cuts("via1", lx - 0.075, ly - 0.16, lx + 0.075, ly + 0.16)
             pad(canvas, "m2", "m3", lx, y + 1.8, 0.5)
@@ -633,7 +629,6 @@ def build(tally):
         c.rect("m2", bar[0], bar[1], bar[2], bar[3])
         c.cuts("via1", bar[0] + 0.085, bar[1] + 0.07, bar[2] - 0.085, bar[3] - 0.07)
         x_stack = sign * (width / 2 + 3.5)
-        c.rect("m2", min(bar[0], bar[2], x_stack), bar[1], max(bar[0], bar[2], x_stack), bar[3]) if False else None
         if sign < 0:
             c.rect("m2", x_stack - 1.0, bar[1], bar[0], bar[3])
         else:
