@@ -580,7 +580,6 @@ def build(tally):
                 cy = cap_y + (k // columns_of_caps) * pitch
                 caps.append(tank_cap(canvas, cx, cy, BANK_UNIT_CAP, BANK_UNIT_CAP, band))
             plate_x0 = cap_x - 0.2
-            canvas.rect("m3", width / 2 + 2.0, sy0 + (half + 0.2 if side == "n" else 0.3), plate_x0 + 0.5,
             stripe_box = (sy0 + half + 0.2, sy0 + fw - 0.3) if side == "n" else (sy0 + 0.3, sy0 + half - 0.2)
             canvas.rect("m3", width / 2 + 2.0, stripe_box[0], plate_x0 + 0.5, stripe_box[1])
             for k in range(1, units):
