@@ -251,7 +251,7 @@ def tap_ring(canvas, x0, y0, x1, y1, kind, width=0.34):
     implant = "psdm" if kind == "p" else "nsdm"
     sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
              (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
-    for box in sides:
+    for index, box in enumerate(sides):
         bx0, by0, bx1, by1 = box
         canvas.rect("tap", *box)
         canvas.rect(implant, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
@@ -259,7 +259,9 @@ def tap_ring(canvas, x0, y0, x1, y1, kind, width=0.34):
         canvas.rect("m1", *box)
         inner = (bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12)
         licon_grid(canvas, *inner)
-        canvas.cuts("mcon", bx0 + 0.06, by0 + 0.06, bx1 - 0.06, by1 - 0.06)
+        # Keep the side cuts clear of the corner cuts of the top and bottom arrays
+        end = 0.06 if index < 2 else 0.25
+        canvas.cuts("mcon", bx0 + 0.06, by0 + end, bx1 - 0.06, by1 - end)
     return (x0 - width, y0 - width, x1 + width, y1 + width)
 
 
@@ -274,12 +276,15 @@ def licon_grid(canvas, x0, y0, x1, y1):
             canvas.rect("licon", sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
 
-def resistor(canvas, x0, y0, w, l, segment=SEGMENT_MAX):
+def resistor(canvas, x0, y0, w, l, segment=SEGMENT_MAX, odd=True):
     """A res_high_po of width w and total body length l, as vertical segments in series.
 
     Returns the met1 heads of both ends and the outline.
     """
     count = max(1, math.ceil(l / segment - 1e-9))
+    # An odd count puts the two ends at opposite ends of the body
+    if odd and count % 2 == 0:
+        count += 1
     body = l / count
     head = 2.08
     pitch = w + 0.5 if w < 1 else w + 0.6
@@ -354,7 +359,7 @@ def inverter(canvas, x, y, wn, wp, nspan=1.0, pspan=2.0):
         canvas.rect("diff", dx0, d0, dx1, d1)
         canvas.rect(kind, dx0 - 0.125, d0 - 0.125, dx1 + 0.125, d1 + 0.125)
         for xc in (dx0 + 0.18, dx1 - 0.18):
-            count = max(1, int((d1 - d0 - 0.29) / 0.34) + 1)
+            count = max(1, int((d1 - d0 - 0.37) / 0.34) + 1)
             span = (count - 1) * 0.34 + 0.17
             base = (d0 + d1) / 2 - span / 2
             for j in range(count):
@@ -379,6 +384,13 @@ def inverter(canvas, x, y, wn, wp, nspan=1.0, pspan=2.0):
     pin_out = canvas.rect("m1", left - 0.145, pad0 - 0.03, left + 0.145, pad0 + 0.36)
     return {"in": pin_in, "out": pin_out, "vss": (x, y - 0.05, x + width, y + 0.39),
             "vdd": (x, rail - 0.05, x + width, rail + 0.39), "top": rail + 0.52, "width": width}
+
+
+def via2_pad(canvas, x, y):
+    """One via2 in a narrow landing, for risers on a tight pitch."""
+    canvas.rect("m2", x - 0.18, y - 0.25, x + 0.18, y + 0.25)
+    canvas.rect("m3", x - 0.18, y - 0.25, x + 0.18, y + 0.25)
+    canvas.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
 def pad(canvas, lower, upper, x, y, size=1.0):
@@ -489,13 +501,13 @@ def build(tally):
         for key, net in (("in", net_in), ("out", net_out)):
             px, py = centre(inv[key])
             if net.startswith("b"):
-                vline(c, "m2", px, py - 0.25, lane + 9.5, 0.5)
+                vline(c, "m2", px, py - 0.25, lane + 9.5, 0.26)
                 c.cuts("via1", px - 0.075, py - 0.16, px + 0.075, py + 0.16)
                 c.label("m2", net, px, lane + 9.0)
                 continue
-            vline(c, "m2", px, py - 0.25, rows[net] + 0.25, 0.4)
+            vline(c, "m2", px, py - 0.25, rows[net] + 0.25, 0.26)
             c.cuts("via1", px - 0.075, py - 0.16, px + 0.075, py + 0.16)
-            pad(c, "m2", "m3", px, rows[net], 0.5)
+            via2_pad(c, px, rows[net])
             ends[net] = max(ends.get(net, px), px)
     vdd_rail, vss_rail = pins[0][0]["vdd"], pins[0][0]["vss"]
     c.rect("m1", vdd_rail[0] - 2.0, vdd_rail[1], x, vdd_rail[3])
@@ -561,7 +573,7 @@ def build(tally):
         bar = sw["bars"][f"g{bit}"]
         bx = (bar[0] + bar[2]) / 2
         c.cuts("via1", bx - 0.16, bar[1] + 0.07, bx + 0.16, bar[3] - 0.07)
-        gate_y = y + 0.8
+        gate_y = y + 0.1
         vline(c, "m2", bx, gate_y - 0.25, bar[3], 0.5)
         pad(c, "m2", "m3", bx, gate_y, 0.5)
         track(f"g{bit}", gate_y, bx + 0.25)
@@ -594,19 +606,18 @@ def build(tally):
             height = max(height, rows_of_caps * pitch + 4.0)
 
             # Pull resistor from the bottom plate to the driver's return
-            res = resistor(canvas, cap_x + columns_of_caps * pitch + 1.0, y + 2.5, BANK_PULL_R["w"], BANK_PULL_R["l"], segment=14)
-            top_head = res["b"] if res["b"][1] > res["a"][1] else res["a"]
-            low_head = res["a"] if top_head is res["b"] else res["b"]
-            hx, hy = centre(top_head)
-            canvas.via("m1", "m3", top_head[0] - 0.3, top_head[1], top_head[2] + 0.3, top_head[3])
+            res = resistor(canvas, cap_x + columns_of_caps * pitch + 1.0, y + 2.8, BANK_PULL_R["w"], BANK_PULL_R["l"], segment=14)
+            plate_head, return_head = res["a"], res["b"]
+            hx, hy = centre(plate_head)
+            canvas.via("m1", "m3", plate_head[0] - 0.3, plate_head[1], plate_head[2] + 0.3, plate_head[3])
             last = caps[min(columns_of_caps, units) - 1]["bottom"]
-            canvas.rect("m3", last[2] - 0.5, hy - 0.5, top_head[2] + 0.3, hy + 0.5)
-            lx, ly = centre(low_head)
-            vline(canvas, "m2", lx, y + 1.55, ly + 0.3, 0.5)
+            canvas.rect("m3", last[2] - 0.5, hy - 0.5, plate_head[2] + 0.3, hy + 0.5)
+            lx, ly = centre(return_head)
+            vline(canvas, "m2", lx, y + 1.05, ly + 0.3, 0.5)
             canvas.cuts("via1", lx - 0.075, ly - 0.16, lx + 0.075, ly + 0.16)
-            pad(canvas, "m2", "m3", lx, y + 1.8, 0.5)
+            pad(canvas, "m2", "m3", lx, y + 1.3, 0.5)
             height = max(height, res["box"][3] - y + 1.0)
-        track(f"n{bit}", y + 1.8, cap_x + columns_of_caps * pitch + 2.0)
+        track(f"n{bit}", y + 1.3, cap_x + columns_of_caps * pitch + 3.2)
         y += height + 2.0
 
     # NMOS pair
@@ -640,7 +651,10 @@ def build(tally):
 
     # Fixed capacitor across the tank
     fix = mim(c, -FIXED_CAP / 2, y + 1.0, FIXED_CAP, FIXED_CAP)
-    c.cuts("via4", fix["top"][0] + 0.31, fix["top"][1] + 0.31, -band[0] - 0.31, fix["top"][3] - 0.31)
+    # Land the top plate on the band beside the capacitor, because Magic rejects via4 over a via3 array this narrow
+    reach = fix["top"][0] - 4.2
+    c.rect("m4", reach, fix["top"][1], fix["top"][0], fix["top"][3])
+    c.cuts("via4", reach + 0.31, fix["top"][1] + 0.31, fix["top"][0] - 0.5, fix["top"][3] - 0.31)
     bx = FIXED_CAP / 2 + 0.2
     c.rect("m3", bx - 0.2, y + 1.0, bx + 3.0, y + 1.0 + FIXED_CAP)
     c.via("m3", "m5", bx + 0.8, y + 1.5, bx + 3.0, y + FIXED_CAP + 0.5)
