@@ -19,6 +19,8 @@ BANK_PULL_R = dict(w=0.35, l=26)
 VARACTOR_CELLS = 18
 VARACTOR_FINGERS = 40
 VARACTOR_FINGER_W = 1
+VARACTOR_ROWS = 2
+VARACTOR_DRAWN_FINGER_W = 6
 COUPLING_CAP = 37
 VARACTOR_COUPLING_CAP = 35.2
 FIXED_CAP = 7
@@ -454,6 +456,90 @@ def tank_cap(canvas, x0, y0, w, l, band):
     return cap
 
 
+def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
+    """Series resistor to a tap, the tap capacitor, the fast-settle switch and the bias resistor of one gate.
+
+    plate is the coupling capacitor's bottom plate (the gate). bias_from is
+    "gate" when the bias resistor hangs on the gate and the switch returns to
+    the bias lane, or "tap" when both return to vss. Returns the outline.
+    """
+    bias = resistor(canvas, xs, ys, bias_r["w"], bias_r["l"])
+    bias_top = bias["b"][3]
+    xr = bias["b"][2] + 2.0
+    if bias_from == "gate":
+        ry = ys
+    else:
+        count = max(1, math.ceil(series_r["l"] / SEGMENT_MAX - 1e-9))
+        ry = bias_top + 0.03 - (series_r["l"] / count + 2 * 2.08)
+    series = resistor(canvas, xr, ry, series_r["w"], series_r["l"])
+
+    # Gate strap from the plate to the resistor heads
+    gate_heads = [series["a"]] + ([bias["a"]] if bias_from == "gate" else [])
+    for head in gate_heads:
+        canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
+    gy = centre(series["a"])[1]
+    canvas.rect("m3", plate[2] - 0.5, gy - 0.5, series["a"][2] + 0.3, gy + 0.5)
+
+    # Switch beside the series resistor, drain level with the tap head
+    tx, ty = centre(series["b"])
+    xf = xr + series_r["w"] + 3.0
+    yf = ty - 0.5
+    switch = mos(canvas, xf, yf, SMALL_N_W, 0.15, ["tap", "source"], ["fs"], "n", top=["fs"])
+    ring = ring_around(canvas, switch, "p")
+
+    # Tap line from the heads to the drain
+    drain, source = switch["strips"]
+    start = centre(bias["b"])[0] if bias_from == "tap" else tx
+    canvas.rect("m2", start - 0.25, ty - 0.25, drain[2], ty + 0.25)
+    for head in [series["b"]] + ([bias["b"]] if bias_from == "tap" else []):
+        hx = centre(head)[0]
+        canvas.cuts("via1", hx - 0.075, ty - 0.075, hx + 0.075, ty + 0.075)
+    canvas.cuts("via1", drain[0] + 0.07, ty - 0.075, drain[2] - 0.07, ty + 0.075)
+
+    # Tap capacitor above, its top plate fed by a met4 riser
+    yc = max(bias_top, ring[3]) + 2.5
+    xc = max(xs, tx - tap_cap / 2)
+    cap = mim(canvas, xc, yc, tap_cap, tap_cap)
+    canvas.via("m2", "m4", tx - 0.45, ty - 0.5, tx + 0.45, ty + 0.5)
+    vline(canvas, "m4", tx, ty - 0.5, cap["top"][1] + 1.0, 0.9)
+
+    # Switch gate to the fs lane
+    bar = switch["bars"]["fs"]
+    fx = ring[2] + 0.8
+    canvas.cuts("via1", bar[0] + 0.07, bar[1] + 0.07, bar[2] - 0.07, bar[3] - 0.07)
+    canvas.rect("m1", bar[0] - 0.1, bar[1], bar[2] + 0.1, bar[3])
+    canvas.rect("m2", bar[0] - 0.1, bar[1], fx + 0.25, bar[3])
+    vline(canvas, "m2", fx, lanes["fs"] - 0.25, bar[3], 0.5)
+    pad(canvas, "m2", "m3", fx, lanes["fs"], 0.5)
+
+    # Bias returns
+    if bias_from == "gate":
+        bx, by = centre(bias["b"])
+        vline(canvas, "m2", bx, lanes["vbp"] - 0.25, by + 0.3, 0.5)
+        canvas.cuts("via1", bx - 0.075, by - 0.16, bx + 0.075, by + 0.16)
+        pad(canvas, "m2", "m3", bx, lanes["vbp"], 0.5)
+        sx = (source[0] + source[2]) / 2
+        vline(canvas, "m2", sx, lanes["vbp"] - 0.25, ty + 0.2, 0.26)
+        canvas.cuts("via1", sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
+        via2_pad(canvas, sx, lanes["vbp"])
+    else:
+        canvas.rect("m1", source[0], yf + 0.3, ring[2], yf + 0.7)
+
+    # Ground: the tap capacitor's plate runs down its right edge to the vss lane
+    vx = cap["bottom"][2]
+    canvas.rect("m3", vx - 0.6, lanes["vss"] - 0.25, vx, cap["bottom"][1] + 1.0)
+    rx = (ring[0] + ring[2]) / 2
+    canvas.rect("m1", rx - 0.5, ring[3] - 0.34, rx + 0.5, ring[3] + 0.6)
+    canvas.via("m1", "m3", rx - 0.5, ring[3] - 0.34, rx + 0.5, ring[3] + 0.6)
+    canvas.rect("m3", rx - 0.5, ring[3] - 0.3, vx, ring[3] + 0.5)
+    if bias_from == "tap":
+        head = bias["a"]
+        hy = centre(head)[1]
+        canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
+        canvas.rect("m3", head[0] - 0.3, hy - 0.5, vx, hy + 0.5)
+    return (xs, min(ys, lanes["fs"] - 0.5), cap["bottom"][2], cap["bottom"][3]), series, bias
+
+
 def build(tally):
     lib = gdstk.Library("okalo", unit=1e-6, precision=5e-9)
     cell = lib.new_cell("okalo_core")
@@ -475,8 +561,8 @@ def build(tally):
         if pin_layer == "m1":
             canvas.cuts("via1", x - 0.16, y_pin - 0.075, x + 0.16, y_pin + 0.075)
 
-    nets_on_bus = ["fs", "vbp", "n0", "g0", "n1", "g1", "n2", "g2"]
-    left = -125.0
+    nets_on_bus = ["fs", "vbp", "n0", "g0", "n1", "g1", "n2", "g2", "vss", "vtune", "top"]
+    left = -140.0
     for i, net in enumerate(nets_on_bus):
         bus[net] = left + 1.0 + 1.6 * i
 
@@ -551,7 +637,7 @@ def build(tally):
     y = rows["fs_b"] + 4.0
 
     # Tank slices, each with its tp half on the left and tn half on the right
-    band = (1.0, 118.0)
+    band = (1.0, 76.0)
     tank_bottom = y
 
     # Bank slices, bit 2 at the bottom
@@ -659,6 +745,119 @@ def build(tally):
     c.rect("m3", bx - 0.2, y + 1.0, bx + 3.0, y + 1.0 + FIXED_CAP)
     c.via("m3", "m5", bx + 0.8, y + 1.5, bx + 3.0, y + FIXED_CAP + 0.5)
     y += FIXED_CAP + 3.0
+
+    # Varactor halves in one well on vwell, with the tuning resistor between them on the axis
+    yv = y
+    lanes = {"fs": yv + 0.1, "vss": yv + 1.3, "vtune": yv + 2.5}
+    tune = resistor(c, -TUNING_R["w"] / 2, yv + 3.8, TUNING_R["w"], TUNING_R["l"])
+    fingers = round(VARACTOR_CELLS * VARACTOR_FINGERS * VARACTOR_FINGER_W / (VARACTOR_ROWS * VARACTOR_DRAWN_FINGER_W))
+    row_w = fingers * 0.51 + 0.36
+    vx0 = 3.2
+    ring_bottom = tune["box"][3] + 1.8
+    rows_y = [ring_bottom + 1.36 + i * (VARACTOR_DRAWN_FINGER_W + 1.5) for i in range(VARACTOR_ROWS)]
+    far = {}
+    for canvas, side in sides:
+        vg = "vg" + side
+        varactor_rows = []
+        for i, ry in enumerate(rows_y):
+            where = {"bottom": [vg]} if i % 2 == 0 else {"top": [vg]}
+            row = mos(canvas, vx0, ry, VARACTOR_DRAWN_FINGER_W, 0.15, ["vwell"] * (fingers + 1), [vg] * fingers, "p", **where)
+            varactor_rows.append(row)
+        box = (vx0, rows_y[0], vx0 + row_w, rows_y[-1] + VARACTOR_DRAWN_FINGER_W)
+        vring = ring_around(canvas, {"box": box}, "n")
+        for row, ry in zip(varactor_rows, rows_y):
+            stripe(canvas, row, "vwell", ry + 1.5, ry + VARACTOR_DRAWN_FINGER_W - 1.5, extend=(1.0, 1.0))
+            for sx in (vring[0], vring[2] - 0.34):
+                canvas.cuts("via1", sx + 0.085, ry + 1.6, sx + 0.255, ry + VARACTOR_DRAWN_FINGER_W - 1.6)
+        xg = vring[2] + 1.2
+        bars = [row["bars"][vg] for row in varactor_rows]
+        for bar in bars:
+            canvas.cuts("via1", bar[0] + 0.085, bar[1] + 0.07, bar[2] - 0.085, bar[3] - 0.07)
+            canvas.rect("m2", bar[0], bar[1], xg + 0.3, bar[3])
+        canvas.rect("m2", xg - 0.3, bars[0][1], xg + 0.3, bars[-1][3])
+        gy = (bars[0][3] + bars[-1][1]) / 2
+        canvas.via("m2", "m3", xg - 0.3, gy - 0.5, xg + 0.3, gy + 0.5)
+        canvas.label("m2", vg, xg, gy)
+
+        # Coupling capacitor and the gate's settle parts
+        cx0 = xg + 3.0
+        couple = tank_cap(canvas, cx0, yv + 4.5, VARACTOR_COUPLING_CAP, VARACTOR_COUPLING_CAP, band)
+        canvas.rect("m3", xg - 0.3, gy - 0.5, cx0, gy + 0.5)
+        outline, _, _ = settle(canvas, cx0 + VARACTOR_COUPLING_CAP + 2.5, yv + 5.0, couple["bottom"], lanes,
+                               VARACTOR_GATE_R, VARACTOR_BIAS_R, TAP_CAP, "tap")
+        far[side] = outline[2]
+        top_v = max(vring[3], couple["bottom"][3], outline[3])
+    c.rect("nwell", -vring[2] - 0.2, vring[1] - 0.2, vring[2] + 0.2, vring[3] + 0.2)
+
+    # Tuning resistor: vwell to both rings, vtune to its lane
+    head = tune["b"]
+    c.rect("m1", -0.5, head[1], 0.5, vring[1] + 0.34)
+    c.rect("m1", -vring[0] - 0.1, vring[1], vring[0] + 0.1, vring[1] + 0.34)
+    hx, hy = centre(tune["a"])
+    vline(c, "m2", hx, lanes["vtune"] - 0.25, hy + 0.3, 1.0)
+    c.cuts("via1", hx - 0.3, hy - 0.16, hx + 0.3, hy + 0.16)
+    pad(c, "m2", "m3", hx, lanes["vtune"], 0.5)
+    track("vtune", lanes["vtune"], hx + 0.25)
+    for net in ("fs", "vss"):
+        track(net, lanes[net], far["n"])
+    y = top_v + 3.0
+
+    # PMOS pair in its own well on top, gates on the coupling capacitors
+    yp = y
+    lanes = {"fs": yp + 0.1, "vbp": yp + 1.3, "top": yp + 2.5, "vss": yp + 3.7}
+    nf = round(PMOS_PAIR["w"] / PMOS_PAIR["finger_w"])
+    columns, gates = pair_row(nf, "top", "tp", "tn")
+    fw = PMOS_PAIR["finger_w"]
+    width = len(gates) * 0.51 + 0.36
+    gates = [{"A": "gp1", "B": "gp2", "dummy": "top"}[g] for g in gates]
+    py0 = yp + 7.0
+    ppair = mos(c, -width / 2, py0, fw, 0.15, columns, gates, "p", top=["gp1"], bottom=["gp2"], dummy_bulk="top")
+    ring = ring_around(c, ppair, "n")
+    c.rect("nwell", ring[0] - 0.2, ring[1] - 0.2, ring[2] + 0.2, ring[3] + 0.2)
+    stripes = {"top": (0.3, 1.3), "tp": (1.7, 3.1), "tn": (3.5, 4.7)}
+    for net, (a, b) in stripes.items():
+        extend = {"top": (1.0, 1.0), "tp": (4.5, 0), "tn": (0, 4.5)}[net]
+        stripe(c, ppair, net, py0 + a, py0 + b, extend=extend)
+    for sx in (ring[0], ring[2] - 0.34):
+        c.cuts("via1", sx + 0.085, py0 + 0.4, sx + 0.255, py0 + 1.2)
+    for net, sign in (("tp", -1), ("tn", 1)):
+        a, b = stripes[net]
+        x_stack = sign * (width / 2 + 3.5)
+        c.via("m2", "m5", x_stack - 1.0, py0 + a, x_stack + 1.0, py0 + b)
+    tally.wire("pairs", "m2", width / 3, stripes["tp"][1] - stripes["tp"][0])
+    tally.wire("pairs", "m2", width / 3, stripes["tn"][1] - stripes["tn"][0])
+
+    # Common node to its lane
+    tx = -width / 2 + 2.0
+    vline(c, "m2", tx, lanes["top"] - 0.25, ring[1] + 0.34, 0.5)
+    c.cuts("via1", tx - 0.16, ring[1] + 0.095, tx + 0.16, ring[1] + 0.245)
+    pad(c, "m2", "m3", tx, lanes["top"], 0.5)
+    track("top", lanes["top"], tx + 0.25)
+    c.label("m2", "top", tx, lanes["top"] + 1.5)
+
+    # Gate coupling and bias, gp1 on the tn side and gp2 on the tp side
+    xg = width / 2 + 6.5
+    for canvas, side in sides:
+        gate = "gp1" if side == "n" else "gp2"
+        bar = ppair["bars"][gate]
+        c.cuts("via1", bar[0] + 0.085, bar[1] + 0.07, bar[2] - 0.085, bar[3] - 0.07)
+        if side == "n":
+            c.rect("m2", bar[0], bar[1], xg + 0.3, bar[3])
+        else:
+            c.rect("m2", -xg - 0.3, bar[1], bar[2], bar[3])
+        gy = (bar[1] + bar[3]) / 2
+        canvas.via("m2", "m3", xg - 0.3, gy - 0.4, xg + 0.3, gy + 0.4)
+        canvas.label("m2", gate, xg, gy)
+        cx0 = xg + 3.0
+        couple = tank_cap(canvas, cx0, yp + 5.6, COUPLING_CAP, COUPLING_CAP, band)
+        canvas.rect("m3", xg - 0.3, gy - 0.4, cx0, gy + 0.4)
+        outline, _, _ = settle(canvas, cx0 + COUPLING_CAP + 2.5, yp + 6.0, couple["bottom"], lanes,
+                               SETTLE_R, GATE_BIAS_R, SETTLE_CAP, "gate")
+        far[side] = outline[2]
+        top_p = max(ring[3], couple["bottom"][3], outline[3])
+    for net in ("fs", "vbp", "vss"):
+        track(net, lanes[net], far["n"])
+    y = top_p + 2.0
 
     # Tank bands and ports
     for canvas, side in sides:
