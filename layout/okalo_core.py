@@ -451,7 +451,10 @@ def tank_cap(canvas, x0, y0, w, l, band):
     """A MIM whose top plate joins a met5 band through a via4 array."""
     cap = mim(canvas, x0, y0, w, l)
     tx0, ty0, tx1, ty1 = cap["top"]
-    count = canvas.cuts("via4", max(tx0, band[0]) + 0.31, ty0 + 0.31, min(tx1, band[1]) - 0.31, ty1 - 0.31)
+    # Keep the via4 array well inside the plate: Magic reads via4 over the via3 array as via4, and a plate
+    # covered edge to edge is left with no capacitor contact
+    inset = 1.4
+    count = canvas.cuts("via4", max(tx0, band[0]) + inset, ty0 + inset, min(tx1, band[1]) - inset, ty1 - inset)
     cap["via4"] = count
     return cap
 
@@ -597,7 +600,9 @@ def build(tally):
             ends[net] = max(ends.get(net, px), px)
     vdd_rail, vss_rail = pins[0][0]["vdd"], pins[0][0]["vss"]
     c.rect("m1", vdd_rail[0] - 2.0, vdd_rail[1], x, vdd_rail[3])
+    c.rect("m1", vss_rail[0] - 2.0, vss_rail[1], x, vss_rail[3])
     c.label("m1", "vss", vss_rail[0] + 0.3, (vss_rail[1] + vss_rail[3]) / 2)
+    c.label("m1", "vdd", vdd_rail[0] + 0.3, (vdd_rail[1] + vdd_rail[3]) / 2)
 
     # Fast-settle switch and its dummies, NMOS then PMOS
     fx = x + 2.5
@@ -611,7 +616,7 @@ def build(tally):
     c.rect("nwell", pring[0] - 0.2, pring[1] - 0.2, pring[2] + 0.2, pring[3] + 0.2)
     for net, (a, b) in {"pbias": (0.3, 1.7), "gate": (2.3, 3.7)}.items():
         stripe(c, nsw, net, fy + a, fy + b, extend=(0, px0 - nsw["box"][2]))
-        stripe(c, psw, net, fy + a, fy + b, extend=(0, 2.0 if net == "gate" else 0))
+        stripe(c, psw, net, fy + a, fy + b)
     c.label("m2", "pbias", px0 - 1.0, fy + 1.0)
     for dev, top_net, bottom_net, side in ((nsw, "fs", "fs_b", -1), (psw, "fs_b", "fs", 1)):
         tb, bb = dev["bars"][top_net], dev["bars"][bottom_net]
@@ -621,14 +626,75 @@ def build(tally):
         pad(c, "m2", "m3", tx, rows[top_net], 0.5)
         ends[top_net] = max(ends.get(top_net, tx), tx)
         edge = dev["box"][0] - 1.6 if side < 0 else dev["box"][2] + 1.6
-        c.rect("m2", min(bb[0], edge - 0.25), bb[1], max(bb[2], edge + 0.25), bb[3])
-        c.cuts("via1", bb[0] + 0.085, bb[1] + 0.07, bb[2] - 0.085, bb[3] - 0.07)
+        c.rect("m1", bb[0] - 0.1, bb[1], bb[2] + 0.1, bb[3])
+        c.rect("m2", min(bb[0] - 0.1, edge - 0.25), bb[1], max(bb[2] + 0.1, edge + 0.25), bb[3])
+        bx = (bb[0] + bb[2]) / 2
+        c.cuts("via1", bx - 0.075, bb[1] + 0.07, bx + 0.075, bb[3] - 0.07)
         vline(c, "m2", edge, bb[1], rows[bottom_net] + 0.25, 0.5)
         pad(c, "m2", "m3", edge, rows[bottom_net], 0.5)
         ends[bottom_net] = max(ends.get(bottom_net, edge), edge)
-    # Tie the PMOS switch ring to vdd and the NMOS ring to vss
-    vdd_y = vdd_rail[3] + 0.0
-    c.rect("m1", vdd_rail[2] - 0.1, vdd_rail[1], pring[0] + 0.34, vdd_rail[3])
+    # Tie the NMOS switch ring to the vss rail, and the PMOS one to the vdd rail over the NMOS ring
+    c.rect("m1", x - 0.1, vss_rail[1], nring[0] + 0.34, vss_rail[3])
+    vdd_y = (vdd_rail[1] + vdd_rail[3]) / 2
+    c.via("m1", "m3", vdd_rail[0] - 2.0, vdd_rail[1], vdd_rail[0] - 1.0, vdd_rail[3])
+    c.rect("m1", pring[0] - 0.5, vdd_rail[1], pring[0] + 0.34, vdd_rail[3])
+    c.via("m1", "m3", pring[0] - 0.5, vdd_rail[1], pring[0] + 0.34, vdd_rail[3])
+    hline(c, "m3", vdd_rail[0] - 2.0, pring[0] + 0.34, vdd_y, vdd_rail[3] - vdd_rail[1])
+    c.via("m1", "m3", vss_rail[0] - 2.0, vss_rail[1], vss_rail[0] - 1.0, vss_rail[3])
+    track("vss", (vss_rail[1] + vss_rail[3]) / 2, vss_rail[0] - 1.0)
+
+    # Tail source below the logic, vdd sources and top drains
+    nf = round(TAIL["w"] / TAIL["finger_w"])
+    width = nf * (TAIL["l"] + 0.36) + 0.36
+    ty0 = -19.0
+    tail = mos(c, -width / 2, ty0, TAIL["finger_w"], TAIL["l"], ["vdd" if i % 2 == 0 else "top" for i in range(nf + 1)],
+               ["gate"] * nf, "p", top=["gate"])
+    tring = ring_around(c, tail, "n")
+    c.rect("nwell", tring[0] - 0.2, tring[1] - 0.2, tring[2] + 0.2, tring[3] + 0.2)
+    half = TAIL["finger_w"] / 2
+    stripe(c, tail, "vdd", ty0 + 0.5, ty0 + half - 0.5, extend=(1.0, 1.0))
+    for sx in (tring[0], tring[2] - 0.34):
+        c.cuts("via1", sx + 0.085, ty0 + 0.6, sx + 0.255, ty0 + half - 0.6)
+    stripe(c, tail, "top", ty0 + half + 0.5, ty0 + TAIL["finger_w"] - 0.5)
+    top_y = ty0 + half * 1.5
+    tail_x0 = tail["box"][0]
+    c.via("m2", "m4", tail_x0, top_y - 2.0, tail_x0 + 2.0, top_y + 2.0)
+    track("top", top_y, tail_x0 + 1.0)
+
+    # Tail ring to the PMOS switch ring, both vdd
+    rx = pring[0] + 0.6
+    vline(c, "m2", rx, tring[3] - 0.34, pring[1] + 0.34, 0.5)
+    for ry in (tring[3] - 0.17, pring[1] + 0.17):
+        c.cuts("via1", rx - 0.16, ry - 0.075, rx + 0.16, ry + 0.075)
+
+    # Common-node and filter capacitors under the tail
+    cap_top = tring[1] - 3.0
+    ctop = mim(c, -TOP_CAP - 1.0, cap_top - TOP_CAP, TOP_CAP, TOP_CAP)
+    cfilt = mim(c, 1.0, cap_top - FILTER_CAP, FILTER_CAP, FILTER_CAP)
+    vline(c, "m4", tail_x0 + 1.0, ctop["top"][3] - 1.0, top_y, 2.0)
+    track("vss", ctop["bottom"][1] + TOP_CAP / 2, ctop["bottom"][0] + 1.0)
+    c.rect("m1", 14.0, tring[1] - 0.8, 16.0, tring[1] + 0.34)
+    c.via("m1", "m3", 14.0, tring[1] - 0.8, 16.0, tring[1] + 0.34)
+    c.rect("m3", 14.0, cfilt["bottom"][3] - 1.0, 16.0, tring[1])
+
+    # Gate: switch stripe, tail bar, filter capacitor and filter resistor
+    gx = psw["box"][2] - 0.4
+    gy = fy + 3.0
+    c.via("m2", "m4", gx - 0.35, gy - 0.5, gx + 0.35, gy + 0.5)
+    bar = tail["bars"]["gate"]
+    c.rect("m1", gx - 0.5, bar[1] - 0.1, gx + 0.5, bar[3] + 0.2)
+    c.via("m1", "m4", gx - 0.5, bar[1] - 0.1, gx + 0.5, bar[3] + 0.2)
+    vline(c, "m4", gx, cfilt["top"][3] - 1.0, gy + 0.5, 1.0)
+    pb_x, pb_y = psw["box"][0] + 0.4, fy + 1.0
+    body = FILTER_R["l"] / 7
+    rfilt = resistor(c, cfilt["bottom"][2] + 3.0, pb_y - 1.04 - 2.08 - body - 0.03 - 0.08, FILTER_R["w"], FILTER_R["l"])
+    hx, hy = centre(rfilt["b"])
+    c.via("m2", "m3", pb_x - 0.35, pb_y - 0.5, pb_x + 0.35, pb_y + 0.5)
+    c.via("m1", "m3", rfilt["b"][0] - 0.3, rfilt["b"][1], rfilt["b"][2] + 0.3, rfilt["b"][3])
+    hline(c, "m3", pb_x - 0.35, hx + 0.3, pb_y, 0.8)
+    lx, ly = centre(rfilt["a"])
+    c.via("m1", "m4", rfilt["a"][0] - 0.3, rfilt["a"][1], rfilt["a"][2] + 0.3, rfilt["a"][3])
+    hline(c, "m4", cfilt["top"][2] - 1.0, lx + 0.3, ly, 1.0)
     for net in order:
         if net in ("fs_b",):
             hline(c, "m3", min(p for p in [ends[net]] ) - 14, ends[net] + 0.25, rows[net], 0.5)
@@ -639,6 +705,7 @@ def build(tally):
     # Tank slices, each with its tp half on the left and tn half on the right
     band = (1.0, 76.0)
     tank_bottom = y
+    axis_rings = [nring]
 
     # Bank slices, bit 2 at the bottom
     for bit in (2, 1, 0):
@@ -649,6 +716,7 @@ def build(tally):
         width = fingers * 0.51 + 0.36
         sw = mos(c, -width / 2, y + 3.0, fw, 0.15, columns, [f"g{bit}"] * fingers, "n", lvt=True, bottom=[f"g{bit}"])
         ring = ring_around(c, sw, "p")
+        axis_rings.append(ring)
         sy0 = y + 3.0
         half = fw / 2
         for net, (a, b), reach in ((f"s{bit}p", (0.3, half - 0.2), -1), (f"s{bit}n", (half + 0.2, fw - 0.3), 1)):
@@ -714,6 +782,7 @@ def build(tally):
     gates = [{"A": "tn", "B": "tp", "dummy": "vss"}[g] for g in gates]
     pair = mos(c, -width / 2, y + 2.0, fw, 0.15, columns, gates, "n", lvt=True, top=["tn"], bottom=["tp"], dummy_bulk="vss")
     ring = ring_around(c, pair, "p")
+    axis_rings.append(ring)
     py0 = y + 2.0
     stripes = {"vss": (0.3, 1.9), "tp": (2.3, 4.5), "tn": (4.9, 6.7)}
     for net, (a, b) in stripes.items():
@@ -748,7 +817,7 @@ def build(tally):
 
     # Varactor halves in one well on vwell, with the tuning resistor between them on the axis
     yv = y
-    lanes = {"fs": yv + 0.1, "vss": yv + 1.3, "vtune": yv + 2.5}
+    lanes = {"vtune": yv + 0.1, "fs": yv + 1.3, "vss": yv + 2.5}
     tune = resistor(c, -TUNING_R["w"] / 2, yv + 3.8, TUNING_R["w"], TUNING_R["l"])
     fingers = round(VARACTOR_CELLS * VARACTOR_FINGERS * VARACTOR_FINGER_W / (VARACTOR_ROWS * VARACTOR_DRAWN_FINGER_W))
     row_w = fingers * 0.51 + 0.36
@@ -822,8 +891,9 @@ def build(tally):
         c.cuts("via1", sx + 0.085, py0 + 0.4, sx + 0.255, py0 + 1.2)
     for net, sign in (("tp", -1), ("tn", 1)):
         a, b = stripes[net]
-        x_stack = sign * (width / 2 + 3.5)
-        c.via("m2", "m5", x_stack - 1.0, py0 + a, x_stack + 1.0, py0 + b)
+        x_stack = sign * (width / 2 + 4.0)
+        c.rect("m2", x_stack - 1.6, py0 + a, x_stack, py0 + b)
+        c.via("m2", "m5", x_stack - 1.6, py0 + a - 0.5, x_stack + 1.6, py0 + b + 0.5)
     tally.wire("pairs", "m2", width / 3, stripes["tp"][1] - stripes["tp"][0])
     tally.wire("pairs", "m2", width / 3, stripes["tn"][1] - stripes["tn"][0])
 
@@ -858,6 +928,19 @@ def build(tally):
     for net in ("fs", "vbp", "vss"):
         track(net, lanes[net], far["n"])
     y = top_p + 2.0
+
+    # Tie the vss rings on the axis in met1
+    for lower, upper in zip(axis_rings, axis_rings[1:]):
+        c.rect("m1", -1.2, lower[3] - 0.34, -0.2, upper[1] + 0.34)
+
+    # Bus lines on the left edge
+    for net in nets_on_bus:
+        ys = [ty for name, ty in taps if name == net]
+        if ys:
+            vline(c, "m4", bus[net], min(ys) - 0.4, max(ys) + 0.4, 0.8)
+    for net in ("fs", "vbp", "vtune"):
+        ys = [ty for name, ty in taps if name == net]
+        c.label("m4", net, bus[net], max(ys))
 
     # Tank bands and ports
     for canvas, side in sides:
