@@ -68,6 +68,8 @@ CUT_BETWEEN = {"li": "mcon", "m1": "via1", "m2": "via2", "m3": "via3", "m4": "vi
 
 # Nominal sheet (Ohm/sq) and cut (Ohm) resistances of the kit
 SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
+SHEET["m2m3"] = 1 / (1 / SHEET["m2"] + 1 / SHEET["m3"])
+SHEET["m2m4"] = 1 / (1 / SHEET["m2"] + 1 / SHEET["m3"] + 1 / SHEET["m4"])
 CUT_R = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 GRID = 0.005
@@ -419,6 +421,7 @@ class Tally:
 
     def __init__(self):
         self.branches = {}
+        self.heights = {}
 
     def wire(self, branch, layer, length, width):
         self.branches.setdefault(branch, 0.0)
@@ -427,6 +430,14 @@ class Tally:
     def cuts(self, branch, kind, count):
         self.branches.setdefault(branch, 0.0)
         self.branches[branch] += CUT_R[kind] / max(count, 1)
+
+    def feed(self, branch, y):
+        """Where the branch leaves the bands, for the met5 run from the ports."""
+        self.heights[branch] = y
+
+    def bands(self, top, width):
+        for branch, y in self.heights.items():
+            self.wire(branch, "m5", 2 * (top - y), width)
 
 
 def pair_row(nf, bulk, a_drain, b_drain):
@@ -723,7 +734,7 @@ def build(tally):
             ext = 4.0
             stripe(c, sw, net, sy0 + a, sy0 + b, extend=(ext if reach < 0 else 0, ext if reach > 0 else 0))
             x_end = -width / 2 - ext if reach < 0 else width / 2 + ext
-            c.via("m2", "m3", x_end - 2.0 if reach > 0 else x_end, sy0 + a, x_end if reach > 0 else x_end + 2.0, sy0 + b)
+            c.via("m2", "m3", min(x_end, -width / 2), sy0 + a, max(x_end, width / 2), sy0 + b)
         bar = sw["bars"][f"g{bit}"]
         bx = (bar[0] + bar[2]) / 2
         c.cuts("via1", bx - 0.16, bar[1] + 0.07, bx + 0.16, bar[3] - 0.07)
@@ -755,8 +766,11 @@ def build(tally):
                 else:
                     first = caps[k - columns_of_caps]["bottom"]
                     canvas.rect("m3", first[0] + 2.0, first[3] - 0.5, first[2] - 2.0, b[1] + 0.5)
-            tally.wire(f"bank{bit}", "m3", 2 * (cap_x - width / 2 - 2.0), stripe_box[1] - stripe_box[0])
-            tally.wire(f"bank{bit}", "m2", 2 * width / 3, stripe_box[1] - stripe_box[0])
+            # One side of the loop: via4 of the units, plate strap, then the stripe spread over the fingers
+            tally.cuts(f"bank{bit}", "via4", sum(cap["via4"] for cap in caps))
+            tally.wire(f"bank{bit}", "m3", cap_x - width / 2 - 2.0, stripe_box[1] - stripe_box[0])
+            tally.wire(f"bank{bit}", "m2m3", width / 3, stripe_box[1] - stripe_box[0])
+            tally.feed(f"bank{bit}", cap_y)
             height = max(height, rows_of_caps * pitch + 4.0)
 
             # Pull resistor from the bottom plate to the driver's return
@@ -788,6 +802,12 @@ def build(tally):
     for net, (a, b) in stripes.items():
         extend = {"vss": (1.0, 1.0), "tp": (4.5, 0), "tn": (0, 4.5)}[net]
         stripe(c, pair, net, py0 + a, py0 + b, extend=extend)
+        if net != "vss":
+            c.via("m2", "m3", -width / 2, py0 + a, width / 2, py0 + b)
+            c.rect("m3", -width / 2 - extend[0], py0 + a, width / 2 + extend[1], py0 + b)
+            tally.wire("nmos pair", "m2m3", width / 3 + 4.5, b - a)
+            tally.cuts("nmos pair", "via4", 8 if net == "tp" else 4)
+    tally.feed("nmos pair", py0)
     for sx in (ring[0], ring[2] - 0.34):
         c.cuts("via1", sx + 0.085, py0 + 0.4, sx + 0.255, py0 + 1.8)
     for net, sign, bar in (("tp", -1, pair["bars"]["tp"]), ("tn", 1, pair["bars"]["tn"])):
@@ -800,8 +820,8 @@ def build(tally):
             c.rect("m2", bar[2], bar[1], x_stack + 1.0, bar[3])
         a, b = stripes[net]
         c.rect("m2", x_stack - 1.0, min(bar[1], py0 + a), x_stack + 1.0, max(bar[3], py0 + b))
-        c.via("m2", "m5", x_stack - 1.0, py0 + a, x_stack + 1.0, py0 + b)
-    tally.wire("pairs", "m2", width, 2.2)
+        low, high = (bar[1] - 1.5, py0 + b) if sign < 0 else (py0 + a, bar[3] + 1.5)
+        c.via("m2", "m5", x_stack - 1.6, low, x_stack + 1.6, high)
     y = ring[3] + 2.0
 
     # Fixed capacitor across the tank
@@ -813,6 +833,10 @@ def build(tally):
     bx = FIXED_CAP / 2 + 0.2
     c.rect("m3", bx - 0.2, y + 1.0, bx + 3.0, y + 1.0 + FIXED_CAP)
     c.via("m3", "m5", bx + 0.8, y + 1.5, bx + 3.0, y + FIXED_CAP + 0.5)
+    tally.cuts("fixed", "via4", 4)
+    tally.cuts("fixed", "via4", 3)
+    tally.wire("fixed", "m3", 1.0, FIXED_CAP)
+    tally.feed("fixed", y + 1.0)
     y += FIXED_CAP + 3.0
 
     # Varactor halves in one well on vwell, with the tuning resistor between them on the axis
@@ -835,23 +859,31 @@ def build(tally):
         box = (vx0, rows_y[0], vx0 + row_w, rows_y[-1] + VARACTOR_DRAWN_FINGER_W)
         vring = ring_around(canvas, {"box": box}, "n")
         for row, ry in zip(varactor_rows, rows_y):
-            stripe(canvas, row, "vwell", ry + 1.5, ry + VARACTOR_DRAWN_FINGER_W - 1.5, extend=(1.0, 1.0))
+            stripe(canvas, row, "vwell", ry + 1.5, ry + VARACTOR_DRAWN_FINGER_W - 1.5, extend=(vx0, 1.0))
+            canvas.via("m2", "m3", 0.0, ry + 1.5, vx0 + row_w + 1.0, ry + VARACTOR_DRAWN_FINGER_W - 1.5)
             for sx in (vring[0], vring[2] - 0.34):
                 canvas.cuts("via1", sx + 0.085, ry + 1.6, sx + 0.255, ry + VARACTOR_DRAWN_FINGER_W - 1.6)
         xg = vring[2] + 1.2
         bars = [row["bars"][vg] for row in varactor_rows]
-        for bar in bars:
+        # Widen the gate straps away from the rows, in met2 and met3
+        band_w = 2.0
+        for i, bar in enumerate(bars):
             canvas.cuts("via1", bar[0] + 0.085, bar[1] + 0.07, bar[2] - 0.085, bar[3] - 0.07)
-            canvas.rect("m2", bar[0], bar[1], xg + 0.3, bar[3])
-        canvas.rect("m2", xg - 0.3, bars[0][1], xg + 0.3, bars[-1][3])
+            low, high = (bar[1] - band_w, bar[3]) if i % 2 == 0 else (bar[1], bar[3] + band_w)
+            canvas.via("m2", "m3", bar[0], low, xg - 0.3, high)
+        canvas.via("m2", "m3", xg - 0.3, bars[0][1] - band_w, xg + 0.3, bars[-1][3] + band_w)
         gy = (bars[0][3] + bars[-1][1]) / 2
-        canvas.via("m2", "m3", xg - 0.3, gy - 0.5, xg + 0.3, gy + 0.5)
         canvas.label("m2", vg, xg, gy)
 
         # Coupling capacitor and the gate's settle parts
         cx0 = xg + 3.0
         couple = tank_cap(canvas, cx0, yv + 4.5, VARACTOR_COUPLING_CAP, VARACTOR_COUPLING_CAP, band)
         canvas.rect("m3", xg - 0.3, gy - 0.5, cx0, gy + 0.5)
+        tally.cuts("varactors", "via4", couple["via4"])
+        tally.wire("varactors", "m3", cx0 - xg, 1.0)
+        tally.wire("varactors", "m2m3", row_w / 3, (bars[0][3] - bars[0][1] + band_w) * VARACTOR_ROWS)
+        tally.wire("varactors", "m2m3", row_w / 3 + vx0, (VARACTOR_DRAWN_FINGER_W - 3.0) * VARACTOR_ROWS)
+        tally.feed("varactors", yv + 4.5)
         outline, _, _ = settle(canvas, cx0 + VARACTOR_COUPLING_CAP + 2.5, yv + 5.0, couple["bottom"], lanes,
                                VARACTOR_GATE_R, VARACTOR_BIAS_R, TAP_CAP, "tap")
         far[side] = outline[2]
@@ -887,15 +919,21 @@ def build(tally):
     for net, (a, b) in stripes.items():
         extend = {"top": (1.0, 1.0), "tp": (4.5, 0), "tn": (0, 4.5)}[net]
         stripe(c, ppair, net, py0 + a, py0 + b, extend=extend)
+        # The 5 um fingers leave narrow drain stripes, so they are strapped up to met4
+        if net != "top":
+            c.via("m2", "m4", -width / 2, py0 + a, width / 2, py0 + b)
+            c.rect("m3", -width / 2 - extend[0], py0 + a, width / 2 + extend[1], py0 + b)
+            c.rect("m4", -width / 2 - extend[0], py0 + a, width / 2 + extend[1], py0 + b)
+            tally.wire("pmos pair", "m2m4", width / 3 + 4.5, b - a)
+            tally.cuts("pmos pair", "via4", 6 if net == "tp" else 8)
+    tally.feed("pmos pair", py0)
     for sx in (ring[0], ring[2] - 0.34):
         c.cuts("via1", sx + 0.085, py0 + 0.4, sx + 0.255, py0 + 1.2)
     for net, sign in (("tp", -1), ("tn", 1)):
         a, b = stripes[net]
         x_stack = sign * (width / 2 + 4.0)
-        c.rect("m2", x_stack - 1.6, py0 + a, x_stack, py0 + b)
-        c.via("m2", "m5", x_stack - 1.6, py0 + a - 0.5, x_stack + 1.6, py0 + b + 0.5)
-    tally.wire("pairs", "m2", width / 3, stripes["tp"][1] - stripes["tp"][0])
-    tally.wire("pairs", "m2", width / 3, stripes["tn"][1] - stripes["tn"][0])
+        low, high = (py0 + 1.2, py0 + 6.6) if sign < 0 else (py0 - 1.6, py0 + 5.0)
+        c.via("m2", "m5", x_stack - 1.6, low, x_stack + 1.6, high)
 
     # Common node to its lane
     tx = -width / 2 + 2.0
@@ -943,6 +981,7 @@ def build(tally):
         c.label("m4", net, bus[net], max(ys))
 
     # Tank bands and ports
+    tally.bands(y + 3.0, band[1] - band[0])
     for canvas, side in sides:
         canvas.rect("m5", band[0], tank_bottom, band[1], y + 3.0)
         canvas.label("m5", "t" + side, band[0] + 4.0, y + 2.0)
