@@ -280,15 +280,25 @@ def licon_grid(canvas, x0, y0, x1, y1):
             canvas.rect("licon", sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
 
+def segments(l, segment=SEGMENT_MAX, odd=True):
+    """How many segments a serpentine of length l takes."""
+    count = max(1, math.ceil(l / segment - 1e-9))
+    # An odd count puts the two ends at opposite ends of the body
+    if odd and count % 2 == 0:
+        count += 1
+    return count
+
+
+def resistor_height(l, segment=SEGMENT_MAX):
+    return l / segments(l, segment) + 2 * 2.08
+
+
 def resistor(canvas, x0, y0, w, l, segment=SEGMENT_MAX, odd=True):
     """A res_high_po of width w and total body length l, as vertical segments in series.
 
     Returns the met1 heads of both ends and the outline.
     """
-    count = max(1, math.ceil(l / segment - 1e-9))
-    # An odd count puts the two ends at opposite ends of the body
-    if odd and count % 2 == 0:
-        count += 1
+    count = segments(l, segment, odd)
     body = l / count
     head = 2.08
     pitch = w + 0.5 if w < 1 else w + 0.6
@@ -462,8 +472,8 @@ def tank_cap(canvas, x0, y0, w, l, band):
     """A MIM whose top plate joins a met5 band through a via4 array."""
     cap = mim(canvas, x0, y0, w, l)
     tx0, ty0, tx1, ty1 = cap["top"]
-    # Keep the via4 array well inside the plate: Magic reads via4 over the via3 array as via4, and a plate
-    # covered edge to edge is left with no capacitor contact
+    # Keep the via4 array well inside the plate. Magic reads via4 over a via3 array as via4 alone, and a
+    # plate covered edge to edge is left with no capacitor contact.
     inset = 1.4
     count = canvas.cuts("via4", max(tx0, band[0]) + inset, ty0 + inset, min(tx1, band[1]) - inset, ty1 - inset)
     cap["via4"] = count
@@ -483,8 +493,7 @@ def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
     if bias_from == "gate":
         ry = ys
     else:
-        count = max(1, math.ceil(series_r["l"] / SEGMENT_MAX - 1e-9))
-        ry = bias_top + 0.03 - (series_r["l"] / count + 2 * 2.08)
+        ry = bias_top + 0.03 - resistor_height(series_r["l"])
     series = resistor(canvas, xr, ry, series_r["w"], series_r["l"])
 
     # Gate strap from the plate to the resistor heads
@@ -697,8 +706,7 @@ def build(tally):
     c.via("m1", "m4", gx - 0.5, bar[1] - 0.1, gx + 0.5, bar[3] + 0.2)
     vline(c, "m4", gx, cfilt["top"][3] - 1.0, gy + 0.5, 1.0)
     pb_x, pb_y = psw["box"][0] + 0.4, fy + 1.0
-    body = FILTER_R["l"] / 7
-    rfilt = resistor(c, cfilt["bottom"][2] + 3.0, pb_y - 1.04 - 2.08 - body - 0.03 - 0.08, FILTER_R["w"], FILTER_R["l"])
+    rfilt = resistor(c, cfilt["bottom"][2] + 3.0, pb_y + 1.15 - resistor_height(FILTER_R["l"]), FILTER_R["w"], FILTER_R["l"])
     hx, hy = centre(rfilt["b"])
     c.via("m2", "m3", pb_x - 0.35, pb_y - 0.5, pb_x + 0.35, pb_y + 0.5)
     c.via("m1", "m3", rfilt["b"][0] - 0.3, rfilt["b"][1], rfilt["b"][2] + 0.3, rfilt["b"][3])
@@ -829,12 +837,12 @@ def build(tally):
     # Land the top plate on the band beside the capacitor, because Magic rejects via4 over a via3 array this narrow
     reach = fix["top"][0] - 4.2
     c.rect("m4", reach, fix["top"][1], fix["top"][0], fix["top"][3])
-    c.cuts("via4", reach + 0.31, fix["top"][1] + 0.31, fix["top"][0] - 0.5, fix["top"][3] - 0.31)
+    fixed_cuts = c.cuts("via4", reach + 0.31, fix["top"][1] + 0.31, fix["top"][0] - 0.5, fix["top"][3] - 0.31)
     bx = FIXED_CAP / 2 + 0.2
     c.rect("m3", bx - 0.2, y + 1.0, bx + 3.0, y + 1.0 + FIXED_CAP)
-    c.via("m3", "m5", bx + 0.8, y + 1.5, bx + 3.0, y + FIXED_CAP + 0.5)
-    tally.cuts("fixed", "via4", 4)
-    tally.cuts("fixed", "via4", 3)
+    stack = c.via("m3", "m5", bx + 0.8, y + 1.5, bx + 3.0, y + FIXED_CAP + 0.5)
+    tally.cuts("fixed", "via4", fixed_cuts)
+    tally.cuts("fixed", "via4", stack["via4"])
     tally.wire("fixed", "m3", 1.0, FIXED_CAP)
     tally.feed("fixed", y + 1.0)
     y += FIXED_CAP + 3.0
