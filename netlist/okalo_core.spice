@@ -36,11 +36,10 @@ xrb2 gp2 vbp vss sky130_fd_pr__res_high_po w=0.69 l=82
 * Gate settle taps
 * The gates swing 0.4 V below vss, where an off NMOS switch would conduct
 * and pump the gate's mean, so the switch sits on a tap behind RS and CS.
-* RS = 15 kOhm settles the gate in about 35 ns while fs is held and
-* costs about 1% of the tank Q; 0.5 pF leaves under 1% of the swing on
-* the tap.
-xrs1 gp1 tg1 vss sky130_fd_pr__res_high_po w=0.35 l=15
-xrs2 gp2 tg2 vss sky130_fd_pr__res_high_po w=0.35 l=15
+* RS = 8 kOhm settles the gate in about 25 ns while fs is held and costs
+* about 2% of the tank Q; 0.5 pF leaves about 1% of the swing on the tap.
+xrs1 gp1 tg1 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xrs2 gp2 tg2 vss sky130_fd_pr__res_high_po w=0.35 l=8
 xcs1 tg1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcs2 tg2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xfs1 tg1 fs vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,13 +87,9 @@ xctop top vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * side) with a 120/0.15 switch between them, and bit k repeats the
 * capacitors 2^k times and scales the switch to 2^k x 120 um. The unit
 * switch scales with the capacitor to hold the branch Q, so change both
-* together. Retune the band centre with xcfix and the tuning span with
+* together. The drawn tank wiring takes the place of a fixed capacitor, so
+* retune the band centre with the unit capacitor and the tuning span with
 * the number of varactor cells.
-
-* Fixed capacitance
-* 0.1 pF across the tank puts code 4 at vtune = 0.8 V at 2.446 GHz at
-* tt in high-performance mode, with the pairs, buffer and wires on it
-xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Bit drivers
 * n0 to n2 return the pull resistors and g0 to g2 drive the switch gates.
@@ -115,14 +110,15 @@ xd2p2 g2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * Bit 0
 * The switch is an LVT device because its R_on C_off product is 15% lower
-* than the standard one's. The 25 kOhm pull resistors settle the bit 2
-* nodes in about 30 ns, so the enable step is gone while fs is held, and
-* load the tank by about 1% with every bit off.
+* than the standard one's. The 8 kOhm pull resistors settle the bit 2
+* nodes, which carry 2.8 pF with the switch junctions, in about 25 ns, so
+* the enable step is gone while fs is held. An off branch passes only a
+* third of the swing to them, so they load the tank by under 1%.
 xc0p tp s0p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc0n tn s0n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xsw0 s0p g0 s0n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98
-xr0p s0p n0 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xr0n s0n n0 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr0p s0p n0 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
+xr0n s0n n0 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 
 * Bit 1
 xc1pa tp s1p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
@@ -130,8 +126,8 @@ xc1pb tp s1p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1na tn s1n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1nb tn s1n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xsw1 s1p g1 s1n vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
-xr1p s1p n1 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xr1n s1n n1 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr1p s1p n1 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
+xr1n s1n n1 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 
 * Bit 2
 xc2pa tp s2p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
@@ -143,8 +139,8 @@ xc2nb tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2nc tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2nd tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xsw2 s2p g2 s2n vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
-xr2p s2p n2 vss sky130_fd_pr__res_high_po w=0.35 l=26
-xr2n s2n n2 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr2p s2p n2 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
+xr2n s2n n2 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 
 * Varactor coupling
 * 2.5 pF, two and a half times the varactor's largest capacitance
@@ -152,13 +148,14 @@ xccp tp vgp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xccn tn vgn sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * Varactor gate bias
-* The gates reach vss through 10 kOhm to a tap, which 1 pF holds still
-* at the carrier, and 1.2 MOhm from the tap to vss. The switch shorts the
-* tap while fs is held, which settles the gates in about 35 ns. The
-* gates swing 0.5 V below vss in high-performance mode, and a switch on
-* them would pump their mean. The 10 kOhm costs about 1% of the tank Q.
-xrgp vgp tvp vss sky130_fd_pr__res_high_po w=0.35 l=10
-xrgn vgn tvn vss sky130_fd_pr__res_high_po w=0.35 l=10
+* The gates reach vss through 3 kOhm to a tap, which 1 pF holds still at
+* the carrier, and 1.2 MOhm from the tap to vss. The switch shorts the
+* tap while fs is held, which settles the gates in about 11 ns, so they
+* follow the tank's common mode as the amplitude grows. The gates swing
+* 0.5 V below vss in high-performance mode, and a switch on them would
+* pump their mean. The 3 kOhm costs about 4% of the tank Q.
+xrgp vgp tvp vss sky130_fd_pr__res_high_po w=0.35 l=3
+xrgn vgn tvn vss sky130_fd_pr__res_high_po w=0.35 l=3
 xctp tvp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xctn tvn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrbp tvp vss vss sky130_fd_pr__res_high_po w=0.35 l=1200

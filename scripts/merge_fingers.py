@@ -1,0 +1,153 @@
+"""Merge the parallel fingers of an extracted netlist"""
+
+import argparse
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+MAX_FINGERS = 48
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    """An extracted netlist that cannot be merged."""
+
+
+def parse_number(text, where):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a number")
+    value = float(match.group(1))
+    suffix = match.group(2)
+    return value * SUFFIX[suffix.lower()] if suffix else value
+
+
+def format_number(value):
+    return f"{value:.6g}"
+
+
+def join_lines(text):
+    """Return the netlist's logical lines, with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_mos(line, number):
+    """Return (name, nodes, model, params) of a MOS instance line, or None for any other line."""
+    fields = line.split()
+    if not fields or fields[0][0] not in "xX":
+        return None
+    models = [index for index, field in enumerate(fields) if "fet" in field and "=" not in field]
+    if not models:
+        return None
+    index = models[0]
+    if index != 5:
+        raise NetlistError(f"line {number}: a MOS instance needs four nodes before its model")
+    params = {}
+    for field in fields[index + 1:]:
+        if "=" not in field:
+            raise NetlistError(f"line {number}: '{field}' is not a parameter")
+        key, value = field.split("=", 1)
+        params[key.lower()] = parse_number(value, f"line {number}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"line {number}: the MOS instance has no {key}")
+    return fields[0], fields[1:5], fields[index], params
+
+
+def merge(text, max_fingers=MAX_FINGERS):
+    """Return the netlist text with parallel MOS fingers merged into instances of at most max_fingers."""
+    lines = join_lines(text)
+
+    # Collect fingers and the junctions of every node
+    groups = defaultdict(list)
+    order = []
+    area = defaultdict(float)
+    perimeter = defaultdict(float)
+    width_on = defaultdict(float)
+    kept = []
+    for number, line in enumerate(lines, start=1):
+        parsed = parse_mos(line, number)
+        if parsed is None:
+            kept.append(line)
+            continue
+        name, (drain, gate, source, bulk), model, params = parsed
+        first, second = sorted((drain, source))
+        key = (model, gate, bulk, first, second, params["l"], params["w"] / params.get("nf", 1))
+        if key not in groups:
+            order.append(key)
+        groups[key].append(params["w"])
+        for node, prefix in ((drain, "d"), (source, "s")):
+            area[node] += params.get(f"a{prefix}", 0.0)
+            perimeter[node] += params.get(f"p{prefix}", 0.0)
+            width_on[node] += params["w"]
+    if not order:
+        raise NetlistError("the netlist holds no MOS instance")
+
+    # Write each group as equal instances, sharing every node's junctions by width
+    merged = []
+    for number, key in enumerate(order):
+        model, gate, bulk, first, second, length, finger = key
+        count = len(groups[key])
+        pieces = math.ceil(count / max_fingers)
+        for piece in range(pieces):
+            fingers = count // pieces + (1 if piece < count % pieces else 0)
+            width = finger * fingers
+            share = {node: width / width_on[node] for node in (first, second)}
+            if first == second:
+                share[first] /= 2
+            merged.append(
+                f"XM{number}_{piece} {first} {gate} {second} {bulk} {model}"
+                f" ad={format_number(area[first] * share[first])} pd={format_number(perimeter[first] * share[first])}"
+                f" as={format_number(area[second] * share[second])} pd_s={format_number(perimeter[second] * share[second])}"
+                f" w={format_number(width)} l={format_number(length)} nf={fingers}".replace(" pd_s=", " ps="))
+
+    # Put the merged instances where the subcircuit ends
+    out = []
+    placed = False
+    for line in kept:
+        if line.strip().lower().startswith(".ends") and not placed:
+            out.extend(merged)
+            placed = True
+        out.append(line)
+    if not placed:
+        raise NetlistError("the netlist has no .ends line")
+    return "\n".join(out) + "\n", sum(len(fingers) for fingers in groups.values()), len(merged)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="merge_fingers", description=__doc__)
+    parser.add_argument("source", help="extracted netlist")
+    parser.add_argument("output", help="merged netlist to write")
+    parser.add_argument("--max-fingers", type=int, default=MAX_FINGERS,
+                        help=f"most fingers in one instance (default {MAX_FINGERS})")
+    args = parser.parse_args(argv)
+    try:
+        text = Path(args.source).read_text(encoding="ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"merge_fingers: cannot read {args.source}: {error}", file=sys.stderr)
+        return 1
+    try:
+        merged, fingers, instances = merge(text, args.max_fingers)
+    except NetlistError as error:
+        print(f"merge_fingers: {args.source}: {error}", file=sys.stderr)
+        return 1
+    header = (f"* Written by scripts/merge_fingers.py from {args.source}: "
+              f"{fingers} MOS fingers merged into {instances} instances\n")
+    Path(args.output).write_text(header + merged, encoding="ascii")
+    print(f"merge_fingers: {fingers} fingers into {instances} instances, written to {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
