@@ -4,10 +4,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit layout signoff main gmid sim cost crossings crossing-runs mc clean
+.PHONY: test unit layout extract signoff main gmid sim cost crossings crossing-runs mc clean
 
-# Unit tests, the drawn core, then every sign-off configuration
-test: unit layout signoff
+# Unit tests, the drawn core and its extraction, then every sign-off configuration
+test: unit extract signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -15,6 +15,11 @@ unit:
 # The core's GDS, and its plot with PLOT=1
 layout:
 	$(PYTHON) layout/okalo_core.py $(if $(PLOT),--plot)
+
+# The core's extraction, with its parallel fingers merged for the benches
+extract: layout
+	signoff extract signoff/okalo_core.toml okalo_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/okalo_core.spice build/extracted/okalo_core_merged.spice
 
 signoff:
 	@for config in $(CONFIGS); do \
