@@ -16,19 +16,20 @@ ximo_p mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS reference, also the buffer's sink bias
-* Two units at 40 uA. vbn carries the gates of more than a hundred sink
+* Two units at 40 uA. vbn carries the gates of about 140 sink
 * units, and the doubled current charges them sooner after enable, so
 * pbias and the tail have settled when fs is released.
 xmmn vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.18 ps=36.36
 xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * Follower bias replica
-* One finger of the buffer follower at one unit of current, with its body
-* on its source like the follower. 38 kOhm sets the output common mode
-* near 0.7 V.
-xmmb vbb iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* One follower finger at two units of current, with its body on its
+* source like the follower. 40 uA matches the follower's density in
+* high-performance mode and charges vbb and the follower gates within the
+* settling time. 20 kOhm sets the output common mode near 0.7 V.
+xmmb vbb iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.18 ps=36.36
 xmrep vbb vbb rep_s rep_s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=80
+xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=42
 
 * Tail mirror diode
 * Twenty units at 400 uA in high-performance mode. Sixteen more join in

@@ -8,7 +8,7 @@
 vsense vdd vdd_core 0
 xcore vdd_core vss tp tn top pbias vbp fs vtune_in b0 b1 b2 okalo_core
 xbias vdd vss iref en mode pbias vbp vbb vbn okalo_bias
-xbuf vdd vss tp tn vbb vbn outp outn okalo_buffer
+xbuf vdd vss tp tn vbb vbn mode outp outn okalo_buffer
 xind tp tn vss okalo_inductor
 
 * Wire loads
