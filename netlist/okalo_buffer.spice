@@ -3,7 +3,7 @@
 .subckt okalo_buffer vdd vss tp tn vbb vbn mode outp outn
 
 * Couple the tank to the gates
-* 5.2 x 5.2 um, about three times the follower input, so the gates see
+* 5.2 x 5.2 um (57 fF at tt), about three times the follower input, so the gates see
 * about three quarters of the tank swing. The divider is deliberate. The
 * sinks must carry 2 pi f C_L V_se, and the undivided swing would need
 * more sink current than the supply limit leaves.
@@ -11,14 +11,14 @@ xccp tp gp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 xccn tn gn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 
 * Bias the gates from the replica
-* About 140 kOhm, for a time constant near 11 ns with the gate node, so the
-* 0.5 V step of the tank common mode at enable is gone within 60 ns.
+* 150 kOhm at tt, for a time constant of 11 to 14 ns with the gate node,
+* so the 0.5 V step of the tank common mode at enable is gone within 70 ns.
 * Behind the divider it loads the tank by about 0.1% of its loss.
 xrbp gp vbb vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrbn gn vbb vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * Follow
-* 24 fingers of 2 um, at 37 to 50 uA a finger, close to the replica's
+* 24 fingers of 2 um, at 42 to 50 uA a finger, close to the replica's
 * 40 uA. The body is tied to the source, so each follower must sit in its
 * own deep n-well.
 xmfp vdd gp outp outp sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54

@@ -12,4 +12,4 @@ With the junction added and the sinks at 0.88 mA (low-power) and 1.04 mA (high-p
 
 ## Fix
 
-The sinks are sized per mode from 2 pi f C_L V_se at ss_cold, code 0, vtune 0.2 V, with the junction in the schematic as the kit's p-well to deep n-well diode. The coupling capacitor now forms a divider with the follower input, which lowers V_se by about a fifth and so lowers the sink current that each mode needs. The output common mode was raised to 0.70 V at ss_cold, which keeps the sinks saturated at the bottom of the swing.
+The sinks are sized per mode from 2 pi f C_L V_se at ss_cold, code 0, vtune 0.2 V, with the junction in the schematic as the kit's p-well to deep n-well diode. The coupling capacitor now forms a divider with the follower input, which lowers V_se by 16 to 19% and so lowers the sink current that each mode needs. The sinks now carry 1.2 mA a side in high-performance mode and 1.0 mA in low-power mode, and the follower current stays above 69 uA over the cycle at ss_cold, code 0, vtune 0.2 V. The output common mode at ss_cold is 0.68 V, which keeps the bottom of the swing at 0.28 V or more, above the sink's V_DS,sat.

@@ -10,4 +10,4 @@ At 1.62 V the replica's PMOS feed has too little headroom and gives about 17 uA 
 
 ## Fix
 
-The replica runs at two mirror units (40 uA) into a 20 kOhm resistor, which keeps the same source voltage at nominal current. The follower was cut to 24 fingers, so its density in either mode is close to the replica's. The common mode at ss_cold is now 0.70 V in both modes.
+The replica runs at two mirror units (40 uA) into a 20 kOhm resistor, which keeps the same source voltage at nominal current. The follower was cut to 24 fingers, so its density in either mode is close to the replica's. At ss_cold, code 0 and vtune 0.2 V the common mode is now 0.68 V in both modes.
