@@ -133,3 +133,5 @@ Run: a scratch copy of the whole-oscillator deck at ss_cold, low-power mode, cod
 | 200 ns | 0.50 | 1.486 | +0.1 |
 
 vbb is within 2 mV of its final value 70 ns after enable. The tank common mode steps to 0.5 V late in this run (80 to 100 ns) and then rings by about 20 mV with a 20 ns period until the core settles. The gate bias follows that ringing through the coupling capacitor, which accounts for the 13 mV left at 150 ns, and not its own 11 to 14 ns time constant.
+
+Over 205 to 230 ns of the same run, the tank swings 0.577 V and the output 0.419 V peak differential, a gain of 0.73 into the latch load. This is close to the plan's minimum of 0.7, and a deeper divider would break it.
