@@ -15,7 +15,7 @@ TAIL = dict(w=864, l=0.5, finger_w=16)
 BANK_SWITCH_W = [120, 240, 480]
 BANK_SWITCH_FINGER_W = 8
 BANK_UNIT_CAP = 9.9
-BANK_PULL_R = dict(w=0.35, l=26)
+BANK_PULL_R = dict(w=0.35, l=8.5)
 VARACTOR_CELLS = 18
 VARACTOR_FINGERS = 40
 VARACTOR_FINGER_W = 1
@@ -23,14 +23,13 @@ VARACTOR_ROWS = 2
 VARACTOR_DRAWN_FINGER_W = 6
 COUPLING_CAP = 37
 VARACTOR_COUPLING_CAP = 35.2
-FIXED_CAP = 7
 TOP_CAP = 44
 FILTER_CAP = 55
 SETTLE_CAP = 16
 TAP_CAP = 22
 GATE_BIAS_R = dict(w=0.69, l=82)
-SETTLE_R = dict(w=0.35, l=15)
-VARACTOR_GATE_R = dict(w=0.35, l=10)
+SETTLE_R = dict(w=0.35, l=8)
+VARACTOR_GATE_R = dict(w=0.35, l=3)
 VARACTOR_BIAS_R = dict(w=0.35, l=1200)
 FILTER_R = dict(w=0.35, l=228)
 TUNING_R = dict(w=2.85, l=5)
@@ -502,6 +501,7 @@ def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
         canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
     gy = centre(series["a"])[1]
     canvas.rect("m3", plate[2] - 0.5, gy - 0.5, series["a"][2] + 0.3, gy + 0.5)
+    canvas.rect("m3", plate[2] - 0.5, min(gy, plate[3]) - 1.0, plate[2] + 0.5, gy + 0.5)
 
     # Switch beside the series resistor, drain level with the tap head
     tx, ty = centre(series["b"])
@@ -782,7 +782,8 @@ def build(tally):
             height = max(height, rows_of_caps * pitch + 4.0)
 
             # Pull resistor from the bottom plate to the driver's return
-            res = resistor(canvas, cap_x + columns_of_caps * pitch + 1.0, y + 2.8, BANK_PULL_R["w"], BANK_PULL_R["l"], segment=14)
+            # Fold it in three segments. In one column the return riser would run through the plate head's via stack.
+            res = resistor(canvas, cap_x + columns_of_caps * pitch + 1.0, y + 2.8, BANK_PULL_R["w"], BANK_PULL_R["l"], segment=3.0)
             plate_head, return_head = res["a"], res["b"]
             hx, hy = centre(plate_head)
             canvas.via("m1", "m3", plate_head[0] - 0.3, plate_head[1], plate_head[2] + 0.3, plate_head[3])
@@ -831,21 +832,6 @@ def build(tally):
         low, high = (bar[1] - 1.5, py0 + b) if sign < 0 else (py0 + a, bar[3] + 1.5)
         c.via("m2", "m5", x_stack - 1.6, low, x_stack + 1.6, high)
     y = ring[3] + 2.0
-
-    # Fixed capacitor across the tank
-    fix = mim(c, -FIXED_CAP / 2, y + 1.0, FIXED_CAP, FIXED_CAP)
-    # Land the top plate on the band beside the capacitor, because Magic rejects via4 over a via3 array this narrow
-    reach = fix["top"][0] - 4.2
-    c.rect("m4", reach, fix["top"][1], fix["top"][0], fix["top"][3])
-    fixed_cuts = c.cuts("via4", reach + 0.31, fix["top"][1] + 0.31, fix["top"][0] - 0.5, fix["top"][3] - 0.31)
-    bx = FIXED_CAP / 2 + 0.2
-    c.rect("m3", bx - 0.2, y + 1.0, bx + 3.0, y + 1.0 + FIXED_CAP)
-    stack = c.via("m3", "m5", bx + 0.8, y + 1.5, bx + 3.0, y + FIXED_CAP + 0.5)
-    tally.cuts("fixed", "via4", fixed_cuts)
-    tally.cuts("fixed", "via4", stack["via4"])
-    tally.wire("fixed", "m3", 1.0, FIXED_CAP)
-    tally.feed("fixed", y + 1.0)
-    y += FIXED_CAP + 3.0
 
     # Varactor halves in one well on vwell, with the tuning resistor between them on the axis
     yv = y
