@@ -43,6 +43,11 @@ INVERTER_N_W = 0.42
 # Serpentine segment length
 SEGMENT_MAX = 40
 
+# Tank run on met5, one a side, and the order of the bank bits from the bottom
+TANK_RUN_W = 17
+BANK_ORDER = (0, 1, 2)
+LANDING_W = 5.6
+
 # Layers (GDS number, datatype)
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -441,10 +446,10 @@ class Tally:
         self.branches[branch] += CUT_R[kind] / max(count, 1)
 
     def feed(self, branch, y):
-        """Where the branch leaves the bands, for the met5 run from the ports."""
+        """Where the branch joins the tank run, for the met5 run from the ports."""
         self.heights[branch] = y
 
-    def bands(self, top, width):
+    def runs(self, top, width):
         for branch, y in self.heights.items():
             self.wire(branch, "m5", 2 * (top - y), width)
 
@@ -467,16 +472,32 @@ def ring_around(canvas, device, kind, margin_x=0.6, margin_y=0.35):
     return tap_ring(canvas, x0 - margin_x, low, x1 + margin_x, high, kind)
 
 
-def tank_cap(canvas, x0, y0, w, l, band):
-    """A MIM whose top plate joins a met5 band through a via4 array."""
+def tank_cap(canvas, x0, y0, w, l, run):
+    """A MIM whose top plate carries a met5 landing and via4 array on its side nearest the run."""
     cap = mim(canvas, x0, y0, w, l)
     tx0, ty0, tx1, ty1 = cap["top"]
+    # Land only where the run crosses the plate, or on a strip at its near edge. Met5 over the whole
+    # plate adds fringe to the substrate at every edge for little less resistance.
+    lx0 = max(tx0, min(run[0], tx1 - LANDING_W))
+    lx1 = min(tx1, max(run[1], tx0 + LANDING_W))
     # Keep the via4 array well inside the plate. Magic reads via4 over a via3 array as via4 alone, and a
     # plate covered edge to edge is left with no capacitor contact.
     inset = 1.4
-    count = canvas.cuts("via4", max(tx0, band[0]) + inset, ty0 + inset, min(tx1, band[1]) - inset, ty1 - inset)
-    cap["via4"] = count
+    cap["via4"] = canvas.cuts("via4", lx0 + inset, ty0 + inset, lx1 - inset, ty1 - inset)
+    cap["landing"] = canvas.rect("m5", lx0, ty0, lx1, ty1)
     return cap
+
+
+def bridge(canvas, landing, run):
+    """Extend a landing sideways in met5 until it overlaps the run, and return the length added."""
+    x0, y0, x1, y1 = landing
+    if x1 < run[0] + 1.0:
+        canvas.rect("m5", x1 - 0.5, y0, run[0] + 1.0, y1)
+        return run[0] - x1
+    if x0 > run[1] - 1.0:
+        canvas.rect("m5", run[1] - 1.0, y0, x0 + 0.5, y1)
+        return x0 - run[1]
+    return 0.0
 
 
 def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
@@ -722,12 +743,17 @@ def build(tally):
     y = rows["fs_b"] + 4.0
 
     # Tank slices, each with its tp half on the left and tn half on the right
-    band = (1.0, 76.0)
-    tank_bottom = y
     axis_rings = [nring]
 
+    # Tank run over the middle of the bit 2 capacitors
+    pitch = BANK_UNIT_CAP + 2.0
+    widest = round(BANK_SWITCH_W[-1] / BANK_SWITCH_FINGER_W) * 0.51 + 0.36
+    run_x = widest / 2 + 8.0 + (pitch + BANK_UNIT_CAP) / 2
+    run = (run_x - TANK_RUN_W / 2, run_x + TANK_RUN_W / 2)
+    run_bottom = y + 3.0
+
     # Bank slices, bit 2 at the bottom
-    for bit in (2, 1, 0):
+    for bit in BANK_ORDER:
         units = 2 ** bit
         fingers = round(BANK_SWITCH_W[bit] / BANK_SWITCH_FINGER_W)
         fw = BANK_SWITCH_FINGER_W
@@ -753,7 +779,6 @@ def build(tally):
         height = ring[3] - y + 1.0
 
         # Capacitors beside the switch, with their bottom plates joined to the stripes
-        pitch = BANK_UNIT_CAP + 2.0
         columns_of_caps = min(units, 2)
         rows_of_caps = math.ceil(units / columns_of_caps)
         cap_x = width / 2 + 8.0
@@ -763,10 +788,11 @@ def build(tally):
             for k in range(units):
                 cx = cap_x + (k % columns_of_caps) * pitch
                 cy = cap_y + (k // columns_of_caps) * pitch
-                caps.append(tank_cap(canvas, cx, cy, BANK_UNIT_CAP, BANK_UNIT_CAP, band))
+                caps.append(tank_cap(canvas, cx, cy, BANK_UNIT_CAP, BANK_UNIT_CAP, run))
             plate_x0 = cap_x - 0.2
             stripe_box = (sy0 + half + 0.2, sy0 + fw - 0.3) if side == "n" else (sy0 + 0.3, sy0 + half - 0.2)
-            canvas.rect("m3", width / 2 + 2.0, stripe_box[0], plate_x0 + 0.5, stripe_box[1])
+            # Widen the plate strap to the full height of the first row of plates
+            strap = canvas.rect("m3", width / 2 + 2.0, cap_y - 0.2, plate_x0 + 0.5, cap_y + BANK_UNIT_CAP + 0.2)
             for k in range(1, units):
                 a, b = caps[k - 1]["bottom"], caps[k]["bottom"]
                 if k % columns_of_caps:
@@ -774,9 +800,17 @@ def build(tally):
                 else:
                     first = caps[k - columns_of_caps]["bottom"]
                     canvas.rect("m3", first[0] + 2.0, first[3] - 0.5, first[2] - 2.0, b[1] + 0.5)
-            # One side of the loop: via4 of the units, plate strap, then the stripe spread over the fingers
+            # Join each row of landings to the run
+            reach = 0.0
+            for first in range(0, units, columns_of_caps):
+                row = [cap["landing"] for cap in caps[first:first + columns_of_caps]]
+                joined = (row[0][0], row[0][1], row[-1][2], row[0][3])
+                canvas.rect("m5", *joined)
+                reach = max(reach, bridge(canvas, joined, run))
+            # One side of the loop: run stub, via4 of the units, plate strap, then the stripe spread over the fingers
+            tally.wire(f"bank{bit}", "m5", reach + BANK_UNIT_CAP / 2, BANK_UNIT_CAP - 0.4)
             tally.cuts(f"bank{bit}", "via4", sum(cap["via4"] for cap in caps))
-            tally.wire(f"bank{bit}", "m3", cap_x - width / 2 - 2.0, stripe_box[1] - stripe_box[0])
+            tally.wire(f"bank{bit}", "m3", cap_x - width / 2 - 2.0, strap[3] - strap[1])
             tally.wire(f"bank{bit}", "m2m3", width / 3, stripe_box[1] - stripe_box[0])
             tally.feed(f"bank{bit}", cap_y)
             height = max(height, rows_of_caps * pitch + 4.0)
@@ -807,18 +841,20 @@ def build(tally):
     ring = ring_around(c, pair, "p")
     axis_rings.append(ring)
     py0 = y + 2.0
-    stripes = {"vss": (0.3, 1.9), "tp": (2.3, 4.5), "tn": (4.9, 6.7)}
+    # Keep the source stripe between the drain stripes, so tp and tn never run side by side
+    stripes = {"tp": (0.3, 2.5), "vss": (2.9, 4.1), "tn": (4.5, 6.7)}
     for net, (a, b) in stripes.items():
         extend = {"vss": (1.0, 1.0), "tp": (4.5, 0), "tn": (0, 4.5)}[net]
         stripe(c, pair, net, py0 + a, py0 + b, extend=extend)
         if net != "vss":
-            c.via("m2", "m3", -width / 2, py0 + a, width / 2, py0 + b)
-            c.rect("m3", -width / 2 - extend[0], py0 + a, width / 2 + extend[1], py0 + b)
-            tally.wire("nmos pair", "m2m3", width / 3 + 4.5, b - a)
-            tally.cuts("nmos pair", "via4", 8 if net == "tp" else 4)
+            c.via("m2", "m4", -width / 2, py0 + a, width / 2, py0 + b)
+            for layer in ("m3", "m4"):
+                c.rect(layer, -width / 2 - extend[0], py0 + a, width / 2 + extend[1], py0 + b)
+            tally.wire("nmos pair", "m2m4", width / 3 + 4.5, b - a)
     tally.feed("nmos pair", py0)
     for sx in (ring[0], ring[2] - 0.34):
-        c.cuts("via1", sx + 0.085, py0 + 0.4, sx + 0.255, py0 + 1.8)
+        c.cuts("via1", sx + 0.085, py0 + 3.0, sx + 0.255, py0 + 4.0)
+    stacks = []
     for net, sign, bar in (("tp", -1, pair["bars"]["tp"]), ("tn", 1, pair["bars"]["tn"])):
         c.rect("m2", bar[0], bar[1], bar[2], bar[3])
         c.cuts("via1", bar[0] + 0.085, bar[1] + 0.07, bar[2] - 0.085, bar[3] - 0.07)
@@ -830,7 +866,16 @@ def build(tally):
         a, b = stripes[net]
         c.rect("m2", x_stack - 1.0, min(bar[1], py0 + a), x_stack + 1.0, max(bar[3], py0 + b))
         low, high = (bar[1] - 1.5, py0 + b) if sign < 0 else (py0 + a, bar[3] + 1.5)
-        c.via("m2", "m5", x_stack - 1.6, low, x_stack + 1.6, high)
+        stack = c.via("m2", "m5", min(x_stack - 1.6, x_stack + sign * 4.0), low, max(x_stack + 1.6, x_stack + sign * 4.0), high)
+        tally.cuts("nmos pair", "via4", stack["via4"])
+        stacks.append((low, high))
+
+    # Join both stacks to their runs with mirrored met5 stubs
+    stub_x = width / 2 + 3.5 + 4.0
+    stub_low, stub_high = min(low for low, _ in stacks), max(high for _, high in stacks)
+    for canvas, side in sides:
+        canvas.rect("m5", stub_x - 1.0, stub_low, run[0] + 1.0, stub_high)
+    tally.wire("nmos pair", "m5", 2 * (run[0] - stub_x), stub_high - stub_low)
     y = ring[3] + 2.0
 
     # Varactor halves in one well on vwell, with the tuning resistor between them on the axis
@@ -871,10 +916,13 @@ def build(tally):
 
         # Coupling capacitor and the gate's settle parts
         cx0 = xg + 3.0
-        couple = tank_cap(canvas, cx0, yv + 4.5, VARACTOR_COUPLING_CAP, VARACTOR_COUPLING_CAP, band)
-        canvas.rect("m3", xg - 0.3, gy - 0.5, cx0, gy + 0.5)
+        couple = tank_cap(canvas, cx0, yv + 4.5, VARACTOR_COUPLING_CAP, VARACTOR_COUPLING_CAP, run)
+        reach = bridge(canvas, couple["landing"], run)
+        canvas.rect("m3", xg - 0.3, gy - 1.25, cx0, gy + 1.25)
+        landing = couple["landing"]
+        tally.wire("varactors", "m5", reach + (landing[2] - landing[0]) / 3, landing[3] - landing[1])
         tally.cuts("varactors", "via4", couple["via4"])
-        tally.wire("varactors", "m3", cx0 - xg, 1.0)
+        tally.wire("varactors", "m3", cx0 - xg, 2.5)
         tally.wire("varactors", "m2m3", row_w / 3, (bars[0][3] - bars[0][1] + band_w) * VARACTOR_ROWS)
         tally.wire("varactors", "m2m3", row_w / 3 + vx0, (VARACTOR_DRAWN_FINGER_W - 3.0) * VARACTOR_ROWS)
         tally.feed("varactors", yv + 4.5)
@@ -909,7 +957,7 @@ def build(tally):
     ppair = mos(c, -width / 2, py0, fw, 0.15, columns, gates, "p", top=["gp1"], bottom=["gp2"], dummy_bulk="top")
     ring = ring_around(c, ppair, "n")
     c.rect("nwell", ring[0] - 0.2, ring[1] - 0.2, ring[2] + 0.2, ring[3] + 0.2)
-    stripes = {"top": (0.3, 1.3), "tp": (1.7, 3.1), "tn": (3.5, 4.7)}
+    stripes = {"tp": (0.3, 1.7), "top": (2.1, 2.9), "tn": (3.3, 4.7)}
     for net, (a, b) in stripes.items():
         extend = {"top": (1.0, 1.0), "tp": (4.5, 0), "tn": (0, 4.5)}[net]
         stripe(c, ppair, net, py0 + a, py0 + b, extend=extend)
@@ -922,11 +970,11 @@ def build(tally):
             tally.cuts("pmos pair", "via4", 6 if net == "tp" else 8)
     tally.feed("pmos pair", py0)
     for sx in (ring[0], ring[2] - 0.34):
-        c.cuts("via1", sx + 0.085, py0 + 0.4, sx + 0.255, py0 + 1.2)
+        c.cuts("via1", sx + 0.085, py0 + 2.2, sx + 0.255, py0 + 2.8)
     for net, sign in (("tp", -1), ("tn", 1)):
         a, b = stripes[net]
         x_stack = sign * (width / 2 + 4.0)
-        low, high = (py0 + 1.2, py0 + 6.6) if sign < 0 else (py0 - 1.6, py0 + 5.0)
+        low, high = (py0 - 0.1, py0 + 6.6) if sign < 0 else (py0 - 1.6, py0 + 5.0)
         c.via("m2", "m5", x_stack - 1.6, low, x_stack + 1.6, high)
 
     # Common node to its lane
@@ -951,7 +999,8 @@ def build(tally):
         canvas.via("m2", "m3", xg - 0.3, gy - 0.4, xg + 0.3, gy + 0.4)
         canvas.label("m2", gate, xg, gy)
         cx0 = xg + 3.0
-        couple = tank_cap(canvas, cx0, yp + 5.6, COUPLING_CAP, COUPLING_CAP, band)
+        couple = tank_cap(canvas, cx0, yp + 5.6, COUPLING_CAP, COUPLING_CAP, run)
+        bridge(canvas, couple["landing"], run)
         canvas.rect("m3", xg - 0.3, gy - 0.4, cx0, gy + 0.4)
         outline, _, _ = settle(canvas, cx0 + COUPLING_CAP + 2.5, yp + 6.0, couple["bottom"], lanes,
                                SETTLE_R, GATE_BIAS_R, SETTLE_CAP, "gate")
@@ -974,11 +1023,11 @@ def build(tally):
         ys = [ty for name, ty in taps if name == net]
         c.label("m4", net, bus[net], max(ys))
 
-    # Tank bands and ports
-    tally.bands(y + 3.0, band[1] - band[0])
+    # Tank runs up to the ports on the top edge
+    tally.runs(y + 3.0, run[1] - run[0])
     for canvas, side in sides:
-        canvas.rect("m5", band[0], tank_bottom, band[1], y + 3.0)
-        canvas.label("m5", "t" + side, band[0] + 4.0, y + 2.0)
+        canvas.rect("m5", run[0], run_bottom, run[1], y + 3.0)
+        canvas.label("m5", "t" + side, (run[0] + run[1]) / 2, y + 2.0)
     return lib, cell
 
 
