@@ -43,10 +43,12 @@ INVERTER_N_W = 0.42
 # Serpentine segment length
 SEGMENT_MAX = 40
 
-# Tank run on met5, one a side, and the order of the bank bits from the bottom
+# Tank runs on met5, one a side, and the landings that join plates off the run to it
 TANK_RUN_W = 17
-BANK_ORDER = (0, 1, 2)
 LANDING_W = 5.6
+
+# Bank bits from the bottom. Bit 2 has the longest switch stripes, so it sits nearest the ports.
+BANK_ORDER = (0, 1, 2)
 
 # Layers (GDS number, datatype)
 LAYER = {
@@ -476,8 +478,8 @@ def tank_cap(canvas, x0, y0, w, l, run):
     """A MIM whose top plate carries a met5 landing and via4 array on its side nearest the run."""
     cap = mim(canvas, x0, y0, w, l)
     tx0, ty0, tx1, ty1 = cap["top"]
-    # Land only where the run crosses the plate, or on a strip at its near edge. Met5 over the whole
-    # plate adds fringe to the substrate at every edge for little less resistance.
+    # Land only where the run crosses the plate, or on a strip at the edge nearest it, because met5
+    # over the whole plate adds fringe at every edge and saves little resistance.
     lx0 = max(tx0, min(run[0], tx1 - LANDING_W))
     lx1 = min(tx1, max(run[1], tx0 + LANDING_W))
     # Keep the via4 array well inside the plate. Magic reads via4 over a via3 array as via4 alone, and a
@@ -522,6 +524,7 @@ def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
         canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
     gy = centre(series["a"])[1]
     canvas.rect("m3", plate[2] - 0.5, gy - 0.5, series["a"][2] + 0.3, gy + 0.5)
+    # Reach up the plate's edge, since a short series resistor puts its head above the plate
     canvas.rect("m3", plate[2] - 0.5, min(gy, plate[3]) - 1.0, plate[2] + 0.5, gy + 0.5)
 
     # Switch beside the series resistor, drain level with the tap head
@@ -752,7 +755,7 @@ def build(tally):
     run = (run_x - TANK_RUN_W / 2, run_x + TANK_RUN_W / 2)
     run_bottom = y + 3.0
 
-    # Bank slices, bit 2 at the bottom
+    # Bank slices
     for bit in BANK_ORDER:
         units = 2 ** bit
         fingers = round(BANK_SWITCH_W[bit] / BANK_SWITCH_FINGER_W)
@@ -875,7 +878,7 @@ def build(tally):
     stub_low, stub_high = min(low for low, _ in stacks), max(high for _, high in stacks)
     for canvas, side in sides:
         canvas.rect("m5", stub_x - 1.0, stub_low, run[0] + 1.0, stub_high)
-    tally.wire("nmos pair", "m5", 2 * (run[0] - stub_x), stub_high - stub_low)
+    tally.wire("nmos pair", "m5", 2 * max(run[0] - stub_x, 0.0), stub_high - stub_low)
     y = ring[3] + 2.0
 
     # Varactor halves in one well on vwell, with the tuning resistor between them on the axis
@@ -917,9 +920,9 @@ def build(tally):
         # Coupling capacitor and the gate's settle parts
         cx0 = xg + 3.0
         couple = tank_cap(canvas, cx0, yv + 4.5, VARACTOR_COUPLING_CAP, VARACTOR_COUPLING_CAP, run)
-        reach = bridge(canvas, couple["landing"], run)
         canvas.rect("m3", xg - 0.3, gy - 1.25, cx0, gy + 1.25)
         landing = couple["landing"]
+        reach = bridge(canvas, landing, run)
         tally.wire("varactors", "m5", reach + (landing[2] - landing[0]) / 3, landing[3] - landing[1])
         tally.cuts("varactors", "via4", couple["via4"])
         tally.wire("varactors", "m3", cx0 - xg, 2.5)
@@ -967,15 +970,17 @@ def build(tally):
             c.rect("m3", -width / 2 - extend[0], py0 + a, width / 2 + extend[1], py0 + b)
             c.rect("m4", -width / 2 - extend[0], py0 + a, width / 2 + extend[1], py0 + b)
             tally.wire("pmos pair", "m2m4", width / 3 + 4.5, b - a)
-            tally.cuts("pmos pair", "via4", 6 if net == "tp" else 8)
     tally.feed("pmos pair", py0)
     for sx in (ring[0], ring[2] - 0.34):
         c.cuts("via1", sx + 0.085, py0 + 2.2, sx + 0.255, py0 + 2.8)
     for net, sign in (("tp", -1), ("tn", 1)):
         a, b = stripes[net]
         x_stack = sign * (width / 2 + 4.0)
-        low, high = (py0 - 0.1, py0 + 6.6) if sign < 0 else (py0 - 1.6, py0 + 5.0)
-        c.via("m2", "m5", x_stack - 1.6, low, x_stack + 1.6, high)
+        low, high = (py0, py0 + 6.6) if sign < 0 else (py0 - 1.6, py0 + 5.0)
+        stack = c.via("m2", "m5", x_stack - 1.6, low, x_stack + 1.6, high)
+        tally.cuts("pmos pair", "via4", stack["via4"])
+        reach = bridge(c if sign > 0 else Mirror(c), (abs(x_stack) - 1.6, low, abs(x_stack) + 1.6, high), run)
+        tally.wire("pmos pair", "m5", reach, high - low)
 
     # Common node to its lane
     tx = -width / 2 + 2.0
