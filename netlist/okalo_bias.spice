@@ -16,11 +16,12 @@ ximo_p mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS reference, also the buffer's sink bias
-* Two units at 40 uA. vbn carries the gates of about 140 sink
-* units, and the doubled current charges them sooner after enable, so
-* pbias and the tail have settled when fs is released.
-xmmn vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=18.18 ps=36.36
-xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Four units at 80 uA. vbn carries the gates of about 140 sink units,
+* and the tail only turns on once vbn has charged them, so the fourfold
+* current brings the tank's common-mode step at enable about 15 ns
+* sooner and leaves the PMOS gates time to settle before fs is released.
+xmmn vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=36.36 ps=45.45
+xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45
 
 * Follower bias replica
 * One follower finger at two units of current, with its body on its

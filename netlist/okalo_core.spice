@@ -1,8 +1,9 @@
 * OKALO oscillator core
 
 * The drawn cell: cross-coupled pairs, tail source with its filter, bank
-* and varactors. Every AC-coupled bias node is shorted to its bias while
-* fs is held, through a tap that an RC keeps free of the tank swing.
+* and varactors. Every AC-coupled bias node settles while fs is held,
+* either through a short time constant of its own or through a settle
+* switch on a tap that an RC keeps free of the tank swing.
 .subckt okalo_core vdd vss tp tn top pbias vbp fs vtune b0 b1 b2
 
 **** Cross-coupled pairs
@@ -29,21 +30,14 @@ xcc1 tn gp1 sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 xcc2 tp gp2 sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * Gate bias
-* 40 kOhm, so its noise current is 20 dB under the pair's own
-xrb1 gp1 vbp vss sky130_fd_pr__res_high_po w=0.69 l=82
-xrb2 gp2 vbp vss sky130_fd_pr__res_high_po w=0.69 l=82
-
-* Gate settle taps
-* The gates swing 0.4 V below vss, where an off NMOS switch would conduct
-* and pump the gate's mean, so the switch sits on a tap behind RS and CS.
-* RS = 8 kOhm settles the gate in about 25 ns while fs is held and costs
-* about 2% of the tank Q; 0.5 pF leaves about 1% of the swing on the tap.
-xrs1 gp1 tg1 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xrs2 gp2 tg2 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xcs1 tg1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcs2 tg2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xfs1 tg1 fs vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfs2 tg2 fs vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 6 kOhm gives the gates a 30 ns time constant with the coupling
+* capacitors, so they follow the tank's common mode as the oscillator
+* starts and have settled when fs is released. No switch is needed, and
+* a switch to vbp would conduct on the negative peaks 0.4 V below vss.
+* The resistors cost about 3% of the tank Q, and their noise current is
+* 13 dB under the pair's own.
+xrb1 gp1 vbp vss sky130_fd_pr__res_high_po w=0.69 l=12.3
+xrb2 gp2 vbp vss sky130_fd_pr__res_high_po w=0.69 l=12.3
 
 **** Tail source and noise filter
 
@@ -164,11 +158,12 @@ xfsp tvp fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xfsn tvn fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Varactors
-* 720 fingers of 1/0.15 a side. At L = 0.15 the overlap capacitance
+* 600 fingers of 1/0.15 a side, cut from 720 once the drawn tank wiring
+* had added its capacitance, which put code 4 back near 2.43 GHz. At L = 0.15 the overlap capacitance
 * fills most of the small-signal dip in depletion. The model puts a
 * fixed 50 Ohm body network on every instance whatever its width, so the
 * array is split into cells of 40 fingers, each with its own well tap. One
-* instance of 720 fingers would show a Q of 10 in depletion.
+* instance of 600 fingers would show a Q of about 10 in depletion.
 xvp0 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xvp1 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xvp2 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
@@ -184,9 +179,6 @@ xvp11 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=
 xvp12 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xvp13 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xvp14 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp15 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp16 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp17 vwell vgp vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 
 xvn0 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xvn1 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
@@ -203,9 +195,6 @@ xvn11 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=
 xvn12 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xvn13 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xvn14 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn15 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn16 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn17 vwell vgn vwell vwell sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 
 * Tuning resistor
 * 710 Ohm (830 Ohm at ss_hot), so the sum with the PLL's 500 Ohm source
