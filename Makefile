@@ -53,6 +53,8 @@ CROSS_CONFIG := signoff/crossings/okalo_crossings.toml
 CROSS_CORNERS ?= $(shell $(PYTHON) scripts/corner_report.py corners $(CROSS_CONFIG))
 CROSS_MODES ?= 0 1
 CROSS_BENCHES ?= main swing current pushing startup tuning varactor_cv
+# Extra options for every run, e.g. CROSS_FLAGS="--schematic --samples 2"
+CROSS_FLAGS ?=
 CROSS_ALL = $(foreach corner,$(CROSS_CORNERS),$(foreach mode,$(CROSS_MODES),\
 	$(foreach bench,$(CROSS_BENCHES),build/crossings/$(corner)/mode_$(mode)/$(bench).log)))
 
@@ -62,7 +64,7 @@ CROSS_RUNS = $(filter %/startup.log,$(CROSS_ALL)) $(filter-out %/startup.log,$(C
 crossings:
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	$(PYTHON) scripts/corner_report.py plan --target "make crossings" --config $(CROSS_CONFIG) \
+	$(PYTHON) scripts/corner_report.py plan --target 'make crossings CROSS_FLAGS="$(CROSS_FLAGS)"' --config $(CROSS_CONFIG) \
 		--corners "$(CROSS_CORNERS)" --modes "$(CROSS_MODES)" --benches "$(CROSS_BENCHES)" \
 		> build/crossings/plan.txt
 	$(MAKE) -j $(JOBS) crossing-runs CROSS_CORNERS="$(CROSS_CORNERS)"
@@ -78,7 +80,7 @@ build/crossings/%.log:
 	@mkdir -p $(@D)
 	@set -- $(subst /, ,$*); mode=$${2#mode_}; \
 	echo "crossings: starting $$3 at $$1, mode $$mode"; \
-	signoff sim $(CROSS_CONFIG) $$3 --corner $$1 --at mode=$$mode -j 1 --out build/crossings/$* > $@.part 2>&1; \
+	signoff sim $(CROSS_CONFIG) $$3 --corner $$1 --at mode=$$mode $(CROSS_FLAGS) -j 1 --out build/crossings/$* > $@.part 2>&1; \
 	status=$$?; echo "signoff sim exit status $$status" >> $@.part; \
 	mv $@.part $@; \
 	echo "crossings: finished $$3 at $$1, mode $$mode (exit status $$status)"
@@ -89,11 +91,12 @@ build/crossings/%.log:
 # signoff takes no fewer than 2 samples.
 MC_CORNERS ?= ss_hot ss_cold
 MC_SAMPLES ?= 20
+MC_FLAGS ?=
 
 mc:
 	rm -rf build/mc
 	mkdir -p build/mc
-	$(PYTHON) scripts/corner_report.py plan --target "make mc" --config signoff/okalo.toml \
+	$(PYTHON) scripts/corner_report.py plan --target 'make mc MC_FLAGS="$(MC_FLAGS)"' --config signoff/okalo.toml \
 		--corners "$(MC_CORNERS)" --modes 0 --benches startup --samples $(MC_SAMPLES) \
 		> build/mc/plan.txt
 	$(MAKE) -j $(words $(MC_CORNERS)) $(foreach corner,$(MC_CORNERS),build/mc/$(corner).log)
@@ -103,7 +106,7 @@ mc:
 # corner of one run. The corners share the JOBS cores.
 build/mc/%.log:
 	@echo "mc: starting startup at $*, $(MC_SAMPLES) samples"
-	@signoff sim signoff/okalo.toml startup --corner $* --at mode=0 --samples $(MC_SAMPLES) \
+	@signoff sim signoff/okalo.toml startup --corner $* --at mode=0 --samples $(MC_SAMPLES) $(MC_FLAGS) \
 		-j $$(( $(JOBS) / $(words $(MC_CORNERS)) > 0 ? $(JOBS) / $(words $(MC_CORNERS)) : 1 )) \
 		--out build/mc/$* > $@.part 2>&1; \
 	status=$$?; echo "signoff sim exit status $$status" >> $@.part; \
