@@ -16,7 +16,7 @@ BANK_SWITCH_W = [120, 240, 480]
 BANK_SWITCH_FINGER_W = 8
 BANK_UNIT_CAP = 9.9
 BANK_PULL_R = dict(w=0.35, l=8.5)
-VARACTOR_CELLS = 18
+VARACTOR_CELLS = 15
 VARACTOR_FINGERS = 40
 VARACTOR_FINGER_W = 1
 VARACTOR_ROWS = 2
@@ -25,10 +25,8 @@ COUPLING_CAP = 37
 VARACTOR_COUPLING_CAP = 35.2
 TOP_CAP = 44
 FILTER_CAP = 55
-SETTLE_CAP = 16
 TAP_CAP = 22
-GATE_BIAS_R = dict(w=0.69, l=82)
-SETTLE_R = dict(w=0.35, l=8)
+GATE_BIAS_R = dict(w=0.69, l=12.3)
 VARACTOR_GATE_R = dict(w=0.35, l=3)
 VARACTOR_BIAS_R = dict(w=0.35, l=1200)
 FILTER_R = dict(w=0.35, l=228)
@@ -502,28 +500,23 @@ def bridge(canvas, landing, run):
     return 0.0
 
 
-def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
+def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap):
     """Series resistor to a tap, the tap capacitor, the fast-settle switch and the bias resistor of one gate.
 
-    plate is the coupling capacitor's bottom plate (the gate). bias_from is
-    "gate" when the bias resistor hangs on the gate and the switch returns to
-    the bias lane, or "tap" when both return to vss. Returns the outline.
+    plate is the coupling capacitor's bottom plate (the gate). The switch and
+    the bias resistor return the tap to vss. Returns the outline.
     """
     bias = resistor(canvas, xs, ys, bias_r["w"], bias_r["l"])
     bias_top = bias["b"][3]
     xr = bias["b"][2] + 2.0
-    if bias_from == "gate":
-        ry = ys
-    else:
-        ry = bias_top + 0.03 - resistor_height(series_r["l"])
+    ry = bias_top + 0.03 - resistor_height(series_r["l"])
     series = resistor(canvas, xr, ry, series_r["w"], series_r["l"])
 
-    # Gate strap from the plate to the resistor heads
-    gate_heads = [series["a"]] + ([bias["a"]] if bias_from == "gate" else [])
-    for head in gate_heads:
-        canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
-    gy = centre(series["a"])[1]
-    canvas.rect("m3", plate[2] - 0.5, gy - 0.5, series["a"][2] + 0.3, gy + 0.5)
+    # Gate strap from the plate to the series resistor
+    head = series["a"]
+    canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
+    gy = centre(head)[1]
+    canvas.rect("m3", plate[2] - 0.5, gy - 0.5, head[2] + 0.3, gy + 0.5)
     # Reach up the plate's edge, since a short series resistor puts its head above the plate
     canvas.rect("m3", plate[2] - 0.5, min(gy, plate[3]) - 1.0, plate[2] + 0.5, gy + 0.5)
 
@@ -536,9 +529,8 @@ def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
 
     # Tap line from the heads to the drain
     drain, source = switch["strips"]
-    start = centre(bias["b"])[0] if bias_from == "tap" else tx
-    canvas.rect("m2", start - 0.25, ty - 0.25, drain[2], ty + 0.25)
-    for head in [series["b"]] + ([bias["b"]] if bias_from == "tap" else []):
+    canvas.rect("m2", centre(bias["b"])[0] - 0.25, ty - 0.25, drain[2], ty + 0.25)
+    for head in (series["b"], bias["b"]):
         hx = centre(head)[0]
         canvas.cuts("via1", hx - 0.075, ty - 0.075, hx + 0.075, ty + 0.075)
     canvas.cuts("via1", drain[0] + 0.07, ty - 0.075, drain[2] - 0.07, ty + 0.075)
@@ -558,19 +550,7 @@ def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
     canvas.rect("m2", bar[0] - 0.1, bar[1], fx + 0.25, bar[3])
     vline(canvas, "m2", fx, lanes["fs"] - 0.25, bar[3], 0.5)
     pad(canvas, "m2", "m3", fx, lanes["fs"], 0.5)
-
-    # Bias returns
-    if bias_from == "gate":
-        bx, by = centre(bias["b"])
-        vline(canvas, "m2", bx, lanes["vbp"] - 0.25, by + 0.3, 0.5)
-        canvas.cuts("via1", bx - 0.075, by - 0.16, bx + 0.075, by + 0.16)
-        pad(canvas, "m2", "m3", bx, lanes["vbp"], 0.5)
-        sx = (source[0] + source[2]) / 2
-        vline(canvas, "m2", sx, lanes["vbp"] - 0.25, ty + 0.2, 0.26)
-        canvas.cuts("via1", sx - 0.075, ty - 0.075, sx + 0.075, ty + 0.075)
-        via2_pad(canvas, sx, lanes["vbp"])
-    else:
-        canvas.rect("m1", source[0], yf + 0.3, ring[2], yf + 0.7)
+    canvas.rect("m1", source[0], yf + 0.3, ring[2], yf + 0.7)
 
     # Ground: the tap capacitor's plate runs down its right edge to the vss lane
     vx = cap["bottom"][2]
@@ -579,12 +559,11 @@ def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap, bias_from):
     canvas.rect("m1", rx - 0.5, ring[3] - 0.34, rx + 0.5, ring[3] + 0.6)
     canvas.via("m1", "m3", rx - 0.5, ring[3] - 0.34, rx + 0.5, ring[3] + 0.6)
     canvas.rect("m3", rx - 0.5, ring[3] - 0.3, vx, ring[3] + 0.5)
-    if bias_from == "tap":
-        head = bias["a"]
-        hy = centre(head)[1]
-        canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
-        canvas.rect("m3", head[0] - 0.3, hy - 0.5, vx, hy + 0.5)
-    return (xs, min(ys, lanes["fs"] - 0.5), cap["bottom"][2], cap["bottom"][3]), series, bias
+    head = bias["a"]
+    hy = centre(head)[1]
+    canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
+    canvas.rect("m3", head[0] - 0.3, hy - 0.5, vx, hy + 0.5)
+    return (xs, min(ys, lanes["fs"] - 0.5), cap["bottom"][2], cap["bottom"][3])
 
 
 def build(tally):
@@ -929,8 +908,8 @@ def build(tally):
         tally.wire("varactors", "m2m3", row_w / 3, (bars[0][3] - bars[0][1] + band_w) * VARACTOR_ROWS)
         tally.wire("varactors", "m2m3", row_w / 3 + vx0, (VARACTOR_DRAWN_FINGER_W - 3.0) * VARACTOR_ROWS)
         tally.feed("varactors", yv + 4.5)
-        outline, _, _ = settle(canvas, cx0 + VARACTOR_COUPLING_CAP + 2.5, yv + 5.0, couple["bottom"], lanes,
-                               VARACTOR_GATE_R, VARACTOR_BIAS_R, TAP_CAP, "tap")
+        outline = settle(canvas, cx0 + VARACTOR_COUPLING_CAP + 2.5, yv + 5.0, couple["bottom"], lanes,
+                         VARACTOR_GATE_R, VARACTOR_BIAS_R, TAP_CAP)
         far[side] = outline[2]
         top_v = max(vring[3], couple["bottom"][3], outline[3])
     c.rect("nwell", -vring[2] - 0.2, vring[1] - 0.2, vring[2] + 0.2, vring[3] + 0.2)
@@ -950,7 +929,7 @@ def build(tally):
 
     # PMOS pair in its own well on top, gates on the coupling capacitors
     yp = y
-    lanes = {"fs": yp + 0.1, "vbp": yp + 1.3, "top": yp + 2.5, "vss": yp + 3.7}
+    lanes = {"vbp": yp + 1.3, "top": yp + 2.5}
     nf = round(PMOS_PAIR["w"] / PMOS_PAIR["finger_w"])
     columns, gates = pair_row(nf, "top", "tp", "tn")
     fw = PMOS_PAIR["finger_w"]
@@ -1007,12 +986,21 @@ def build(tally):
         couple = tank_cap(canvas, cx0, yp + 5.6, COUPLING_CAP, COUPLING_CAP, run)
         bridge(canvas, couple["landing"], run)
         canvas.rect("m3", xg - 0.3, gy - 0.4, cx0, gy + 0.4)
-        outline, _, _ = settle(canvas, cx0 + COUPLING_CAP + 2.5, yp + 6.0, couple["bottom"], lanes,
-                               SETTLE_R, GATE_BIAS_R, SETTLE_CAP, "gate")
-        far[side] = outline[2]
-        top_p = max(ring[3], couple["bottom"][3], outline[3])
-    for net in ("fs", "vbp", "vss"):
-        track(net, lanes[net], far["n"])
+
+        # Bias resistor beside the plate, gate at its top head and vbp at the bottom
+        bias = resistor(canvas, cx0 + COUPLING_CAP + 2.5, yp + 6.0, GATE_BIAS_R["w"], GATE_BIAS_R["l"])
+        head = bias["b"]
+        hy = centre(head)[1]
+        canvas.via("m1", "m3", head[0] - 0.3, head[1], head[2] + 0.3, head[3])
+        plate = couple["bottom"]
+        canvas.rect("m3", plate[2] - 0.5, hy - 0.5, head[2] + 0.3, hy + 0.5)
+        bx, by = centre(bias["a"])
+        vline(canvas, "m2", bx, lanes["vbp"] - 0.25, by + 0.3, 0.5)
+        canvas.cuts("via1", bx - 0.075, by - 0.16, bx + 0.075, by + 0.16)
+        pad(canvas, "m2", "m3", bx, lanes["vbp"], 0.5)
+        far[side] = bx + 0.25
+        top_p = max(ring[3], plate[3], bias["box"][3])
+    track("vbp", lanes["vbp"], far["n"])
     y = top_p + 2.0
 
     # Tie the vss rings on the axis in met1
