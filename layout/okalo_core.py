@@ -132,8 +132,10 @@ class Canvas:
         nx, ny = counts
         if not nx or not ny:
             return 0
-        start_x = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
-        start_y = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
+        # Snap the corner once. Snapping each cut on its own can round neighbours apart in opposite
+        # directions when the centre falls on a half grid step, which leaves them under the spacing rule.
+        start_x = snap((x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2)
+        start_y = snap((y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2)
         for i in range(nx):
             for j in range(ny):
                 x = snap(start_x + i * pitch)
