@@ -120,3 +120,63 @@ These cases concern the control logic, which is not built yet. Each rule is writ
      - Serious
      - Open the first count window at least 300 ns after ``en`` rises, plus the divider's settling. The behavioural oscillator in the logic bench must give no output edges for its first 300 ns.
      - Not covered yet (pending key ``trim_count_after_startup``).
+
+Review of the first cut
+-----------------------
+
+These cases were found in runs of the first cut's netlists and in its benches. Figures named below come from ``signoff sim`` runs of single benches on 2026-12-24, with the bench, corner and mode given, unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - The varactor gates (1.2 MOhm with 2.5 pF) sat 0.3 V high 400 ns after enable at ss_cold in low-power mode, which put the frequency a bank step above its settled value. The bank switch nodes and the buffer gates were still moving too.
+     - Serious
+     - Every AC-coupled bias node now settles while ``fs`` is held. The varactor gates reach a tap through 3 kOhm, the tap is shorted to ``vss`` while ``fs`` is held (about 11 ns), and 1.2 MOhm holds it afterwards. The PMOS gates settle through 6 kOhm (about 30 ns) with no switch. The bank pull resistors are 8 kOhm (about 25 ns), the buffer gates about 11 ns. The ``vbn`` reference runs at 80 uA, so the tail and the tank's common mode come up about 15 ns sooner after enable. Three earlier versions missed the 2 MHz row at ss_hot (6.1, 5.5 and 3.8 MHz) and are recorded in the design failures.
+     - The design's own row ``startup_frequency`` (frequency 300 ns after enable within 2 MHz of the settled frequency of the same sample) at ss_hot and ss_cold, low-power, on the four start-up samples. The ``startup`` bench also prints the varactor gates' mean in both runs.
+   * - FC-2
+     - ``swing`` was taken at code 4 and ``vtune`` = 0.2 V, a favourable point.
+     - Serious
+     - The row is taken at the code and end with the least swing, found by the recorded run of the ``swing`` bench at ss_hot, low-power, over codes 0, 4 and 7 at ``vtune`` = 0.2 and 1.4 V (table in the README).
+     - The ``swing`` row at that code and end.
+   * - FC-3
+     - Low-power mode saved only 0.85 mA of 4.14 mA at tt, because the buffer and bias ignored the mode.
+     - Moderate
+     - The buffer's sinks follow ``mode`` (60 units a side in high-performance mode, 50 in low-power mode). Sized for the full load (FC-8), the buffer draws more than the plan's budget in both modes, so the low-power total stays above its 2.4 mA budget. This is recorded with its reason and not forced.
+     - The design's own row ``supply_current_lp`` at tt, listed as unmet in the pending list with its figure.
+   * - FC-4
+     - The latch AC-couples and rebiases its clock pair, so the buffer's output level only sets its own sinks' V_DS.
+     - Minor
+     - The row is restated as that margin: ``sink_headroom`` holds the lowest output voltage over the cycle at least 50 mV above the sink's V_DS,sat, which the ``main`` bench reads from the sink device at each corner.
+     - ``sink_headroom`` at every corner and mode, from the ``main`` bench.
+   * - FC-5
+     - The description of ``varactor_monotonic`` said the capacitance falls with ``vtune``.
+     - Minor
+     - Corrected: the capacitance rises with ``vtune``.
+     - ``varactor_monotonic`` stays on the pending list until a third recorded attempt meets it or shows it out of reach.
+   * - FC-6
+     - An NMOS settle switch on a gate that swings 0.4 to 0.5 V below ``vss`` conducts on the negative peaks after release and pumps the gate's mean.
+     - Serious
+     - The varactor gates' switch sits on a tap behind 3 kOhm and 1 pF, which keeps about 2% of the swing on it. The PMOS gates have no switch.
+     - The ``settle_taps`` bench (2 us after release, high-performance mode) and the design's own rows ``varactor_gate_bias`` and ``pmos_gate_bias`` (within 20 mV of their bias) at the design's own corner ff_hot (fast devices, 1.98 V, 85 C). On the schematic the gates' means were -0.67 mV and -0.08 mV.
+   * - FC-7
+     - The settled reference of the ``startup`` bench started enabled with ``fs`` low, so its own bias nodes were dragged by the growing amplitude.
+     - Serious
+     - The second run holds ``fs`` for its first 160 ns and is read from 210 ns. The running benches hold ``fs`` for their first 25 ns after the kick and are read from 35 ns.
+     - The ``startup`` bench and every running bench.
+   * - FC-8
+     - A follower pulls its output down only through its sink, and a half-size buffer clips at ss_cold in high-performance mode.
+     - Serious
+     - Each sink carries at least 2 pi f C_L V_se in its mode at ss_cold, code 0, ``vtune`` = 0.2 V, with C_L counted in full (wire, latch input, sink drains and the follower's deep n-well, about 126 fF), with a margin of about 1.45.
+     - ``main_corners`` and ``sink_headroom`` at every corner and mode, and the runs recorded in the buffer notes.
+   * - FC-9
+     - The benches looked inside the pairs, tail and tank, which the drawn core hides.
+     - Serious
+     - The benches work at the core's level: the tail current through ``vsense`` in series with the core's ``vdd``, ``top`` as a port, the conductance probe as two more ``okalo_core`` instances in its own ``gain`` bench, and the C-V bench on the core with its tail off.
+     - Every bench runs on the extracted core in ``signoff run signoff/okalo.toml``.
