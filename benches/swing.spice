@@ -1,8 +1,9 @@
 * OKALO output swing
 
-* The middle code at the varactor's high-capacitance end, where the
-* tank's parallel loss is lowest among the codes that the trim uses
-.param code=4 vt=0.2
+* The lowest band at the varactor's high-capacitance end, which gave the
+* least swing of codes 0, 4 and 7 at both ends of vtune at ss_hot in
+* low-power mode
+.param code=7 vt=1.4
 .include netlist/okalo_vco.spice
 .include benches/fixture.spice
 
