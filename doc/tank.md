@@ -1,6 +1,6 @@
 # Tank capacitors and varactors
 
-The `okalo_tank` block holds every tuning element of the oscillator tank: a fixed capacitor, a 3-bit binary switched-capacitor bank for band selection and a pair of inversion-mode PMOS varactors for fine tuning. It connects across the tank nodes `tp` and `tn`, in parallel with the inductor and the cross-coupled pairs.
+The tuning elements of the oscillator tank are part of the drawn core `okalo_core`: a 3-bit binary switched-capacitor bank for band selection and a pair of inversion-mode PMOS varactors for fine tuning. They connect across the tank nodes `tp` and `tn`, in parallel with the inductor and the cross-coupled pairs. The drawn tank wiring takes the place of the fixed capacitor that the first cut had.
 
 | Port | Direction | Function |
 | --- | --- | --- |
@@ -14,11 +14,11 @@ The `okalo_tank` block holds every tuning element of the oscillator tank: a fixe
 
 A bit at 1 connects its capacitors, so the capacitance rises with the code and the frequency falls. Code 7 is the lowest band. Bit k carries 2^k units, and one unit adds 80 fF of differential capacitance at tt (69 fF at ff_cold, 92 fF at the ss corners, which follow the MIM capacitor's own spread).
 
-Each branch is a capacitor from each tank node to a floating node, with one NMOS switch between the two floating nodes. Two inverters per bit drive the branch. The first gives the complement of the bit, which returns the two 150 kOhm pull resistors of the floating nodes. The second drives the switch gate. An on branch therefore has its switch gate at vdd and its channel at vss. An off branch has its gate at vss and its floating nodes at vdd, so the switch junctions stay reverse-biased. Neither state draws static current. The pull resistors and the bit 2 capacitors give a time constant of about 0.15 us (0.17 us at ss_hot).
+Each branch is a capacitor from each tank node to a floating node, with one NMOS switch between the two floating nodes. Two inverters per bit drive the branch. The first gives the complement of the bit, which returns the two 8 kOhm pull resistors of the floating nodes. The second drives the switch gate. An on branch therefore has its switch gate at vdd and its channel at vss. An off branch has its gate at vss and its floating nodes at vdd, so the switch junctions stay reverse-biased. Neither state draws static current. The pull resistors, the bit 2 capacitors and the switch junctions give a time constant of about 25 ns, so the step that enable puts on the floating nodes is gone while `fs` is held.
 
 ## Varactors
 
-The varactors are pfet_01v8 devices with source, drain and n-well tied together at one node (`vwell`), which is fed from `vtune` through a 710 Ohm res_high_po resistor. Their gates are AC-coupled from `tp` and `tn` through 2.5 pF MIM capacitors and biased to vss through 1.2 MOhm res_high_po resistors. No varactor terminal follows vdd. Raising `vtune` inverts the channel, so the capacitance rises with `vtune` and the frequency falls.
+The varactors are pfet_01v8 devices with source, drain and n-well tied together at one node (`vwell`), which is fed from `vtune` through a 710 Ohm res_high_po resistor. Their gates are AC-coupled from `tp` and `tn` through 2.5 pF MIM capacitors and reach a tap through 3 kOhm. A 1 pF capacitor holds the tap still at the carrier, 1.2 MOhm biases it to vss, and an NMOS switch shorts it to vss while `fs` is held, which settles the gates in about 11 ns. The switch sits on the tap because a gate swings up to 0.5 V below vss, where an off switch on it would conduct and pump the gate's mean. No varactor terminal follows vdd. Raising `vtune` inverts the channel, so the capacitance rises with `vtune` and the frequency falls.
 
 The varactor array is split into cells of 40 fingers. The PMOS model gives each instance a fixed body resistance network, regardless of its width, so one large instance would show a Q near 10 in depletion. The layout must give every cell its own well tap to match this.
 
@@ -26,20 +26,20 @@ The varactor array is split into cells of 40 fingers. The PMOS model gives each 
 
 | Element | Size | Reason |
 | --- | --- | --- |
-| Fixed capacitor | 7 x 7 um, 0.1 pF across the tank | puts code 4 at vtune = 0.8 V at 2.446 GHz at tt in the whole oscillator |
 | Bank unit capacitor | 9.9 x 9.9 um, 0.2 pF, one per side | 80 fF differential step at tt |
 | Bank unit switch | nfet_01v8_lvt, 120/0.15, 60 fingers | on-state branch Q above 50 at ss_hot |
-| Bank pull resistors | res_high_po 0.35 x 150 um, 150 kOhm | low off-state loss, short settling |
-| Varactor | pfet_01v8, 18 cells of 40 fingers, 1/0.15 a finger, per side | 0.13 to 0.15 pF differential span at every corner |
+| Bank pull resistors | res_high_po 0.35 x 8.5 um, 8 kOhm | settling within the fast-settle hold, under 1% of the tank's loss |
+| Varactor | pfet_01v8, 15 cells of 40 fingers, 1/0.15 a finger, per side | code 4 near 2.43 GHz at tt once the drawn wiring is counted |
 | Varactor coupling | 35.2 x 35.2 um, 2.5 pF | 2.5 times the largest varactor capacitance |
-| Varactor gate bias | res_high_po 0.35 x 1200 um, 1.03 to 1.36 MOhm | gate corner near 50 kHz, negligible Q loss |
+| Varactor gate series resistor | res_high_po 0.35 x 3 um, about 3 kOhm | 11 ns settling while `fs` is held, about 4% of the tank Q |
+| Varactor gate tap | 22 x 22 um MIM, 1 pF, and res_high_po 0.35 x 1200 um, 1.03 to 1.36 MOhm | keeps the swing off the switch, gate corner near 50 kHz |
 | Tuning resistor | res_high_po 2.85 x 5 um, 600 to 830 Ohm | at most 1.33 kOhm with a 500 Ohm PLL source |
 
-To move the band, change the fixed capacitor. To change the step, scale the unit capacitors and the unit switch together, so that the branch Q is held. The tuning span scales with the number of varactor cells.
+To move the band, change the number of varactor cells or the unit capacitor, because the drawn wiring is the fixed capacitance. To change the step, scale the unit capacitors and the unit switch together, so that the branch Q is held. The tuning span scales with the number of varactor cells.
 
 ## Results
 
-All figures are differential, at 2.44 GHz, from a block-level AC analysis with `tp` and `tn` driven in antiphase around a common mode of 0.65 V and the bit inputs at vdd or 0. That analysis was run once while the block was designed and is not part of the sign-off benches, except for the last two rows, which `varactor_cv` repeats in every sign-off run. It was run with a fixed capacitor of 0.31 pF. The fixed capacitor is now 0.1 pF, which lowers the first five rows by about 0.2 pF, while the pairs, now wider, add capacitance outside the block. The branch Q is taken from the change in admittance between code 2^k and code 0 at vtune = 0.8 V. The frequencies assume 3 nH and 0.3 pF outside the block, as a guide only.
+The table below comes from the first cut, before the core was drawn, and is kept as a guide to the bank's corner spread. All figures are differential, at 2.44 GHz, from a block-level AC analysis with `tp` and `tn` driven in antiphase around a common mode of 0.65 V and the bit inputs at vdd or 0. That analysis was run once while the block was designed and is not part of the sign-off benches, except for the last two rows, which `varactor_cv` repeats in every sign-off run. It was run with a fixed capacitor of 0.31 pF. The fixed capacitor is now 0.1 pF, which lowers the first five rows by about 0.2 pF, while the pairs, now wider, add capacitance outside the block. The branch Q is taken from the change in admittance between code 2^k and code 0 at vtune = 0.8 V. The frequencies assume 3 nH and 0.3 pF outside the block, as a guide only.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
@@ -58,7 +58,7 @@ All figures are differential, at 2.44 GHz, from a block-level AC analysis with `
 | `cv_v_mid` (V) | 0.65 | 0.59 | 0.79 | 0.72 |
 | `cv_monotonic` | 1 | 1 | 0 | 0 |
 
-The gate-bias resistors cost less than 0.01% of the tank Q at every corner.
+In the first cut the 1.2 MOhm gate-bias resistors sat directly on the gates and cost less than 0.01% of the tank Q. The 3 kOhm series resistors of the settle taps now cost about 4%.
 
 ## C-V testbench
 
@@ -70,4 +70,4 @@ The small-signal C-V is not monotonic at ss_cold and ff_cold. A MOS capacitance 
 
 An off switch sees vdd plus half the differential swing on its drain, with its gate at vss. At ff_cold with a 1 V peak differential swing, the floating nodes reach 2.38 V, which exceeds the 1.98 V rating of the 1.8 V devices. The gate-drain stress must be reviewed against the swing of the final oscillator.
 
-The MIM model has no bottom-plate capacitance. In layout, the bottom plates of the bank capacitors should face the tank nodes, so that their parasitic capacitance adds to the fixed capacitance and not to the off-state capacitance of the switches.
+In the drawn core the top plates of the bank capacitors face the tank nodes, as the netlist orders them, so the bottom plates' parasitic capacitance adds to the switches' off-state capacitance. The extraction counts it, and the band figures of the sign-off runs include it.
