@@ -2,40 +2,34 @@
 
 OKALO is a 2.4 GHz LC voltage-controlled oscillator, delivered as a hard macro on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It runs from 1.62 to 1.98 V over -20 to 85 C. A complementary cross-coupled core reuses one tail current in an nfet_01v8_lvt pair and a pfet_01v8 pair across one differential 3 nH inductor. The PMOS tail's gate is fed through an RC low-pass, and a capacitor on the common node shorts the tail's noise near twice the carrier. A 3-bit bank of switched MIM capacitors sets the band and a pair of inversion-mode PMOS varactors tunes within it. A source-follower buffer drives the first divide-by-two latch of the PLL prescaler. The `mode` pin selects high-performance mode (2 mA of core current) or low-power mode (1 mA).
 
-This release is the first cut: every analog block exists as a hand-written SPICE subcircuit of kit devices, the whole oscillator runs in ngspice at every corner, and every transistor row of the specification has its testbench. The drawn core, the phase-noise and frequency model and the control logic are not built yet.
+This release has the drawn core: pairs, tail and tank are one cell drawn by a gdstk script, checked with KLayout, Magic and netgen, and every row on the whole oscillator is simulated with the core's extraction beside the schematic bias, buffer and inductor. The phase-noise and frequency model and the control logic are not built yet.
 
 ## Block diagram
 
 ```
-              vdd
-               |
-        +------+------+          pbias   +-----------+  iref, en, mode
-        |  okalo_tail |<-----------------| okalo_bias|<-------------------
-        | tail, RC    |                  |  mirror,  |
-        | filter, fs  |                  |  replicas |---+ vbp, vbb, vbn
-        +------+------+                  +-----------+   |
-               | top                                     |
-        +------+------+      +---------------+           |
-        | okalo_pairs |------| okalo_inductor|           |
-        | PMOS + NMOS | tp   |  3 nH, Q = 9  |           |
-        |   pairs     |------|               |           |
-        +------+------+ tn   +---------------+           |
-               |                                         |
-        +------+------+  b2 b1 b0, vtune   +-------------+--+
-        | okalo_tank  |<------------------ | okalo_buffer   |---> outp, outn
-        | bank,       |    tp, tn -------> | source         |     (prescaler)
-        | varactors   |                    | followers      |
-        +-------------+                    +----------------+
+                 vdd
+                  |  vsense (current sense wire)
+   +--------------+--------------+    pbias, vbp   +------------+  iref, en, mode
+   | okalo_core (drawn, extracted)|<----------------| okalo_bias |<---------------
+   |  tail + RC filter + fs switch|                 | mirror,    |
+   |  PMOS + NMOS pairs           |                 | replicas   |--+ vbb, vbn
+   |  bank, varactors, gate taps  |                 +------------+  |
+   +----+--------------------+---+                                 |
+        | tp              tn |     b2 b1 b0, vtune, fs              |
+        |  +--------------+  |                     +----------------+-+
+        +--|okalo_inductor|--+-------------------->| okalo_buffer     |---> outp, outn
+        |  | 3 nH, Q = 9  |  |                     | source followers |     (prescaler)
+        |  +--------------+  |                     +------------------+
 ```
 
-| Block | Contents |
-| --- | --- |
-| `okalo_pairs` | nfet_01v8_lvt pair cross-coupled directly; pfet_01v8 pair cross-coupled through MIM capacitors with its gates biased from `vbp` and its n-well on the common node |
-| `okalo_tail` | PMOS tail, res_high_po and MIM low-pass on its gate, complementary fast-settle switch with half-size dummies, MIM capacitor on the common node |
-| `okalo_tank` | 3-bit binary MIM bank with NMOS switches and their drivers, AC-coupled pfet_01v8 varactors on the tuning node |
-| `okalo_bias` | 20 uA mirror switched by `mode`, whose always-on diode is also the fast-settle replica, follower bias replica, enable switches |
-| `okalo_buffer` | AC-coupled nfet source followers with mirrored sinks |
-| `okalo_inductor` | lumped 3 nH inductor with Q = 9 at 2.45 GHz and pad capacitance, outside the drawn core |
+| Block | Contents | Simulated from |
+| --- | --- | --- |
+| `okalo_core` | nfet_01v8_lvt pair cross-coupled directly; pfet_01v8 pair cross-coupled through MIM capacitors, gates biased from `vbp` through 6 kOhm, n-well on the common node; PMOS tail with res_high_po and MIM low-pass on its gate and a complementary fast-settle switch with half-size dummies; MIM capacitor on the common node; 3-bit binary MIM bank with NMOS switches and drivers; AC-coupled pfet_01v8 varactors whose gates settle through a switched tap while `fs` is held | the Magic extraction of `layout/okalo_core.py` (capacitance only, fingers merged) |
+| `okalo_bias` | 20 uA mirror switched by `mode`, whose always-on diode is also the fast-settle replica, follower bias replica, enable switches | schematic with estimated wire loads |
+| `okalo_buffer` | AC-coupled nfet source followers with mirrored sinks, whose current follows `mode` | schematic with estimated wire loads |
+| `okalo_inductor` | lumped 3 nH inductor with Q = 9 at 2.45 GHz and pad capacitance, outside the drawn core | lumped model |
+
+The core's layout, its area and the matching of its pairs are described in `doc/layout.md`.
 
 ## Pins
 
@@ -45,7 +39,7 @@ This release is the first cut: every analog block exists as a hand-written SPICE
 | `iref` | input | 20 uA reference current, drawn out of the pin |
 | `en` | input | 1 runs the oscillator, 0 turns every branch off |
 | `mode` | input | 1 is high-performance, 0 is low-power |
-| `fs` | input | 1 shorts the tail filter resistor and the PMOS pair's gate bias resistors, for fast settling after `en` |
+| `fs` | input | 1 shorts the tail filter resistor and the varactor gate taps, for fast settling after `en` |
 | `b2 b1 b0` | input | bank code, code 7 is the lowest band |
 | `vtune` | input | tuning voltage, 0.2 to 1.4 V, from at most 500 Ohm |
 | `outp`, `outn` | output | buffered differential output |
