@@ -40,9 +40,9 @@ gmid:
 	$(PYTHON) scripts/gmid.py
 
 # The CI cost table from the last sign-off run, e.g. make cost RUN="the CI run of ..."
-RUN ?= signoff run signoff/okalo.toml
+RUN ?= signoff run on every configuration in signoff/
 cost:
-	$(PYTHON) scripts/bench_cost.py build/signoff/okalo --title "$(RUN)" > doc/ci-cost.md
+	$(PYTHON) scripts/bench_cost.py $(patsubst %.toml,build/signoff/%,$(notdir $(CONFIGS))) --title "$(RUN)" > doc/ci-cost.md
 
 # Crossing corners, outside CI
 # Every short bench at every crossing corner in both modes, one signoff sim

@@ -40,5 +40,8 @@ let ratio = gc/gl
 echo "g_core_ms = $&gc_ms"
 echo "g_loss_ms = $&gl_ms"
 echo "gneg_ratio = $&ratio"
+
+* Report the process's CPU time (ngspice labels it elapsed time)
+rusage totalcputime
 .endc
 .end

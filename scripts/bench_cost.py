@@ -29,32 +29,41 @@ def bench_name(run, build):
     return run.parent.name
 
 
-def collect(build):
-    """Return bench -> list of (run folder, seconds or None) under build.
+def collect(builds):
+    """Return bench -> list of (run folder, seconds or None) under the build folders.
 
     A run.log counts only beside the deck it logs (run.sp); signoff's own
-    log of a fault's nested run is not an ngspice log."""
+    log of a fault's nested run is not an ngspice log. With more than one
+    folder, each bench is named with its configuration."""
     costs = defaultdict(list)
-    for name in LOGS:
-        for log in sorted(build.rglob(name)):
-            run = log.parent
-            if name == "run.log" and not (run / "run.sp").is_file():
-                continue
-            costs[bench_name(run, build)].append((run, cpu_seconds(log)))
+    for build in builds:
+        for name in LOGS:
+            for log in sorted(build.rglob(name)):
+                run = log.parent
+                if name == "run.log" and not (run / "run.sp").is_file():
+                    continue
+                bench = bench_name(run, build)
+                if len(builds) > 1:
+                    bench = f"{build.name}: {bench}"
+                costs[bench].append((run, cpu_seconds(log)))
     return costs
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("build", type=Path, help="a sign-off run folder, e.g. build/signoff/okalo")
+    parser.add_argument("build", type=Path, nargs="+", help="sign-off run folders, e.g. build/signoff/okalo")
     parser.add_argument("--title", default="signoff run signoff/okalo.toml", help="the run to name in the table")
     args = parser.parse_args(argv)
 
     # Gather every ngspice run
-    print(f"bench_cost: reading {args.build}", file=sys.stderr)
+    for build in args.build:
+        print(f"bench_cost: reading {build}", file=sys.stderr)
+        if not build.is_dir():
+            print(f"bench_cost: no run folder {build}", file=sys.stderr)
+            return 1
     costs = collect(args.build)
     if not costs:
-        print(f"bench_cost: no ngspice logs under {args.build}", file=sys.stderr)
+        print(f"bench_cost: no ngspice logs under {' '.join(map(str, args.build))}", file=sys.stderr)
         return 1
 
     # Write the table
