@@ -10,7 +10,12 @@ from okalo.frequency import RecordError, find_frequency, read_record
 from okalo.trim import CODES, TrimError, trim
 
 VTUNE_ENDS = (0.2, 1.4)
-DECK = "tuning.spice"
+DECK = "tuning_{group}.spice"
+LOG = "tuning_{group}.log"
+
+# Split the transients over this many ngspice runs of one thread each, so
+# that the bench's wall time stays well inside its limit on the extracted core
+GROUPS = 4
 
 # Read after the fast-settle hold of the running drive
 SKIP = 35e-9
@@ -21,12 +26,11 @@ def record_name(code, vtune):
     return f"tune_{code}_{round(vtune * 10)}.txt"
 
 
-def write_deck(path, header, netlist, root):
-    """Write one ngspice deck that runs every code at both ends of vtune."""
+def write_deck(path, header, netlist, root, points):
+    """Write one ngspice deck that runs the (code, vtune) points in one session."""
     runs = []
-    for code in CODES:
-        for vtune in VTUNE_ENDS:
-            runs.append(f"""
+    for code, vtune in points:
+        runs.append(f"""
 alterparam code = {code}
 alterparam vt = {vtune}
 reset
@@ -37,7 +41,7 @@ destroy all""")
     text = f"""* OKALO bank and varactor sweep
 .include {header}
 .include {netlist}
-.param code=0 vt=0.2
+.param code={points[0][0]} vt={points[0][1]:g}
 .include {root}/netlist/okalo_vco.spice
 .include {root}/benches/fixture.spice
 .include {root}/benches/running.spice
@@ -88,13 +92,25 @@ def main(argv=None):
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Run every code at both ends of vtune in one session
-    write_deck(folder / DECK, header, netlist, root)
-    print(f"okalo.tuning: running {len(CODES) * len(VTUNE_ENDS)} transients in {folder / DECK}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True)
-    (folder / "tuning.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        print(f"okalo.tuning: ngspice exited with {result.returncode}, see {folder / 'tuning.log'}", file=sys.stderr)
+    # Run every code at both ends of vtune, split over a few sessions
+    points = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
+    groups = [points[index::GROUPS] for index in range(GROUPS)]
+    runs = []
+    for group, members in enumerate(groups):
+        write_deck(folder / DECK.format(group=group), header, netlist, root, members)
+        log = open(folder / LOG.format(group=group), "w", encoding="ascii", errors="replace")
+        runs.append((group, log, subprocess.Popen(["ngspice", "-b", DECK.format(group=group)], cwd=folder,
+                                                  stdout=log, stderr=subprocess.STDOUT)))
+    print(f"okalo.tuning: running {len(points)} transients in {GROUPS} ngspice sessions in {folder}",
+          file=sys.stderr)
+    failed = []
+    for group, log, process in runs:
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            failed.append(f"{folder / LOG.format(group=group)} (exit {process.returncode})")
+    if failed:
+        print(f"okalo.tuning: ngspice failed, see {', '.join(failed)}", file=sys.stderr)
         return 1
 
     # Measure and trim

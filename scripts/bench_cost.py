@@ -11,7 +11,7 @@ from pathlib import Path
 # process's user and system time since it started, under the label
 # 'Total elapsed time'.
 PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
-LOGS = ("run.log", "tuning.log")
+LOGS = ("run.log", "tuning.log", "tuning_*.log")
 BUDGET_MINUTES = 240
 
 

@@ -440,7 +440,7 @@ def row_meets(run, row):
     return text
 
 
-def write_crossings(folder, root):
+def write_crossings(folder, root, note=None):
     plan = read_plan(folder)
     rows, corners = load_config(plan["config"], root)
     runs = []
@@ -462,6 +462,10 @@ def write_crossings(folder, root):
         "or another mode still gives the specification's limit for its figure, and is marked so. You can run it "
         "again with `make crossings`.",
         "",
+    ]
+    if note:
+        lines += [note, ""]
+    lines += [
         "## Corners",
         "",
         "| Corner | Devices | Supply (V) | Temperature (C) | Resistors | Capacitors |",
@@ -545,7 +549,7 @@ def write_crossings(folder, root):
     return "\n".join(lines) + "\n"
 
 
-def write_mc(folder, root):
+def write_mc(folder, root, note=None):
     plan = read_plan(folder)
     if "samples" not in plan:
         raise ReportError(f"{folder / PLAN}: no samples")
@@ -568,6 +572,8 @@ def write_mc(folder, root):
         f"low-power mode, outside CI, where CI runs {ci_samples}. " + source + " You can run it again with "
         "`make mc`.",
     ]
+    if note:
+        lines += ["", note]
 
     # Spread and worst at each corner
     for run in runs:
@@ -665,6 +671,7 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("folder", type=Path, help="the run's build folder, holding plan.txt")
         command.add_argument("--output", type=Path, help="file to write (default: standard output)")
+        command.add_argument("--note", help="a paragraph on how the run departs from the full one")
 
     args = parser.parse_args(argv)
     try:
@@ -673,9 +680,9 @@ def main(argv=None):
         elif args.command == "corners":
             text = " ".join(own_corners(args.config)) + "\n"
         elif args.command == "crossings":
-            text = write_crossings(args.folder, args.root)
+            text = write_crossings(args.folder, args.root, args.note)
         else:
-            text = write_mc(args.folder, args.root)
+            text = write_mc(args.folder, args.root, args.note)
     except ReportError as error:
         print(f"corner_report: {error}", file=sys.stderr)
         return 1

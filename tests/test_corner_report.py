@@ -131,6 +131,16 @@ def test_crossings(run_report, report, tmp_path):
     assert "| `cross` | 0 | `osc` |" not in text
 
 
+def test_crossings_note(run_report, report, tmp_path):
+    output = tmp_path / "crossings.md"
+    result = run_report("crossings", report / "crossings", "--output", output,
+                        "--note", "The run was stopped before its last corner.")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "The run was stopped before its last corner." in text
+    assert text.index("stopped before") < text.index("## Corners")
+
+
 def test_mc(run_report, report, tmp_path):
     output = tmp_path / "mc.md"
     result = run_report("mc", report / "mc", "--output", output)
