@@ -34,7 +34,7 @@ def write_deck(path, header, netlist, root, points):
 alterparam code = {code}
 alterparam vt = {vtune}
 reset
-tran 4p 60n 0 4p
+tran 4p 50n 0 4p
 linearize v(xdut.tp) v(xdut.tn)
 wrdata {record_name(code, vtune)} v(xdut.tp) v(xdut.tn)
 destroy all""")
