@@ -69,7 +69,7 @@ Not measured, because what they need is not built yet: `model_agreement`, `phase
 
 ## Using the project
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+You need ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, GNU make, and `signoff`, the project's sign-off command, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 To run the main job (the `main` bench at the typical corner):
 
@@ -77,13 +77,13 @@ To run the main job (the `main` bench at the typical corner):
 make main
 ```
 
-To pass the tests (the unit tests, then `signoff run` on every configuration in `signoff/`):
+To pass the tests (the unit tests, the core's GDS and its extraction, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make test
 ```
 
-`.ci/run` installs what the tests need and runs `make test`.
+`.ci/run` installs what the tests need and runs `make test`. `make layout` draws the core into `build/layout/okalo_core.gds` (`PLOT=1` also redraws `doc/okalo_core_layout.png`), and `make extract` extracts it and merges its fingers into `build/extracted/okalo_core_merged.spice`, which the benches use.
 
 Two longer runs close the corners outside CI, and each writes a record in `doc/`:
 
@@ -98,11 +98,12 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 
 | Folder | Contents |
 | --- | --- |
-| `netlist/` | one subcircuit a block, and the top level `okalo_vco` with estimated wire loads |
+| `netlist/` | one subcircuit a block, and the top level `okalo_vco` with estimated wire loads on the nets between blocks |
 | `benches/` | ngspice testbenches, the shared fixture, the drive of a running oscillator and the prescaler load |
 | `okalo/` | measurement code: frequency finder, trim search, bench figures, gm/ID lookup |
-| `scripts/` | the gm/ID table generator and the CI cost table generator |
+| `scripts/` | the gm/ID table generator, the finger merge of the extraction, the corner records' writer and the CI cost table generator |
 | `tables/gmid/` | generated gm/ID tables |
-| `signoff/` | the sign-off configuration, the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI |
+| `layout/` | the gdstk script that draws the core |
+| `signoff/` | the sign-off configurations (the whole oscillator, the drawn core, the settle taps at their own corner), the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review, design failures and the CI cost table |
