@@ -27,9 +27,11 @@ xmfn vdd gn outn outn sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=6.96 as=7
 * Follower p-well to deep n-well
 * An estimate until the layout is drawn. The isolated p-well around one
 * follower is taken as 12 x 4 um (48 um2, 32 um perimeter), about 27 fF at
-* ss_cold.
-xdwp outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=32
-xdwn outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=32
+* ss_cold at its reverse bias. The kit's pw2dn diode model stops the
+* solver at ss_hot and at fast, hot, high-supply corners, so the junction
+* is held as a fixed capacitance of that value.
+cdwp outp vdd 27f
+cdwn outn vdd 27f
 
 * Sink the follower current
 * Units of the vbn diode (2/1 at 20 uA). 50 units stay on in both modes
