@@ -143,7 +143,7 @@ These cases were found in runs of the first cut's netlists and in its benches. F
    * - FC-2
      - ``swing`` was taken at code 4 and ``vtune`` = 0.2 V, a favourable point.
      - Serious
-     - The row is taken at the code and end with the least swing, found by the recorded run of the ``swing`` bench at ss_hot, low-power, over codes 0, 4 and 7 at ``vtune`` = 0.2 and 1.4 V (table in the README).
+     - The row is taken at the code and end with the least swing. ``signoff sim signoff/okalo.toml swing --corner ss_hot --at mode=0 --at code=0,4,7 --at vt=0.2,1.4`` on the extracted core gave 440, 422, 354, 335, 302 and 285 mV for codes 0, 4 and 7 at 0.2 and 1.4 V, so the bench now runs code 7 at ``vtune`` = 1.4 V.
      - The ``swing`` row at that code and end.
    * - FC-3
      - Low-power mode saved only 0.85 mA of 4.14 mA at tt, because the buffer and bias ignored the mode.
