@@ -11,3 +11,7 @@ The PMOS pair's gates are biased through 40 kOhm and coupled to the tank through
 ## Fix
 
 An NMOS switch from each gate to `vbp` is closed while `fs` is held, so the gates are at their bias when fast-settle ends. `okalo_pairs` gained an `fs` port for it.
+
+## Later change
+
+The switch on each gate conducted on the negative peaks once `fs` was released (FC-6 of the design review), and a switch behind a tap settled too slowly. The gates now settle through 6 kOhm with no switch (design failure note frequency-after-enable).
