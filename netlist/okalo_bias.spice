@@ -33,8 +33,8 @@ xmrep vbb vbb rep_s rep_s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58
 xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=42
 
 * Tail mirror diode
-* Twenty units at 400 uA in high-performance mode. Sixteen more join in
-* low-power mode, which sets the tail to 1.1 mA, so the pairs keep twice
+* Twenty units at 400 uA in high-performance mode. Twelve more join in
+* low-power mode, which sets the tail to 1.3 mA, so the pairs keep twice
 * the tank's loss in gm at ss_hot and code 7. The
 * diode slews the 10 pF tail gate from vdd in about 30 ns and settles it
 * through the fast-settle switch with a 5 ns time constant, so it also
@@ -43,7 +43,7 @@ xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=42
 * at release in mismatch samples, because the tail then settles to a
 * different diode from the one that set it.
 xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=181.8 ps=199.98
-xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=145.44 ps=163.62
+xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=109.08 ps=127.26
 xswlp lp_d mode_b pbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 
 * Diode sink
