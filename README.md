@@ -46,26 +46,40 @@ The core's layout, its area and the matching of its pairs are described in `doc/
 
 ## Results
 
-Figures from `signoff run signoff/okalo.toml` in the CI run of 2026-12-23 at 22:58 UTC (`.ci/run` on a clean clone with an empty HOME). Its verdict was SIGNOFF OPEN: every row was simulated from the schematic netlists with estimated wire loads, since no block is drawn yet, so no row is signed off. The worst value over the row's corners, modes and mismatch samples is given.
+Figures from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-24 at 04:05 UTC (`signoff run` on each configuration in `signoff/`). Every row on the whole oscillator was simulated with the drawn core's extraction (capacitance only, fingers merged) beside the schematic bias, buffer and inductor, which keep their estimated wire loads. The verdict of `signoff/okalo.toml` was SIGNOFF OPEN, with every failure on the pending list, and `signoff/okalo_core.toml` gave SIGNOFF PASS. The worst value over the row's corners, modes and mismatch samples is given.
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
-| `main_typical`, frequency at code 4 and `vtune` = 0.8 V | 2.4 to 2.4835 GHz | 2.4457 GHz, met | tt, high-performance |
-| `main_corners`, prescaler frequency error | at most 1% | 0.0033%, met | ff_cold, low-power |
-| `band_low`, lowest trimmed frequency | at most 2.38 GHz | 2.3665 GHz, met | ff_cold, low-power |
-| `band_high`, highest trimmed frequency | at least 2.5 GHz | 2.5309 GHz, met | ss_hot, high-performance |
-| `band_overlap`, least overlap of adjacent codes | at least 15 MHz | 21.9 MHz, met | ss_hot, high-performance |
-| `startup`, time to 90% amplitude | at most 300 ns | 118.9 ns, met | ss_cold, low-power, sample 2 of 4 |
-| `swing`, peak differential output | at least 250 mV | 445.9 mV, met | ss_hot, low-power |
-| `pushing`, frequency change per volt of supply | at most 30 MHz/V | 16.8 MHz/V, met | tt, high-performance |
-| `supply_current` | at most 5.2 mA | 4.14 mA, met | tt, high-performance |
+| `main_typical`, frequency at code 4 and `vtune` = 0.8 V | 2.4 to 2.4835 GHz | 2.4216 GHz, met | tt, high-performance |
+| `main_corners`, prescaler frequency error | at most 1% | 0.0015%, met | ss_cold, high-performance |
+| `band_low`, lowest trimmed frequency | at most 2.38 GHz | 2.3386 GHz, met | ff_cold, low-power |
+| `band_high`, highest trimmed frequency | at least 2.5 GHz | 2.5599 GHz, met | ss_cold, low-power |
+| `band_overlap`, least overlap of adjacent codes | at least 15 MHz | 35.8 MHz, met | ss_hot, high-performance |
+| `startup`, time to 90% amplitude | at most 300 ns | 105.2 ns, met | ss_cold, low-power, sample 4 of 4 |
+| `swing`, peak differential output at code 7, `vtune` = 1.4 V | at least 250 mV | 327.2 mV, met | ss_hot, low-power |
+| `pushing`, frequency change per volt of supply | at most 30 MHz/V | 20.4 MHz/V, met | tt, high-performance |
+| `supply_current` | at most 5.2 mA | 4.77 mA, met | tt, high-performance |
 | `startup_gain`, pairs' gm over the tank's loss at code 7 (design row) | at least 2 | 2.11, met | ss_hot, low-power |
-| `fast_settle`, tail current error at the release of `fs` (design row) | within 2% | -1.66%, met | ss_cold, low-power, sample 1 of 4 |
-| `latch_common_mode`, buffer output common mode (design row) | 0.6 to 0.8 V | 0.603 V, met | ss_cold, high-performance |
-| `varactor_transition`, middle of the varactor C-V (design row) | 0.2 to 1.4 V | 0.587 to 0.792 V, met | every corner |
-| `varactor_monotonic`, C-V falls monotonically over 0.2 to 1.4 V (design row) | 1 | 0, missed | ss_cold and ff_cold |
+| `fast_settle`, tail current error at the release of `fs` (design row) | within 2% | 0.080%, met | ss_cold, low-power, sample 4 of 4 |
+| `startup_frequency`, frequency 300 ns after `en` against the settled one (design row) | within 2 MHz | 1.49 MHz, met | ss_hot, low-power, sample 1 of 4 |
+| `sink_headroom`, buffer sinks' lowest V_DS over their V_DS,sat (design row) | at least 50 mV | 121.7 mV, met | ss_hot, high-performance |
+| `varactor_transition`, middle of the varactor C-V (design row) | 0.2 to 1.4 V | 0.658 to 0.863 V, met | every corner |
+| `varactor_monotonic`, C-V rises monotonically over 0.2 to 1.4 V (design row) | 1 | 0, missed | ss_cold and ff_cold |
+| `supply_current_lp`, low-power supply current (design row) | at most 2.4 mA | 3.68 mA, missed | tt |
+| `core_gain`, the core alone at code 7 with the lumped inductor (`signoff/okalo_core.toml`) | at least 2 | 2.29, met | ss_hot, low-power tail current |
+| `core_area` (`signoff/okalo_core.toml`) | at most 0.15 mm2 | 0.0751 mm2, met | drawn |
 
-Not measured, because what they need is not built yet: `model_agreement`, `phase_noise_hp`, `phase_noise_lp`, the stretch row `tail_filter`, and the seven rows of the control logic. These, the missed `varactor_monotonic` and the parts not yet built are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`: 48.3 CPU-minutes against the plan's 240.
+The drawn core has no DRC error in KLayout's deck or Magic's full rules, and LVS matches 94 devices and 12 ports. The planted faults were caught: the reversed bank bit order by `main_typical` (2.610 GHz) and the missing gate via on the NMOS pair by LVS. The settle-tap rows of `signoff/okalo_settle.toml` at the fast, hot, high-supply corner are given in the design review.
+
+The swing row is taken at the code and end with the least swing. `signoff sim signoff/okalo.toml swing --corner ss_hot --at mode=0 --at code=0,4,7 --at vt=0.2,1.4` on the extracted core, before the low-power tail current was raised, gave these figures.
+
+| Code | `vtune` 0.2 V | `vtune` 1.4 V |
+| --- | --- | --- |
+| 0 | 440.1 mV | 421.9 mV |
+| 4 | 353.6 mV | 334.6 mV |
+| 7 | 301.9 mV | 284.6 mV |
+
+Not measured, because what they need is not built yet: `model_agreement`, `phase_noise_hp`, `phase_noise_lp`, the stretch row `tail_filter`, and the seven rows of the control logic. These, the two missed design rows, the unfinished corner records and the parts not yet built are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`.
 
 ## Using the project
 
