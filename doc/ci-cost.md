@@ -6,16 +6,19 @@ CPU time of every bench in one sign-off run, against the plan's budget (design r
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 | --- | ---: | ---: | ---: |
-| `current` | 1 | 0.3 | 16.7 |
-| `main` | 8 | 2.9 | 26.0 |
-| `main (fault bank_bit_order)` | 1 | 0.3 | 19.4 |
-| `pushing` | 2 | 2.0 | 61.4 |
-| `startup` | 8 | 30.5 | 236.2 |
-| `swing` | 1 | 0.3 | 18.5 |
-| `tuning` | 8 | 12.0 | 94.8 |
-| `varactor_cv` | 4 | 0.0 | 0.4 |
-| all | 33 | 48.3 | |
+| `okalo: current` | 2 | 1.6 | 51.4 |
+| `okalo: gain` | 1 | 0.0 | 0.8 |
+| `okalo: main` | 8 | 6.1 | 52.3 |
+| `okalo: main (fault bank_bit_order)` | 1 | 0.6 | 37.5 |
+| `okalo: pushing` | 2 | 5.5 | 168.2 |
+| `okalo: startup` | 8 | 20.6 | 172.8 |
+| `okalo: swing` | 1 | 0.9 | 51.6 |
+| `okalo: tuning` | 32 | 169.9 | 338.1 |
+| `okalo: varactor_cv` | 4 | 0.0 | 0.6 |
+| `okalo_core: core_gm` | 1 | 0.1 | 3.5 |
+| `okalo_settle: settle_taps` | 1 | 3.4 | 207.0 |
+| all | 61 | 208.8 | |
 
-Source: signoff run signoff/okalo.toml in the CI run of 2026-12-23 at 22:58 UTC (.ci/run on a clean clone with an empty HOME; schematic). The plan allows 240 CPU-minutes for every configuration together; this run used 48.3.
+Source: .ci/run on a clean clone with an empty HOME, started on 2026-12-24 at 04:05 UTC and ended at 04:21 UTC (16 minutes wall on 8 cores, extracted core). The plan allows 240 CPU-minutes for every configuration together; this run used 208.8.
 
 Counted: the user and system time of each ngspice process, as its last 'rusage totalcputime' line reports it. Not counted: the Python post-processing and signoff's own work.
