@@ -139,7 +139,7 @@ These cases were found in runs of the first cut's netlists and in its benches. F
      - The varactor gates (1.2 MOhm with 2.5 pF) sat 0.3 V high 400 ns after enable at ss_cold in low-power mode, which put the frequency a bank step above its settled value. The bank switch nodes and the buffer gates were still moving too.
      - Serious
      - Every AC-coupled bias node now settles while ``fs`` is held. The varactor gates reach a tap through 3 kOhm, the tap is shorted to ``vss`` while ``fs`` is held (about 11 ns), and 1.2 MOhm holds it afterwards. The PMOS gates settle through 6 kOhm (about 30 ns) with no switch. The bank pull resistors are 8 kOhm (about 25 ns), the buffer gates about 11 ns. The ``vbn`` reference runs at 80 uA, so the tail and the tank's common mode come up about 15 ns sooner after enable. Three earlier versions missed the 2 MHz row at ss_hot (6.1, 5.5 and 3.8 MHz) and are recorded in the design failures.
-     - The design's own row ``startup_frequency`` (frequency 300 ns after enable within 2 MHz of the settled frequency of the same sample) at ss_hot and ss_cold, low-power, on the four start-up samples. The ``startup`` bench also prints the varactor gates' mean in both runs.
+     - The design's own row ``startup_frequency`` (frequency 300 ns after enable within 2 MHz of the settled frequency of the same sample) at ss_hot and ss_cold, low-power, on the four start-up samples. The ``startup`` bench also prints the varactor gates' mean in both runs. In the CI run of 2026-12-24 at 04:05 UTC (extracted core) the worst sample gave 1.49 MHz at ss_hot.
    * - FC-2
      - ``swing`` was taken at code 4 and ``vtune`` = 0.2 V, a favourable point.
      - Serious
@@ -148,7 +148,7 @@ These cases were found in runs of the first cut's netlists and in its benches. F
    * - FC-3
      - Low-power mode saved only 0.85 mA of 4.14 mA at tt, because the buffer and bias ignored the mode.
      - Moderate
-     - The buffer's sinks follow ``mode`` (60 units a side in high-performance mode, 50 in low-power mode). Sized for the full load (FC-8), the buffer draws more than the plan's budget in both modes, so the low-power total stays above its 2.4 mA budget. This is recorded with its reason and not forced.
+     - The buffer's sinks follow ``mode`` (60 units a side in high-performance mode, 50 in low-power mode). Sized for the full load (FC-8), the buffer draws more than the plan's budget in both modes, so the low-power total stays above its 2.4 mA budget: 4.77 mA in high-performance and 3.68 mA in low-power mode at tt in the CI run of 2026-12-24 at 04:05 UTC. This is recorded with its reason and not forced.
      - The design's own row ``supply_current_lp`` at tt, listed as unmet in the pending list with its figure.
    * - FC-4
      - The latch AC-couples and rebiases its clock pair, so the buffer's output level only sets its own sinks' V_DS.
@@ -164,7 +164,7 @@ These cases were found in runs of the first cut's netlists and in its benches. F
      - An NMOS settle switch on a gate that swings 0.4 to 0.5 V below ``vss`` conducts on the negative peaks after release and pumps the gate's mean.
      - Serious
      - The varactor gates' switch sits on a tap behind 3 kOhm and 1 pF, which keeps about 2% of the swing on it. The PMOS gates have no switch.
-     - The ``settle_taps`` bench (2 us after release, high-performance mode) and the design's own rows ``varactor_gate_bias`` and ``pmos_gate_bias`` (within 20 mV of their bias) at the design's own corner ff_hot (fast devices, 1.98 V, 85 C). On the schematic the gates' means were -0.67 mV and -0.08 mV.
+     - The ``settle_taps`` bench (2 us after release, high-performance mode) and the design's own rows ``varactor_gate_bias`` and ``pmos_gate_bias`` (within 20 mV of their bias) at the corner ff_hot (fast devices, 1.98 V, 85 C, low passives) of ``signoff/okalo_settle.toml``. In the CI run of 2026-12-24 at 04:05 UTC (extracted core) the gates' means were -1.76 mV and -0.24 mV 2 us after release, and drifted by -0.59 mV and +0.09 mV over that time.
    * - FC-7
      - The settled reference of the ``startup`` bench started enabled with ``fs`` low, so its own bias nodes were dragged by the growing amplitude.
      - Serious
@@ -179,4 +179,4 @@ These cases were found in runs of the first cut's netlists and in its benches. F
      - The benches looked inside the pairs, tail and tank, which the drawn core hides.
      - Serious
      - The benches work at the core's level: the tail current through ``vsense`` in series with the core's ``vdd``, ``top`` as a port, the conductance probe as two more ``okalo_core`` instances in its own ``gain`` bench, and the C-V bench on the core with its tail off.
-     - Every bench runs on the extracted core in ``signoff run signoff/okalo.toml``.
+     - Every bench runs on the extracted core in ``signoff run signoff/okalo.toml`` (CI run of 2026-12-24 at 04:05 UTC).
