@@ -362,6 +362,10 @@ def read_run(corner, mode, bench, out, log, rows):
         run.status = read_status(table, [row for row in rows if row.bench == bench])
     run.netlists |= {path.name.split(".")[-2] for path in (out / "netlists").glob("*.*.spice")}
 
+    # A cell simulated from its layout leaves NAME.spice, with no kind in its name
+    if any(path.name.count(".") == 1 for path in (out / "netlists").glob("*.spice")):
+        run.netlists.add("extracted")
+
     if not folders:
         run.reason = "; ".join(lines[-2:]) or "signoff sim printed nothing"
     elif exit_status not in (0, None) and not run.status:

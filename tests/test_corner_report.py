@@ -141,6 +141,15 @@ def test_crossings_note(run_report, report, tmp_path):
     assert text.index("stopped before") < text.index("## Corners")
 
 
+def test_mc_names_an_extracted_cell(run_report, copy_case, tmp_path):
+    folder = copy_case("mc")
+    (folder / "hot" / "netlists" / "core.spice").write_text("* extracted\n")
+    output = tmp_path / "mc.md"
+    result = run_report("mc", folder, "--output", output)
+    assert result.returncode == 0, result.stderr
+    assert "the extracted netlists" in output.read_text()
+
+
 def test_mc(run_report, report, tmp_path):
     output = tmp_path / "mc.md"
     result = run_report("mc", report / "mc", "--output", output)

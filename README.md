@@ -103,8 +103,8 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 
 | Target | Runs | Record | CPU time |
 | --- | --- | --- | --- |
-| `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | about 5 hours |
-| `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | about 2.5 hours |
+| `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | several CPU-hours; the one run so far was stopped partway |
+| `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | about 17 minutes on 8 cores with the extracted core |
 
 `JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run.
 
