@@ -109,8 +109,8 @@ def merge(text, max_fingers=MAX_FINGERS):
             merged.append(
                 f"XM{number}_{piece} {first} {gate} {second} {bulk} {model}"
                 f" ad={format_number(area[first] * share[first])} pd={format_number(perimeter[first] * share[first])}"
-                f" as={format_number(area[second] * share[second])} pd_s={format_number(perimeter[second] * share[second])}"
-                f" w={format_number(width)} l={format_number(length)} nf={fingers}".replace(" pd_s=", " ps="))
+                f" as={format_number(area[second] * share[second])} ps={format_number(perimeter[second] * share[second])}"
+                f" w={format_number(width)} l={format_number(length)} nf={fingers}")
 
     # Put the merged instances where the subcircuit ends
     out = []
