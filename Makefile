@@ -53,6 +53,9 @@ CROSS_CONFIG := signoff/crossings/okalo_crossings.toml
 CROSS_CORNERS ?= $(shell $(PYTHON) scripts/corner_report.py corners $(CROSS_CONFIG))
 CROSS_MODES ?= 0 1
 CROSS_BENCHES ?= main swing current pushing startup tuning varactor_cv
+# tuning runs four ngspice sessions a run, so it comes in a second pass on
+# fewer jobs, to keep the cores from being oversubscribed.
+TUNING_JOBS ?= 2
 # Extra options for every run, e.g. CROSS_FLAGS="--schematic --samples 2"
 CROSS_FLAGS ?=
 CROSS_ALL = $(foreach corner,$(CROSS_CORNERS),$(foreach mode,$(CROSS_MODES),\
@@ -67,7 +70,10 @@ crossings:
 	$(PYTHON) scripts/corner_report.py plan --target 'make crossings CROSS_FLAGS="$(CROSS_FLAGS)"' --config $(CROSS_CONFIG) \
 		--corners "$(CROSS_CORNERS)" --modes "$(CROSS_MODES)" --benches "$(CROSS_BENCHES)" \
 		> build/crossings/plan.txt
-	$(MAKE) -j $(JOBS) crossing-runs CROSS_CORNERS="$(CROSS_CORNERS)"
+	$(MAKE) -j $(JOBS) crossing-runs CROSS_CORNERS="$(CROSS_CORNERS)" \
+		CROSS_BENCHES="$(filter-out tuning,$(CROSS_BENCHES))"
+	$(if $(filter tuning,$(CROSS_BENCHES)),$(MAKE) -j $(TUNING_JOBS) crossing-runs \
+		CROSS_CORNERS="$(CROSS_CORNERS)" CROSS_BENCHES=tuning)
 	$(PYTHON) scripts/corner_report.py crossings build/crossings --output doc/crossings.md
 
 # List the runs only when they are asked for, since listing them reads the configuration.
