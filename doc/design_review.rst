@@ -24,12 +24,12 @@ First review
      - With the varactor gates on the tank, inversion needs ``vtune`` of 1.2 to 1.7 V, and the code overlap at ss_cold in low-power mode falls to 4 to 13 MHz.
      - Serious
      - Varactor gates are AC-coupled through 2.5 pF and biased to ``vss`` through 1.2 MOhm, with source, drain and n-well on the tuning node. The C-V midpoint lies at 0.59 to 0.79 V.
-     - ``band_overlap`` at every corner and mode, and the ``varactor_cv`` bench at every corner with the design's own rows ``varactor_transition`` and ``varactor_monotonic``. The C-V dips by about 1% of its span between 0.2 and 0.3 V at ss_cold, so ``varactor_monotonic`` is listed as unmet.
+     - ``band_overlap`` at every corner and mode, and the ``varactor_cv`` bench at every corner with the design's own rows ``varactor_transition`` and ``varactor_monotonic``. With the n-well on the source and drain the C-V dipped by about 1% of its span between 0.2 and 0.3 V at ss_cold; with the n-well on ``vdd`` (see DR-3 and FC-5) it rises monotonically at every corner.
    * - DR-3
      - With the varactor well on ``vdd``, pushing reaches 23 to 47 MHz/V.
      - Serious
-     - The varactor n-well is tied to its source and drain on the tuning node.
-     - The ``pushing`` row in both modes at tt.
+     - The varactor n-well was first tied to its source and drain on the tuning node. It is now on ``vdd`` again, with the gates AC-coupled and biased to ``vss`` (DR-2), to make the C-V monotonic (FC-5). The finding's figures were for gates on the tank; with AC-coupled gates the body effect raises the frequency with ``vdd`` while the pairs lower it, so the two partly cancel: on the schematic at tt the pushing went from 12.3 to 14.9 MHz/V in low-power mode and from 32.6 to 8.9 MHz/V in high-performance mode (``signoff sim`` of ``pushing``, 2026-12-24).
+     - The ``pushing`` row in both modes at tt: 16.55 MHz/V in low-power and 0.96 MHz/V in high-performance mode on the extracted core (``signoff run signoff/okalo.toml``, 2026-12-24, 05:40 UTC).
    * - DR-4
      - DC-coupled followers put the buffer output near 0 V, so the sinks have no V_DS.
      - Serious
@@ -158,8 +158,8 @@ These cases were found in runs of the first cut's netlists and in its benches. F
    * - FC-5
      - The description of ``varactor_monotonic`` said the capacitance falls with ``vtune``.
      - Minor
-     - Corrected: the capacitance rises with ``vtune``.
-     - ``varactor_monotonic`` stays on the pending list until a third recorded attempt meets it or shows it out of reach.
+     - Corrected: the capacitance rises with ``vtune``. The row itself was unmet after two attempts (varactor lengths, finger widths). The third attempt, the n-well on ``vdd`` with source and drain on the tuning node, meets it: the surface can't accumulate, so the capacitance has no depletion minimum to pass (design failure note varactor-depletion-dip).
+     - ``varactor_monotonic`` at every corner: 1 at all four corners on the extracted core, with ``varactor_transition`` from 0.771 to 0.940 V (``signoff run signoff/okalo.toml``, 2026-12-24, 05:40 UTC).
    * - FC-6
      - An NMOS settle switch on a gate that swings 0.4 to 0.5 V below ``vss`` conducts on the negative peaks after release and pumps the gate's mean.
      - Serious

@@ -589,7 +589,7 @@ def build(tally):
         if pin_layer == "m1":
             canvas.cuts("via1", x - 0.16, y_pin - 0.075, x + 0.16, y_pin + 0.075)
 
-    nets_on_bus = ["fs", "vbp", "n0", "g0", "n1", "g1", "n2", "g2", "vss", "vtune", "top"]
+    nets_on_bus = ["fs", "vbp", "n0", "g0", "n1", "g1", "n2", "g2", "vss", "vtune", "top", "vdd"]
     left = -140.0
     for i, net in enumerate(nets_on_bus):
         bus[net] = left + 1.0 + 1.6 * i
@@ -667,6 +667,7 @@ def build(tally):
     hline(c, "m3", vdd_rail[0] - 2.0, pring[0] + 0.34, vdd_y, vdd_rail[3] - vdd_rail[1])
     c.via("m1", "m3", vss_rail[0] - 2.0, vss_rail[1], vss_rail[0] - 1.0, vss_rail[3])
     track("vss", (vss_rail[1] + vss_rail[3]) / 2, vss_rail[0] - 1.0)
+    track("vdd", vdd_y, vdd_rail[0] - 1.0)
 
     # Tail source below the logic, vdd sources and top drains
     nf = round(TAIL["w"] / TAIL["finger_w"])
@@ -862,9 +863,10 @@ def build(tally):
     tally.wire("nmos pair", "m5", 2 * max(run[0] - stub_x, 0.0), stub_high - stub_low)
     y = ring[3] + 2.0
 
-    # Varactor halves in one well on vwell, with the tuning resistor between them on the axis
+    # Varactor halves in one well on vdd, sources and drains on vsd, with the
+    # tuning resistor between them on the axis
     yv = y
-    lanes = {"vtune": yv + 0.1, "fs": yv + 1.3, "vss": yv + 2.5}
+    lanes = {"vtune": yv, "fs": yv + 0.95, "vdd": yv + 1.9, "vss": yv + 2.85}
     tune = resistor(c, -TUNING_R["w"] / 2, yv + 3.8, TUNING_R["w"], TUNING_R["l"])
     fingers = round(VARACTOR_CELLS * VARACTOR_FINGERS * VARACTOR_FINGER_W / (VARACTOR_ROWS * VARACTOR_DRAWN_FINGER_W))
     row_w = fingers * 0.51 + 0.36
@@ -877,15 +879,15 @@ def build(tally):
         varactor_rows = []
         for i, ry in enumerate(rows_y):
             where = {"bottom": [vg]} if i % 2 == 0 else {"top": [vg]}
-            row = mos(canvas, vx0, ry, VARACTOR_DRAWN_FINGER_W, 0.15, ["vwell"] * (fingers + 1), [vg] * fingers, "p", **where)
+            row = mos(canvas, vx0, ry, VARACTOR_DRAWN_FINGER_W, 0.15, ["vsd"] * (fingers + 1), [vg] * fingers, "p", **where)
             varactor_rows.append(row)
         box = (vx0, rows_y[0], vx0 + row_w, rows_y[-1] + VARACTOR_DRAWN_FINGER_W)
         vring = ring_around(canvas, {"box": box}, "n")
         for row, ry in zip(varactor_rows, rows_y):
-            stripe(canvas, row, "vwell", ry + 1.5, ry + VARACTOR_DRAWN_FINGER_W - 1.5, extend=(vx0, 1.0))
+            stripe(canvas, row, "vsd", ry + 1.5, ry + VARACTOR_DRAWN_FINGER_W - 1.5, extend=(vx0, 1.0))
             canvas.via("m2", "m3", 0.0, ry + 1.5, vx0 + row_w + 1.0, ry + VARACTOR_DRAWN_FINGER_W - 1.5)
-            for sx in (vring[0], vring[2] - 0.34):
-                canvas.cuts("via1", sx + 0.085, ry + 1.6, sx + 0.255, ry + VARACTOR_DRAWN_FINGER_W - 1.6)
+        # Well ring to the vdd lane
+        drop(canvas, vring[0] + 0.5, lanes["vdd"], vring[1] + 0.17)
         xg = vring[2] + 1.2
         bars = [row["bars"][vg] for row in varactor_rows]
         # Widen the gate straps away from the rows, in met2 and met3
@@ -916,10 +918,11 @@ def build(tally):
         top_v = max(vring[3], couple["bottom"][3], outline[3])
     c.rect("nwell", -vring[2] - 0.2, vring[1] - 0.2, vring[2] + 0.2, vring[3] + 0.2)
 
-    # Tuning resistor: vwell to both rings, vtune to its lane
+    # Tuning resistor: vsd up the axis through every row's stripe, vtune to its lane
     head = tune["b"]
-    c.rect("m1", -0.5, head[1], 0.5, vring[1] + 0.34)
-    c.rect("m1", -vring[0] - 0.1, vring[1], vring[0] + 0.1, vring[1] + 0.34)
+    c.rect("m1", -0.5, head[1], 0.5, rows_y[-1] + VARACTOR_DRAWN_FINGER_W - 1.5)
+    for ry in rows_y:
+        c.cuts("via1", -0.4, ry + 1.6, 0.4, ry + VARACTOR_DRAWN_FINGER_W - 1.6)
     hx, hy = centre(tune["a"])
     vline(c, "m2", hx, lanes["vtune"] - 0.25, hy + 0.3, 1.0)
     c.cuts("via1", hx - 0.3, hy - 0.16, hx + 0.3, hy + 0.16)
@@ -927,6 +930,7 @@ def build(tally):
     track("vtune", lanes["vtune"], hx + 0.25)
     for net in ("fs", "vss"):
         track(net, lanes[net], far["n"])
+    track("vdd", lanes["vdd"], vring[0] + 0.75)
     y = top_v + 3.0
 
     # PMOS pair in its own well on top, gates on the coupling capacitors

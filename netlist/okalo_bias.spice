@@ -59,7 +59,12 @@ xmsink_on sink_s vdd vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 a
 * replica would only clamp at 0 V. It is not released to vdd when
 * disabled, because that step couples through the 2.8 pF gate capacitors
 * and drives the tank half a volt below ground at the next enable.
-xvbp vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10/0.15, about 100 Ohm, small beside the 3 kOhm of the two gate
+* resistors in parallel, so the pair's gates settle through those alone.
+* At 1/0.15 the tie added about 1.5 kOhm, vbp was still 11 mV up when
+* fs was released at ss_hot, and the frequency 300 ns after enable missed
+* the settled one by 2.1 MHz (design failure note startup-frequency-vbp).
+xvbp vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Disable
 * Pull every mirror gate off so that no branch draws current.

@@ -24,7 +24,7 @@ This release has the drawn core: pairs, tail and tank are one cell drawn by a gd
 
 | Block | Contents | Simulated from |
 | --- | --- | --- |
-| `okalo_core` | nfet_01v8_lvt pair cross-coupled directly; pfet_01v8 pair cross-coupled through MIM capacitors, gates biased from `vbp` through 6 kOhm, n-well on the common node; PMOS tail with res_high_po and MIM low-pass on its gate and a complementary fast-settle switch with half-size dummies; MIM capacitor on the common node; 3-bit binary MIM bank with NMOS switches and drivers; AC-coupled pfet_01v8 varactors whose gates settle through a switched tap while `fs` is held | the Magic extraction of `layout/okalo_core.py` (capacitance only, fingers merged) |
+| `okalo_core` | nfet_01v8_lvt pair cross-coupled directly; pfet_01v8 pair cross-coupled through MIM capacitors, gates biased from `vbp` through 6 kOhm, n-well on the common node; PMOS tail with res_high_po and MIM low-pass on its gate and a complementary fast-settle switch with half-size dummies; MIM capacitor on the common node; 3-bit binary MIM bank with NMOS switches and drivers; AC-coupled inversion-mode pfet_01v8 varactors (n-well on `vdd`) whose gates settle through a switched tap while `fs` is held | the Magic extraction of `layout/okalo_core.py` (capacitance only, fingers merged) |
 | `okalo_bias` | 20 uA mirror switched by `mode`, whose always-on diode is also the fast-settle replica, follower bias replica, enable switches | schematic with estimated wire loads |
 | `okalo_buffer` | AC-coupled nfet source followers with mirrored sinks, whose current follows `mode` | schematic with estimated wire loads |
 | `okalo_inductor` | lumped 3 nH inductor with Q = 9 at 2.45 GHz and pad capacitance, outside the drawn core | lumped model |

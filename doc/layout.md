@@ -8,7 +8,7 @@ The plot was made by `layout/okalo_core.py --plot` from the drawn GDS.
 
 ## Floorplan
 
-The cell is mirrored about its vertical axis. The two tank nets run as 17 um met5 runs, 52 um apart, from their ports at the top edge down over the circuits that load them. From the top down you find the PMOS pair with its coupling capacitors and gate-bias resistors, the varactor halves with their coupling capacitors, gate taps and tuning resistor, the NMOS pair, and the three bank slices, bit 2 nearest the ports because its switch carries the most current. The tail, its filter resistor and capacitor, the common-node capacitor and the bit drivers sit on the axis below the tank runs. The control and bias nets come in on met4 lines along the left edge.
+The cell is mirrored about its vertical axis. The two tank nets run as 17 um met5 runs, 52 um apart, from their ports at the top edge down over the circuits that load them. From the top down you find the PMOS pair with its coupling capacitors and gate-bias resistors, the varactor halves with their coupling capacitors, gate taps and tuning resistor, the NMOS pair, and the three bank slices, bit 2 nearest the ports because its switch carries the most current. The tail, its filter resistor and capacitor, the common-node capacitor and the bit drivers sit on the axis below the tank runs. The control and bias nets, and `vdd` for the varactor wells, come in on met4 lines along the left edge. The varactor rows of both halves share one n-well on `vdd`, with a tap ring around each half; their source-drain stripes cross the axis and meet the tuning resistor's head there.
 
 | Figure | Value | Source |
 | --- | --- | --- |

@@ -1,4 +1,4 @@
-# Varactor C-V not monotonic at ss_cold and ff_cold
+# Varactor C-V not monotonic at ss_cold and ff_cold (mended)
 
 ## Symptom
 
@@ -15,6 +15,8 @@ The varactor gates sit at `vss` through the coupling capacitors, and source, dra
 
 The figures of each step were not kept; only the outcome above was recorded.
 
-## Status
+3. The n-well moved from the source and drain to `vdd`, with source and drain still on the tuning node: an inversion-mode varactor in the strict sense. With the well above the channel the surface can't accumulate, so the capacitance has no minimum to pass. `signoff sim` of `varactor_cv` on the schematic core, 2026-12-24, mode 1: at ss_cold `cv_monotonic` went from 0 to 1, the span from 139.1 to 170.1 fF and `cv_v_mid` from 0.794 to 0.890 V; at tt, ss_hot, ff_cold and the fast, hot, 1.98 V crossing it was 1 with `cv_v_mid` from 0.636 to 0.890 V. The plan had kept the well off `vdd` because of supply pushing (review finding DR-3), so `pushing` was run on the same schematic at tt: 12.3 MHz/V in mode 0 and 32.6 MHz/V in mode 1 with the well on the source and drain, 14.9 and 8.9 MHz/V with it on `vdd`. The body effect raises the frequency with `vdd` and the pairs lower it, so the two partly cancel in high-performance mode.
 
-Unmet, listed in `signoff/pending` with its best figure. Moving the minimum below 0.2 V needs a gate bias below `vss`, which the macro has no supply for. With a 1 V peak differential swing the large-signal capacitance rises from 0.2 V at both corners (see the tank notes), and the band and overlap rows, which run the whole oscillator, were met at every corner in the same CI run.
+## Fix
+
+Attempt 3 is kept: the varactor wells are on `vdd` in `netlist/okalo_core.spice` and in the drawn core, where each row's tap ring goes to a `vdd` lane and the source-drain stripes of both rows run to the tuning resistor on the axis.
