@@ -138,7 +138,7 @@ These cases were found in runs of the first cut's netlists and in its benches. F
    * - FC-1
      - The varactor gates (1.2 MOhm with 2.5 pF) sat 0.3 V high 400 ns after enable at ss_cold in low-power mode, which put the frequency a bank step above its settled value. The bank switch nodes and the buffer gates were still moving too.
      - Serious
-     - Every AC-coupled bias node now settles while ``fs`` is held. The varactor gates reach a tap through 3 kOhm, the tap is shorted to ``vss`` while ``fs`` is held (about 11 ns), and 1.2 MOhm holds it afterwards. The PMOS gates settle through 6 kOhm (about 30 ns) with no switch. The bank pull resistors are 8 kOhm (about 25 ns), the buffer gates about 11 ns. The ``vbn`` reference runs at 80 uA, so the tail and the tank's common mode come up about 15 ns sooner after enable. Three earlier versions missed the 2 MHz row at ss_hot (6.1, 5.5 and 3.8 MHz) and are recorded in the design failures.
+     - Every AC-coupled bias node now settles while ``fs`` is held. The varactor gates reach a tap through 3 kOhm, the tap is shorted to ``vss`` while ``fs`` is held (about 11 ns), and 1.2 MOhm holds it afterwards. The PMOS gates settle through 6 kOhm (about 30 ns) with no switch, and ``vbp`` is tied to ``vss`` through about 100 Ohm (10/0.15), since a 1/0.15 tie left it 11 mV up at release once the varactor C-V had grown steeper (design failure note startup-frequency-vbp). The bank pull resistors are 8 kOhm (about 25 ns), the buffer gates about 11 ns. The ``vbn`` reference runs at 80 uA, so the tail and the tank's common mode come up about 15 ns sooner after enable. Three earlier versions missed the 2 MHz row at ss_hot (6.1, 5.5 and 3.8 MHz) and are recorded in the design failures.
      - The design's own row ``startup_frequency`` (frequency 300 ns after enable within 2 MHz of the settled frequency of the same sample) at ss_hot and ss_cold, low-power, on the four start-up samples. The ``startup`` bench also prints the varactor gates' mean in both runs. In the CI run of 2026-12-24 at 04:05 UTC (extracted core) the worst sample gave 1.49 MHz at ss_hot.
    * - FC-2
      - ``swing`` was taken at code 4 and ``vtune`` = 0.2 V, a favourable point.

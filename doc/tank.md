@@ -29,7 +29,7 @@ The varactor array is split into cells of 40 fingers. The PMOS model gives each 
 | Bank unit capacitor | 9.9 x 9.9 um, 0.2 pF, one per side | 80 fF differential step at tt |
 | Bank unit switch | nfet_01v8_lvt, 120/0.15, 60 fingers | on-state branch Q above 50 at ss_hot |
 | Bank pull resistors | res_high_po 0.35 x 8.5 um, 8 kOhm | settling within the fast-settle hold, under 1% of the tank's loss |
-| Varactor | pfet_01v8, 15 cells of 40 fingers, 1/0.15 a finger, per side | code 4 near 2.43 GHz at tt once the drawn wiring is counted |
+| Varactor | pfet_01v8, n-well on `vdd`, 15 cells of 40 fingers, 1/0.15 a finger, per side | code 4 near 2.43 GHz at tt once the drawn wiring is counted |
 | Varactor coupling | 35.2 x 35.2 um, 2.5 pF | 2.5 times the largest varactor capacitance |
 | Varactor gate series resistor | res_high_po 0.35 x 3 um, about 3 kOhm | 11 ns settling while `fs` is held, about 4% of the tank Q |
 | Varactor gate tap | 22 x 22 um MIM, 1 pF, and res_high_po 0.35 x 1200 um, 1.03 to 1.36 MOhm | keeps the swing off the switch, gate corner near 50 kHz |
@@ -64,10 +64,6 @@ In the first cut the 1.2 MOhm gate-bias resistors sat directly on the gates and 
 
 The `varactor_cv` testbench holds the bank at code 0, steps `vtune` from 0 to 1.6 V in 25 mV steps and runs an AC analysis at 2.44 GHz at each step. It prints the differential capacitance at 0.2 and 1.4 V in fF (`cv_c_low_ff`, `cv_c_high_ff`), their difference (`cv_span_ff`), the `vtune` at which the capacitance is half-way between them (`cv_v_mid`) and whether it never falls between 0.2 and 1.4 V (`cv_monotonic`). The figures in the table above come from this testbench, and they are the same in both modes. It prints no figure when the sweep is incomplete.
 
-## Known limitations
+## C-V with the well on vdd
 
-The small-signal C-V is not monotonic at ss_cold and ff_cold. A MOS capacitance falls through depletion before it rises with inversion, and at these corners the minimum lies just above 0.2 V. At ss_cold the capacitance falls by 1.6 fF between 0.2 and 0.3 V, about 1% of the span. At ff_cold the drop is below 0.01 fF. With a 1 V peak differential swing, the effective capacitance (the fundamental of a transient current) rises from 0.2 V at both corners. With a 0.5 V peak swing, it still falls by 0.8 fF between 0.2 and 0.3 V at ss_cold. The C-V midpoint (0.59 to 0.79 V) is lower than 0.8 V at three of the four corners, but it lies well inside the tuning range.
-
-An off switch sees vdd plus half the differential swing on its drain, with its gate at vss. At ff_cold with a 1 V peak differential swing, the floating nodes reach 2.38 V, which exceeds the 1.98 V rating of the 1.8 V devices. The gate-drain stress must be reviewed against the swing of the final oscillator.
-
-In the drawn core the top plates of the bank capacitors face the tank nodes, as the netlist orders them, so the bottom plates' parasitic capacitance adds to the switches' off-state capacitance. The extraction counts it, and the band figures of the sign-off runs include it.
+The table under Results was taken with the n-well on the source and drain, and its last two rows show the dip that made `varactor_monotonic` fail. With the n-well on `vdd`, `varactor_cv` on the extracted core gave `cv_monotonic` = 1 at all four corners and `cv_v_mid` from 0.771 to 0.940 V, highest at ss_cold (`signoff run signoff/okalo.toml`, 2026-12-24, 06:14 UTC). On the schematic the span at ss_cold grew from 139 to 170 fF. The larger span raised the least code overlap from 35.8 to 68.3 MHz in the same run, and the frequency at code 4 and 0.8 V rose from 2.422 to 2.453 GHz, still inside the band, so the bank was left as it was.
