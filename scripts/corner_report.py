@@ -395,11 +395,18 @@ def mode_name(mode):
 
 
 def netlist_words(runs):
-    kinds = sorted(set().union(*(run.netlists for run in runs))) if runs else []
+    kinds = set().union(*(run.netlists for run in runs)) if runs else set()
     if not kinds:
         return "on netlists that the runs did not name, since none finished"
-    words = [("the schematic netlists" if kind == "schematic" else f"the {kind} netlists") for kind in kinds]
-    return "on " + " and ".join(words)
+    # signoff labels a figure "configured" when its cells ran as the
+    # configuration lists them, which the other kinds already name.
+    words = []
+    if "extracted" in kinds:
+        words.append("the extracted netlists of the drawn cells")
+    if "schematic" in kinds:
+        words.append("the schematic netlists" + (" of the others" if "extracted" in kinds else ""))
+    words += [f"the {kind} netlists" for kind in sorted(kinds - {"extracted", "schematic", "configured"})]
+    return "on " + " and ".join(words or ["the netlists that the configuration lists"])
 
 
 def heading(plan, runs, script):
