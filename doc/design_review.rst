@@ -164,7 +164,7 @@ These cases were found in runs of the first cut's netlists and in its benches. F
      - An NMOS settle switch on a gate that swings 0.4 to 0.5 V below ``vss`` conducts on the negative peaks after release and pumps the gate's mean.
      - Serious
      - The varactor gates' switch sits on a tap behind 3 kOhm and 1 pF, which keeps about 2% of the swing on it. The PMOS gates have no switch.
-     - The ``settle_taps`` bench (2 us after release, high-performance mode) and the design's own rows ``varactor_gate_bias`` and ``pmos_gate_bias`` (within 20 mV of their bias) at the corner ff_hot (fast devices, 1.98 V, 85 C, low passives) of ``signoff/okalo_settle.toml``. In the CI run of 2026-12-24 at 04:05 UTC (extracted core) the gates' means were -1.76 mV and -0.24 mV 2 us after release, and drifted by -0.59 mV and +0.09 mV over that time.
+     - The ``settle_taps`` bench (2 us after release, high-performance mode) and the design's own rows ``varactor_gate_bias`` and ``pmos_gate_bias`` (within 20 mV of their bias) at the corner ff_hot (fast devices, 1.98 V, 85 C, low passives) of ``signoff/okalo_settle.toml``. In the CI run of 2026-12-24 at 04:05 UTC (extracted core) the gates' means were -1.76 mV and -0.24 mV 2 us after release, and drifted by -0.59 mV and +0.09 mV over that time. With the varactor wells on ``vdd`` (``make signoff``, 06:14 UTC) the varactor gates' mean was -9.04 mV at 2 us and had drifted by -7.51 mV, the PMOS gates' -0.21 mV (+0.02 mV).
    * - FC-7
      - The settled reference of the ``startup`` bench started enabled with ``fs`` low, so its own bias nodes were dragged by the growing amplitude.
      - Serious
@@ -180,3 +180,8 @@ These cases were found in runs of the first cut's netlists and in its benches. F
      - Serious
      - The benches work at the core's level: the tail current through ``vsense`` in series with the core's ``vdd``, ``top`` as a port, the conductance probe as two more ``okalo_core`` instances in its own ``gain`` bench, and the C-V bench on the core with its tail off.
      - Every bench runs on the extracted core in ``signoff run signoff/okalo.toml`` (CI run of 2026-12-24 at 04:05 UTC).
+   * - FC-10
+     - Found in this work: with the varactor wells on ``vdd`` the varactor gates' mean keeps falling after release at ff_hot in high-performance mode, -9.04 mV at 2 us and -17.6 mV at 8 us, settling near -19.5 mV by extrapolation, against -1.76 mV at 2 us with the well on the source and drain.
+     - Moderate
+     - None yet. A schematic A/B run ties it to the well; one varactor side driven alone does not show it, and the model gives no gate current (design failure note varactor-gate-drift-well-on-vdd).
+     - ``varactor_gate_bias`` at 2 us (met). The 8 us run is recorded in the failure note; it is not part of CI.

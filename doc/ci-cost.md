@@ -6,19 +6,19 @@ CPU time of every bench in one sign-off run, against the plan's budget (design r
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 | --- | ---: | ---: | ---: |
-| `okalo: current` | 2 | 1.6 | 51.4 |
-| `okalo: gain` | 1 | 0.0 | 0.8 |
-| `okalo: main` | 8 | 6.1 | 52.3 |
-| `okalo: main (fault bank_bit_order)` | 1 | 0.6 | 37.5 |
-| `okalo: pushing` | 2 | 5.5 | 168.2 |
-| `okalo: startup` | 8 | 20.6 | 172.8 |
-| `okalo: swing` | 1 | 0.9 | 51.6 |
-| `okalo: tuning` | 32 | 169.9 | 338.1 |
-| `okalo: varactor_cv` | 4 | 0.0 | 0.6 |
+| `okalo: current` | 2 | 2.1 | 71.0 |
+| `okalo: gain` | 1 | 0.0 | 1.3 |
+| `okalo: main` | 8 | 10.0 | 90.3 |
+| `okalo: main (fault bank_bit_order)` | 1 | 0.7 | 39.6 |
+| `okalo: pushing` | 2 | 7.8 | 238.0 |
+| `okalo: startup` | 8 | 23.2 | 190.4 |
+| `okalo: swing` | 1 | 1.1 | 68.1 |
+| `okalo: tuning` | 32 | 165.9 | 320.4 |
+| `okalo: varactor_cv` | 4 | 0.1 | 1.3 |
 | `okalo_core: core_gm` | 1 | 0.1 | 3.5 |
-| `okalo_settle: settle_taps` | 1 | 3.4 | 207.0 |
-| all | 61 | 208.8 | |
+| `okalo_settle: settle_taps` | 1 | 4.2 | 250.6 |
+| all | 61 | 215.2 | |
 
-Source: .ci/run on a clean clone with an empty HOME, started on 2026-12-24 at 04:05 UTC and ended at 04:21 UTC (16 minutes wall on 8 cores, extracted core). The plan allows 240 CPU-minutes for every configuration together; this run used 208.8.
+Source: make signoff on the sources of commit d7e6d60, 2026-12-24 06:14 UTC (8 cores). The plan allows 240 CPU-minutes for every configuration together; this run used 215.2.
 
 Counted: the user and system time of each ngspice process, as its last 'rusage totalcputime' line reports it. Not counted: the Python post-processing and signoff's own work.

@@ -2,9 +2,7 @@
 
 # Crossing corners
 
-OKALO's short benches were run once at each crossing corner of the specification's supply, temperature and process ranges, in both modes, outside CI. They were written by `make crossings CROSS_FLAGS="--schematic --samples 2"`, started at 2026-12-24 01:50 UTC on commit f9f3232a7534, from `signoff/crossings/okalo_crossings.toml`, and simulated on the schematic netlists. Each figure is shown with the limit of every row of the configuration that judges it, and with what signoff found. A row set for other corners or another mode still gives the specification's limit for its figure, and is marked so. You can run it again with `make crossings`.
-
-This record is partial and was made on the schematic netlists before the buffer's deep n-well junction became a fixed capacitance. The start-up bench ran at every crossing in both modes on 2 mismatch samples instead of 4. The run was then stopped to leave the machine to the sign-off runs, so main, swing, current and varactor_cv ran only at the corners listed below with a result, and pushing and tuning ran at none of them. A bench that has no result at a corner was not run there; it did not fail.
+OKALO's short benches were run once at each crossing corner of the specification's supply, temperature and process ranges, in both modes, outside CI. They were written by `make crossings CROSS_FLAGS=""`, started at 2026-12-24 06:33 UTC on commit d7e6d60f898a, from `signoff/crossings/okalo_crossings.toml`, and simulated on the extracted netlists of the drawn cells and the schematic netlists of the others. Each figure is shown with the limit of every row of the configuration that judges it, and with what signoff found. A row set for other corners or another mode still gives the specification's limit for its figure, and is marked so. You can run it again with `make crossings`.
 
 ## Corners
 
@@ -24,96 +22,26 @@ The worst value of each row over every crossing run, and the runs in which signo
 
 | Row | Kind | Limit | Worst | Where | Not met in |
 | --- | --- | --- | ---: | --- | --- |
-| `band_low` | locked | at most 2.38 GHz | none | no run printed it | ff_1v62_hot_low mode 0 (not judged), ff_1v62_hot_low mode 1 (not judged), ff_1v62_hot_high mode 0 (not judged), ff_1v62_hot_high mode 1 (not judged), ss_1v62_cold_low mode 0 (not judged), ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `band_high` | locked | at least 2.5 GHz | none | no run printed it | ff_1v62_hot_low mode 0 (not judged), ff_1v62_hot_low mode 1 (not judged), ff_1v62_hot_high mode 0 (not judged), ff_1v62_hot_high mode 1 (not judged), ss_1v62_cold_low mode 0 (not judged), ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `band_overlap` | locked | at least 15 MHz | none | no run printed it | ff_1v62_hot_low mode 0 (not judged), ff_1v62_hot_low mode 1 (not judged), ff_1v62_hot_high mode 0 (not judged), ff_1v62_hot_high mode 1 (not judged), ss_1v62_cold_low mode 0 (not judged), ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `model_agreement` | locked; pending | at most 1 % | none | no run printed it | ff_1v62_hot_low mode 0 (not judged), ff_1v62_hot_low mode 1 (not judged), ff_1v62_hot_high mode 0 (not judged), ff_1v62_hot_high mode 1 (not judged), ss_1v62_cold_low mode 0 (not judged), ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `startup` | locked; set for ss_hot, ss_cold; set for mode 0 | at most 300 ns | 75.23 | ff_1v62_hot_high mode=0.0 sample 2 | ff_1v98_hot_low mode 0 (not measured), ff_1v98_hot_low mode 1 (not measured) |
-| `swing` | locked; set for ss_hot; set for mode 0 | at least 250 mV | 289.3 | ff_1v62_hot_high mode=0.0 | ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `pushing` | locked; set for tt | at most 30 MHz/V | none | no run printed it | ff_1v62_hot_low mode 0 (not judged), ff_1v62_hot_low mode 1 (not judged), ff_1v62_hot_high mode 0 (not judged), ff_1v62_hot_high mode 1 (not judged), ss_1v62_cold_low mode 0 (not judged), ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `supply_current` | locked; set for tt; set for mode 1 | at most 5.2 mA | 4.77009 | ff_1v62_hot_high mode=1.0 | ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `main_typical` | locked; set for tt; set for mode 1 | 2.4 to 2.4835 GHz | 2.81708 | ss_1v62_cold_low mode=0.0 | ff_1v62_hot_low mode 0 (missed), ff_1v62_hot_low mode 1 (missed), ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (missed), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `main_corners` | locked | at most 1 % | 0.0012 | ff_1v62_hot_high mode=0.0 | ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `varactor_transition` | design; set for mode 1 | 0.2 to 1.4 V | 0.523188 | ff_1v62_hot_low mode=0.0 | ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `varactor_monotonic` | design; pending; set for mode 1 | at least 1 flag | 0 | ss_1v62_cold_low mode=0.0 | ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `fast_settle` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 % | -0.128828 | ss_1v62_cold_low mode=1.0 sample 2 | ff_1v98_hot_low mode 0 (not measured), ff_1v98_hot_low mode 1 (not measured) |
-| `sink_headroom` | design | at least 50 mV | 52.7941 | ss_1v62_cold_low mode=1.0 | ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
-| `startup_frequency` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 MHz | 0.745 | ff_1v62_hot_high mode=0.0 sample 1 | ff_1v98_hot_low mode 0 (not measured), ff_1v98_hot_low mode 1 (not measured) |
-| `supply_current_lp` | design; pending; set for tt; set for mode 0 | at most 2.4 mA | 4.77009 | ff_1v62_hot_high mode=1.0 | ff_1v62_hot_low mode 0 (missed), ff_1v62_hot_low mode 1 (missed), ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (not judged), ss_1v62_hot_low mode 0 (not judged), ss_1v62_hot_low mode 1 (not judged), ff_1v98_cold_high mode 0 (not judged), ff_1v98_cold_high mode 1 (not judged), ss_1v98_cold_high mode 0 (not judged), ss_1v98_cold_high mode 1 (not judged), ff_1v98_hot_low mode 0 (not judged), ff_1v98_hot_low mode 1 (not judged) |
+| `band_low` | locked | at most 2.38 GHz | 2.34527 | ss_1v62_cold_low mode=0.0 | none |
+| `band_high` | locked | at least 2.5 GHz | 2.58417 | ff_1v98_cold_high mode=0.0 | none |
+| `band_overlap` | locked | at least 15 MHz | 57.401 | ff_1v62_hot_high mode=1.0 | none |
+| `model_agreement` | locked; pending | at most 1 % | none | no run printed it | ff_1v62_hot_low mode 0 (not measured), ff_1v62_hot_low mode 1 (not measured), ff_1v62_hot_high mode 0 (not measured), ff_1v62_hot_high mode 1 (not measured), ss_1v62_cold_low mode 0 (not measured), ss_1v62_cold_low mode 1 (not measured), ss_1v62_hot_low mode 0 (not measured), ss_1v62_hot_low mode 1 (not measured), ff_1v98_cold_high mode 0 (not measured), ff_1v98_cold_high mode 1 (not measured), ss_1v98_cold_high mode 0 (not measured), ss_1v98_cold_high mode 1 (not measured), ff_1v98_hot_low mode 0 (not measured), ff_1v98_hot_low mode 1 (not measured) |
+| `startup` | locked; set for ss_hot, ss_cold; set for mode 0 | at most 300 ns | 89.89 | ff_1v62_hot_high mode=0.0 sample 3 | none |
+| `swing` | locked; set for ss_hot; set for mode 0 | at least 250 mV | 276.38 | ff_1v62_hot_high mode=0.0 | none |
+| `pushing` | locked; set for tt | at most 30 MHz/V | 27.778 | ss_1v62_hot_low mode=0.0 | none |
+| `supply_current` | locked; set for tt; set for mode 1 | at most 5.2 mA | 4.98483 | ff_1v98_hot_low mode=1.0 | none |
+| `main_typical` | locked; set for tt; set for mode 1 | 2.4 to 2.4835 GHz | 2.60032 | ss_1v62_cold_low mode=0.0 | ff_1v62_hot_low mode 0 (missed), ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (missed), ss_1v62_hot_low mode 0 (missed), ss_1v62_hot_low mode 1 (missed), ff_1v98_hot_low mode 0 (missed) |
+| `main_corners` | locked | at most 1 % | 0.0018 | ss_1v98_cold_high mode=0.0 | none |
+| `varactor_transition` | design; set for mode 1 | 0.2 to 1.4 V | 0.96814 | ss_1v98_cold_high mode=0.0 | none |
+| `varactor_monotonic` | design; set for mode 1 | at least 1 flag | 1 | ff_1v62_hot_low mode=0.0 | none |
+| `fast_settle` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 % | -0.267112 | ss_1v62_cold_low mode=1.0 sample 1 | none |
+| `sink_headroom` | design | at least 50 mV | 58.9836 | ss_1v62_hot_low mode=1.0 | none |
+| `startup_frequency` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 MHz | 0.786 | ff_1v62_hot_high mode=0.0 sample 1 | none |
+| `supply_current_lp` | design; pending; set for tt; set for mode 0 | at most 2.4 mA | 4.98483 | ff_1v98_hot_low mode=1.0 | ff_1v62_hot_low mode 0 (missed), ff_1v62_hot_low mode 1 (missed), ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (missed), ss_1v62_hot_low mode 0 (missed), ss_1v62_hot_low mode 1 (missed), ff_1v98_cold_high mode 0 (missed), ff_1v98_cold_high mode 1 (missed), ss_1v98_cold_high mode 0 (missed), ss_1v98_cold_high mode 1 (missed), ff_1v98_hot_low mode 0 (missed), ff_1v98_hot_low mode 1 (missed) |
 
 ## Failed runs
 
-These runs or samples printed no figure, or not every figure that a row judges.
-
-| Corner | Mode | Bench | Sample | Reason |
-| --- | --- | --- | --- | --- |
-| `ff_1v62_hot_low` | 0 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v62_hot_low` | 0 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v62_hot_low` | 1 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v62_hot_low` | 1 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v62_hot_high` | 0 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v62_hot_high` | 0 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v62_hot_high` | 1 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v62_hot_high` | 1 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_cold_low` | 0 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_cold_low` | 0 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_cold_low` | 1 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_cold_low` | 1 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_cold_low` | 1 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_cold_low` | 1 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_cold_low` | 1 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 0 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 0 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 0 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 0 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 0 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 0 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 1 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 1 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 1 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 1 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 1 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v62_hot_low` | 1 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 0 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 0 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 0 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 0 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 0 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 0 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 1 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 1 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 1 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 1 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 1 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_cold_high` | 1 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 0 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 0 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 0 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 0 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 0 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 0 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 1 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 1 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 1 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 1 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 1 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ss_1v98_cold_high` | 1 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 0 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 0 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 0 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 0 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 0 | `startup` | sample 1 | printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `ff_1v98_hot_low` | 0 | `startup` | sample 2 | printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `ff_1v98_hot_low` | 0 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 0 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 1 | `main` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 1 | `swing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 1 | `current` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 1 | `pushing` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 1 | `startup` | sample 1 | printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `ff_1v98_hot_low` | 1 | `startup` | sample 2 | printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `ff_1v98_hot_low` | 1 | `tuning` | all | not run: signoff sim left no log (the run was stopped or never started) |
-| `ff_1v98_hot_low` | 1 | `varactor_cv` | all | not run: signoff sim left no log (the run was stopped or never started) |
+Every run printed its figures.
 
 ## ff_1v62_hot_low
 
@@ -123,48 +51,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.851964e-01 / 6.793410e-01 / 6.695756e-01 | none | | |
-| `main` | `latch_cm_v` | 0.685196 / 0.679341 / 0.669576 | none | | |
-| `main` | `outp_low` | 4.894512e-01 / 4.859915e-01 / 4.740060e-01 | none | | |
-| `main` | `outn_low` | 4.894406e-01 / 4.851386e-01 / 4.763206e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.489441 / 0.485139 / 0.474006 | none | | |
-| `main` | `sink_sat` | 2.716459e-01 / 2.700837e-01 / 2.714259e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.271646 / 0.270084 / 0.271426 | none | | |
-| `main` | `sink_margin_mv` | 217.795 / 215.055 / 202.58 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.711875 / 2.712450 / 2.712237 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.355937 / 1.356222 / 1.356117 | none | | |
-| `main` | `div_error_pct` | 0.0000 / 0.0002 / 0.0001 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 369.43 / 367.29 / 368.98 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.522280e-03 / -3.480119e-03 / -3.502924e-03 | none | | |
-| `current` | `idd_ma` | 3.52228 / 3.48012 / 3.50292 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.52228 / 3.48012 / 3.50292 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 16.8956 / 16.9377 | none | | |
-| `startup` | `i_release` | 1.091025e-03 / 1.097491e-03 | none | | |
-| `startup` | `vgate_run` | 1.237589e-03 / 1.137210e-03 | none | | |
-| `startup` | `i_final` | 1.091034e-03 / 1.097526e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.000366625 / -0.0032801 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 9.462031e-01 / 9.460277e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 946.203 / 946.028 | none | | |
-| `startup` | `vgate_final` | -3.279527e-04 / -2.937378e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.327953 / -0.293738 | none | | |
-| `startup` | `vgate_after_enable_mv` | 1.23759 / 1.13721 | none | | |
-| `startup` | `final_mv` | 514.53 / 516.38 | none | | |
-| `startup` | `t90_ns` | 66.36 / 66.48 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.498637 / 2.498485 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.498749 / 2.498596 | none | | |
-| `startup` | `f_error_mhz` | 0.112 / 0.111 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | `cv_c_low_ff` | 670.621 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 770.803 | none | | |
-| `varactor_cv` | `cv_span_ff` | 100.182 | none | | |
-| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; pending; set for mode 1) | at least 1 flag | met on the schematic |
-| `varactor_cv` | `cv_v_mid` | 0.523188 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met on the schematic |
+| `main` | `latch_cm` | 6.846768e-01 | none | | |
+| `main` | `latch_cm_v` | 0.684677 | none | | |
+| `main` | `outp_low` | 5.054954e-01 | none | | |
+| `main` | `outn_low` | 5.054628e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.505463 | none | | |
+| `main` | `sink_sat` | 2.716460e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.271646 | none | | |
+| `main` | `sink_margin_mv` | 233.817 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.486151 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.243066 | none | | |
+| `main` | `div_error_pct` | 0.0008 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 302.68 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.610099e-03 | none | | |
+| `current` | `idd_ma` | 3.6101 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.6101 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.485727 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.486825 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 10.986 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 17.5645 / 17.8132 / 17.5574 / 17.5326 | none | | |
+| `startup` | `i_release` | 1.197067e-03 / 1.239399e-03 / 1.195932e-03 / 1.191806e-03 | none | | |
+| `startup` | `vgate_run` | 2.661358e-05 / 1.371552e-05 / 5.099373e-05 / 6.499846e-05 | none | | |
+| `startup` | `i_final` | 1.198415e-03 / 1.239832e-03 / 1.197210e-03 / 1.192727e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.112232 / -0.0348434 / -0.106915 / -0.0768826 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 9.376264e-01 / 9.336166e-01 / 9.377279e-01 / 9.384580e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 937.626 / 933.617 / 937.728 / 938.458 | none | | |
+| `startup` | `vgate_final` | -3.200449e-04 / -3.067507e-04 / -3.104619e-04 / -3.449747e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.320045 / -0.306751 / -0.310462 / -0.344975 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.0266136 / 0.0137155 / 0.0509937 / 0.0649985 | none | | |
+| `startup` | `final_mv` | 493.72 / 511.51 / 493.46 / 491.64 | none | | |
+| `startup` | `t90_ns` | 78.74 / 75.70 / 78.32 / 77.87 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.342702 / 2.342203 / 2.342749 / 2.342652 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.342747 / 2.342244 / 2.342797 / 2.342703 | none | | |
+| `startup` | `f_error_mhz` | 0.045 / 0.041 / 0.048 / 0.051 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.311476 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.587574 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 70.299 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_low/mode_0/tuning/spec/tuning/ff_1v62_hot_low_mode_0.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 887.251 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1032.54 | none | | |
+| `varactor_cv` | `cv_span_ff` | 145.292 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.649133 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -172,48 +100,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.725146e-01 | none | | |
-| `main` | `latch_cm_v` | 0.672515 | none | | |
-| `main` | `outp_low` | 4.063239e-01 | none | | |
-| `main` | `outn_low` | 4.063360e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.406324 | none | | |
-| `main` | `sink_sat` | 2.716429e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.271643 | none | | |
-| `main` | `sink_margin_mv` | 134.681 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.682133 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.341062 | none | | |
-| `main` | `div_error_pct` | 0.0003 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 472.12 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.735181e-03 | none | | |
-| `current` | `idd_ma` | 4.73518 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.73518 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 21.2489 / 21.3672 | none | | |
-| `startup` | `i_release` | 1.907505e-03 / 1.933742e-03 | none | | |
-| `startup` | `vgate_run` | -1.573866e-04 / -2.153259e-04 | none | | |
-| `startup` | `i_final` | 1.907534e-03 / 1.933636e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.00125817 / 0.00537847 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 8.421166e-01 / 8.398224e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 842.117 / 839.822 | none | | |
-| `startup` | `vgate_final` | -2.131860e-04 / -1.790913e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.213186 / -0.179091 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.157387 / -0.215326 | none | | |
-| `startup` | `final_mv` | 744.59 / 748.15 | none | | |
-| `startup` | `t90_ns` | 59.98 / 60.17 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.477196 / 2.476503 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.477190 / 2.476496 | none | | |
-| `startup` | `f_error_mhz` | -0.006 / -0.006 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | `cv_c_low_ff` | 670.621 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 770.803 | none | | |
-| `varactor_cv` | `cv_span_ff` | 100.182 | none | | |
-| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; pending) | at least 1 flag | met on the schematic |
-| `varactor_cv` | `cv_v_mid` | 0.523188 | `varactor_transition` (design) | 0.2 to 1.4 V | met on the schematic |
+| `main` | `latch_cm` | 6.714450e-01 | none | | |
+| `main` | `latch_cm_v` | 0.671445 | none | | |
+| `main` | `outp_low` | 4.256872e-01 | none | | |
+| `main` | `outn_low` | 4.256239e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.425624 | none | | |
+| `main` | `sink_sat` | 2.716448e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.271645 | none | | |
+| `main` | `sink_margin_mv` | 153.979 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.472204 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.236096 | none | | |
+| `main` | `div_error_pct` | 0.0005 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 440.28 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.675795e-03 | none | | |
+| `current` | `idd_ma` | 4.67579 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.67579 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.472079 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.472629 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 5.505 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 21.1991 / 21.4826 / 21.1541 / 21.1849 | none | | |
+| `startup` | `i_release` | 1.896828e-03 / 1.956690e-03 / 1.884600e-03 / 1.894991e-03 | none | | |
+| `startup` | `vgate_run` | -1.792822e-04 / -2.349435e-04 / -1.614552e-04 / -1.225344e-04 | none | | |
+| `startup` | `i_final` | 1.896455e-03 / 1.959496e-03 / 1.886643e-03 / 1.893352e-03 | none | | |
+| `startup` | `tail_release_error_pct` | 0.0197737 / -0.1432 / -0.108288 / 0.0865132 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 8.569920e-01 / 8.502413e-01 / 8.580590e-01 / 8.575727e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 856.992 / 850.241 / 858.059 / 857.573 | none | | |
+| `startup` | `vgate_final` | -3.021779e-04 / -2.914277e-04 / -2.998047e-04 / -2.731667e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.302178 / -0.291428 / -0.299805 / -0.273167 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.179282 / -0.234944 / -0.161455 / -0.122534 | none | | |
+| `startup` | `final_mv` | 702.47 / 714.39 / 700.61 / 701.77 | none | | |
+| `startup` | `t90_ns` | 68.00 / 66.21 / 67.99 / 68.09 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.331639 / 2.330466 / 2.331803 / 2.331560 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.331658 / 2.330476 / 2.331819 / 2.331575 | none | | |
+| `startup` | `f_error_mhz` | 0.019 / 0.010 / 0.016 / 0.015 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.300760 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.628089 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 67.252 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_low/mode_1/tuning/spec/tuning/ff_1v62_hot_low_mode_1.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 887.251 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1032.54 | none | | |
+| `varactor_cv` | `cv_span_ff` | 145.292 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.649133 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ff_1v62_hot_high
 
@@ -223,48 +151,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 8.103032e-01 | none | | |
-| `main` | `latch_cm_v` | 0.810303 | none | | |
-| `main` | `outp_low` | 6.170629e-01 | none | | |
-| `main` | `outn_low` | 6.170926e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.617063 | none | | |
-| `main` | `sink_sat` | 2.716463e-01 | none | | |
+| `main` | `latch_cm` | 8.102316e-01 | none | | |
+| `main` | `latch_cm_v` | 0.810232 | none | | |
+| `main` | `outp_low` | 6.353384e-01 | none | | |
+| `main` | `outn_low` | 6.352981e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.635298 | none | | |
+| `main` | `sink_sat` | 2.716457e-01 | none | | |
 | `main` | `sink_vdsat_v` | 0.271646 | none | | |
-| `main` | `sink_margin_mv` | 345.417 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.568063 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.284016 | none | | |
-| `main` | `div_error_pct` | 0.0012 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 289.30 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.547661e-03 | none | | |
-| `current` | `idd_ma` | 3.54766 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.54766 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 16.9073 / 16.9492 | none | | |
-| `startup` | `i_release` | 1.090962e-03 / 1.097354e-03 | none | | |
-| `startup` | `vgate_run` | 8.786602e-03 / 8.572032e-03 | none | | |
-| `startup` | `i_final` | 1.091220e-03 / 1.097764e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0238265 / -0.037713 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 9.498616e-01 / 9.497902e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 949.862 / 949.79 | none | | |
-| `startup` | `vgate_final` | -8.595111e-04 / -8.883122e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.859511 / -0.888312 | none | | |
-| `startup` | `vgate_after_enable_mv` | 8.7866 / 8.57203 | none | | |
-| `startup` | `final_mv` | 443.93 / 446.05 | none | | |
-| `startup` | `t90_ns` | 75.16 / 75.23 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.326190 / 2.326123 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.326935 / 2.326845 | none | | |
-| `startup` | `f_error_mhz` | 0.745 / 0.722 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | `cv_c_low_ff` | 686.884 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 797.241 | none | | |
-| `varactor_cv` | `cv_span_ff` | 110.357 | none | | |
-| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; pending; set for mode 1) | at least 1 flag | met on the schematic |
-| `varactor_cv` | `cv_v_mid` | 0.52619 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met on the schematic |
+| `main` | `sink_margin_mv` | 363.652 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.366949 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.183458 | none | | |
+| `main` | `div_error_pct` | 0.0014 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 276.38 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.631421e-03 | none | | |
+| `current` | `idd_ma` | 3.63142 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.63142 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.366467 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.367627 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 11.594 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 17.5786 / 17.8266 / 17.5713 / 17.5468 | none | | |
+| `startup` | `i_release` | 1.198602e-03 / 1.240653e-03 / 1.197502e-03 / 1.193390e-03 | none | | |
+| `startup` | `vgate_run` | 5.183880e-03 / 4.605888e-03 / 4.817446e-03 / 4.961975e-03 | none | | |
+| `startup` | `i_final` | 1.197925e-03 / 1.240469e-03 / 1.196918e-03 / 1.192874e-03 | none | | |
+| `startup` | `tail_release_error_pct` | 0.0563474 / 0.0145913 / 0.0486249 / 0.0432569 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 9.403325e-01 / 9.368501e-01 / 9.404279e-01 / 9.411313e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 940.333 / 936.85 / 940.428 / 941.131 | none | | |
+| `startup` | `vgate_final` | -8.747540e-04 / -8.322599e-04 / -8.335487e-04 / -8.597220e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.874754 / -0.83226 / -0.833549 / -0.859722 | none | | |
+| `startup` | `vgate_after_enable_mv` | 5.18388 / 4.60589 / 4.81745 / 4.96197 | none | | |
+| `startup` | `final_mv` | 431.37 / 449.70 / 431.24 / 429.21 | none | | |
+| `startup` | `t90_ns` | 89.56 / 86.64 / 89.89 / 89.45 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.197583 / 2.197428 / 2.197635 / 2.197509 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.198369 / 2.198124 / 2.198365 / 2.198267 | none | | |
+| `startup` | `f_error_mhz` | 0.786 / 0.696 / 0.729 / 0.758 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.275270 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.622882 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 60.279 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_high mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_high/mode_0/tuning/spec/tuning/ff_1v62_hot_high_mode_0.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 916.886 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1075.83 | none | | |
+| `varactor_cv` | `cv_span_ff` | 158.945 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.652763 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -272,48 +200,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 7.982422e-01 | none | | |
-| `main` | `latch_cm_v` | 0.798242 | none | | |
-| `main` | `outp_low` | 5.164497e-01 | none | | |
-| `main` | `outn_low` | 5.164737e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.51645 | none | | |
-| `main` | `sink_sat` | 2.716516e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.271652 | none | | |
-| `main` | `sink_margin_mv` | 244.798 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.546720 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.273358 | none | | |
+| `main` | `latch_cm` | 7.967253e-01 | none | | |
+| `main` | `latch_cm_v` | 0.796725 | none | | |
+| `main` | `outp_low` | 5.410273e-01 | none | | |
+| `main` | `outn_low` | 5.410517e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.541027 | none | | |
+| `main` | `sink_sat` | 2.716532e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.271653 | none | | |
+| `main` | `sink_margin_mv` | 269.374 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.356872 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.178433 | none | | |
 | `main` | `div_error_pct` | 0.0002 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 472.61 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.770088e-03 | none | | |
-| `current` | `idd_ma` | 4.77009 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.77009 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 21.257 / 21.3751 | none | | |
-| `startup` | `i_release` | 1.908575e-03 / 1.935046e-03 | none | | |
-| `startup` | `vgate_run` | 2.171520e-03 / 1.985014e-03 | none | | |
-| `startup` | `i_final` | 1.909619e-03 / 1.935667e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0544088 / -0.0318753 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 8.570574e-01 / 8.548216e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 857.057 / 854.822 | none | | |
-| `startup` | `vgate_final` | -2.750435e-04 / -2.627451e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.275043 / -0.262745 | none | | |
-| `startup` | `vgate_after_enable_mv` | 2.17152 / 1.98501 | none | | |
-| `startup` | `final_mv` | 704.31 / 708.57 | none | | |
-| `startup` | `t90_ns` | 66.97 / 66.57 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.312616 / 2.312138 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.312757 / 2.312274 | none | | |
-| `startup` | `f_error_mhz` | 0.141 / 0.136 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | `cv_c_low_ff` | 686.884 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 797.241 | none | | |
-| `varactor_cv` | `cv_span_ff` | 110.357 | none | | |
-| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; pending) | at least 1 flag | met on the schematic |
-| `varactor_cv` | `cv_v_mid` | 0.52619 | `varactor_transition` (design) | 0.2 to 1.4 V | met on the schematic |
+| `swing` | `vpk_mv` | 434.84 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.705325e-03 | none | | |
+| `current` | `idd_ma` | 4.70533 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.70533 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.356574 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.357405 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 8.313 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 21.2099 / 21.4928 / 21.1647 / 21.1958 | none | | |
+| `startup` | `i_release` | 1.900390e-03 / 1.958208e-03 / 1.890701e-03 / 1.893269e-03 | none | | |
+| `startup` | `vgate_run` | 2.860649e-03 / 2.187210e-03 / 2.671956e-03 / 2.728984e-03 | none | | |
+| `startup` | `i_final` | 1.898248e-03 / 1.961043e-03 / 1.888300e-03 / 1.895221e-03 | none | | |
+| `startup` | `tail_release_error_pct` | 0.112841 / -0.144464 / 0.127098 / -0.102943 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 8.690246e-01 / 8.626049e-01 / 8.700110e-01 / 8.695945e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 869.025 / 862.605 / 870.011 / 869.595 | none | | |
+| `startup` | `vgate_final` | -4.152992e-04 / -3.656510e-04 / -4.141554e-04 / -4.136896e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.415299 / -0.365651 / -0.414155 / -0.41369 | none | | |
+| `startup` | `vgate_after_enable_mv` | 2.86065 / 2.18721 / 2.67196 / 2.72898 | none | | |
+| `startup` | `final_mv` | 660.01 / 673.51 / 658.00 / 659.28 | none | | |
+| `startup` | `t90_ns` | 75.84 / 73.88 / 75.83 / 75.92 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.191107 / 2.190275 / 2.191226 / 2.191027 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.191488 / 2.190563 / 2.191580 / 2.191388 | none | | |
+| `startup` | `f_error_mhz` | 0.381 / 0.288 / 0.354 / 0.361 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.266117 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.601884 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 57.401 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_high mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_high/mode_1/tuning/spec/tuning/ff_1v62_hot_high_mode_1.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 916.886 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1075.83 | none | | |
+| `varactor_cv` | `cv_span_ff` | 158.945 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.652763 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ss_1v62_cold_low
 
@@ -323,48 +251,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.104929e-01 | none | | |
-| `main` | `latch_cm_v` | 0.610493 | none | | |
-| `main` | `outp_low` | 3.389798e-01 | none | | |
-| `main` | `outn_low` | 3.391045e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.33898 | none | | |
-| `main` | `sink_sat` | 2.082460e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.208246 | none | | |
-| `main` | `sink_margin_mv` | 130.734 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.817081 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.408530 | none | | |
-| `main` | `div_error_pct` | 0.0007 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 463.90 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.396272e-03 | none | | |
-| `current` | `idd_ma` | 3.39627 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.39627 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 14.9405 / 14.9794 | none | | |
-| `startup` | `i_release` | 1.014302e-03 / 1.020974e-03 | none | | |
-| `startup` | `vgate_run` | 1.384904e-04 / 7.824378e-05 | none | | |
-| `startup` | `i_final` | 1.014467e-03 / 1.020858e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0164618 / 0.0109712 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 7.481507e-01 / 7.485176e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 748.151 / 748.518 | none | | |
-| `startup` | `vgate_final` | -2.953082e-04 / -2.817593e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.295308 / -0.281759 | none | | |
-| `startup` | `vgate_after_enable_mv` | 0.13849 / 0.0782438 | none | | |
-| `startup` | `final_mv` | 706.79 / 709.70 | none | | |
-| `startup` | `t90_ns` | 68.71 / 68.72 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.589384 / 2.589133 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.589479 / 2.589209 | none | | |
-| `startup` | `f_error_mhz` | 0.095 / 0.077 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | `cv_c_low_ff` | 626.111 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 753.146 | none | | |
-| `varactor_cv` | `cv_span_ff` | 127.035 | none | | |
-| `varactor_cv` | `cv_monotonic` | 0 | `varactor_monotonic` (design; pending; set for mode 1) | at least 1 flag | missed on the schematic |
-| `varactor_cv` | `cv_v_mid` | 0.790888 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met on the schematic |
+| `main` | `latch_cm` | 6.092288e-01 | none | | |
+| `main` | `latch_cm_v` | 0.609229 | none | | |
+| `main` | `outp_low` | 3.508452e-01 | none | | |
+| `main` | `outn_low` | 3.507960e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.350796 | none | | |
+| `main` | `sink_sat` | 2.082543e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.208254 | none | | |
+| `main` | `sink_margin_mv` | 142.542 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.600321 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.300158 | none | | |
+| `main` | `div_error_pct` | 0.0002 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 444.63 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.473276e-03 | none | | |
+| `current` | `idd_ma` | 3.47328 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.47328 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.599697 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.601217 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 15.203 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 15.509 / 15.7647 / 15.5074 / 15.4805 | none | | |
+| `startup` | `i_release` | 1.111765e-03 / 1.157903e-03 / 1.112304e-03 / 1.108803e-03 | none | | |
+| `startup` | `vgate_run` | -7.307019e-04 / -6.518751e-04 / -7.062873e-04 / -7.035695e-04 | none | | |
+| `startup` | `i_final` | 1.112538e-03 / 1.159132e-03 / 1.112027e-03 / 1.106922e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.0690313 / -0.106286 / 0.0245498 / 0.16966 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 7.361436e-01 / 7.345902e-01 / 7.361974e-01 / 7.368195e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 736.144 / 734.59 / 736.197 / 736.82 | none | | |
+| `startup` | `vgate_final` | -4.800525e-04 / -4.642535e-04 / -4.787540e-04 / -5.031622e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.480053 / -0.464253 / -0.478754 / -0.503162 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.730702 / -0.651875 / -0.706287 / -0.703569 | none | | |
+| `startup` | `final_mv` | 690.65 / 713.84 / 690.00 / 687.97 | none | | |
+| `startup` | `t90_ns` | 76.73 / 73.65 / 76.00 / 76.06 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.442736 / 2.441404 / 2.442743 / 2.442720 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.442694 / 2.441370 / 2.442705 / 2.442684 | none | | |
+| `startup` | `f_error_mhz` | -0.041 / -0.033 / -0.037 / -0.037 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.345268 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.645764 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 85.145 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_cold_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_cold_low/mode_0/tuning/spec/tuning/ss_1v62_cold_low_mode_0.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 876.06 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1031.06 | none | | |
+| `varactor_cv` | `cv_span_ff` | 154.996 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.937374 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -372,49 +300,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.002959e-01 | none | | |
-| `main` | `latch_cm_v` | 0.600296 | none | | |
-| `main` | `outp_low` | 2.610383e-01 | none | | |
-| `main` | `outn_low` | 2.610786e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.261038 | none | | |
-| `main` | `sink_sat` | 2.082442e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.208244 | none | | |
-| `main` | `sink_margin_mv` | 52.7941 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.749768 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.374884 | none | | |
-| `main` | `div_error_pct` | 0.0000 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 18.6093 / 18.7206 | none | | |
-| `startup` | `i_release` | 1.771405e-03 / 1.798530e-03 | none | | |
-| `startup` | `vgate_run` | -5.337085e-04 / -5.561102e-04 | none | | |
-| `startup` | `i_final` | 1.773577e-03 / 1.800850e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.122182 / -0.128828 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 6.474527e-01 / 6.440264e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 647.453 / 644.026 | none | | |
-| `startup` | `vgate_final` | -4.054135e-04 / -3.933347e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.405413 / -0.393335 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.533708 / -0.55611 | none | | |
-| `startup` | `final_mv` | 964.97 / 970.15 | none | | |
-| `startup` | `t90_ns` | 65.06 / 64.47 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.544901 / 2.542904 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.544985 / 2.543006 | none | | |
-| `startup` | `f_error_mhz` | 0.083 / 0.102 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 5.978497e-01 | none | | |
+| `main` | `latch_cm_v` | 0.59785 | none | | |
+| `main` | `outp_low` | 2.740743e-01 | none | | |
+| `main` | `outn_low` | 2.739827e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.273983 | none | | |
+| `main` | `sink_sat` | 2.082460e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.208246 | none | | |
+| `main` | `sink_margin_mv` | 65.7367 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.560104 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.280039 | none | | |
+| `main` | `div_error_pct` | 0.0010 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 609.13 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.481432e-03 | none | | |
+| `current` | `idd_ma` | 4.48143 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.48143 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.561517 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.559284 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 22.327 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 18.5849 / 18.8648 / 18.545 / 18.5766 | none | | |
+| `startup` | `i_release` | 1.763455e-03 / 1.833970e-03 / 1.755810e-03 / 1.761572e-03 | none | | |
+| `startup` | `vgate_run` | -1.433651e-03 / -1.396289e-03 / -1.457296e-03 / -1.468649e-03 | none | | |
+| `startup` | `i_final` | 1.768173e-03 / 1.837247e-03 / 1.758442e-03 / 1.765250e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.267112 / -0.178365 / -0.149678 / -0.208469 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 6.654522e-01 / 6.561669e-01 / 6.669125e-01 / 6.659510e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 665.452 / 656.167 / 666.913 / 665.951 | none | | |
+| `startup` | `vgate_final` | -8.564151e-04 / -8.332304e-04 / -8.509447e-04 / -8.712874e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.856415 / -0.83323 / -0.850945 / -0.871287 | none | | |
+| `startup` | `vgate_after_enable_mv` | -1.43365 / -1.39629 / -1.4573 / -1.46865 | none | | |
+| `startup` | `final_mv` | 923.17 / 938.36 / 920.51 / 922.55 | none | | |
+| `startup` | `t90_ns` | 68.91 / 66.92 / 69.39 / 69.33 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.413221 / 2.409377 / 2.413819 / 2.413169 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.413221 / 2.409403 / 2.413819 / 2.413173 | none | | |
+| `startup` | `f_error_mhz` | -0.000 / 0.026 / -0.000 / 0.003 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.327010 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.603966 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 78.834 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_cold_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_cold_low/mode_1/tuning/spec/tuning/ss_1v62_cold_low_mode_1.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 876.06 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1031.06 | none | | |
+| `varactor_cv` | `cv_span_ff` | 154.996 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.937374 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ss_1v62_hot_low
 
@@ -424,42 +351,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 16.6351 / 16.6769 | none | | |
-| `startup` | `i_release` | 1.079952e-03 / 1.086516e-03 | none | | |
-| `startup` | `vgate_run` | 2.252626e-03 / 2.171317e-03 | none | | |
-| `startup` | `i_final` | 1.079961e-03 / 1.086561e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.00101856 / -0.00377337 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 8.460361e-01 / 8.459109e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 846.036 / 845.911 | none | | |
-| `startup` | `vgate_final` | -3.444315e-04 / -3.378337e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.344432 / -0.337834 | none | | |
-| `startup` | `vgate_after_enable_mv` | 2.25263 / 2.17132 | none | | |
-| `startup` | `final_mv` | 585.29 / 587.92 | none | | |
-| `startup` | `t90_ns` | 72.92 / 73.77 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.512259 / 2.512053 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.512549 / 2.512344 | none | | |
-| `startup` | `f_error_mhz` | 0.289 / 0.291 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending; set for mode 1) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 6.419128e-01 | none | | |
+| `main` | `latch_cm_v` | 0.641913 | none | | |
+| `main` | `outp_low` | 4.287587e-01 | none | | |
+| `main` | `outn_low` | 4.286647e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.428665 | none | | |
+| `main` | `sink_sat` | 2.814088e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.281409 | none | | |
+| `main` | `sink_margin_mv` | 147.256 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.512112 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.256036 | none | | |
+| `main` | `div_error_pct` | 0.0016 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 361.13 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.601654e-03 | none | | |
+| `current` | `idd_ma` | 3.60165 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.60165 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.510823 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.513600 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 27.778 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 17.314 / 17.5486 / 17.3085 / 17.2834 | none | | |
+| `startup` | `i_release` | 1.190742e-03 / 1.235450e-03 / 1.193743e-03 / 1.186810e-03 | none | | |
+| `startup` | `vgate_run` | -1.178993e-04 / -2.876192e-04 / -9.438416e-05 / -1.458642e-04 | none | | |
+| `startup` | `i_final` | 1.192182e-03 / 1.232823e-03 / 1.191285e-03 / 1.186894e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.120955 / 0.213088 / 0.20608 / -0.0070773 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 8.347249e-01 / 8.313379e-01 / 8.348420e-01 / 8.355254e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 834.725 / 831.338 / 834.842 / 835.525 | none | | |
+| `startup` | `vgate_final` | -3.969033e-04 / -4.045403e-04 / -3.895642e-04 / -4.018838e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.396903 / -0.40454 / -0.389564 / -0.401884 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.117899 / -0.287619 / -0.0943842 / -0.145864 | none | | |
+| `startup` | `final_mv` | 571.05 / 590.15 / 570.51 / 568.68 | none | | |
+| `startup` | `t90_ns` | 83.12 / 81.09 / 82.18 / 82.50 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.369449 / 2.368922 / 2.369485 / 2.369380 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.369494 / 2.368946 / 2.369541 / 2.369422 | none | | |
+| `startup` | `f_error_mhz` | 0.045 / 0.023 / 0.056 / 0.042 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.312779 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.599662 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 81.576 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_hot_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_hot_low/mode_0/tuning/spec/tuning/ss_1v62_hot_low_mode_0.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 874.909 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1030.5 | none | | |
+| `varactor_cv` | `cv_span_ff` | 155.593 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.766911 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -467,42 +400,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 20.7897 / 20.9022 | none | | |
-| `startup` | `i_release` | 1.887277e-03 / 1.912752e-03 | none | | |
-| `startup` | `vgate_run` | -4.704310e-05 / -2.120287e-05 | none | | |
-| `startup` | `i_final` | 1.887739e-03 / 1.913216e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0243148 / -0.0243569 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 7.321590e-01 / 7.292793e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 732.159 / 729.279 | none | | |
-| `startup` | `vgate_final` | -2.599734e-04 / -1.591978e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.259973 / -0.159198 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.0470431 / -0.0212029 | none | | |
-| `startup` | `final_mv` | 856.97 / 861.55 | none | | |
-| `startup` | `t90_ns` | 64.74 / 65.11 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.486640 / 2.485685 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.486648 / 2.485690 | none | | |
-| `startup` | `f_error_mhz` | 0.008 / 0.005 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 6.285548e-01 | none | | |
+| `main` | `latch_cm_v` | 0.628555 | none | | |
+| `main` | `outp_low` | 3.403947e-01 | none | | |
+| `main` | `outn_low` | 3.403863e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.340386 | none | | |
+| `main` | `sink_sat` | 2.814027e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.281403 | none | | |
+| `main` | `sink_margin_mv` | 58.9836 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.492514 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.246247 | none | | |
+| `main` | `div_error_pct` | 0.0008 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 523.07 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.656509e-03 | none | | |
+| `current` | `idd_ma` | 4.65651 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.65651 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.491961 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.493299 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 13.377 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 20.7853 / 21.049 / 20.7444 / 20.7716 | none | | |
+| `startup` | `i_release` | 1.888264e-03 / 1.947944e-03 / 1.879059e-03 / 1.884957e-03 | none | | |
+| `startup` | `vgate_run` | -4.994626e-04 / -6.380935e-04 / -5.304333e-04 / -5.612680e-04 | none | | |
+| `startup` | `i_final` | 1.886928e-03 / 1.947321e-03 / 1.878422e-03 / 1.883118e-03 | none | | |
+| `startup` | `tail_release_error_pct` | 0.0705909 / 0.0317873 / 0.0339647 / 0.0978165 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 7.495616e-01 / 7.419179e-01 / 7.508322e-01 / 7.501946e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 749.562 / 741.918 / 750.832 / 750.195 | none | | |
+| `startup` | `vgate_final` | -5.695829e-04 / -5.357977e-04 / -5.178961e-04 / -5.483089e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.569583 / -0.535798 / -0.517896 / -0.548309 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.499463 / -0.638094 / -0.530433 / -0.561268 | none | | |
+| `startup` | `final_mv` | 809.60 / 823.12 / 807.24 / 808.78 | none | | |
+| `startup` | `t90_ns` | 72.89 / 71.20 / 72.67 / 73.05 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.353621 / 2.351950 / 2.353891 / 2.353560 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.353618 / 2.351930 / 2.353883 / 2.353547 | none | | |
+| `startup` | `f_error_mhz` | -0.003 / -0.020 / -0.008 / -0.012 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.299869 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.632892 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 77.587 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_hot_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_hot_low/mode_1/tuning/spec/tuning/ss_1v62_hot_low_mode_1.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 874.909 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1030.5 | none | | |
+| `varactor_cv` | `cv_span_ff` | 155.593 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.766911 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ff_1v98_cold_high
 
@@ -512,42 +451,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 16.2124 / 16.2543 | none | | |
-| `startup` | `i_release` | 1.147108e-03 / 1.154235e-03 | none | | |
-| `startup` | `vgate_run` | 1.457796e-03 / 1.392754e-03 | none | | |
-| `startup` | `i_final` | 1.147545e-03 / 1.154617e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.037907 / -0.0335176 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.182500e+00 / 1.182612e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1182.5 / 1182.61 | none | | |
-| `startup` | `vgate_final` | -3.706221e-04 / -3.682606e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.370622 / -0.368261 | none | | |
-| `startup` | `vgate_after_enable_mv` | 1.4578 / 1.39275 | none | | |
-| `startup` | `final_mv` | 673.31 / 675.68 | none | | |
-| `startup` | `t90_ns` | 69.12 / 68.48 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.379298 / 2.379085 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.379599 / 2.379364 | none | | |
-| `startup` | `f_error_mhz` | 0.301 / 0.279 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending; set for mode 1) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 8.762564e-01 | none | | |
+| `main` | `latch_cm_v` | 0.876256 | none | | |
+| `main` | `outp_low` | 6.118850e-01 | none | | |
+| `main` | `outn_low` | 6.119432e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.611885 | none | | |
+| `main` | `sink_sat` | 2.032936e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.203294 | none | | |
+| `main` | `sink_margin_mv` | 408.591 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.445086 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.222522 | none | | |
+| `main` | `div_error_pct` | 0.0017 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 441.97 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.749317e-03 | none | | |
+| `current` | `idd_ma` | 3.74932 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.74932 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.445173 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.445259 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 0.859 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 16.8276 / 17.1246 / 16.8224 / 16.7954 | none | | |
+| `startup` | `i_release` | 1.254278e-03 / 1.308232e-03 / 1.252506e-03 / 1.251213e-03 | none | | |
+| `startup` | `vgate_run` | 2.781186e-04 / 8.136381e-06 / 2.220128e-04 / 1.515197e-04 | none | | |
+| `startup` | `i_final` | 1.254461e-03 / 1.309465e-03 / 1.253424e-03 / 1.248278e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.0144285 / -0.0943133 / -0.0729203 / 0.234884 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.173573e+00 / 1.169931e+00 / 1.173701e+00 / 1.174411e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1173.57 / 1169.93 / 1173.7 / 1174.41 | none | | |
+| `startup` | `vgate_final` | -6.979684e-04 / -6.922300e-04 / -6.852559e-04 / -7.078111e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.697968 / -0.69223 / -0.685256 / -0.707811 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.278119 / 0.00813638 / 0.222013 / 0.15152 | none | | |
+| `startup` | `final_mv` | 667.24 / 687.91 / 666.68 / 664.81 | none | | |
+| `startup` | `t90_ns` | 74.89 / 72.48 / 74.96 / 75.89 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.264042 / 2.262539 / 2.264047 / 2.264025 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.264208 / 2.262649 / 2.264199 / 2.264169 | none | | |
+| `startup` | `f_error_mhz` | 0.166 / 0.110 / 0.152 / 0.144 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.303109 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.584174 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 68.702 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_cold_high mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_cold_high/mode_0/tuning/spec/tuning/ff_1v98_cold_high_mode_0.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 902.016 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1067.8 | none | | |
+| `varactor_cv` | `cv_span_ff` | 165.781 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.867777 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -555,42 +500,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 20.3491 / 20.4702 | none | | |
-| `startup` | `i_release` | 2.011108e-03 / 2.041530e-03 | none | | |
-| `startup` | `vgate_run` | 4.890512e-04 / 3.496902e-04 | none | | |
-| `startup` | `i_final` | 2.011731e-03 / 2.042179e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0308689 / -0.0317798 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.079401e+00 / 1.076325e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1079.4 / 1076.33 | none | | |
-| `startup` | `vgate_final` | -2.801157e-04 / -2.968093e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.280116 / -0.296809 | none | | |
-| `startup` | `vgate_after_enable_mv` | 0.489051 / 0.34969 | none | | |
-| `startup` | `final_mv` | 896.71 / 901.20 | none | | |
-| `startup` | `t90_ns` | 64.83 / 64.76 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.338587 / 2.336854 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.338624 / 2.336890 | none | | |
-| `startup` | `f_error_mhz` | 0.036 / 0.035 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 8.661080e-01 | none | | |
+| `main` | `latch_cm_v` | 0.866108 | none | | |
+| `main` | `outp_low` | 5.441465e-01 | none | | |
+| `main` | `outn_low` | 5.439925e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.543992 | none | | |
+| `main` | `sink_sat` | 2.032911e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.203291 | none | | |
+| `main` | `sink_margin_mv` | 340.701 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.406300 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.203150 | none | | |
+| `main` | `div_error_pct` | 0.0000 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 588.19 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.875345e-03 | none | | |
+| `current` | `idd_ma` | 4.87535 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.87535 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.407337 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.405520 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 18.175 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 20.2918 / 20.6176 / 20.2435 / 20.2818 | none | | |
+| `startup` | `i_release` | 1.997860e-03 / 2.079949e-03 / 1.986420e-03 / 1.992753e-03 | none | | |
+| `startup` | `vgate_run` | -8.368755e-04 / -1.246053e-03 / -9.750394e-04 / -9.080759e-04 | none | | |
+| `startup` | `i_final` | 1.997727e-03 / 2.079679e-03 / 1.985274e-03 / 1.994619e-03 | none | | |
+| `startup` | `tail_release_error_pct` | 0.00665757 / 0.0130309 / 0.057725 / -0.0937021 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.094519e+00 / 1.085298e+00 / 1.095937e+00 / 1.095054e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1094.52 / 1085.3 / 1095.94 / 1095.05 | none | | |
+| `startup` | `vgate_final` | -1.107205e-03 / -1.126116e-03 / -1.112595e-03 / -1.097244e-03 | none | | |
+| `startup` | `vgate_settled_mv` | -1.1072 / -1.12612 / -1.1126 / -1.09724 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.836876 / -1.24605 / -0.975039 / -0.908076 | none | | |
+| `startup` | `final_mv` | 864.74 / 878.78 / 862.44 / 864.09 | none | | |
+| `startup` | `t90_ns` | 68.11 / 66.18 / 68.68 / 68.80 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.236343 / 2.232386 / 2.236887 / 2.236283 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.236343 / 2.232331 / 2.236865 / 2.236262 | none | | |
+| `startup` | `f_error_mhz` | -0.000 / -0.055 / -0.022 / -0.021 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.274886 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.608723 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 63.086 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_cold_high mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_cold_high/mode_1/tuning/spec/tuning/ff_1v98_cold_high_mode_1.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 902.016 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1067.8 | none | | |
+| `varactor_cv` | `cv_span_ff` | 165.781 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.867777 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ss_1v98_cold_high
 
@@ -600,42 +551,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 15.6075 / 15.6485 | none | | |
-| `startup` | `i_release` | 1.131735e-03 / 1.139074e-03 | none | | |
-| `startup` | `vgate_run` | 2.139495e-03 / 2.034995e-03 | none | | |
-| `startup` | `i_final` | 1.131835e-03 / 1.139125e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.00839345 / -0.00482827 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.098495e+00 / 1.098936e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1098.49 / 1098.94 | none | | |
-| `startup` | `vgate_final` | -4.844071e-04 / -4.823997e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.484407 / -0.4824 | none | | |
-| `startup` | `vgate_after_enable_mv` | 2.1395 / 2.03499 | none | | |
-| `startup` | `final_mv` | 694.39 / 697.63 | none | | |
-| `startup` | `t90_ns` | 72.22 / 72.45 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.401278 / 2.401119 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.401796 / 2.401619 | none | | |
-| `startup` | `f_error_mhz` | 0.518 / 0.500 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending; set for mode 1) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 8.319698e-01 | none | | |
+| `main` | `latch_cm_v` | 0.83197 | none | | |
+| `main` | `outp_low` | 5.386682e-01 | none | | |
+| `main` | `outn_low` | 5.387211e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.538668 | none | | |
+| `main` | `sink_sat` | 2.111195e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.21112 | none | | |
+| `main` | `sink_margin_mv` | 327.549 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.474526 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.237285 | none | | |
+| `main` | `div_error_pct` | 0.0018 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 473.01 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.742921e-03 | none | | |
+| `current` | `idd_ma` | 3.74292 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.74292 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.474078 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.475321 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 12.437 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 16.2137 / 16.4826 / 16.2089 / 16.1831 | none | | |
+| `startup` | `i_release` | 1.246090e-03 / 1.298408e-03 / 1.245209e-03 / 1.240044e-03 | none | | |
+| `startup` | `vgate_run` | 6.412701e-04 / 3.455693e-04 / 6.190748e-04 / 5.401282e-04 | none | | |
+| `startup` | `i_final` | 1.243981e-03 / 1.296974e-03 / 1.243203e-03 / 1.238096e-03 | none | | |
+| `startup` | `tail_release_error_pct` | 0.169536 / 0.110719 / 0.161438 / 0.157015 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.087334e+00 / 1.085614e+00 / 1.087405e+00 / 1.088034e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1087.33 / 1085.61 / 1087.4 / 1088.03 | none | | |
+| `startup` | `vgate_final` | -5.378178e-04 / -5.301589e-04 / -5.424661e-04 / -5.626390e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.537818 / -0.530159 / -0.542466 / -0.562639 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.64127 / 0.345569 / 0.619075 / 0.540128 | none | | |
+| `startup` | `final_mv` | 691.11 / 715.12 / 690.40 / 688.29 | none | | |
+| `startup` | `t90_ns` | 79.21 / 77.01 / 79.00 / 79.42 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.290724 / 2.289518 / 2.290750 / 2.290717 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.290884 / 2.289635 / 2.290907 / 2.290867 | none | | |
+| `startup` | `f_error_mhz` | 0.160 / 0.117 / 0.157 / 0.150 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.305255 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.595768 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 76.683 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v98_cold_high mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v98_cold_high/mode_0/tuning/spec/tuning/ss_1v98_cold_high_mode_0.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 897.787 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1070.48 | none | | |
+| `varactor_cv` | `cv_span_ff` | 172.692 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.96814 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -643,42 +600,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | `noise_density_pa` | 19.426 / 19.5384 | none | | |
-| `startup` | `i_release` | 1.986875e-03 / 2.016905e-03 | none | | |
-| `startup` | `vgate_run` | 6.438423e-04 / 4.659652e-04 | none | | |
-| `startup` | `i_final` | 1.987310e-03 / 2.017554e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0221405 / -0.0324155 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 9.992252e-01 / 9.957298e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 999.225 / 995.73 | none | | |
-| `startup` | `vgate_final` | -3.750110e-04 / -4.305370e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.375011 / -0.430537 | none | | |
-| `startup` | `vgate_after_enable_mv` | 0.643842 / 0.465965 | none | | |
-| `startup` | `final_mv` | 965.99 / 971.41 | none | | |
-| `startup` | `t90_ns` | 67.97 / 68.08 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.365469 / 2.363803 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.365580 / 2.363892 | none | | |
-| `startup` | `f_error_mhz` | 0.111 / 0.089 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 8.217175e-01 | none | | |
+| `main` | `latch_cm_v` | 0.821717 | none | | |
+| `main` | `outp_low` | 4.530934e-01 | none | | |
+| `main` | `outn_low` | 4.528559e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.452856 | none | | |
+| `main` | `sink_sat` | 2.111204e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.21112 | none | | |
+| `main` | `sink_margin_mv` | 241.736 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.436700 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.218358 | none | | |
+| `main` | `div_error_pct` | 0.0006 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 659.89 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.863583e-03 | none | | |
+| `current` | `idd_ma` | 4.86358 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.86358 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.437209 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.436451 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 7.581 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 19.4129 / 19.7051 / 19.3689 / 19.4025 | none | | |
+| `startup` | `i_release` | 1.987079e-03 / 2.060767e-03 / 1.971139e-03 / 1.979678e-03 | none | | |
+| `startup` | `vgate_run` | -2.973266e-04 / -5.439836e-04 / -4.200914e-04 / -3.906324e-04 | none | | |
+| `startup` | `i_final` | 1.982238e-03 / 2.063256e-03 / 1.971998e-03 / 1.979621e-03 | none | | |
+| `startup` | `tail_release_error_pct` | 0.244269 / -0.120489 / -0.0435092 / 0.00298037 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.014202e+00 / 1.004350e+00 / 1.015750e+00 / 1.014789e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1014.2 / 1004.35 / 1015.75 / 1014.79 | none | | |
+| `startup` | `vgate_final` | -8.236624e-04 / -7.714290e-04 / -7.744606e-04 / -7.777019e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.823662 / -0.771429 / -0.774461 / -0.777702 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.297327 / -0.543984 / -0.420091 / -0.390632 | none | | |
+| `startup` | `final_mv` | 929.41 / 945.68 / 926.61 / 928.64 | none | | |
+| `startup` | `t90_ns` | 72.08 / 70.04 / 72.58 / 72.55 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.264543 / 2.260915 / 2.265097 / 2.264516 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.264572 / 2.260909 / 2.265113 / 2.264533 | none | | |
+| `startup` | `f_error_mhz` | 0.029 / -0.006 / 0.016 / 0.017 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.283187 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.626431 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 70.079 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v98_cold_high mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v98_cold_high/mode_1/tuning/spec/tuning/ss_1v98_cold_high_mode_1.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 897.787 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1070.48 | none | | |
+| `varactor_cv` | `cv_span_ff` | 172.692 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.96814 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ff_1v98_hot_low
 
@@ -688,38 +651,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | none | failed | | | sample 1: printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `startup` | none | failed | | | sample 2: printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `startup` | `noise_density_pa` | 17.5422 / 17.5872 | none | | |
-| `startup` | `i_final` | 1.197587e-03 / 1.205073e-03 | none | | |
-| `startup` | `vsd_min` | 1.292632e+00 / 1.292308e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1292.63 / 1292.31 | none | | |
-| `startup` | `vgate_final` | -3.452732e-04 / -3.736391e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.345273 / -0.373639 | none | | |
-| `startup` | `t90_ns` | not printed / not printed | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | not measured: 2 of 2 runs gave no value: at ff_1v98_hot_low mode=0.0 sample 1, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 11 more; see build/crossings/ff_1v98_hot_low/mode_0/startup/spec/startup/ff_1v98_hot_low_mode_0.0_sample_1/run.log |
-| `startup` | `tail_release_error_pct` | not printed / not printed | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | not measured: 2 of 2 runs gave no value: at ff_1v98_hot_low mode=0.0 sample 1, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 11 more; see build/crossings/ff_1v98_hot_low/mode_0/startup/spec/startup/ff_1v98_hot_low_mode_0.0_sample_1/run.log |
-| `startup` | `f_error_mhz` | not printed / not printed | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | not measured: 2 of 2 runs gave no value: at ff_1v98_hot_low mode=0.0 sample 1, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 11 more; see build/crossings/ff_1v98_hot_low/mode_0/startup/spec/startup/ff_1v98_hot_low_mode_0.0_sample_1/run.log |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending; set for mode 1) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 7.486247e-01 | none | | |
+| `main` | `latch_cm_v` | 0.748625 | none | | |
+| `main` | `outp_low` | 5.504579e-01 | none | | |
+| `main` | `outn_low` | 5.504249e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.550425 | none | | |
+| `main` | `sink_sat` | 2.752965e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.275296 | none | | |
+| `main` | `sink_margin_mv` | 275.128 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.489599 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.244786 | none | | |
+| `main` | `div_error_pct` | 0.0011 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 339.26 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.831198e-03 | none | | |
+| `current` | `idd_ma` | 3.8312 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.8312 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.489321 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.490148 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 8.272 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 18.2472 / 18.5077 / 18.2375 / 18.2126 | none | | |
+| `startup` | `i_release` | 1.316870e-03 / 1.363102e-03 / 1.316307e-03 / 1.312448e-03 | none | | |
+| `startup` | `vgate_run` | -4.407203e-05 / -1.549339e-04 / -1.051995e-04 / -1.185391e-04 | none | | |
+| `startup` | `i_final` | 1.317546e-03 / 1.363561e-03 / 1.315584e-03 / 1.311253e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.0513075 / -0.0338085 / 0.0551846 / 0.0912867 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.284446e+00 / 1.279595e+00 / 1.284599e+00 / 1.285379e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1284.45 / 1279.6 / 1284.6 / 1285.38 | none | | |
+| `startup` | `vgate_final` | -4.091336e-04 / -3.550041e-04 / -3.647614e-04 / -3.753527e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.409134 / -0.355004 / -0.364761 / -0.375353 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.044072 / -0.154934 / -0.1052 / -0.118539 | none | | |
+| `startup` | `final_mv` | 546.46 / 563.17 / 546.04 / 544.35 | none | | |
+| `startup` | `t90_ns` | 70.93 / 69.40 / 70.61 / 71.27 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.345371 / 2.344639 / 2.345408 / 2.345329 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.345418 / 2.344672 / 2.345455 / 2.345374 | none | | |
+| `startup` | `f_error_mhz` | 0.047 / 0.032 / 0.047 / 0.044 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.310247 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.589902 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 73.082 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_hot_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_hot_low/mode_0/tuning/spec/tuning/ff_1v98_hot_low_mode_0.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 880.135 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1029.77 | none | | |
+| `varactor_cv` | `cv_span_ff` | 149.634 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.668253 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -727,35 +700,45 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `main` | `f_ghz` | not printed | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | not judged, since the run left no table |
-| `main` | `div_error_pct` | not printed | `main_corners` (locked) | at most 1 % | not judged, since the run left no table |
-| `main` | `sink_margin_mv` | not printed | `sink_headroom` (design) | at least 50 mV | not judged, since the run left no table |
-| `swing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `swing` | `vpk_mv` | not printed | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | not judged, since the run left no table |
-| `current` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current` (locked; set for tt) | at most 5.2 mA | not judged, since the run left no table |
-| `current` | `idd_ma` | not printed | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | not judged, since the run left no table |
-| `pushing` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `pushing` | `kvdd_mhz_per_v` | not printed | `pushing` (locked; set for tt) | at most 30 MHz/V | not judged, since the run left no table |
-| `startup` | none | failed | | | sample 1: printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `startup` | none | failed | | | sample 2: printed no t90_ns, tail_release_error_pct, f_error_mhz: Warning: Dynamic gmin stepping failed (run.log) |
-| `startup` | `noise_density_pa` | 22.0644 / 22.1856 | none | | |
-| `startup` | `i_final` | 2.096691e-03 / 2.125365e-03 | none | | |
-| `startup` | `vsd_min` | 1.180087e+00 / 1.177688e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1180.09 / 1177.69 | none | | |
-| `startup` | `vgate_final` | -3.089507e-04 / -2.970344e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.308951 / -0.297034 | none | | |
-| `startup` | `t90_ns` | not printed / not printed | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | not measured: 2 of 2 runs gave no value: at ff_1v98_hot_low mode=1.0 sample 1, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 11 more; see build/crossings/ff_1v98_hot_low/mode_1/startup/spec/startup/ff_1v98_hot_low_mode_1.0_sample_1/run.log |
-| `startup` | `tail_release_error_pct` | not printed / not printed | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | not measured: 2 of 2 runs gave no value: at ff_1v98_hot_low mode=1.0 sample 1, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 11 more; see build/crossings/ff_1v98_hot_low/mode_1/startup/spec/startup/ff_1v98_hot_low_mode_1.0_sample_1/run.log |
-| `startup` | `f_error_mhz` | not printed / not printed | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | not measured: 2 of 2 runs gave no value: at ff_1v98_hot_low mode=1.0 sample 1, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 11 more; see build/crossings/ff_1v98_hot_low/mode_1/startup/spec/startup/ff_1v98_hot_low_mode_1.0_sample_1/run.log |
-| `tuning` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `tuning` | `f_low_ghz` | not printed | `band_low` (locked) | at most 2.38 GHz | not judged, since the run left no table |
-| `tuning` | `f_high_ghz` | not printed | `band_high` (locked) | at least 2.5 GHz | not judged, since the run left no table |
-| `tuning` | `overlap_mhz` | not printed | `band_overlap` (locked) | at least 15 MHz | not judged, since the run left no table |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not judged, since the run left no table |
-| `varactor_cv` | none | failed | | | not run: signoff sim left no log (the run was stopped or never started) |
-| `varactor_cv` | `cv_v_mid` | not printed | `varactor_transition` (design) | 0.2 to 1.4 V | not judged, since the run left no table |
-| `varactor_cv` | `cv_monotonic` | not printed | `varactor_monotonic` (design; pending) | at least 1 flag | not judged, since the run left no table |
+| `main` | `latch_cm` | 7.349951e-01 | none | | |
+| `main` | `latch_cm_v` | 0.734995 | none | | |
+| `main` | `outp_low` | 4.743011e-01 | none | | |
+| `main` | `outn_low` | 4.742516e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.474252 | none | | |
+| `main` | `sink_sat` | 2.752933e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.275293 | none | | |
+| `main` | `sink_margin_mv` | 198.958 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.473784 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.236890 | none | | |
+| `main` | `div_error_pct` | 0.0001 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 470.06 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.984827e-03 | none | | |
+| `current` | `idd_ma` | 4.98483 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.98483 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.473724 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.474087 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 3.629 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 22.0211 / 22.3159 / 21.9725 / 22.0044 | none | | |
+| `startup` | `i_release` | 2.082851e-03 / 2.159197e-03 / 2.078779e-03 / 2.078795e-03 | none | | |
+| `startup` | `vgate_run` | -3.420913e-04 / -3.709738e-04 / -3.866062e-04 / -3.422217e-04 | none | | |
+| `startup` | `i_final` | 2.087164e-03 / 2.156665e-03 / 2.075020e-03 / 2.082773e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.206692 / 0.117543 / 0.181203 / -0.190755 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.194866e+00 / 1.187681e+00 / 1.196032e+00 / 1.195500e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1194.87 / 1187.68 / 1196.03 / 1195.5 | none | | |
+| `startup` | `vgate_final` | -3.934843e-04 / -3.793993e-04 / -3.505097e-04 / -3.518452e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.393484 / -0.379399 / -0.35051 / -0.351845 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.342091 / -0.370974 / -0.386606 / -0.342222 | none | | |
+| `startup` | `final_mv` | 740.56 / 751.93 / 738.73 / 739.83 | none | | |
+| `startup` | `t90_ns` | 63.47 / 61.62 / 63.35 / 63.48 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.332276 / 2.330846 / 2.332459 / 2.332197 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.332275 / 2.330839 / 2.332457 / 2.332195 | none | | |
+| `startup` | `f_error_mhz` | -0.001 / -0.008 / -0.003 / -0.002 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.297708 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.628026 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 69.810 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_hot_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_hot_low/mode_1/tuning/spec/tuning/ff_1v98_hot_low_mode_1.0/command.log |
+| `varactor_cv` | `cv_c_low_ff` | 880.135 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1029.77 | none | | |
+| `varactor_cv` | `cv_span_ff` | 149.634 | none | | |
+| `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
+| `varactor_cv` | `cv_v_mid` | 0.668253 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
