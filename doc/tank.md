@@ -20,7 +20,7 @@ Each branch is a capacitor from each tank node to a floating node, with one NMOS
 
 The varactors are inversion-mode pfet_01v8 devices: source and drain are tied together at one node (`vsd`), which is fed from `vtune` through a 710 Ohm res_high_po resistor, and the n-well sits on `vdd`. Their gates are AC-coupled from `tp` and `tn` through 2.5 pF MIM capacitors and reach a tap through 3 kOhm. A 1 pF capacitor holds the tap still at the carrier, 1.2 MOhm biases it to vss, and an NMOS switch shorts it to vss while `fs` is held, which settles the gates in about 11 ns. The switch sits on the tap because a gate swings up to 0.5 V below vss, where an off switch on it would conduct and pump the gate's mean. Raising `vtune` inverts the channel, so the capacitance rises with `vtune` and the frequency falls. With the well above the channel the surface can't accumulate, so the capacitance never falls with `vtune`; with the well on the source and drain, as in the first cut, it fell through depletion between 0.2 and 0.3 V at ss_cold (design failure note varactor-depletion-dip). The supply now reaches the channel through the body effect, which raises the frequency with `vdd` and so cancels part of the pairs' own pushing, which lowers it.
 
-The varactor array is split into cells of 40 fingers. The PMOS model gives each instance a fixed body resistance network, regardless of its width, so one large instance would show a Q near 10 in depletion. The layout gives each half of the array its own well tap ring on `vdd`, around both of its rows,, and the source-drain stripes of every row reach the tuning resistor on the cell's axis.
+The varactor array is split into cells of 40 fingers. The PMOS model gives each instance a fixed body resistance network, regardless of its width, so one large instance would show a Q near 10 in depletion. The layout gives each half of the array its own well tap ring on `vdd`, around both of its rows, and the source-drain stripes of every row reach the tuning resistor on the cell's axis.
 
 ## Sizes
 
