@@ -1,5 +1,7 @@
 """Shared test fixtures"""
 
+import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -40,3 +42,21 @@ def run_module():
                               cwd=REPO, capture_output=True, text=True, timeout=60)
 
     return run
+
+
+@pytest.fixture
+def patched_module(tmp_path):
+    """Return a loader of one okalo module from a copy patched with a planted fault."""
+
+    def load(module, fault):
+        copy = tmp_path / "copy"
+        shutil.copytree(REPO / "okalo", copy / "okalo")
+        result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(REPO / "tests" / "faults" / fault)],
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, f"{fault} does not apply: {result.stdout}{result.stderr}"
+        spec = importlib.util.spec_from_file_location(f"planted_{module}", copy / "okalo" / f"{module}.py")
+        loaded = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(loaded)
+        return loaded
+
+    return load

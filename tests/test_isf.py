@@ -84,21 +84,20 @@ def chain_records(fraction, separate_grids, count=16):
 
 # Extract the cosine sensitivity of an ideal tank
 
-@pytest.mark.parametrize("fraction, separate_grids", [(0.05, False), (0.01, True)],
-                         ids=["5_percent_shared_grid", "1_percent_separate_grids"])
-def test_ideal_tank(fraction, separate_grids):
+def check_ideal_tank(extract, fraction, separate_grids):
+    """Extract h from an impulse chain and hold it to cos(theta) / (C A)."""
     reference, injected, times, charges, phases = chain_records(fraction, separate_grids)
-    result = extract_isf(reference, injected, times, charges)
+    result = extract(reference, injected, times, charges)
     expected = np.cos(phases) / TANK_CHARGE
     scale = 1 / TANK_CHARGE
 
-    # Check phases and samples
-    phase_error = np.angle(np.exp(1j * (result.phase - phases)))
-    assert np.max(np.abs(phase_error)) < 1e-3, f"phases off by up to {np.max(np.abs(phase_error)):.2e} rad"
+    # Check samples and phases
     error = np.max(np.abs(result.h - expected)) / scale
     assert error < 0.02, f"h off by {error:.2%} of its peak"
-    assert np.all(np.sign(result.h[np.abs(expected) > 0.3 * scale]) ==
-                  np.sign(expected[np.abs(expected) > 0.3 * scale])), "h has the wrong sign"
+    large = np.abs(expected) > 0.3 * scale
+    assert np.all(np.sign(result.h[large]) == np.sign(expected[large])), "h has the wrong sign"
+    phase_error = np.angle(np.exp(1j * (result.phase - phases)))
+    assert np.max(np.abs(phase_error)) < 1e-3, f"phases off by up to {np.max(np.abs(phase_error)):.2e} rad"
 
     # Check the series
     assert abs(result.a[0] / scale - 1) < 0.02, f"a1 = {result.a[0] / scale:.4f} / (C A)"
@@ -106,8 +105,24 @@ def test_ideal_tank(fraction, separate_grids):
     assert np.max(np.abs(others)) < 0.02 * scale, f"other terms reach {np.max(np.abs(others)) / scale:.2e} / (C A)"
     assert abs(result.h_rms / scale - 1 / math.sqrt(2)) < 0.02
     assert abs(result.frequency / F_TANK - 1) < 1e-6
+    return result, error
+
+
+@pytest.mark.parametrize("fraction, separate_grids", [(0.05, False), (0.01, True)],
+                         ids=["5_percent_shared_grid", "1_percent_separate_grids"])
+def test_ideal_tank(fraction, separate_grids):
+    result, error = check_ideal_tank(extract_isf, fraction, separate_grids)
+    scale = 1 / TANK_CHARGE
     print(f"charge {fraction:.0%} of C A, separate grids {separate_grids}: h error {error:.2e} of peak, "
           f"a1 = {result.a[0] / scale:.6f} / (C A), h0 = {result.h0 / scale:+.1e} / (C A)")
+
+
+@pytest.mark.parametrize("fault", ["isf_advance_sign.patch", "isf_half_period.patch"])
+def test_planted_fault(patched_module, fault):
+    planted = patched_module("isf", fault)
+    with pytest.raises(AssertionError) as caught:
+        check_ideal_tank(planted.extract_isf, 0.01, True)
+    print(f"{fault} caught: {str(caught.value).splitlines()[0]}")
 
 
 def test_dr12_impulse_moves_crossings_under_a_picosecond():

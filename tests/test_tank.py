@@ -27,16 +27,29 @@ def lossless(C, L=L_TANK):
 
 # Solve the zero-phase frequency
 
-def test_rlc_tank():
-    found = zero_phase_frequency(L_TANK, R_SERIES, C_TANK)
-    assert abs(found / closed_form(C_TANK) - 1) < 1e-6
+def check_rlc_tank(solve):
+    """Solve the Q = 9 tank and hold it to the closed form."""
+    found = solve(L_TANK, R_SERIES, C_TANK)
+    assert abs(found / closed_form(C_TANK) - 1) < 1e-6, f"{found / 1e9:.6f} GHz"
 
     # Compare with the lossless tank
     shift = found / lossless(C_TANK) - 1
     expected = math.sqrt(1 - 1 / Q_TANK ** 2) - 1
     assert abs(shift - expected) < 1e-6, f"shift {shift:+.5%}, expected {expected:+.5%}"
+    return found, shift
+
+
+def test_rlc_tank():
+    found, shift = check_rlc_tank(zero_phase_frequency)
     print(f"R_s = {R_SERIES:.3f} Ohm, C = {C_TANK * 1e12:.4f} pF: {found / 1e9:.6f} GHz, "
           f"{shift:+.4%} from 1/(2 pi sqrt(LC))")
+
+
+def test_planted_fault(patched_module):
+    planted = patched_module("tank", "tank_lost_loss.patch")
+    with pytest.raises(AssertionError) as caught:
+        check_rlc_tank(planted.zero_phase_frequency)
+    print(f"tank_lost_loss.patch caught: {str(caught.value).splitlines()[0]}")
 
 
 @pytest.mark.parametrize("f_lc, shift", [(2.68e9, -0.0052), (2.15e9, -0.0081)])
