@@ -20,8 +20,10 @@ class SensitivityError(RecordError):
 class Sensitivity:
     """Impulse sensitivity at the injected phases and its Fourier series.
 
-    phase is the oscillator's phase at each impulse in rad, in [0, 2 pi), with
-    0 at a rising zero crossing of the differential voltage (v = A sin phase).
+    phase is the injected oscillator's phase at each impulse in rad, in
+    [0, 2 pi), with 0 at a rising zero crossing of the differential voltage
+    (v = A sin phase). It is the reference's phase plus the excess phase
+    gained before the impulse.
     step is the excess phase gained across each impulse in rad, positive when
     the crossings come earlier. h = step / charge in rad/C, and
     h(theta) = h0 + sum over n of a[n-1] cos(n theta) + b[n-1] sin(n theta).
@@ -257,9 +259,10 @@ def _crossings(time, signal, name):
     linear = start + (stop - start) * (-before) / (after - before)
 
     # Refine on a cubic through four samples where they exist. Linear
-    # interpolation errs by about a femtosecond on a 1 ps grid once the
-    # waveform bends at its crossing, and that error differs between two
-    # grids, while a step of 1 % of the tank charge moves the mean by tens.
+    # interpolation errs by about a femtosecond on a 1 ps grid where the
+    # waveform bends at its crossing, and the error differs between two
+    # grids, which is not small against the tens of femtoseconds that
+    # carry the ISF's mean.
     inner = (index >= 1) & (index + 2 < time.size)
     points = index[inner, None] + np.arange(-1, 3)
     refined = _cubic_root(time[points], signal[points], linear[inner])
@@ -270,13 +273,13 @@ def _crossings(time, signal, name):
 
 
 def _cubic_root(times, values, guess):
-    # Work in units of the middle interval from its start
+    # Scale time to the middle interval
     origin = times[:, 1:2]
     scale = times[:, 2:3] - origin
     x = (times - origin) / scale
     root = (guess - origin[:, 0]) / scale[:, 0]
 
-    # Newton steps on the Lagrange cubic
+    # Take Newton steps on the Lagrange cubic
     for _ in range(NEWTON_STEPS):
         value = np.zeros_like(root)
         slope = np.zeros_like(root)

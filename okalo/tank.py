@@ -32,7 +32,7 @@ def zero_phase_frequency(L, R_s, C_of_f, C_pad=0.0, span=None):
     if L == 0:
         raise TankError("L = 0 gives no resonance")
 
-    # Constant capacitance
+    # Solve at constant capacitance
     if not callable(C_of_f) and np.ndim(C_of_f) == 0:
         C = _capacitance(np.array([float(C_of_f)]), "C")[0] + C_pad / 2
         square = 1 / (L * C) - (R_s / L) ** 2
@@ -40,7 +40,7 @@ def zero_phase_frequency(L, R_s, C_of_f, C_pad=0.0, span=None):
             raise TankError(f"R_s = {R_s} Ohm exceeds sqrt(L / C), the tank cannot resonate")
         return math.sqrt(square) / (2 * math.pi)
 
-    # Capacitance over frequency
+    # Take the capacitance over frequency
     if isinstance(C_of_f, Callable):
         if span is None:
             raise TankError("a capacitance given as a function needs a span of frequencies")
@@ -56,7 +56,9 @@ def zero_phase_frequency(L, R_s, C_of_f, C_pad=0.0, span=None):
         if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
             raise TankError("table frequencies must be finite, above 0 and rising")
         low, high = frequency[0], frequency[-1]
-        capacitance = lambda f: np.interp(f, frequency, values)  # noqa: E731
+
+        def capacitance(f):
+            return np.interp(f, frequency, values)
 
     # Bracket the root
     def susceptance(f):

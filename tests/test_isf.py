@@ -103,6 +103,8 @@ def check_ideal_tank(extract, fraction, separate_grids):
     assert abs(result.a[0] / scale - 1) < 0.02, f"a1 = {result.a[0] / scale:.4f} / (C A)"
     others = np.concatenate(([result.h0], result.a[1:], result.b))
     assert np.max(np.abs(others)) < 0.02 * scale, f"other terms reach {np.max(np.abs(others)) / scale:.2e} / (C A)"
+    fitted = np.max(np.abs(result.series(phases) - expected)) / scale
+    assert fitted < 0.02, f"fitted series off by {fitted:.2%} of its peak"
     assert abs(result.h_rms / scale - 1 / math.sqrt(2)) < 0.02
     assert abs(result.frequency / F_TANK - 1) < 1e-6
     return result, error

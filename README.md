@@ -118,7 +118,7 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 | --- | --- |
 | `netlist/` | one subcircuit a block, and the top level `okalo_vco` with estimated wire loads on the nets between blocks |
 | `benches/` | ngspice testbenches, the shared fixture, the drive of a running oscillator and the prescaler load |
-| `okalo/` | measurement code: frequency finder, trim search, bench figures, gm/ID lookup |
+| `okalo/` | measurement code: frequency finder, impulse sensitivity extractor, tank frequency model, phase-noise combination, trim search, bench figures, gm/ID lookup |
 | `scripts/` | the gm/ID table generator, the finger merge of the extraction, the corner records' writer and the CI cost table generator |
 | `tables/gmid/` | generated gm/ID tables |
 | `layout/` | the gdstk script that draws the core |
