@@ -1,7 +1,6 @@
 """Tank frequency model"""
 
 import math
-from collections.abc import Callable
 
 import numpy as np
 
@@ -22,8 +21,8 @@ def zero_phase_frequency(L, R_s, C_of_f, C_pad=0.0, span=None):
     root solves Im(j w C + 1 / (R_s + j w L)) = 0, which at constant C is
     w^2 = 1 / (L C) - (R_s / L)^2.
 
-    C_of_f is a number, a callable of frequency in Hz, or a table of
-    (f, C) rows interpolated linearly. The root is sought over the table's
+    C_of_f is a number, a callable that takes an array of frequencies in
+    Hz, or a table of (f, C) rows interpolated linearly. The root is sought over the table's
     frequencies, or over span = (low, high) in Hz for a callable.
     """
     for name, value in (("L", L), ("R_s", R_s), ("C_pad", C_pad)):
@@ -41,7 +40,7 @@ def zero_phase_frequency(L, R_s, C_of_f, C_pad=0.0, span=None):
         return math.sqrt(square) / (2 * math.pi)
 
     # Take the capacitance over frequency
-    if isinstance(C_of_f, Callable):
+    if callable(C_of_f):
         if span is None:
             raise TankError("a capacitance given as a function needs a span of frequencies")
         low, high = (float(value) for value in span)
