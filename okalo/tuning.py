@@ -7,11 +7,17 @@ import sys
 from pathlib import Path
 
 from okalo.frequency import RecordError, find_frequency, read_record
+from okalo.model import (FORCED_NODES, PHASES, ModelError, cycle_samples, forced_lines, forcing_elements, inductor,
+                         model_frequency, read_admittance, read_nodes)
+from okalo.tank import TankError
 from okalo.trim import CODES, TrimError, trim
 
 VTUNE_ENDS = (0.2, 1.4)
 DECK = "tuning_{group}.spice"
 LOG = "tuning_{group}.log"
+MODEL_DECK = "model_{group}.spice"
+MODEL_LOG = "model_{group}.log"
+VCO_WITHOUT_INDUCTOR = "okalo_vco_tank_only.spice"
 
 # Split the transients over this many ngspice runs of one thread each, so
 # that the bench's wall time stays well inside its limit on the extracted core
@@ -20,10 +26,16 @@ GROUPS = 4
 # Read after the fast-settle hold of the running drive
 SKIP = 35e-9
 TABLE = "tuning_table.txt"
+MODEL_TABLE = "model_table.txt"
+SAVED = " ".join(f"v(xdut.{node})" for node in FORCED_NODES)
 
 
 def record_name(code, vtune):
     return f"tune_{code}_{round(vtune * 10)}.txt"
+
+
+def admittance_name(code, vtune, phase):
+    return f"admittance_{code}_{round(vtune * 10)}_{phase}.txt"
 
 
 def write_deck(path, header, netlist, root, points):
@@ -35,8 +47,8 @@ alterparam code = {code}
 alterparam vt = {vtune}
 reset
 tran 4p 50n 0 4p
-linearize v(xdut.tp) v(xdut.tn)
-wrdata {record_name(code, vtune)} v(xdut.tp) v(xdut.tn)
+linearize {SAVED}
+wrdata {record_name(code, vtune)} {SAVED}
 destroy all""")
     text = f"""* OKALO bank and varactor sweep
 .include {header}
@@ -50,13 +62,71 @@ destroy all""")
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tp) v(xdut.tn)
+save {SAVED}
 {''.join(runs)}
 rusage totalcputime
 .endc
 .end
 """
     Path(path).write_text(text)
+
+
+def write_model_deck(path, header, netlist, root, points, samples):
+    """Write one ngspice deck that takes the tank's admittance at every sampled phase of the points."""
+    runs = []
+    for code, vtune in points:
+        runs += [f"alterparam code = {code}", f"alterparam vt = {vtune}", "reset"]
+        runs += forced_lines(samples[(code, vtune)], lambda phase: admittance_name(code, vtune, phase))
+    elements = "\n".join(forcing_elements())
+    control = "\n".join(runs)
+    text = f"""* OKALO tank admittance over the cycle
+.include {header}
+.include {netlist}
+.param code={points[0][0]} vt={points[0][1]:g}
+.include {VCO_WITHOUT_INDUCTOR}
+.include {root}/benches/fixture.spice
+
+* Enabled, fast-settle released
+ven en 0 {{vdd}}
+vfs fs 0 0
+
+* Held nodes and the probe
+{elements}
+
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+rusage totalcputime
+.endc
+.end
+"""
+    Path(path).write_text(text)
+
+
+def write_vco_without_inductor(root, folder):
+    """Copy the top level without its inductor, whose admittance the model adds itself."""
+    lines = (root / "netlist" / "okalo_vco.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith("xind ")]
+    if len(lines) - len(kept) != 1:
+        raise ModelError(f"okalo_vco must instantiate the inductor on exactly one line, found {len(lines) - len(kept)}")
+    (folder / VCO_WITHOUT_INDUCTOR).write_text("\n".join(kept) + "\n")
+
+
+def run_sessions(folder, decks, logs):
+    """Run each deck in its own ngspice session and return the logs of those that failed."""
+    runs = []
+    for deck, log_name in zip(decks, logs):
+        log = open(folder / log_name, "w", encoding="ascii", errors="replace")
+        runs.append((log_name, log, subprocess.Popen(["ngspice", "-b", deck], cwd=folder,
+                                                     stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for log_name, log, process in runs:
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            failed.append(f"{folder / log_name} (exit {process.returncode})")
+    return failed
 
 
 def measure(folder):
@@ -95,20 +165,12 @@ def main(argv=None):
     # Run every code at both ends of vtune, split over a few sessions
     points = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
     groups = [points[index::GROUPS] for index in range(GROUPS)]
-    runs = []
     for group, members in enumerate(groups):
         write_deck(folder / DECK.format(group=group), header, netlist, root, members)
-        log = open(folder / LOG.format(group=group), "w", encoding="ascii", errors="replace")
-        runs.append((group, log, subprocess.Popen(["ngspice", "-b", DECK.format(group=group)], cwd=folder,
-                                                  stdout=log, stderr=subprocess.STDOUT)))
     print(f"okalo.tuning: running {len(points)} transients in {GROUPS} ngspice sessions in {folder}",
           file=sys.stderr)
-    failed = []
-    for group, log, process in runs:
-        process.wait()
-        log.close()
-        if process.returncode != 0:
-            failed.append(f"{folder / LOG.format(group=group)} (exit {process.returncode})")
+    failed = run_sessions(folder, [DECK.format(group=group) for group in range(GROUPS)],
+                          [LOG.format(group=group) for group in range(GROUPS)])
     if failed:
         print(f"okalo.tuning: ngspice failed, see {', '.join(failed)}", file=sys.stderr)
         return 1
@@ -128,7 +190,46 @@ def main(argv=None):
     for code in CODES:
         low, high = sorted(ranges[code])
         print(f"code {code}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz", file=sys.stderr)
+
+    # Sample every point's last cycle and take the tank's admittance there
+    try:
+        tank = inductor(Path(netlist).read_text(encoding="ascii", errors="replace"))
+        write_vco_without_inductor(root, folder)
+        samples = {}
+        for point in points:
+            time, nodes = read_nodes(folder / record_name(*point), len(FORCED_NODES))
+            samples[point] = cycle_samples(time, nodes)
+        for group, members in enumerate(groups):
+            write_model_deck(folder / MODEL_DECK.format(group=group), header, netlist, root, members, samples)
+    except (RecordError, ModelError, OSError) as error:
+        print(f"okalo.tuning: {error}", file=sys.stderr)
+        return 1
+    print(f"okalo.tuning: taking the tank's admittance at {PHASES} phases of {len(points)} points", file=sys.stderr)
+    failed = run_sessions(folder, [MODEL_DECK.format(group=group) for group in range(GROUPS)],
+                          [MODEL_LOG.format(group=group) for group in range(GROUPS)])
+    if failed:
+        print(f"okalo.tuning: ngspice failed, see {', '.join(failed)}", file=sys.stderr)
+        return 1
+
+    # Compare the model with the transistors
+    try:
+        errors = []
+        with open(folder / MODEL_TABLE, "w", encoding="ascii") as table:
+            table.write("code vtune f_hz f_model_hz\n")
+            for code, vtune in points:
+                tables = [read_admittance(folder / admittance_name(code, vtune, phase)) for phase in range(PHASES)]
+                time, differential = read_record(folder / record_name(code, vtune))
+                model, transistors = model_frequency(tables, time, differential, tank, SKIP)
+                table.write(f"{code} {vtune:g} {transistors:.6e} {model:.6e}\n")
+                errors.append(100 * (model / transistors - 1))
+                print(f"code {code} at {vtune:g} V: model {model / 1e9:.4f} GHz, transistors "
+                      f"{transistors / 1e9:.4f} GHz ({errors[-1]:+.3f}%)", file=sys.stderr)
+    except (RecordError, ModelError, TankError) as error:
+        print(f"okalo.tuning: {error}", file=sys.stderr)
+        return 1
+
     print("\n".join(result.figures()))
+    print(f"model_error_pct = {max(abs(error) for error in errors):.4f}")
     return 0
 
 

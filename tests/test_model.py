@@ -1,0 +1,115 @@
+"""Frequency model tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from okalo.frequency import RecordError
+from okalo.model import (AC_POINTS, AC_START, AC_STOP, ModelError, cycle_samples, inductor, model_frequency,
+                         read_admittance, spice_number)
+
+INDUCTOR = """* lumped inductor
+.subckt okalo_inductor tp tn vss
+lspiral tp mid 3n
+rloss mid tn 5.13
+cpadp tp vss 40f
+cpadn tn vss 40f
+.ends okalo_inductor
+"""
+
+
+def test_spice_numbers():
+    print("reading SPICE numbers")
+    assert spice_number("3n") == pytest.approx(3e-9)
+    assert spice_number("40f") == pytest.approx(40e-15)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("5.13") == pytest.approx(5.13)
+    with pytest.raises(ModelError):
+        spice_number("three")
+
+
+def test_inductor_parameters():
+    print("reading the inductor subcircuit")
+    assert inductor(INDUCTOR) == pytest.approx((3e-9, 5.13, 40e-15))
+
+
+@pytest.mark.parametrize("text", ["", INDUCTOR.replace("cpadn tn vss 40f\n", ""),
+                                  INDUCTOR.replace("cpadn tn vss 40f", "cpadn tn vss 50f"),
+                                  INDUCTOR.replace("rloss mid tn 5.13", "rloss mid tn five")])
+def test_inductor_garbled(text):
+    print("rejecting a garbled inductor subcircuit")
+    with pytest.raises(ModelError):
+        inductor(text)
+
+
+def _sine_nodes(frequency=2.45e9, cycles=40, points_per_cycle=100):
+    time = np.arange(cycles * points_per_cycle) / (frequency * points_per_cycle)
+    tp = 0.6 + 0.25 * np.sin(2 * math.pi * frequency * time)
+    tn = 0.6 - 0.25 * np.sin(2 * math.pi * frequency * time)
+    return time, np.column_stack([tp, tn, np.full_like(time, 0.9)])
+
+
+def test_cycle_samples_start_at_rising_crossing():
+    print("sampling the last cycle")
+    time, nodes = _sine_nodes()
+    samples = cycle_samples(time, nodes, phases=16)
+    assert samples.shape == (16, 3)
+    assert samples[0, 0] - samples[0, 1] == pytest.approx(0, abs=1e-3)
+    assert samples[4, 0] - samples[4, 1] == pytest.approx(0.5, abs=2e-3)
+    assert samples[12, 0] - samples[12, 1] == pytest.approx(-0.5, abs=2e-3)
+
+
+def test_cycle_samples_need_a_cycle():
+    print("rejecting a record with no whole cycle")
+    time, nodes = _sine_nodes(cycles=1, points_per_cycle=50)
+    with pytest.raises(RecordError):
+        cycle_samples(time[:40], nodes[:40])
+
+
+def _admittance_file(path, capacitance, lines=AC_POINTS):
+    frequency = np.linspace(AC_START, AC_STOP, AC_POINTS)[:lines]
+    with open(path, "w", encoding="ascii") as handle:
+        for f in frequency:
+            handle.write(f" {f:.8e} {-1e-3:.8e} {2 * math.pi * f * capacitance:.8e}\n")
+
+
+def test_model_of_a_known_tank(tmp_path):
+    print("solving a tank of known capacitance")
+    capacitance = 1.40e-12
+    tables = []
+    for phase in range(16):
+        _admittance_file(tmp_path / f"y{phase}.txt", capacitance)
+        tables.append(read_admittance(tmp_path / f"y{phase}.txt"))
+    L, R_s, C_pad = 3e-9, 5.13, 40e-15
+    expected = math.sqrt(1 / (L * (capacitance + C_pad / 2)) - (R_s / L) ** 2) / (2 * math.pi)
+    time = np.arange(200000) * 1e-13
+    differential = 0.5 * np.sin(2 * math.pi * expected * time)
+    model, transistors = model_frequency(tables, time, differential, (L, R_s, C_pad), skip=1e-9)
+    assert transistors == pytest.approx(expected, rel=1e-5)
+    assert model == pytest.approx(expected, rel=1e-5)
+
+    # A halved series loss or a lost pad must show
+    half = model_frequency(tables, time, differential, (L, R_s / 2, C_pad), skip=1e-9)[0]
+    bare = model_frequency(tables, time, differential, (L, R_s, 0.0), skip=1e-9)[0]
+    assert abs(half / model - 1) > 1e-3
+    assert abs(bare / model - 1) > 5e-3
+
+
+@pytest.mark.parametrize("lines", [0, 5])
+def test_admittance_short(tmp_path, lines):
+    print("rejecting a short admittance record")
+    _admittance_file(tmp_path / "y.txt", 1.4e-12, lines=lines)
+    with pytest.raises(RecordError):
+        read_admittance(tmp_path / "y.txt")
+
+
+def test_admittance_garbled(tmp_path):
+    print("rejecting a garbled admittance record")
+    _admittance_file(tmp_path / "y.txt", 1.4e-12)
+    text = (tmp_path / "y.txt").read_text().replace("-1.00000000e-03", "nan", 1)
+    (tmp_path / "y.txt").write_text(text)
+    with pytest.raises(RecordError):
+        read_admittance(tmp_path / "y.txt")
+    with pytest.raises(RecordError):
+        read_admittance(tmp_path / "missing.txt")
