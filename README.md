@@ -2,7 +2,7 @@
 
 OKALO is a 2.4 GHz LC voltage-controlled oscillator, delivered as a hard macro on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It runs from 1.62 to 1.98 V over -20 to 85 C. A complementary cross-coupled core reuses one tail current in an nfet_01v8_lvt pair and a pfet_01v8 pair across one differential 3 nH inductor. The PMOS tail's gate is fed through an RC low-pass, and a capacitor on the common node shorts the tail's noise near twice the carrier. A 3-bit bank of switched MIM capacitors sets the band and a pair of inversion-mode PMOS varactors tunes within it. A source-follower buffer drives the first divide-by-two latch of the PLL prescaler. The `mode` pin selects high-performance mode (2 mA of core current) or low-power mode (1 mA).
 
-This release has the drawn core: pairs, tail and tank are one cell drawn by a gdstk script, checked with KLayout, Magic and netgen, and every row on the whole oscillator is simulated with the core's extraction beside the schematic bias, buffer and inductor. The phase-noise and frequency model and the control logic are not built yet.
+This release has the drawn core: pairs, tail and tank are one cell drawn by a gdstk script, checked with KLayout, Magic and netgen, and every row on the whole oscillator is simulated with the core's extraction beside the schematic bias, buffer and inductor. The frequency model is built into the `tuning` bench (`doc/model.md`). The phase-noise bench and the control logic are not built yet.
 
 ## Block diagram
 
