@@ -119,17 +119,23 @@ def amplitude(time, signal, skip=10e-9):
     return float(peak.mean())
 
 
-def _after_skip(time, signal, skip):
-    # Check inputs
+def checked_record(time, signal, error=RecordError, name="record"):
+    """Return time and signal as float arrays, or raise error(...) where they
+    differ in shape, hold a non-finite value or time does not rise strictly."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape:
-        raise RecordError(
-            f"time and signal must be 1-D arrays of one length, got {time.shape} and {signal.shape}")
+        raise error(
+            f"{name}: time and signal must be 1-D arrays of one length, got {time.shape} and {signal.shape}")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise RecordError("time or signal holds a non-finite value")
+        raise error(f"{name}: time or signal holds a non-finite value")
     if np.any(np.diff(time) <= 0):
-        raise RecordError("time does not increase strictly")
+        raise error(f"{name}: time does not increase strictly")
+    return time, signal
+
+
+def _after_skip(time, signal, skip):
+    time, signal = checked_record(time, signal)
 
     # Drop the start-up
     keep = time >= skip

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from okalo.frequency import MIN_CROSSINGS, RecordError
+from okalo.frequency import MIN_CROSSINGS, RecordError, checked_record
 
 WINDOW_CYCLES = 3
 HARMONICS = 3
@@ -191,15 +191,7 @@ def _record(record, name):
         time, signal = record
     except (TypeError, ValueError):
         raise SensitivityError(f"{name} record must be a (time, signal) pair") from None
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise SensitivityError(
-            f"{name} time and signal must be 1-D arrays of one length, got {time.shape} and {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise SensitivityError(f"{name} record holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise SensitivityError(f"{name} time does not increase strictly")
+    time, signal = checked_record(time, signal, SensitivityError, f"{name} record")
     return time, signal
 
 

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from okalo.frequency import checked_record
+
 SCAN_POINTS = 256
 BISECTIONS = 200
 
@@ -151,14 +153,9 @@ def harmonics(time, signal, frequency, count=5):
     on cos and sin of each harmonic by trapezoidal integration, so the time
     grid may be uneven. Amplitudes are peak values in the signal's unit.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise TankError(f"time and signal must be 1-D arrays of one length, got {time.shape} and {signal.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise TankError("time or signal holds a non-finite value")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise TankError("time must hold two or more strictly rising values")
+    time, signal = checked_record(time, signal, TankError, "harmonics")
+    if time.size < 2:
+        raise TankError("harmonics: time must hold two or more values")
     if not (math.isfinite(frequency) and frequency > 0):
         raise TankError(f"frequency {frequency} Hz must be finite and above 0")
     if count < 1:

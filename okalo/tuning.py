@@ -113,20 +113,24 @@ def write_vco_without_inductor(root, folder):
     (folder / VCO_WITHOUT_INDUCTOR).write_text("\n".join(kept) + "\n")
 
 
-def run_sessions(folder, decks, logs):
-    """Run each deck in its own ngspice session and return the logs of those that failed."""
+def run_sessions(folder, deck, log):
+    """Run the GROUPS decks named by the deck and log patterns, one ngspice
+    session each, and return False, naming the failed logs, if any failed."""
     runs = []
-    for deck, log_name in zip(decks, logs):
-        log = open(folder / log_name, "w", encoding="ascii", errors="replace")
-        runs.append((log_name, log, subprocess.Popen(["ngspice", "-b", deck], cwd=folder,
-                                                     stdout=log, stderr=subprocess.STDOUT)))
+    for group in range(GROUPS):
+        deck_name, log_name = deck.format(group=group), log.format(group=group)
+        handle = open(folder / log_name, "w", encoding="ascii", errors="replace")
+        runs.append((log_name, handle, subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder,
+                                                        stdout=handle, stderr=subprocess.STDOUT)))
     failed = []
-    for log_name, log, process in runs:
+    for log_name, handle, process in runs:
         process.wait()
-        log.close()
+        handle.close()
         if process.returncode != 0:
             failed.append(f"{folder / log_name} (exit {process.returncode})")
-    return failed
+    if failed:
+        print(f"okalo.tuning: ngspice failed, see {', '.join(failed)}", file=sys.stderr)
+    return not failed
 
 
 def measure(folder):
@@ -169,10 +173,7 @@ def main(argv=None):
         write_deck(folder / DECK.format(group=group), header, netlist, root, members)
     print(f"okalo.tuning: running {len(points)} transients in {GROUPS} ngspice sessions in {folder}",
           file=sys.stderr)
-    failed = run_sessions(folder, [DECK.format(group=group) for group in range(GROUPS)],
-                          [LOG.format(group=group) for group in range(GROUPS)])
-    if failed:
-        print(f"okalo.tuning: ngspice failed, see {', '.join(failed)}", file=sys.stderr)
+    if not run_sessions(folder, DECK, LOG):
         return 1
 
     # Measure and trim
@@ -205,10 +206,7 @@ def main(argv=None):
         print(f"okalo.tuning: {error}", file=sys.stderr)
         return 1
     print(f"okalo.tuning: taking the tank's admittance at {PHASES} phases of {len(points)} points", file=sys.stderr)
-    failed = run_sessions(folder, [MODEL_DECK.format(group=group) for group in range(GROUPS)],
-                          [MODEL_LOG.format(group=group) for group in range(GROUPS)])
-    if failed:
-        print(f"okalo.tuning: ngspice failed, see {', '.join(failed)}", file=sys.stderr)
+    if not run_sessions(folder, MODEL_DECK, MODEL_LOG):
         return 1
 
     # Compare the model with the transistors
