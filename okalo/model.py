@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from okalo.frequency import RecordError, find_frequency
-from okalo.tank import harmonic_shift, harmonics, large_signal_capacitance, zero_phase_frequency
+from okalo.tank import cycle_slopes, harmonic_shift, harmonics, large_signal_capacitance, zero_phase_frequency
 from okalo.textio import finite_numbers, is_number, read_lines
 
 PHASES = 16
@@ -150,9 +150,10 @@ def model_frequency(capacitance_tables, time, differential, tank, skip):
 
     capacitance_tables holds, for each sampled phase, the (f, C) arrays of
     the admittance. The capacitance over the swing is each frequency's
-    phase samples weighted by the square of the swing's slope; the tank's
-    zero-phase frequency then comes less the harmonic shift of the
-    record's own waveform.
+    phase samples weighted by the swing's own slope against its
+    fundamental's, both from the record's last cycle, which the samples
+    were taken from. The tank's zero-phase frequency then comes less the
+    harmonic shift of the record's own waveform.
     """
     frequency = capacitance_tables[0][0]
     for other, _ in capacitance_tables[1:]:
@@ -160,7 +161,9 @@ def model_frequency(capacitance_tables, time, differential, tank, skip):
             raise ModelError("the admittance records do not share their frequencies")
     theta = 2 * math.pi * np.arange(len(capacitance_tables)) / len(capacitance_tables)
     stack = np.array([capacitance for _, capacitance in capacitance_tables])
-    effective = np.array([large_signal_capacitance(theta, stack[:, column]) for column in range(frequency.size)])
+    slope, fundamental_slope = cycle_slopes(time, differential, theta)
+    effective = np.array([large_signal_capacitance(theta, stack[:, column], slope, fundamental_slope)
+                          for column in range(frequency.size)])
     inductance, series, pad = tank
     resonance = zero_phase_frequency(inductance, series, np.column_stack([frequency, effective]), pad)
 

@@ -103,13 +103,18 @@ def differential_capacitance(f, y):
     return _capacitance(y.imag / (2 * math.pi * f), "C")
 
 
-def large_signal_capacitance(theta, C_theta):
+def large_signal_capacitance(theta, C_theta, slope=None, fundamental_slope=None):
     """Return the effective capacitance in F of C sampled over one cycle.
 
     theta (rad) holds N evenly spaced phases of the swing v = A sin(theta),
     0 at the rising zero crossing of the differential voltage. The current
     C(theta) dv/dt has a fundamental of A w mean(2 C cos^2 theta) in phase
     with dv/dt, so C_eff = mean(2 C(theta) cos^2 theta).
+
+    Given the swing's own slope dv/dtheta at the phases and the slope of its
+    fundamental alone, the harmonics of the swing count too. C_eff is then
+    the part of the current C v' that lies along the fundamental's v1',
+    mean(C v' v1') / mean(v1'^2), which is the sinusoid's value when v' = v1'.
     """
     theta = np.asarray(theta, dtype=float)
     C_theta = np.asarray(C_theta, dtype=float)
@@ -125,7 +130,49 @@ def large_signal_capacitance(theta, C_theta):
     gaps = np.append(spacing, 2 * math.pi - spacing.sum())
     if np.max(np.abs(gaps - 2 * math.pi / theta.size)) > 1e-6:
         raise TankError(f"the {theta.size} phases are not evenly spaced over one cycle")
-    return float(np.mean(2 * C_theta * np.cos(theta) ** 2))
+    if slope is None and fundamental_slope is None:
+        return float(np.mean(2 * C_theta * np.cos(theta) ** 2))
+
+    # Weight by the swing's own slope
+    if slope is None or fundamental_slope is None:
+        raise TankError("the swing's slope needs its fundamental's slope too")
+    slope = np.asarray(slope, dtype=float)
+    fundamental_slope = np.asarray(fundamental_slope, dtype=float)
+    if slope.shape != theta.shape or fundamental_slope.shape != theta.shape:
+        raise TankError(f"slopes must have the phases' shape {theta.shape}, got {slope.shape} and "
+                        f"{fundamental_slope.shape}")
+    if not (np.all(np.isfinite(slope)) and np.all(np.isfinite(fundamental_slope))):
+        raise TankError("slopes hold a non-finite value")
+    power = np.mean(fundamental_slope ** 2)
+    if power == 0:
+        raise TankError("the fundamental's slope is 0 at every phase")
+    return float(np.mean(C_theta * slope * fundamental_slope) / power)
+
+
+def cycle_slopes(time, signal, theta, count=15):
+    """Return (v', v1') in V/rad at phases theta of the last whole cycle.
+
+    The cycle runs between the last two rising zero crossings of signal, so
+    phase 0 is a rising crossing as in the model's samples. Its Fourier
+    series to count harmonics gives the slope dv/dtheta of the whole swing
+    (v') and of its fundamental alone (v1').
+    """
+    time, signal = checked_record(time, signal, TankError, "cycle slopes")
+    index = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
+    if index.size < 2:
+        raise TankError("cycle slopes: fewer than two rising crossings, no whole cycle")
+    start, stop = (time[i] + (time[i + 1] - time[i]) * -signal[i] / (signal[i + 1] - signal[i])
+                   for i in index[-2:])
+
+    # Resample the cycle and take its series
+    grid = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
+    cycle = np.interp(start + (stop - start) * grid / (2 * math.pi), time, signal)
+    n = np.arange(1, count + 1)[:, None]
+    cosine = 2 * np.mean(cycle * np.cos(n * grid), axis=1)
+    sine = 2 * np.mean(cycle * np.sin(n * grid), axis=1)
+    theta = np.asarray(theta, dtype=float)
+    terms = n * (sine[:, None] * np.cos(n * theta) - cosine[:, None] * np.sin(n * theta))
+    return terms.sum(axis=0), terms[0]
 
 
 def harmonic_shift(v_harmonics):

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from okalo.tank import (TankError, current_harmonic_shift, differential_capacitance, harmonic_shift, harmonics,
-                        large_signal_capacitance, zero_phase_frequency)
+from okalo.tank import (TankError, current_harmonic_shift, cycle_slopes, differential_capacitance, harmonic_shift,
+                        harmonics, large_signal_capacitance, zero_phase_frequency)
 
 L_TANK = 3e-9
 Q_TANK = 9
@@ -130,6 +130,53 @@ def test_quadratic_capacitance():
     print(f"quadratic C(v) averages to {found * 1e12:.4f} pF, expected {expected * 1e12:.4f} pF")
 
 
+# Weight by the swing's own slope
+
+THIRD = 0.08
+
+
+def distorted_record(cycles=6, points=4000):
+    # Take v = A sin(theta) + B sin(3 theta), starting a little after a crossing
+    time = (np.arange(cycles * points) + 0.3) / (points * F_LC)
+    theta = 2 * math.pi * F_LC * time
+    return time, SWING * np.sin(theta) + THIRD * np.sin(3 * theta)
+
+
+def test_cycle_slopes_of_a_distorted_swing():
+    time, signal = distorted_record()
+    slope, fundamental = cycle_slopes(time, signal, PHASES)
+    assert np.max(np.abs(slope - (SWING * np.cos(PHASES) + 3 * THIRD * np.cos(3 * PHASES)))) < 2e-4
+    assert np.max(np.abs(fundamental - SWING * np.cos(PHASES))) < 2e-4
+    print(f"slopes at phase 0: {slope[0]:.5f} and {fundamental[0]:.5f} V/rad")
+
+
+def test_slope_weighting_of_a_sinusoid():
+    # A pure swing gives the unweighted average
+    voltage = SWING * np.sin(PHASES)
+    capacitance = C_TANK * (1 + voltage ** 2)
+    slope = SWING * np.cos(PHASES)
+    found = large_signal_capacitance(PHASES, capacitance, slope, slope)
+    assert abs(found / large_signal_capacitance(PHASES, capacitance) - 1) < 1e-12
+    print(f"sinusoidal swing weighted by its slope: {found * 1e12:.4f} pF")
+
+
+def test_slope_weighting_of_a_distorted_swing():
+    # Take C = C0 (1 + k cos 2 theta) under the distorted swing: C0 (1 + k / 2 + 3 k B / (2 A))
+    k = 0.3
+    capacitance = C_TANK * (1 + k * np.cos(2 * PHASES))
+    slope = SWING * np.cos(PHASES) + 3 * THIRD * np.cos(3 * PHASES)
+    fundamental = SWING * np.cos(PHASES)
+    found = large_signal_capacitance(PHASES, capacitance, slope, fundamental)
+    expected = C_TANK * (1 + k / 2 + 3 * k * THIRD / (2 * SWING))
+    assert abs(found / expected - 1) < 1e-12
+    assert abs(found / large_signal_capacitance(PHASES, capacitance) - 1) > 1e-2
+
+    # A constant capacitance ignores the harmonics
+    constant = large_signal_capacitance(PHASES, np.full(16, C_TANK), slope, fundamental)
+    assert abs(constant / C_TANK - 1) < 1e-12
+    print(f"distorted swing: {found * 1e12:.4f} pF, expected {expected * 1e12:.4f} pF")
+
+
 # Shift the frequency by harmonics
 
 def square_harmonics(count):
@@ -207,6 +254,15 @@ def test_square_record_shift():
     ("nan_admittance", lambda: differential_capacitance([2.45e9], [complex("nan")]), "non-finite"),
     ("uneven_phases", lambda: large_signal_capacitance(PHASES ** 1.01, np.full(16, C_TANK)), "evenly"),
     ("negative_swing_capacitance", lambda: large_signal_capacitance(PHASES, np.full(16, -C_TANK)), "at or below"),
+    ("slope_alone", lambda: large_signal_capacitance(PHASES, np.full(16, C_TANK), np.cos(PHASES)), "fundamental"),
+    ("short_slope", lambda: large_signal_capacitance(
+        PHASES, np.full(16, C_TANK), np.cos(PHASES)[:8], np.cos(PHASES)[:8]), "shape"),
+    ("flat_fundamental", lambda: large_signal_capacitance(
+        PHASES, np.full(16, C_TANK), np.cos(PHASES), np.zeros(16)), "is 0"),
+    ("nan_slope", lambda: large_signal_capacitance(
+        PHASES, np.full(16, C_TANK), np.full(16, float("nan")), np.cos(PHASES)), "non-finite"),
+    ("slopes_without_cycle", lambda: cycle_slopes(np.arange(100) * 1e-12, np.sin(np.arange(100) * 0.01), PHASES),
+     "no whole cycle"),
     ("empty_harmonics", lambda: harmonic_shift([]), "non-empty"),
     ("nan_harmonic", lambda: harmonic_shift([1.0, float("nan")]), "finite"),
     ("no_fundamental", lambda: harmonic_shift([0.0, 0.1]), "fundamental"),

@@ -8,6 +8,20 @@ The first run of the `tuning` bench with the frequency model, `signoff sim signo
 
 At tt, code 0 and 0.2 V, the resonance from the capacitance over the swing alone was within 0.02% of the transistors, and the harmonic shift of -0.49% took the model to -0.51%. The shift is largest where the swing is largest and the tank capacitance smallest, which is the same place as the error. The capacitance is averaged over the sampled cycle, whose waveform already holds the harmonics, so the shift may count part of the distortion twice. This is not yet shown.
 
-## Next step
 
-Print the model with and without the harmonic shift at every point of every corner, and take the shift from the core current's harmonics (the inductor current less the capacitive currents) instead of the tank voltage's. The row stays on the pending list with this attempt recorded.
+## Second attempt
+
+The records of a new `signoff sim signoff/okalo.toml tuning -j 2` run at every locked corner in both modes (2026-12-24, 17:25 UTC, same sources as the first attempt) were read again offline with four forms of the model. The largest error over the 16 points of each run, worst over the eight runs:
+
+| Capacitance over the swing | Harmonic shift | Worst error | Where |
+| --- | --- | ---: | --- |
+| weighted by a sinusoid's slope | from the tank voltage | 1.29% | ff_cold, high-performance, code 0, 0.2 V |
+| weighted by a sinusoid's slope | none | 0.95% | ss_cold, high-performance, code 7, 1.4 V |
+| weighted by the swing's own slope | none | 1.64% | ff_cold, high-performance, code 0, 0.2 V |
+| weighted by the swing's own slope | from the tank voltage | 0.98% | ss_cold, high-performance, code 7, 1.4 V |
+
+The first form weights C(theta) by cos^2 theta, which holds only for a sinusoidal swing. In high-performance mode the varactors and pairs distort the swing, and the capacitive current's fundamental then depends on the real slope. The model now takes the slope of the swing and of its fundamental from the Fourier series of the sampled cycle and keeps the part of C v' that lies along v1' (last row). That form is exact for the capacitive current at the fundamental, so the harmonic shift that remains is that of the harmonic currents in the inductor, and it is kept. Dropping the shift with the old weighting also passes, but only because two errors of opposite sign cancel.
+
+Two suspects were ruled out on the same records. Sampling 64 phases instead of 16 moved the error at ss_cold, low-power by under 0.13% (codes 0, 4 and 7). The frequency drifts by 0.5 to 2.4 MHz over the 15 ns read window, under 0.1%.
+
+With the new form every run lies between +0.24% and +0.98%, so `model_agreement` is met, but the margin at ss_cold in high-performance mode is 0.02%. The model reads high at every point, by 0.3 to 0.4% at ss_hot and 0.7 to 0.9% at -20 C, which points at about 1.5% of tank capacitance that the `.ac` misses and that grows at cold. Its cause is not found. The next step is to compare the `.ac` capacitance at one sampled phase with the charge that the transient moves through the same phase, element by element.
