@@ -49,6 +49,44 @@ def settle_time(time, signal, final, share=0.9):
     return float(time[starts[first]])
 
 
+def cycle_peaks(time, signal, start, stop):
+    """Return (times, peaks) of the whole cycles between start and stop.
+
+    Cycles are cut at rising zero crossings, and each is stamped with the
+    time of its own crossing.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size == 0 or time[0] > start or time[-1] < stop or not start < stop:
+        raise RecordError(f"the record does not span {start * 1e9:g} to {stop * 1e9:g} ns")
+    keep = (time >= start) & (time <= stop)
+    time, signal = time[keep], signal[keep]
+    index = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0)) + 1
+    if index.size < 2:
+        raise NotOscillating(f"fewer than two rising crossings between {start * 1e9:g} and {stop * 1e9:g} ns")
+    peaks = np.maximum.reduceat(np.abs(signal), index)[:-1]
+    return time[index[:-1]], peaks
+
+
+def toggle_settling(time, signal, change, stop, tail=100e-9, band=0.05):
+    """Return (final, settle) of the amplitude after a mode change.
+
+    final is the mean cycle peak over the last tail seconds before stop,
+    and settle the time from change until every later cycle's peak lies
+    within band of final.
+    """
+    if not 0 < tail < stop - change:
+        raise RecordError(f"a tail of {tail * 1e9:g} ns does not fit between {change * 1e9:g} and {stop * 1e9:g} ns")
+    moments, peaks = cycle_peaks(time, signal, change, stop)
+    final = float(np.mean(peaks[moments >= stop - tail]))
+    outside = np.flatnonzero(np.abs(peaks / final - 1) > band)
+    if outside.size and moments[outside[-1]] >= stop - tail:
+        raise NotOscillating(f"the amplitude is still {band:.0%} off its final {final:.3g} V in the last "
+                             f"{tail * 1e9:g} ns before {stop * 1e9:g} ns")
+    settled = moments[outside[-1] + 1] if outside.size else moments[0]
+    return final, float(settled - change)
+
+
 def pushing(low_time, low_signal, high_time, high_signal, step, skip=10e-9):
     """Return (f_low, f_high, magnitude in Hz/V) for two records taken step volts apart."""
     if step <= 0:
@@ -107,6 +145,18 @@ def _pushing_figures(args):
     print(f"kvdd_mhz_per_v = {slope / 1e6:.3f}")
 
 
+def _toggle_figures(args):
+    time, signal = read_record(args.tank)
+    high, _ = toggle_settling(time, signal, args.skip, args.low_power)
+    low, to_low = toggle_settling(time, signal, args.low_power, args.high_performance)
+    back, to_high = toggle_settling(time, signal, args.high_performance, args.stop)
+    print(f"vpk_high_performance_mv = {high * 1e3:.2f}")
+    print(f"vpk_low_power_mv = {low * 1e3:.2f}")
+    print(f"vpk_back_mv = {back * 1e3:.2f}")
+    print(f"settle_to_low_power_ns = {to_low * 1e9:.2f}")
+    print(f"settle_to_high_performance_ns = {to_high * 1e9:.2f}")
+
+
 def main(argv=None):
     parser = ExitParser(prog="okalo.figures", description="Print bench figures from ngspice wrdata records.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=ExitParser)
@@ -138,6 +188,15 @@ def main(argv=None):
     command.add_argument("high", help="record at the higher supply")
     command.add_argument("--step", type=float, required=True, help="supply step between the records in volts")
     command.set_defaults(run=_pushing_figures)
+
+    # Mode toggle
+    command = commands.add_parser("toggle", help="amplitude and settling of both modes")
+    command.add_argument("tank", help="record of the tank from enable on")
+    command.add_argument("--low-power", type=float, required=True, help="time of the low-power request in seconds")
+    command.add_argument("--high-performance", type=float, required=True,
+                         help="time of the high-performance request in seconds")
+    command.add_argument("--stop", type=float, required=True, help="end of the record in seconds")
+    command.set_defaults(run=_toggle_figures)
 
     for command in commands.choices.values():
         command.add_argument("--skip", type=float, default=10e-9, help="start-up time to drop in seconds")

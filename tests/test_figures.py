@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from okalo.figures import divider_error, peak_swing, pushing, settle_time, window_frequency
+from okalo.figures import (cycle_peaks, divider_error, peak_swing, pushing, settle_time, toggle_settling,
+                           window_frequency)
 from okalo.frequency import NotOscillating, RecordError
 
 F_TEST = 2.437e9
@@ -137,6 +138,56 @@ def test_window_frequency_past_the_record():
 
 
 # Command line
+
+# Mode toggle
+
+def stepped_envelope(high=0.5, low=0.3, change=40e-9, tau=10e-9, stop=120e-9):
+    # Take an amplitude that moves exponentially from high to low after change
+    time = grid(stop)
+    envelope = np.where(time < change, high, low + (high - low) * np.exp(-(time - change) / tau))
+    return time, envelope * np.sin(2 * math.pi * F_TEST * time + 0.2)
+
+
+def test_toggle_settling_known_envelope():
+    # Within 5% of 0.3 V once 0.2 exp(-t / tau) < 0.015, at tau ln(0.2 / 0.015)
+    time, signal = stepped_envelope()
+    final, settle = toggle_settling(time, signal, 40e-9, 120e-9, tail=30e-9)
+    expected = 10e-9 * math.log(0.2 / 0.015)
+    print(f"toggle settles in {settle * 1e9:.2f} ns, expected {expected * 1e9:.2f} ns")
+    assert final == pytest.approx(0.3, rel=2e-3)
+    assert settle == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_toggle_settling_both_directions():
+    # A rising envelope settles in the same time as a falling one
+    falling = toggle_settling(*stepped_envelope(0.5, 0.3), 40e-9, 120e-9, tail=30e-9)
+    rising = toggle_settling(*stepped_envelope(0.3, 0.5, tau=6e-9), 40e-9, 120e-9, tail=30e-9)
+    expected = 6e-9 * math.log(0.2 / 0.025)
+    print(f"falling {falling[1] * 1e9:.2f} ns, rising {rising[1] * 1e9:.2f} ns")
+    assert rising[0] == pytest.approx(0.5, rel=2e-3)
+    assert rising[1] == pytest.approx(expected, abs=0.5e-9)
+    assert falling[1] > rising[1]
+
+
+def test_toggle_settling_still_moving():
+    # Take an amplitude that is still growing by a third over the averaged tail
+    time = grid(120e-9)
+    signal = (0.1 + 5e6 * time) * np.sin(2 * math.pi * F_TEST * time + 0.2)
+    with pytest.raises(NotOscillating):
+        toggle_settling(time, signal, 40e-9, 120e-9, tail=30e-9)
+
+
+def test_cycle_peaks_outside_record():
+    time, signal = sine()
+    with pytest.raises(RecordError):
+        cycle_peaks(time, signal, 10e-9, 50e-9)
+
+
+def test_cycle_peaks_dead_record():
+    time = grid()
+    with pytest.raises(NotOscillating):
+        cycle_peaks(time, np.full(time.size, 0.1), 5e-9, 30e-9)
+
 
 def test_cli_main(write_record, run_module):
     time, signal = sine()
