@@ -16,17 +16,21 @@ module okalo_ctrl (
 );
 
     // Sequence lengths in reference cycles
+    // Round the 150 ns fast-settle hold up to five cycles (156.25 ns).
     localparam int FS_CYCLES = 5;
-    localparam int SETTLE_CYCLES = 8;
     localparam int WINDOW_CYCLES = 256;
-    localparam int COUNT_WIDTH = 11;
-    localparam logic [2:0] MIDDLE_CODE = 3'd4;
 
     // A window's count reaches the sequencer through the synchroniser, so the
     // window really opens up to three cycles before its opening edge. Open the
     // first one 16 cycles (500 ns) after the trim starts, which leaves 406 ns
-    // for the oscillator's 300 ns start-up and the divider's settling.
+    // for the oscillator's 300 ns start-up and the divider's settling, and the
+    // next ones 8 cycles after each code step for the bank to settle.
     localparam int START_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 8;
+
+    // Count width and the middle code
+    localparam int COUNT_WIDTH = 11;
+    localparam logic [2:0] MIDDLE_CODE = 3'd4;
 
     typedef enum logic [2:0] {
         IDLE,
