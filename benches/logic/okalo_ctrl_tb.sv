@@ -59,6 +59,8 @@ module okalo_ctrl_tb;
     real fs_hold_min_ps = 1.0e30;
     real en_rise_ps = 0.0;
     real first_window_min_ps = 1.0e30;
+    real trim_max_ps = 0.0;
+    int  expected_code = -1;
     bit  awaiting_first_window = 1'b0;
     bit  awaiting_first_edge = 1'b0;
 
@@ -219,11 +221,16 @@ module okalo_ctrl_tb;
     always @(posedge ready) begin
         #1;
         trims++;
+        if ($realtime - fs_event_ps > trim_max_ps)
+            trim_max_ps = $realtime - fs_event_ps;
         if (dut.take_neighbour === 1'b1)
             neighbour_trims++;
         if (target !== dut.trim_target)
             fail("ready rose on a trim of an older target");
-        check_code();
+        if (expected_code < 0)
+            check_code();
+        else if (code !== expected_code)
+            fail($sformatf("target %0d kept code %0d, code %0d expected", target, code, expected_code));
     end
 
     // Drive requests between clock edges
@@ -279,6 +286,18 @@ module okalo_ctrl_tb;
             fail("mode did not follow mode_req within a cycle");
         if (fs !== 1'b1 || vtune_hold !== 1'b1 || ready !== 1'b0)
             fail("a mode change did not start a trim");
+    endtask
+
+    // Ask for a count near a code's own and expect that code
+    task automatic trim_to_code(input int code_value, input int offset);
+        real count;
+        count = oscillator.frequency(corner, mode, code_value, 0.8) / 32.0 * WINDOW_S;
+        expected_code = code_value;
+        @(negedge clk);
+        target = $rtoi($floor(count + 0.5)) + offset;
+        check_trim_started("a target change");
+        wait_ready();
+        expected_code = -1;
     endtask
 
     // Drop enable_req at the given delay after a falling edge and check a cycle later
@@ -349,6 +368,12 @@ module okalo_ctrl_tb;
         change_mode(mode_value);
         wait_ready();
 
+        // Trim to counts off the band, which reach the ends of the search
+        trim_to_code(0, 10);
+        trim_to_code(1, 3);
+        trim_to_code(6, -3);
+        trim_to_code(7, -10);
+
         // Disable during the hold, a window and after ready
         disable_at(3000.0);
         enable(mode_value, 2450);
@@ -396,8 +421,8 @@ module okalo_ctrl_tb;
                 run_table(c, m[0]);
 
         // Print -1 for a time that was never seen
-        $display("okalo_ctrl_tb summary: failures %0d tables %0d trims %0d channel_checks %0d neighbour_kept %0d windows %0d fs_hold_min_ps %0d first_window_min_ps %0d",
-                 failures, tables, trims, channel_checks, neighbour_trims, windows,
+        $display("okalo_ctrl_tb summary: failures %0d tables %0d trims %0d channel_checks %0d neighbour_kept %0d windows %0d trim_max_ps %0d fs_hold_min_ps %0d first_window_min_ps %0d",
+                 failures, tables, trims, channel_checks, neighbour_trims, windows, $rtoi(trim_max_ps),
                  fs_hold_min_ps < 1.0e29 ? $rtoi(fs_hold_min_ps) : -1,
                  first_window_min_ps < 1.0e29 ? $rtoi(first_window_min_ps) : -1);
         $finish;
