@@ -1,23 +1,128 @@
 # Control logic
 
-The control logic is not built yet. This page holds the rules that it must follow when it is, so that the oscillator and its benches can be checked against them. The logic runs from the 32 MHz reference clock and drives `en`, `mode`, `fs`, the bank code (`b2 b1 b0`) and the tuning voltage hold of `okalo_vco`.
+The control logic (`rtl/okalo_ctrl.sv`, module `okalo_ctrl`) starts and stops the oscillator and chooses its bank code. It runs from the 32 MHz reference clock and drives `en`, `mode`, `fs` and `b2 b1 b0` of the macro, and a request to the PLL to hold `vtune` at mid-range. It measures the oscillator by counting the prescaler's divide-by-32 output, which is a clock of its own. Every output comes straight from a flip-flop on the reference clock. A Yosys run (`read_slang`, `synth` and `abc` with the sky130_fd_sc_hd typical library) mapped it to 572 cells, 114 of them flip-flops.
 
-## Fast-settle
+## Ports
 
-`fs` is asserted for at least 150 ns after `en` rises and after every change of `mode`. After a mode change the trim runs again, because the amplitude and the tank's common mode move the frequency at a fixed code by more than the overlap between codes.
+| Port | Direction | Width | Function |
+| --- | --- | --- | --- |
+| `clk` | input | 1 | 32 MHz reference clock |
+| `rst_n` | input | 1 | asynchronous reset, active low, released on each clock through two flip-flops |
+| `enable_req` | input | 1 | the radio asks the oscillator to run |
+| `mode_req` | input | 1 | 1 asks for high-performance mode, 0 for low-power mode |
+| `target` | input | 10 | the channel's target count, the divided edges expected in one 8 us window |
+| `div_clk` | input | 1 | the prescaler's divide-by-32 output, asynchronous to `clk` |
+| `en` | output | 1 | to the macro's `en` |
+| `mode` | output | 1 | to the macro's `mode` |
+| `fs` | output | 1 | to the macro's `fs` (fast-settle) |
+| `code` | output | 3 | bank code to `b2 b1 b0`, code 7 being the lowest band |
+| `vtune_hold` | output | 1 | asks the PLL to hold `vtune` at 0.8 V |
+| `ready` | output | 1 | the trim has finished and the PLL may close its loop |
 
-## Coarse trim
+Every output resets to 0 except `code`, which resets to 4. You must drive `enable_req`, `mode_req` and `target` from logic on the reference clock, because they are sampled on its rising edge without a synchroniser. The target for a channel at frequency f is round(f / 32 x 8 us), so one count is 4 MHz and two channels 2 MHz apart can share one target.
 
-The trim is a binary search of the bank code with `vtune` held at the middle of its range. It counts the prescaler's divide-by-32 output, which is a clock of its own, and compares the count against the channel's target less one count.
+## Registers
 
-The rules below come from the second review of the plan.
+| Register | Width | Clock | Contents |
+| --- | --- | --- | --- |
+| `reset_pipe` | 2 | `clk` | reset release on the reference clock |
+| `div_reset_pipe` | 2 | `div_clk` | reset release on the divided clock |
+| `div_binary`, `div_gray` | 11 each | `div_clk` | free-running count of divided edges and its Gray code |
+| `gray_meta`, `gray_sync` | 11 each | `clk` | two-flip-flop synchroniser of the Gray count |
+| `state` | 3 | `clk` | `IDLE`, `SETTLE`, `WINDOW`, `CHOOSE` or `DONE` |
+| `timer` | 8 | `clk` | cycles left in the current hold, settling time or window |
+| `trial_bit` | 2 | `clk` | bank bit under trial |
+| `last_window` | 1 | `clk` | the extra window at code 0 is running |
+| `trim_target` | 10 | `clk` | target of the running trim |
+| `window_start` | 11 | `clk` | synchronised count at the window's opening edge |
+| `pass_count`, `fail_count` | 11 each | `clk` | counts of the last code kept and the last code dropped |
+| `pass_seen`, `fail_seen` | 1 each | `clk` | the matching count is valid |
+| `en`, `mode`, `fs`, `code`, `vtune_hold`, `ready` | 8 | `clk` | the outputs |
 
-| Rule | Reason |
+## Sequences
+
+Every action below takes place at the first rising edge of `clk` that sees the request. Times are in reference cycles of 31.25 ns.
+
+| Event | Response |
 | --- | --- |
-| After the search, the counts of the chosen code and its neighbour are compared, and the code nearer the target is kept. | A one-sided comparison can end one code away from the channel, where the varactor cannot reach it. |
-| A trim starts whenever the channel target changes while `en` is high, and a trim that is running restarts. | A hop within a connection event keeps `en` and `mode` unchanged, and the old code may not reach the new channel. |
-| The first count window opens no earlier than 300 ns after `en` rises, plus the settling time of the divider. | The oscillator may take up to 300 ns to reach 90% of its amplitude, and a short first count reads the frequency low. |
+| `enable_req` rises | `en` rises, `mode` takes `mode_req`, and a trim starts |
+| a trim starts | `fs` and `vtune_hold` are asserted, `ready` falls and `code` goes to 4; `fs` is released after 5 cycles (156.25 ns) and the first window opens after 16 cycles (500 ns) |
+| `mode_req` changes while enabled | `mode` follows and a new trim starts, so `fs` is held again |
+| `target` changes while enabled | a new trim starts, and a trim that is running is abandoned |
+| the trim ends | `vtune_hold` falls and `ready` rises on the same edge |
+| `enable_req` falls | every output is at its reset value after the next edge, within one cycle |
+| `rst_n` falls | every output is at its reset value at once |
+
+A trim takes 801 cycles (25.03 us) from its start to `ready`, or 1065 cycles (33.28 us) when the extra window at code 0 is needed. Note that the count reaches the sequencer through the Gray register and two synchroniser flip-flops, so a window in fact begins up to three cycles before its opening edge. The first window therefore covers the oscillator from at least 13 cycles (406 ns) after `en`, which leaves about 100 ns for the divider's settling after the oscillator's 300 ns start-up. Each later window opens 8 cycles after its code step, so what it counts begins at least 5 cycles (156 ns) after the step.
+
+## The trim
+
+The counter on `div_clk` runs freely. Its Gray code crosses to `clk` through two flip-flops and is turned back into binary there, and a window's count is the difference between two samples taken exactly 256 cycles (8 us) apart. No combinational path crosses between the clocks. The 11-bit count holds 2047 edges, well above the 704 that the fastest table gives in one window at mid-range.
+
+The search is binary, with `vtune` held at mid-range. It starts at code 4 and tries bits 2, 1 and 0 in turn. A trial code is kept when its count reaches the target less one count, that is, when its frequency is not below the channel's by more than one count. Because code 7 is the lowest band, the search ends at the highest code k whose count reaches the target less one. The last code dropped is then always k + 1, so both counts are already at hand. The code whose count is nearer the target is kept, k on a tie.
+
+Two cases differ. When every trial fails, code 0 has not been counted, and one more window at code 0 gives its count before the choice. When every trial passes, code 7 is kept, because no lower band exists.
+
+## Clocks for the flow
+
+`clk` has a period of 31.25 ns. `div_clk` is asynchronous to it. The plan gives at most 84 MHz, but the oscillator tables reach 88 MHz at ff_cold in low-power mode (code 0, `vtune` at 0.8 V, during a trim) and 91 MHz at `vtune` = 0.2 V, so constrain `div_clk` at 11 ns or less. The 11 Gray bits from `div_gray` to `gray_meta` must arrive within one `div_clk` period of each other, so bound them with a maximum delay rather than declaring a false path. `rst_n` is asynchronous to both clocks and is released through `reset_pipe` and `div_reset_pipe`.
 
 ## Testbench
 
-The logic's self-checking testbench must drive a behavioural oscillator that gives no output edges for 300 ns after enable, check that the channel lies inside the varactor range of the code that the trim keeps, and hop from 2.402 GHz to 2.480 GHz and back with `en` high.
+The self-checking bench (`benches/logic/okalo_ctrl_tb.sv`) drives the logic against a behavioural oscillator (`benches/logic/okalo_oscillator.sv`). The oscillator gives no edge on `div_clk` for 300 ns after `en` rises, then runs at f(code, `vtune`, `mode`) / 32 from the table of its corner. It follows `code`, `mode` and `vtune_hold` 30 ns after they change. While `vtune_hold` is high it runs at `vtune` = 0.8 V, and after `ready` the bench sets `vtune` to the value that puts it on the channel, as the PLL would.
+
+The tables are generated from the `tuning` bench's run folders by `scripts/oscillator_table.py`, into `benches/logic/oscillator_tables.txt`. They use the transistors' column `f_hz`. Only the two ends of `vtune` (0.2 and 1.4 V) are simulated, so the frequency at 0.8 V is estimated as the mean of the two ends, and the model interpolates linearly between each end and that mean. To regenerate them from a new run, type:
+
+```
+python3 scripts/oscillator_table.py /work/runs/tuning-all/spec/tuning benches/logic/oscillator_tables.txt
+```
+
+The bench runs every table, four corners in two modes, through the sequence below and checks every cycle as it goes.
+
+| Check | What is done |
+| --- | --- |
+| channel in range | each of the 40 channels from 2.402 to 2.480 GHz lies inside the kept code's varactor range, f(code, 1.4 V) to f(code, 0.2 V); a channel that keeps the target is checked against the code it keeps |
+| nearest code | no code's mid-range count is more than 2 counts nearer the target than the kept code's |
+| window count | each window's count lies within one count of the oscillator's f / 32 x 8 us at that code |
+| hop | 2.402 to 2.480 GHz and back with `enable_req` high, each change starting a trim |
+| restart | a channel change inside a running window starts a new trim, which ends on the new target |
+| mode toggle | `mode_req` toggles during the second window, during the `fs` hold and after `ready`; `mode` follows at the next edge and a trim starts |
+| `fs` hold | `fs` is high at every rise of `en`, mode change and trim start, and stays high for at least 150 ns after the latest of them |
+| first window | the first window after `en`, less three cycles of synchroniser delay, opens at least 300 ns after `en`; no window opens with `fs` high or `vtune_hold` low |
+| off-band targets | targets 10 counts beyond code 0 and code 7, and 3 counts beyond codes 1 and 6, keep exactly that code |
+| disable | every output is at reset one cycle after `enable_req` falls in the hold, in a window and after `ready`, and on every cycle while it is low |
+| unknown outputs | no output is x or z on any cycle after reset |
+
+The reset test (`benches/logic/okalo_ctrl_reset_tb.sv`) asserts `rst_n`, releases it, runs two trims against a fixed 77.5 MHz `div_clk`, disables and enables again, and asserts `rst_n` inside a trim. It samples every output on both clock edges and at every change, and counts the outputs that were ever unknown.
+
+## Running the bench
+
+The command bench `logic` in `signoff/okalo.toml` runs `python3 -m okalo.logic`, which compiles both benches with `iverilog -g2012`, runs them with `vvp` in the run folder, and prints the figures below. You can also run it directly with `python3 -m okalo.logic --out DIR`. It exits with status 1 and prints no figure when Icarus is missing, a compile fails, a simulation stops early, or a summary line is missing, garbled or covers fewer than eight tables. The bench stops itself after 60 ms of simulated time.
+
+| Figure | Meaning |
+| --- | --- |
+| `failures` | checks that failed in the bench (row `logic_bench`) |
+| `unknown_outputs` | outputs that were x or z in the reset test (row `logic_reset`) |
+| `trims_checked` | trims that reached `ready` |
+| `channel_checks` | channel and code pairs checked against the varactor range |
+| `neighbour_kept` | trims that kept the neighbour of the searched code |
+| `trim_max_us` | longest time from a trim's start to `ready` |
+| `fs_hold_min_ns` | shortest `fs` hold measured from its latest cause |
+| `first_window_min_ns` | earliest opening edge of the first window after `en` |
+
+## Results
+
+`signoff sim signoff/okalo.toml logic --out /tmp/logic-run` was run on 2026-12-24 at 17:21 UTC on the sources of commit f923bd2, with the tables of the `tuning` runs finished at 17:04 UTC. It took 10.6 s of CPU time, and both rows were met.
+
+| Figure | Value |
+| --- | --- |
+| `failures` | 0 |
+| `unknown_outputs` | 0 |
+| `trims_checked` | 264 (33 for each table) |
+| `channel_checks` | 392 (49 for each table) |
+| `neighbour_kept` | 106 |
+| `trim_max_us` | 33.28 |
+| `fs_hold_min_ns` | 156.25 |
+| `first_window_min_ns` | 500.00 (406.25 ns less the synchroniser's delay) |
+
+The planted fault `tests/faults/fs_hold_short.patch` shortens the `fs` hold to four cycles. In a patched copy, `signoff sim` at 17:21 UTC gave 280 failures, with the shortest hold at 125 ns, so `logic_bench` was missed as intended.
