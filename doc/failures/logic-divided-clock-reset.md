@@ -10,4 +10,4 @@ The bench declared `rst_n` with the value 0, which raises no falling edge in sim
 
 ## Fix
 
-Both benches now start with `rst_n` high and pull it low after 1 ns, which is how the radio drives it. Note that the divided-clock domain is only ever reset by the falling edge of `rst_n`, so a gate-level bench must assert reset with an edge too. The reset test also asserts `rst_n` again inside a trim and finds no unknown output.
+Both benches now start with `rst_n` high and pull it low after 1 ns. Note that the divided-clock domain is only ever reset by the falling edge of `rst_n`, so a gate-level bench must assert reset with an edge too. The reset test also asserts `rst_n` again inside a trim and finds no unknown output.
