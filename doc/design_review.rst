@@ -109,7 +109,7 @@ These cases concern the control logic. Each rule is written into the control log
      - A binary search with a one-sided count comparison can end one code away from the channel. At tt the codes lie 60 to 90 MHz apart and each spans 87 to 156 MHz (``tuning`` bench), so the code chosen can leave the channel outside its varactor range.
      - Serious
      - After the search, compare the counts of the chosen code and its neighbour and keep the code nearer the target. The logic bench must check that the channel lies inside the chosen code's range.
-     - The ``logic_bench`` row. After every trim at each of the eight corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that no code's mid-range count is more than 2 counts nearer the target. In the ``signoff sim`` run of 2026-12-24 at 17:21 UTC, 264 trims and 392 channel checks gave no failure, and 106 trims kept the neighbour. With the neighbour comparison removed from a copy of the logic, only the nearest-code check failed, since these tables' codes are wide enough to reach every channel from either side.
+     - The ``logic_bench`` row. After every trim at each of the eight corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that no code's mid-range count is more than 2 counts nearer the target. In the ``signoff sim`` run of 2026-12-24 at 17:21 UTC, 264 trims and 392 channel checks gave no failure, and 106 trims kept the neighbour. With the neighbour comparison removed from a copy of the logic (a bench run at 17:23 UTC), 145 nearest-code checks and 8 off-band target checks failed, and no channel fell outside its code's range, since these tables' codes are wide enough to reach every channel from either side.
    * - SR-2
      - A channel change with ``en`` high and ``mode`` unchanged does not start a trim, so a hop from 2.402 to 2.480 GHz keeps a code that cannot reach the new channel.
      - Serious

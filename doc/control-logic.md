@@ -51,7 +51,7 @@ Every action below takes place at the first rising edge of `clk` that sees the r
 | `target` changes while enabled | a new trim starts, and a trim that is running is abandoned |
 | the trim ends | `vtune_hold` falls and `ready` rises on the same edge |
 | `enable_req` falls | every output is at its reset value after the next edge, within one cycle |
-| `rst_n` falls | every output is at its reset value at once |
+| `rst_n` falls | every output is at its reset value without waiting for a clock edge |
 
 A trim takes 801 cycles (25.03 us) from its start to `ready`, or 1065 cycles (33.28 us) when the extra window at code 0 is needed. Note that the count reaches the sequencer through the Gray register and two synchroniser flip-flops, so a window in fact begins up to three cycles before its opening edge. The first window therefore covers the oscillator from at least 13 cycles (406 ns) after `en`, which leaves about 100 ns for the divider's settling after the oscillator's 300 ns start-up. Each later window opens 8 cycles after its code step, so what it counts begins at least 5 cycles (156 ns) after the step.
 
