@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic (`rtl/okalo_ctrl.sv`, module `okalo_ctrl`) starts and stops the oscillator and chooses its bank code. It runs from the 32 MHz reference clock and drives `en`, `mode`, `fs` and `b2 b1 b0` of the macro, and a request to the PLL to hold `vtune` at mid-range. It measures the oscillator by counting the prescaler's divide-by-32 output, which is a clock of its own. Every output comes straight from a flip-flop on the reference clock. A Yosys run (`read_slang`, `synth` and `abc` with the sky130_fd_sc_hd typical library) mapped it to 572 cells, 114 of them flip-flops.
+The control logic (`rtl/okalo_ctrl.sv`, module `okalo_ctrl`) starts and stops the oscillator and chooses its bank code. It runs from the 32 MHz reference clock and drives `en`, `mode`, `fs` and `b2 b1 b0` of the macro, and a request to the PLL to hold `vtune` at mid-range. It measures the oscillator by counting the prescaler's divide-by-32 output, which is a clock of its own. Every output comes straight from a flip-flop on the reference clock. A Yosys run on 2026-12-24 at 17:23 UTC (`read_slang`, `synth`, `dfflibmap` and `abc` with the sky130_fd_sc_hd typical library, no flow) mapped it to 572 cells, 114 of them flip-flops, in 5937 um^2.
 
 ## Ports
 
@@ -65,16 +65,16 @@ Two cases differ. When every trial fails, code 0 has not been counted, and one m
 
 ## Clocks for the flow
 
-`clk` has a period of 31.25 ns. `div_clk` is asynchronous to it. The plan gives at most 84 MHz, but the oscillator tables reach 88 MHz at ff_cold in low-power mode (code 0, `vtune` at 0.8 V, during a trim) and 91 MHz at `vtune` = 0.2 V, so constrain `div_clk` at 11 ns or less. The 11 Gray bits from `div_gray` to `gray_meta` must arrive within one `div_clk` period of each other, so bound them with a maximum delay rather than declaring a false path. `rst_n` is asynchronous to both clocks and is released through `reset_pipe` and `div_reset_pipe`.
+`clk` has a period of 31.25 ns. `div_clk` is asynchronous to it. The block budget allows for 84 MHz (2.68 GHz / 32), but the oscillator tables reach 88 MHz at ff_cold in low-power mode (code 0, `vtune` at 0.8 V, during a trim) and 91 MHz at `vtune` = 0.2 V, so constrain `div_clk` at 11 ns or less. The 11 Gray bits from `div_gray` to `gray_meta` must arrive within one `div_clk` period of each other, so bound them with a maximum delay rather than declaring a false path. `rst_n` is asynchronous to both clocks and is released through `reset_pipe` and `div_reset_pipe`.
 
 ## Testbench
 
 The self-checking bench (`benches/logic/okalo_ctrl_tb.sv`) drives the logic against a behavioural oscillator (`benches/logic/okalo_oscillator.sv`). The oscillator gives no edge on `div_clk` for 300 ns after `en` rises, then runs at f(code, `vtune`, `mode`) / 32 from the table of its corner. It follows `code`, `mode` and `vtune_hold` 30 ns after they change. While `vtune_hold` is high it runs at `vtune` = 0.8 V, and after `ready` the bench sets `vtune` to the value that puts it on the channel, as the PLL would.
 
-The tables are generated from the `tuning` bench's run folders by `scripts/oscillator_table.py`, into `benches/logic/oscillator_tables.txt`. They use the transistors' column `f_hz`. Only the two ends of `vtune` (0.2 and 1.4 V) are simulated, so the frequency at 0.8 V is estimated as the mean of the two ends, and the model interpolates linearly between each end and that mean. To regenerate them from a new run, type:
+The tables are generated from the `tuning` bench's run folders by `scripts/oscillator_table.py`, into `benches/logic/oscillator_tables.txt`. They use the transistors' column `f_hz`. Only the two ends of `vtune` (0.2 and 1.4 V) are simulated, so the frequency at 0.8 V is estimated as the mean of the two ends, and the model interpolates linearly between each end and that mean. To regenerate them after a new `tuning` run at every corner, give the script the folder that holds its `CORNER_mode_MODE` run folders:
 
 ```
-python3 scripts/oscillator_table.py /work/runs/tuning-all/spec/tuning benches/logic/oscillator_tables.txt
+python3 scripts/oscillator_table.py RUNS/spec/tuning benches/logic/oscillator_tables.txt
 ```
 
 The bench runs every table, four corners in two modes, through the sequence below and checks every cycle as it goes.
@@ -123,6 +123,6 @@ The command bench `logic` in `signoff/okalo.toml` runs `python3 -m okalo.logic`,
 | `neighbour_kept` | 106 |
 | `trim_max_us` | 33.28 |
 | `fs_hold_min_ns` | 156.25 |
-| `first_window_min_ns` | 500.00 (406.25 ns less the synchroniser's delay) |
+| `first_window_min_ns` | 500.00, or 406.25 once the synchroniser's delay is taken off |
 
 The planted fault `tests/faults/fs_hold_short.patch` shortens the `fs` hold to four cycles. In a patched copy, `signoff sim` at 17:21 UTC gave 280 failures, with the shortest hold at 125 ns, so `logic_bench` was missed as intended.
