@@ -246,8 +246,10 @@ module okalo_ctrl_tb;
         #2;
     endtask
 
+    // A restart inside the hold raises no edge, so note the hold's new start here
     task automatic check_trim_started(input string cause);
         @(posedge clk);
+        fs_event_ps = $realtime;
         #1;
         if (fs !== 1'b1 || vtune_hold !== 1'b1 || ready !== 1'b0)
             fail($sformatf("%s did not start a trim", cause));
@@ -358,6 +360,12 @@ module okalo_ctrl_tb;
         change_mode(!mode_value);
         wait_ready();
         change_mode(mode_value);
+        wait_ready();
+
+        // Change the channel during the fast-settle hold
+        change_channel(2430);
+        pause(3);
+        change_channel(2476);
         wait_ready();
 
         // Toggle the mode during the fast-settle hold
