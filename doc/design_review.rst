@@ -109,17 +109,17 @@ These cases concern the control logic. Each rule is written into the control log
      - A binary search with a one-sided count comparison can end one code away from the channel. At tt the codes lie 60 to 90 MHz apart and each spans 87 to 156 MHz (``tuning`` bench), so the code chosen can leave the channel outside its varactor range.
      - Serious
      - After the search, compare the counts of the chosen code and its neighbour and keep the code nearer the target. The logic bench must check that the channel lies inside the chosen code's range.
-     - The ``logic_bench`` row. After every trim at each of the eight corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that no code's mid-range count is more than 2 counts nearer the target. In the ``signoff sim`` run of 2026-12-24 at 17:21 UTC, 264 trims and 392 channel checks gave no failure, and 106 trims kept the neighbour. With the neighbour comparison removed from a copy of the logic (a bench run at 17:23 UTC), 145 nearest-code checks and 8 off-band target checks failed, and no channel fell outside its code's range, since these tables' codes are wide enough to reach every channel from either side.
+     - The ``logic_bench`` row. After every trim at each of the eight corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that no code's mid-range count is more than 2 counts nearer the target. In the ``signoff sim`` run of 2026-12-24 at 17:24 UTC, 272 trims and 400 channel checks gave no failure, and 109 trims kept the neighbour. With the neighbour comparison removed from a copy of the logic (a bench run at 17:23 UTC), 145 nearest-code checks and 8 off-band target checks failed, and no channel fell outside its code's range, since these tables' codes are wide enough to reach every channel from either side.
    * - SR-2
      - A channel change with ``en`` high and ``mode`` unchanged does not start a trim, so a hop from 2.402 to 2.480 GHz keeps a code that cannot reach the new channel.
      - Serious
      - Start a trim whenever the channel target changes while enabled, and restart one that is running. The logic bench must hop from 2.402 to 2.480 GHz and back.
-     - The ``logic_bench`` row. At each table the bench hops from 2.402 to 2.480 GHz and back with ``enable_req`` high, changes the channel inside a running window, and checks that every change of the target starts a trim and that the new code reaches the new channel.
+     - The ``logic_bench`` row. At each table the bench hops from 2.402 to 2.480 GHz and back with ``enable_req`` high, changes the channel inside a running window and during the ``fs`` hold, and checks that every change of the target starts a trim and that the new code reaches the new channel.
    * - SR-3
      - The first count window can open before the oscillator has reached its amplitude, so the first count reads low by tens of MHz. In ``signoff sim`` runs of the ``startup`` bench in low-power mode, four mismatch samples each, the amplitude reached 90% 86 to 89 ns after enable at ss_hot and 97 to 119 ns at ss_cold, and the row allows 300 ns; the logic cannot rely on the shorter figures.
      - Serious
      - Open the first count window at least 300 ns after ``en`` rises, plus the divider's settling. The behavioural oscillator in the logic bench must give no output edges for its first 300 ns.
-     - The ``logic_bench`` row. The bench's oscillator gives no edge for 300 ns after ``en``. The bench checks that the first window, less three reference cycles of synchroniser delay, opens at least 300 ns after ``en``, and that every window's count lies within one count of the oscillator's. The first window's opening edge came 500 ns after ``en`` in the run of 2026-12-24 at 17:21 UTC.
+     - The ``logic_bench`` row. The bench's oscillator gives no edge for 300 ns after ``en``. The bench checks that the first window, less three reference cycles of synchroniser delay, opens at least 300 ns after ``en``, and that every window's count lies within one count of the oscillator's. The first window's opening edge came 500 ns after ``en`` in the run of 2026-12-24 at 17:24 UTC.
 
 Review of the first cut
 -----------------------

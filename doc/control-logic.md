@@ -85,7 +85,7 @@ The bench runs every table, four corners in two modes, through the sequence belo
 | nearest code | no code's mid-range count is more than 2 counts nearer the target than the kept code's |
 | window count | each window's count lies within one count of the oscillator's f / 32 x 8 us at that code |
 | hop | 2.402 to 2.480 GHz and back with `enable_req` high, each change starting a trim |
-| restart | a channel change inside a running window starts a new trim, which ends on the new target |
+| restart | a channel change inside a running window or during the `fs` hold starts a new trim, which ends on the new target |
 | mode toggle | `mode_req` toggles during the second window, during the `fs` hold and after `ready`; `mode` follows at the next edge and a trim starts |
 | `fs` hold | `fs` is high at every rise of `en`, mode change and trim start, and stays high for at least 150 ns after the latest of them |
 | first window | the first window after `en`, less three cycles of synchroniser delay, opens at least 300 ns after `en`; no window opens with `fs` high or `vtune_hold` low |
@@ -112,17 +112,17 @@ The command bench `logic` in `signoff/okalo.toml` runs `python3 -m okalo.logic`,
 
 ## Results
 
-`signoff sim signoff/okalo.toml logic --out /tmp/logic-run` was run on 2026-12-24 at 17:21 UTC on the sources of commit f923bd2, with the tables of the `tuning` runs finished at 17:04 UTC. It took 10.6 s of CPU time, and both rows were met.
+`signoff sim signoff/okalo.toml logic --out /tmp/logic-run` was run on 2026-12-24 at 17:24 UTC on the sources of commit db09500, with the tables of the `tuning` runs finished at 17:04 UTC. It took 9.4 s of CPU time, and both rows were met.
 
 | Figure | Value |
 | --- | --- |
 | `failures` | 0 |
 | `unknown_outputs` | 0 |
-| `trims_checked` | 264 (33 for each table) |
-| `channel_checks` | 392 (49 for each table) |
-| `neighbour_kept` | 106 |
+| `trims_checked` | 272 (34 for each table) |
+| `channel_checks` | 400 (50 for each table) |
+| `neighbour_kept` | 109 |
 | `trim_max_us` | 33.28 |
 | `fs_hold_min_ns` | 156.25 |
 | `first_window_min_ns` | 500.00, or 406.25 once the synchroniser's delay is taken off |
 
-The planted fault `tests/faults/fs_hold_short.patch` shortens the `fs` hold to four cycles. In a patched copy, `signoff sim` at 17:21 UTC gave 280 failures, with the shortest hold at 125 ns, so `logic_bench` was missed as intended.
+The planted fault `tests/faults/fs_hold_short.patch` shortens the `fs` hold to four cycles. In a patched copy, `signoff sim` at 17:24 UTC gave 296 failures, with the shortest hold at 125 ns, so `logic_bench` was missed as intended.

@@ -10,4 +10,4 @@ One count of the 8 us window is 4 MHz of oscillator frequency, while the channel
 
 ## Fix
 
-The bench expects a trim only when the target changes. When a channel change keeps the target, it checks at once that the code already kept reaches the new channel, so every channel is still checked against a varactor range (392 checks in the run of 17:21 UTC).
+The bench expects a trim only when the target changes. When a channel change keeps the target, it checks at once that the code already kept reaches the new channel, so every channel is still checked against a varactor range (400 checks in the run of 17:24 UTC).
