@@ -4,10 +4,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit layout extract signoff main gmid sim cost crossings crossing-runs mc clean
+.PHONY: test unit layout extract cosim signoff main gmid sim cost crossings crossing-runs mc clean
 
 # Unit tests, the drawn core and its extraction, then every sign-off configuration
-test: unit extract signoff
+test: unit extract cosim signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +20,11 @@ layout:
 extract: layout
 	signoff extract signoff/okalo_core.toml okalo_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/okalo_core.spice build/extracted/okalo_core_merged.spice
+
+# The control logic for the mode-toggle bench's d_cosim instance
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/okalo_ctrl_cosim benches/cosim/okalo_ctrl_cosim.sv rtl/okalo_ctrl.sv
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -58,7 +58,7 @@ tran 4p 1900n 0 4p
 * Find the mode changes and the fast-settle holds at the pins
 meas tran en_rise when v(en)=v(half_a) rise=1
 meas tran mode_fall when v(mode)=v(half_a) fall=1
-meas tran mode_rise when v(mode)=v(half_a) rise=1
+meas tran mode_rise when v(mode)=v(half_a) rise=1 td=mode_fall
 meas tran fs_low_rise when v(fs)=v(half_a) rise=1 td=mode_fall
 meas tran fs_low_fall when v(fs)=v(half_a) fall=1 td=mode_fall
 meas tran fs_high_rise when v(fs)=v(half_a) rise=1 td=mode_rise
@@ -78,13 +78,12 @@ let idd_back = -i_back*1e3
 echo "idd_high_performance_ma = $&idd_high"
 echo "idd_low_power_ma = $&idd_low"
 echo "idd_back_ma = $&idd_back"
-meas tran code_b2 avg v(b2) from=1800n to=1900n
-meas tran code_b1 avg v(b1) from=1800n to=1900n
-meas tran code_b0 avg v(b0) from=1800n to=1900n
-echo "mode_fall_ns = $&mode_fall"
-echo "mode_rise_ns = $&mode_rise"
+let mode_fall_ns = mode_fall*1e9
+let mode_rise_ns = mode_rise*1e9
+echo "mode_fall_ns = $&mode_fall_ns"
+echo "mode_rise_ns = $&mode_rise_ns"
 
-* Keep the tank and the pins for the figures and the datasheet
+* Keep the tank for the figures and the datasheet
 linearize v(xdut.tp) v(xdut.tn)
 wrdata toggle_tank.txt v(xdut.tp) v(xdut.tn)
 destroy all
