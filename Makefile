@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test unit layout extract signoff main gmid sim cost crossings crossing-runs mc clean
+.PHONY: test unit layout extract signoff main gmid sim cost plots crossings crossing-runs mc clean
 
 # Unit tests, the drawn core and its extraction, then every sign-off configuration
 test: unit extract signoff
@@ -43,6 +43,11 @@ gmid:
 RUN ?= signoff run on every configuration in signoff/
 cost:
 	$(PYTHON) scripts/bench_cost.py $(patsubst %.toml,build/signoff/%,$(notdir $(CONFIGS))) --title "$(RUN)" > doc/ci-cost.md
+
+# The datasheet plots in doc/plots from one sign-off run, e.g. make plots RUN=build/signoff/okalo
+# RUN above is the cost table's title, so take it here only from the command line.
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(if $(filter command line,$(origin RUN)),$(RUN),build/signoff/okalo)
 
 # Crossing corners, outside CI
 # Every short bench at every crossing corner in both modes, one signoff sim
