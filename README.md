@@ -112,6 +112,8 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 
 `JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run.
 
+`make plots RUN=FOLDER` draws the datasheet plots into `doc/plots/` from the run folders of one sign-off run (`build/signoff/okalo` by default) and lists in `doc/plots/README.md` the records that each was drawn from. It stops with an error, and leaves the committed plots as they were, when a record that it needs is missing or cannot be read.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -119,7 +121,7 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 | `netlist/` | one subcircuit a block, and the top level `okalo_vco` with estimated wire loads on the nets between blocks |
 | `benches/` | ngspice testbenches, the shared fixture, the drive of a running oscillator and the prescaler load |
 | `okalo/` | measurement code: frequency finder, impulse sensitivity extractor, tank frequency model, phase-noise combination, trim search, bench figures, gm/ID lookup |
-| `scripts/` | the gm/ID table generator, the finger merge of the extraction, the corner records' writer and the CI cost table generator |
+| `scripts/` | the gm/ID table generator, the finger merge of the extraction, the corner records' writer, the CI cost table generator and the datasheet plots |
 | `tables/gmid/` | generated gm/ID tables |
 | `layout/` | the gdstk script that draws the core |
 | `signoff/` | the sign-off configurations (the whole oscillator, the drawn core, the settle taps at their own corner), the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI |
