@@ -46,6 +46,7 @@ STARTUP_CORNERS = ("ss_hot", "ss_cold")
 STARTUP_SAMPLE = 1
 TOGGLE_TO_LOW_POWER = 700e-9
 TOGGLE_TO_HIGH_PERFORMANCE = 1300e-9
+TOGGLE_STOP = 1900e-9
 
 NOISE_OFFSETS = (1e4, 1e7)
 NOISE_AT = 1e6
@@ -195,8 +196,7 @@ def read_log_figure(path, name):
               if (match := pattern.match(line))]
     if not values:
         raise PlotError(f"{path}: no line '{name} = ...'")
-    value = finite_numbers(values[-1].split()[:1] or [""], f"{path}: {name}", PlotError)[0]
-    return value
+    return finite_numbers(values[-1].split()[:1] or [""], f"{path}: {name}", PlotError)[0]
 
 
 # Figure handling
@@ -266,9 +266,10 @@ def plot_tuning(roots, corners, output):
 
     counts = sorted({len(points[0]) for table in tables.values() for points in table.values()})
     points = " or ".join(map(str, counts))
-    caption = (f"The frequency of every bank code against `vtune` at {', '.join(corners[:-1])} and {corners[-1]}, high-performance mode "
-               f"solid and low-power mode dashed, with the BLE band of 2.402 to 2.480 GHz shaded. Each code was "
-               f"simulated at {points} values of `vtune`, and the straight lines only join those points.")
+    caption = (f"The frequency of every bank code against `vtune` at {', '.join(corners[:-1])} and {corners[-1]}, "
+               f"high-performance mode solid and low-power mode dashed, with the BLE band of 2.402 to 2.480 GHz "
+               f"shaded. Each code was simulated at {points} values of `vtune`, and the straight lines only join "
+               f"those points.")
     return "tuning.png", caption, paths
 
 
@@ -321,7 +322,11 @@ def plot_toggle(roots, output):
     high = read_log_figure(run_log, "idd_high_performance_ma")
     low = read_log_figure(run_log, "idd_low_power_ma")
     time, signal = read_record(tank)
-    log(f"mode toggle: {time.size} samples, {high:.2f} mA and {low:.2f} mA")
+    log(f"mode toggle: {time.size} samples, {high:.2f} mA high-performance, {low:.2f} mA low-power")
+
+    # Allow for rounding in the last time step of the record
+    if time[-1] < TOGGLE_STOP * (1 - 1e-6):
+        raise PlotError(f"{tank}: the record ends at {time[-1] * 1e9:g} ns, before {TOGGLE_STOP * 1e9:g} ns")
     moments, peaks = cycle_peaks(time, signal, time[0], time[-1])
 
     figure = new_figure()
@@ -339,9 +344,9 @@ def plot_toggle(roots, output):
     figure.tight_layout(pad=0.4)
     save(figure, output / "mode_toggle.png")
 
-    caption = (f"The per-cycle peak of the differential tank voltage at tt from the start of the run, with low-power mode requested from the control logic at "
-               f"{TOGGLE_TO_LOW_POWER * 1e9:.0f} ns and high-performance mode again at "
-               f"{TOGGLE_TO_HIGH_PERFORMANCE * 1e9:.0f} ns. The supply current is "
+    caption = (f"The per-cycle peak of the differential tank voltage at tt from the start of the run, with "
+               f"low-power mode requested from the control logic at {TOGGLE_TO_LOW_POWER * 1e9:.0f} ns and "
+               f"high-performance mode again at {TOGGLE_TO_HIGH_PERFORMANCE * 1e9:.0f} ns. The supply current is "
                f"{high:.2f} mA in high-performance mode and {low:.2f} mA in low-power mode.")
     return "mode_toggle.png", caption, [tank, run_log]
 
@@ -361,6 +366,8 @@ def plot_noise(roots, rows, corner, output):
     for name, mode, file, colour, style, where in curves:
         path = record(find_run(roots, "phase_noise", corner, mode), file)
         offset, noise = read_noise_curve(path)
+        if offset[0] > NOISE_OFFSETS[0] or offset[-1] < NOISE_OFFSETS[1]:
+            raise PlotError(f"{path}: the offsets do not span {NOISE_OFFSETS[0]:g} to {NOISE_OFFSETS[1]:g} Hz")
         axis.semilogx(offset, noise, style, marker="o", ms=3, color=colour, lw=1.2, label=name)
         paths.append(path)
         at = np.interp(math.log10(NOISE_AT), np.log10(offset), noise)

@@ -48,14 +48,15 @@ def run_root(tmp_path, plots_case, write_record):
 
     # Start-up records, growing from enable at 10 ns, 0.2 GHz on a 0.25 ns grid
     time = np.arange(0, 360e-9 + 1e-15, 0.25e-9)
-    envelope = np.where(time > 10e-9, 0.5 * (1 - np.exp(-(time - 10e-9) / 30e-9)), 0.0)
+    growth = np.where(time > 10e-9, 1 - np.exp(-(time - 10e-9) / 30e-9), 0.0)
     settled_time = np.arange(0, 260e-9 + 1e-15, 0.25e-9)
-    for corner in ("ss_hot", "ss_cold"):
+    for corner, final in (("ss_hot", 0.5), ("ss_cold", 0.6)):
+        envelope = final * growth
         for sample in (1, 2):
             folder = spec_folder / "startup" / f"{corner}_mode_0.0_sample_{sample}"
             folder.mkdir(parents=True)
             shutil.move(write_record("run.txt", time, *tank(time, envelope, 0.2e9)), folder / "startup_run.txt")
-            shutil.move(write_record("settled.txt", settled_time, *tank(settled_time, 0.5, 0.2e9)),
+            shutil.move(write_record("settled.txt", settled_time, *tank(settled_time, final, 0.2e9)),
                         folder / "startup_settled.txt")
 
     # Mode toggle, 0.9 V peak, 0.7 V between the requests
@@ -67,11 +68,12 @@ def run_root(tmp_path, plots_case, write_record):
     shutil.copy(plots_case / "toggle_run.log", folder / "run.log")
 
     # Phase-noise curves
-    for mode, cases_in in ((1, ("filter", "bypass")), (0, ("filter",))):
+    for mode, curves in ((1, {"filter": "pn_curve.txt", "bypass": "pn_curve_bypass.txt"}),
+                         (0, {"filter": "pn_curve_low_power.txt"})):
         folder = spec_folder / "phase_noise" / f"tt_mode_{mode}.0"
         folder.mkdir(parents=True)
-        for case in cases_in:
-            shutil.copy(plots_case / "pn_curve.txt", folder / f"pn_curve_{case}.txt")
+        for case, name in curves.items():
+            shutil.copy(plots_case / name, folder / f"pn_curve_{case}.txt")
     return root
 
 
@@ -97,12 +99,13 @@ def test_good_run_draws_every_plot(run_root, tmp_path):
     assert "4.77 mA in high-performance mode and 3.68 mA in low-power mode" in readme
     assert "only join those points" in readme
     assert "ss_cold_mode_0.0_sample_1" in readme and "ss_cold_mode_0.0_sample_2" not in readme
-    assert "-109.0 dBc/Hz in high-performance mode" in readme
+    assert ("-109.0 dBc/Hz in high-performance mode, -112.0 dBc/Hz in low-power mode and -98.0 dBc/Hz with "
+            "the filter bypassed") in readme
 
-    # The envelope 0.5 (1 - exp(-t / 30 ns)) crosses 90% at 69 ns, read here a cycle at a time
-    t90 = [float(value) for value in re.findall(r"reaches 90% of 500 mV after ([0-9.]+) ns", readme)]
-    assert len(t90) == 2
-    assert all(63 < value <= 70 for value in t90)
+    # The envelope's 1 - exp(-t / 30 ns) crosses 90% at 69 ns, read here a cycle at a time
+    for corner, final in (("ss_hot", 500), ("ss_cold", 600)):
+        t90 = re.search(rf"{corner} reaches 90% of {final} mV after ([0-9.]+) ns", readme)
+        assert t90 and 63 < float(t90[1]) <= 70
 
 
 @pytest.mark.parametrize("damage", ["startup/ss_cold_mode_0.0_sample_1/startup_run.txt",
@@ -130,6 +133,25 @@ def test_garbled_toggle_record_fails(run_root, tmp_path):
     print(result.stderr)
     assert result.returncode == 1
     assert "ragged" in result.stderr
+
+
+def test_short_toggle_record_fails(run_root, tmp_path):
+    record = run_root / "spec" / "mode_toggle" / "tt" / "toggle_tank.txt"
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(lines[:3000]) + "\n")
+    result = draw(run_root, tmp_path / "plots")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "before 1900 ns" in result.stderr
+
+
+def test_short_noise_curve_fails(run_root, tmp_path, plots_case):
+    folder = run_root / "spec" / "phase_noise" / "tt_mode_0.0"
+    shutil.copy(plots_case / "pn_curve_short.txt", folder / "pn_curve_filter.txt")
+    result = draw(run_root, tmp_path / "plots")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "do not span" in result.stderr
 
 
 def test_empty_current_in_log_fails(run_root, tmp_path, plots_case):
