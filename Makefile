@@ -35,6 +35,11 @@ main:
 sim:
 	signoff sim signoff/okalo.toml $(BENCH) --corner $(CORNER)
 
+# The control logic through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) -m okalo.flow --work build/flow
+
 # gm/ID tables from ngspice sweeps of the kit's devices
 gmid:
 	$(PYTHON) scripts/gmid.py

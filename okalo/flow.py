@@ -21,6 +21,7 @@ TOOLS = ("make", "yosys", "openroad", "klayout")
 CORNERS = ("slow", "fast")
 THREADS = 2
 
+ROUTE_START = re.compile(r"\[INFO DRT-0194\] Start detail routing\.")
 ROUTE_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$")
 PATH_TYPE = re.compile(r"^Path Type: (max|min)$")
@@ -33,17 +34,22 @@ class FlowError(RuntimeError):
     """A flow step that failed, or a report that cannot be read."""
 
 
+def _last(pattern, lines):
+    found = [number for number, line in enumerate(lines) if pattern.search(line)]
+    return found[-1] if found else None
+
+
 def route_violations(lines, source):
     """Return the violations left after the last pass of detailed routing."""
-    if not any(ROUTE_DONE.search(line) for line in lines):
-        raise FlowError(f"{source}: detailed routing did not complete")
-    counts = [ROUTE_COUNT.search(line) for line in lines]
-    counts = [match.group(1) for match in counts if match]
-    if not counts:
-        raise FlowError(f"{source}: no violation count")
-    if not counts[-1].isdigit():
-        raise FlowError(f"{source}: unreadable violation count '{counts[-1]}'")
-    return int(counts[-1])
+    start, done, count = (_last(pattern, lines) for pattern in (ROUTE_START, ROUTE_DONE, ROUTE_COUNT))
+    if start is None or done is None or done < start:
+        raise FlowError(f"{source}: the last detailed routing did not complete")
+    if count is None or not start < count < done:
+        raise FlowError(f"{source}: no violation count in the last detailed routing")
+    field = ROUTE_COUNT.search(lines[count]).group(1)
+    if not field.isdigit():
+        raise FlowError(f"{source}: line {count + 1}: unreadable violation count '{field}'")
+    return int(field)
 
 
 def _is_nanosecond(field):

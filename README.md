@@ -112,6 +112,8 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 
 `JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run.
 
+`make flow` takes the control logic through the kit's stock OpenROAD flow into `build/flow/` and prints the same figures as the `flow` bench. `doc/flow.md` describes it.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -122,6 +124,7 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 | `scripts/` | the gm/ID table generator, the finger merge of the extraction, the corner records' writer and the CI cost table generator |
 | `tables/gmid/` | generated gm/ID tables |
 | `layout/` | the gdstk script that draws the core |
+| `flow/` | the control logic's OpenROAD flow: its configuration, constraints, post-tree repair and routed timing at each corner |
 | `signoff/` | the sign-off configurations (the whole oscillator, the drawn core, the settle taps at their own corner), the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review, design failures and the CI cost table |
