@@ -59,7 +59,7 @@ The divided clock is counted in Gray code and crosses to `clk` through two flip-
 
 ## Results
 
-The last run was `signoff sim signoff/okalo.toml flow --out /tmp/flow-run`, started at 17:27:46 UTC on 2026-12-24, on the RTL of commit 565d202. The flow gave 612 cells after synthesis (6600 um^2, 114 flip-flops) and 7506 um^2 placed, 41% of the core, with one hold buffer inserted after the tree.
+The last run was `signoff sim signoff/okalo.toml flow --out /tmp/flow-run`, started at 17:35:14 UTC on 2026-12-24, on the RTL of commit 2abd202. The flow gave 612 cells after synthesis (6600 um^2, 114 flip-flops) and 7506 um^2 placed, 41% of the core, with one hold buffer inserted after the tree.
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
@@ -69,4 +69,4 @@ The last run was `signoff sim signoff/okalo.toml flow --out /tmp/flow-run`, star
 | `setup_slack_fast_ns` | 10.2279 | at least 0 | `div_binary[0]` to `div_binary[10]` |
 | `hold_slack_fast_ns` | 0.1220 | at least 0 | `reset_pipe[1]` to `state[3]`, removal |
 
-The run took 151 s of wall time and 242 s of CPU time on two threads. Routing took most of it (28 s of global and 83 s of detailed routing).
+The run took 145 s of wall time and 232 s of CPU time on two threads. Routing took most of it (23 s of global and 81 s of detailed routing).
