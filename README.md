@@ -114,6 +114,8 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 
 `make plots RUN=FOLDER` draws the datasheet plots into `doc/plots/` from the run folders of one sign-off run (`build/signoff/okalo` by default) and lists in `doc/plots/README.md` the records that each was drawn from. It stops with an error, and leaves the committed plots as they were, when a record that it needs is missing or cannot be read.
 
+`make flow` takes the control logic through the kit's stock OpenROAD flow into `build/flow/` and prints the same figures as the `flow` bench. `doc/flow.md` describes it.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -124,6 +126,7 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 | `scripts/` | the gm/ID table generator, the finger merge of the extraction, the corner records' writer, the CI cost table generator and the datasheet plots |
 | `tables/gmid/` | generated gm/ID tables |
 | `layout/` | the gdstk script that draws the core |
+| `flow/` | the control logic's OpenROAD flow: its configuration, constraints, post-tree repair and routed timing at each corner |
 | `signoff/` | the sign-off configurations (the whole oscillator, the drawn core, the settle taps at their own corner), the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review, design failures and the CI cost table |
