@@ -11,6 +11,9 @@ WINDOW_CYCLES = 3
 HARMONICS = 3
 NEWTON_STEPS = 4
 
+# Two impulses of a pair must sit this close in phase, in rad
+PAIR_TOLERANCE = 0.15
+
 
 class SensitivityError(RecordError):
     """Impulse records from which no sensitivity can be taken."""
@@ -81,6 +84,48 @@ def extract_isf(reference, injected, impulse_times, charges, cycles=WINDOW_CYCLE
     h0, a, b = fit_harmonics(phase, h, harmonics)
     return Sensitivity(phase=phase, step=step, charge=charges, h=h, h0=h0, a=a, b=b,
                        h_rms=float(np.sqrt(np.mean(h ** 2))), frequency=_frequency(reference))
+
+
+def extract_paired_isf(reference, injected, impulse_times, charges, select=None, cycles=WINDOW_CYCLES,
+                       harmonics=HARMONICS, tolerance=PAIR_TOLERANCE):
+    """Return the Sensitivity of a chain of impulse pairs of opposite sign.
+
+    The records and impulses are as in extract_isf, and every impulse of the
+    chain takes part in the averaging windows. select (a boolean mask or
+    index array over the impulses, default all) picks the impulses of one
+    node, which must come in consecutive pairs of opposite charge at the
+    same phase within tolerance rad. Each pair gives one sample,
+    h = (step_a - step_b) / (q_a - q_b), in which the second-order part of
+    the phase step, even in q, cancels. The sample's phase is the pair's
+    circular mean, its step the antisymmetric part (step_a - step_b) / 2
+    and its charge (q_a - q_b) / 2.
+    """
+    charges = _vector(charges, "charges")
+    phase, step = phase_steps(reference, injected, impulse_times, cycles)
+    if charges.size != step.size:
+        raise SensitivityError(f"{step.size} impulse times but {charges.size} charges")
+    chosen = np.arange(step.size) if select is None else np.arange(step.size)[select]
+    if chosen.size == 0 or chosen.size % 2:
+        raise SensitivityError(f"{chosen.size} impulses selected, pairs need an even number above 0")
+
+    # Pair consecutive impulses
+    first, second = chosen[0::2], chosen[1::2]
+    if np.any(charges[first] * charges[second] >= 0):
+        index = int(first[np.argmax(charges[first] * charges[second] >= 0)])
+        raise SensitivityError(f"impulses {index} and {index + 1} are not of opposite sign")
+    apart = np.abs(np.angle(np.exp(1j * (phase[first] - phase[second]))))
+    if np.any(apart > tolerance):
+        index = int(np.argmax(apart > tolerance))
+        raise SensitivityError(
+            f"pair {index} lies {apart[index]:.3g} rad apart in phase, more than {tolerance:.3g} rad")
+
+    # Take the antisymmetric part and fit
+    difference = charges[first] - charges[second]
+    h = (step[first] - step[second]) / difference
+    middle = np.mod(np.angle(np.exp(1j * phase[first]) + np.exp(1j * phase[second])), 2 * math.pi)
+    h0, a, b = fit_harmonics(middle, h, harmonics)
+    return Sensitivity(phase=middle, step=(step[first] - step[second]) / 2, charge=difference / 2, h=h, h0=h0,
+                       a=a, b=b, h_rms=float(np.sqrt(np.mean(h ** 2))), frequency=_frequency(reference))
 
 
 def phase_steps(reference, injected, impulse_times, cycles=WINDOW_CYCLES):

@@ -115,17 +115,26 @@ def forced_lines(samples, record_name):
     return lines
 
 
-def forcing_elements():
+def forcing_elements(held=(), probe=True):
     """Return the netlist lines that hold each forced node at a DC value.
 
     The 1 MH inductors pass the DC value and open at the carrier, so each
-    node keeps its own capacitive coupling in the AC analysis.
+    node keeps its own capacitive coupling in the AC analysis. A node named
+    in held is tied to its source through a 0 V source vhold<index> instead,
+    which holds it at every frequency and carries its short-circuit current.
     """
+    unknown = sorted(set(held) - set(FORCED_NODES))
+    if unknown:
+        raise ModelError(f"cannot hold {', '.join(unknown)}, which are not forced nodes")
     lines = []
     for index, node in enumerate(FORCED_NODES):
         lines.append(f"vforce{index} force{index} 0 dc 0")
-        lines.append(f"lforce{index} force{index} xdut.{node} 1meg")
-    lines.append("iprobe xdut.tn xdut.tp dc 0 ac 1")
+        if node in held:
+            lines.append(f"vhold{index} force{index} xdut.{node} 0")
+        else:
+            lines.append(f"lforce{index} force{index} xdut.{node} 1meg")
+    if probe:
+        lines.append("iprobe xdut.tn xdut.tp dc 0 ac 1")
     return lines
 
 
