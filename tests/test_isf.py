@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from okalo.frequency import RecordError, read_record
-from okalo.isf import SensitivityError, excess_phase, extract_isf, fit_harmonics, phase_steps
+from okalo.isf import SensitivityError, excess_phase, extract_isf, extract_paired_isf, fit_harmonics, phase_steps
 
 F_TANK = 2.45e9
 OMEGA = 2 * math.pi * F_TANK
@@ -291,3 +291,95 @@ def test_distorted_waveform_on_two_grids():
     worst = np.max(np.abs(excess))
     assert worst < 1e-6, f"grids alone give {worst:.2e} rad"
     print(f"distorted sine on two grids: excess phase within {worst:.1e} rad ({worst / OMEGA * 1e18:.2f} as)")
+
+
+# Pair impulses of opposite sign
+
+CURVATURE = 20.0
+
+
+def curved_oscillator(time, impulse_times, charges):
+    """Return an ideal oscillator whose phase step also holds a term even in q.
+
+    Each step is q cos(theta) / (C A) + CURVATURE (q / (C A))^2, the kind of
+    second-order term that a finite impulse adds, and which a pair of
+    opposite sign at one phase cancels.
+    """
+    phase = np.full_like(time, START_PHASE)
+    excess = 0.0
+    injected = []
+    for when, charge in zip(impulse_times, charges):
+        theta = (OMEGA * when + START_PHASE + excess) % (2 * math.pi)
+        injected.append(theta)
+        step = charge * math.cos(theta) / TANK_CHARGE + CURVATURE * (charge / TANK_CHARGE) ** 2
+        excess += step
+        phase[time >= when] += step
+    return PEAK * np.sin(OMEGA * time + phase), np.array(injected)
+
+
+def paired_chain(first_sign=1, count=16, cycles=6, fraction=0.01):
+    # Keep each pair at one phase and move the next pair an eighth of a cycle on
+    index = np.arange(count)
+    times = SETTLE + index * cycles * PERIOD + (index // 2) * PERIOD / (count // 2)
+    charges = first_sign * fraction * TANK_CHARGE * (-1.0) ** index
+    stop = times[-1] + TAIL
+    reference_time = uniform_grid(stop)
+    injected_time = jittered_grid(stop, breakpoints=times)
+    reference = (reference_time, curved_oscillator(reference_time, [], [])[0])
+    signal, phases = curved_oscillator(injected_time, times, charges)
+    return reference, (injected_time, signal), times, charges, phases
+
+
+@pytest.mark.parametrize("first_sign", [1, -1], ids=["positive_first", "negative_first"])
+def test_pairs_cancel_second_order(first_sign):
+    reference, injected, times, charges, phases = paired_chain(first_sign)
+    scale = 1 / TANK_CHARGE
+    paired = extract_paired_isf(reference, injected, times, charges)
+    single = extract_isf(reference, injected, times, charges)
+
+    # Hold the pairs to cos(theta) / (C A)
+    expected = np.cos(phases[0::2]) / TANK_CHARGE
+    error = np.max(np.abs(paired.h - expected)) / scale
+    assert error < 0.02, f"paired h off by {error:.2%} of its peak"
+    assert abs(paired.a[0] / scale - 1) < 0.02
+    assert abs(paired.h0) < 0.02 * scale, f"paired h0 = {paired.h0 / scale:+.3f} / (C A)"
+    assert np.allclose(paired.charge, first_sign * 0.01 * TANK_CHARGE)
+
+    # Show that single impulses keep the second-order term
+    assert np.max(np.abs(single.h - np.cos(phases) / TANK_CHARGE)) / scale > 0.1
+    print(f"{'positive' if first_sign > 0 else 'negative'} first: paired h error {error:.2e} of peak, "
+          f"h0 {paired.h0 / scale:+.1e} / (C A); single impulses err by "
+          f"{np.max(np.abs(single.h - np.cos(phases) / TANK_CHARGE)) / scale:.2f} of peak")
+
+
+def test_pairs_select_one_node():
+    # Take the second half of a chain as its own node
+    reference, injected, times, charges, phases = paired_chain(count=16)
+    select = np.arange(16) >= 8
+    paired = extract_paired_isf(reference, injected, times, charges, select=select, harmonics=1)
+    expected = np.cos(phases[8::2]) / TANK_CHARGE
+    assert paired.h.size == 4
+    assert np.max(np.abs(paired.h - expected)) * TANK_CHARGE < 0.02
+    print(f"selected pairs: {paired.h.size} samples, h error "
+          f"{np.max(np.abs(paired.h - expected)) * TANK_CHARGE:.2e} of peak")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("same_sign", "opposite sign"),
+    ("odd_count", "even number"),
+    ("apart", "apart in phase"),
+])
+def test_pairs_garbled(case, message):
+    reference, injected, times, charges, _ = paired_chain()
+    select = None
+    if case == "same_sign":
+        charges = np.abs(charges)
+    elif case == "odd_count":
+        select = np.arange(times.size) < 15
+    elif case == "apart":
+        times = times.copy()
+        times[1::2] += 0.1 * PERIOD
+        charges = charges.copy()
+    with pytest.raises(SensitivityError, match=message):
+        extract_paired_isf(reference, injected, times, charges, select=select)
+    print(f"{case} rejected")
