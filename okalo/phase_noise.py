@@ -10,12 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from okalo.contributions import (GROUPS, NODES, PAIR_GATES, PATHS, SUPPLY, VARACTOR_GATES, VTUNE, ContributionError,
-                                 assign, core_nets, read_contributions)
+from okalo.contributions import (GROUPS, INDUCTOR, NODES, PAIR_GATES, PAIRS, PATHS, SUPPLY, SWITCHES, TAIL, TUNING,
+                                 VARACTOR_GATES, VTUNE, ContributionError, assign, core_nets, read_contributions)
 from okalo.frequency import RecordError, amplitude, read_record
 from okalo.isf import SensitivityError, extract_paired_isf
 from okalo.model import FORCED_NODES, PHASES, ModelError, cycle_samples, forcing_elements, read_nodes
-from okalo.pnoise import NoiseError, sum_dbc
 from okalo.sensitivity import step_sensitivity
 
 CODE = 4
@@ -36,9 +35,9 @@ IMPULSES = 16
 IMPULSE_WIDTH = 20e-12
 TANK_CAPACITANCE = 1.40e-12
 CHARGE_FRACTION = 0.01
-# The ISF at top is an order of magnitude below the tank's, so its impulse
-# carries four times the charge to keep its phase step well above the grid's
-# interpolation error. The pairs cancel the larger second-order term.
+# Give the impulses at top four times the charge, because the sensitivity
+# there is a third of the tank's and its mean is compared with the step's
+# df/dI. The pairs cancel the larger second-order term.
 TOP_CHARGE_FACTOR = 4
 
 # Offsets at which noise at the offset is taken; the first two are judged
@@ -46,8 +45,7 @@ OFFSETS = (1e6, 1e5, 1e4, 1e7)
 JUDGED = {1e6: "1m", 1e5: "100k"}
 
 # Plan's budget lines at 1 MHz in high-performance mode, dBc/Hz
-BUDGET = {"pairs": -121, "inductor": -121, "tail and filter": -126, "tuning source and varactor bias": -128,
-          "bank switches": -130}
+BUDGET = {PAIRS: -121, INDUCTOR: -121, TAIL: -126, TUNING: -128, SWITCHES: -130}
 LOW_POWER_EXTRA = 6
 
 SESSIONS = 3
@@ -76,19 +74,19 @@ def log(message):
     print(f"okalo.phase_noise: {message}", file=sys.stderr, flush=True)
 
 
-def deck_head(title, header, netlist, root, vco="okalo_vco.spice", vtune=VTUNE_CENTRE):
+def deck_head(title, header, netlist, root):
     return f"""* {title}
 .include {header}
 .include {netlist}
-.param code={CODE} vt={vtune:g}
-.include {vco}
+.param code={CODE} vt={VTUNE_CENTRE:g}
+.include {root}/netlist/okalo_vco.spice
 .include {root}/benches/fixture.spice
 """
 
 
 def write_step_deck(folder, name, extra, header, netlist, root):
     saved = SAVED if name == "reference" else TANK
-    text = deck_head(f"OKALO phase noise, {name} step", header, netlist, root, f"{root}/netlist/okalo_vco.spice")
+    text = deck_head(f"OKALO phase noise, {name} step", header, netlist, root)
     text += f""".include {root}/benches/running.spice
 
 * Step
@@ -96,6 +94,7 @@ def write_step_deck(folder, name, extra, header, netlist, root):
 
 .control
 set num_threads=1
+set numdgt=10
 set wr_singlescale
 set wr_vecnames
 save {saved}
@@ -136,8 +135,7 @@ def write_impulse_deck(folder, name, strength, plan, header, netlist, root, peri
                           f"{when + IMPULSE_WIDTH:.6e} 0")
         sources.append(f"iimp_{node} 0 xdut.{node} pwl({' '.join(points)})")
     stop = times[-1] + (IMPULSE_SPACING + 1) * period
-    text = deck_head(f"OKALO phase noise, impulse chain ({name})", header, netlist, root,
-                     f"{root}/netlist/okalo_vco.spice")
+    text = deck_head(f"OKALO phase noise, impulse chain ({name})", header, netlist, root)
     text += f""".include {root}/benches/running.spice
 
 * Impulses
@@ -146,6 +144,7 @@ def write_impulse_deck(folder, name, strength, plan, header, netlist, root, peri
 
 .control
 set num_threads=1
+set numdgt=10
 set wr_singlescale
 set wr_vecnames
 save {TANK}
@@ -164,24 +163,20 @@ CURRENT_TERMS = [f"vhold{FORCED_NODES.index(node)}" for node in HELD]
 VOLTAGE_TERMS = ["xdut.xcore.vwell", "xdut.xcore.vgp", "xdut.xcore.vgn", "xdut.xcore.gp1", "xdut.xcore.gp2", "vdd"]
 
 
+def weight_names():
+    return ([f"hw{index}" for index in range(len(CURRENT_TERMS))]
+            + [f"ew{index}" for index in range(len(CURRENT_TERMS), len(CURRENT_TERMS) + len(VOLTAGE_TERMS))])
+
+
 def weight_elements():
     lines = []
-    terms = [("h", source) for source in CURRENT_TERMS] + [("e", node) for node in VOLTAGE_TERMS]
-    for index, (kind, what) in enumerate(terms):
+    sensed = CURRENT_TERMS + [f"{node} 0" for node in VOLTAGE_TERMS]
+    count = len(sensed)
+    for index, (name, what) in enumerate(zip(weight_names(), sensed)):
         upper = "out" if index == 0 else f"sum{index}"
-        lower = "0" if index == len(terms) - 1 else f"sum{index + 1}"
-        if kind == "h":
-            lines.append(f"hw{index} {upper} {lower} {what} 0")
-        else:
-            lines.append(f"hw{index} {upper} {lower} {what} 0 0".replace("hw", "ew", 1))
+        lower = "0" if index == count - 1 else f"sum{index + 1}"
+        lines.append(f"{name} {upper} {lower} {what} 0")
     return lines
-
-
-def weight_names():
-    names = []
-    for index in range(len(CURRENT_TERMS) + len(VOLTAGE_TERMS)):
-        names.append(f"hw{index}" if index < len(CURRENT_TERMS) else f"ew{index}")
-    return names
 
 
 def noise_name(case, run, phase):
@@ -192,12 +187,12 @@ def noise_runs(weights_fast, weights_top, weights_tank, weights_voltage):
     """Return (run name, frequency, weights or a node) of every noise run at one phase."""
     runs = [("fast", None, weights_fast)]
     for offset in OFFSETS:
-        runs.append((f"current_{offset:g}", offset, [a + b for a, b in zip(weights_top, weights_tank)]))
-        runs.append((f"voltage_{offset:g}", offset, weights_voltage))
+        runs.append((f"current_{offset:.0f}", offset, [a + b for a, b in zip(weights_top, weights_tank)]))
+        runs.append((f"voltage_{offset:.0f}", offset, weights_voltage))
     for offset in JUDGED:
-        runs.append((f"top_{offset:g}", offset, weights_top))
-        runs.append((f"tank_{offset:g}", offset, weights_tank))
-        runs.append((f"gate_{offset:g}", offset, "v(xdut.xcore.gate)"))
+        runs.append((f"top_{offset:.0f}", offset, weights_top))
+        runs.append((f"tank_{offset:.0f}", offset, weights_tank))
+        runs.append((f"gate_{offset:.0f}", offset, "v(xdut.xcore.gate)"))
     return runs
 
 
@@ -217,8 +212,7 @@ def write_noise_deck(folder, case, header, netlist, root, samples, frequency, we
                         f"print all > {noise_name(case, run, phase)}", "destroy all"]
     elements = "\n".join(forcing_elements(held=HELD, probe=False))
     short = "vbypass xdut.pbias xdut.xcore.gate 0" if bypass else "* Filter resistor in place"
-    text = deck_head(f"OKALO phase noise, device densities over the cycle ({case})", header, netlist, root,
-                     f"{root}/netlist/okalo_vco.spice")
+    text = deck_head(f"OKALO phase noise, device densities over the cycle ({case})", header, netlist, root)
     text += f"""
 * Enabled, fast-settle released
 ven en 0 {{vdd}}
@@ -244,6 +238,7 @@ rref ref 0 1k
 
 .control
 set num_threads=1
+set numdgt=10
 {chr(10).join(control)}
 rusage totalcputime
 .endc
@@ -343,8 +338,8 @@ def combine(folder, case, core):
             if device.endswith((".rbody", ".rhead")):
                 add(resistors, device, density)
         for offset in OFFSETS:
-            _, _, current = read_contributions(folder / noise_name(case, f"current_{offset:g}", phase))
-            _, _, voltage = read_contributions(folder / noise_name(case, f"voltage_{offset:g}", phase))
+            _, _, current = read_contributions(folder / noise_name(case, f"current_{offset:.0f}", phase))
+            _, _, voltage = read_contributions(folder / noise_name(case, f"voltage_{offset:.0f}", phase))
             for device in set(current) | set(voltage):
                 path = groups.setdefault(device, assign(device, core))[1]
                 add(slow[offset], device, (current if path == NODES else voltage).get(device, 0.0) / PHASES)
@@ -352,11 +347,11 @@ def combine(folder, case, core):
                     add(resistors, device, current.get(device, 0.0) + voltage.get(device, 0.0))
         for offset in JUDGED:
             for run, store in alone.items():
-                _, _, devices = read_contributions(folder / noise_name(case, f"{run}_{offset:g}", phase))
+                _, _, devices = read_contributions(folder / noise_name(case, f"{run}_{offset:.0f}", phase))
                 for device, density in devices.items():
                     if groups.setdefault(device, assign(device, core))[1] == NODES:
                         add(store[offset], device, density / PHASES)
-            _, total, _ = read_contributions(folder / noise_name(case, f"gate_{offset:g}", phase))
+            _, total, _ = read_contributions(folder / noise_name(case, f"gate_{offset:.0f}", phase))
             gate[offset].append(total)
 
     # Check that every poly resistor makes noise
@@ -372,7 +367,7 @@ def dbc(power):
 
 
 def estimate(fast, slow, groups, offset):
-    """Return {device: (fast L, slow L)} in 1/Hz at one offset.
+    """Return {device: (white L, offset L)} in 1/Hz at one offset.
 
     fast holds mean(D^2) in (rad/s)^2/Hz, slow the phase-averaged amplitude
     in Hz/sqrt(Hz).
@@ -422,7 +417,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         return run(folder, header, netlist, root, high_performance, started)
-    except (BenchError, RecordError, SensitivityError, ModelError, ContributionError, NoiseError, OSError) as error:
+    except (BenchError, RecordError, SensitivityError, ModelError, ContributionError, OSError) as error:
         log(str(error))
         return 1
 
@@ -439,7 +434,7 @@ def run(folder, header, netlist, root, high_performance, started):
     period = 1 / frequency
     log(f"reference {frequency / 1e9:.4f} GHz, {swing * 1e3:.0f} mV differential peak")
 
-    # Run the impulse chains beside the noise runs that need no ISF yet
+    # Run the impulse chains
     plan = impulse_plan(period, swing)
     for name, strength in (("reference", 0), ("injected", 1)):
         write_impulse_deck(folder, name, strength, plan, header, netlist, root, period)
@@ -477,6 +472,7 @@ def run(folder, header, netlist, root, high_performance, started):
 
 def write_isf(path, isf_tp, isf_top):
     with open(path, "w", encoding="ascii") as record:
+        record.write("# OKALO impulse sensitivity, written by okalo.phase_noise\n")
         record.write("# node phase_rad h_rad_per_c step_rad charge_c\n")
         for node, isf in (("tp", isf_tp), ("top", isf_top)):
             for phase, h, step, charge in zip(isf.phase, isf.h, isf.step, isf.charge):
@@ -525,6 +521,10 @@ def report(folder, results, slopes, isf_tp, isf_top, frequency, high_performance
     print(f"pn_100k_dbc = {figures[('filter', '100k')]:.2f}")
     if "bypass" in results:
         print(f"filter_gain_100k_db = {figures[('bypass', '100k')] - figures[('filter', '100k')]:.2f}")
+    for case, (_, _, _, _, gate) in results.items():
+        prefix = "tail_gate" if case == "filter" else "tail_gate_bypass"
+        for offset, label in JUDGED.items():
+            print(f"{prefix}_{label}_nv = {1e9 * math.sqrt(np.mean(np.square(gate[offset]))):.2f}")
     print(f"top_dfdi_mhz_per_ma = {slopes['top'] / 1e9:.2f}")
     print(f"top_h0_mhz_per_ma = {isf_top.h0 / (2 * math.pi) / 1e9:.2f}")
     print(f"kvco_mhz_per_v = {slopes[VTUNE] / 1e6:.1f}")
@@ -532,6 +532,7 @@ def report(folder, results, slopes, isf_tp, isf_top, frequency, high_performance
 
 def write_curve(path, fast, slow, groups):
     with open(path, "w", encoding="ascii") as record:
+        record.write("# OKALO phase noise against offset, written by okalo.phase_noise\n")
         record.write("# offset_hz total_dbc white_dbc offset_dbc " + " ".join(g.replace(" ", "_") for g in GROUPS)
                      + "\n")
         for offset in sorted(OFFSETS):
@@ -542,8 +543,9 @@ def write_curve(path, fast, slow, groups):
 
 def write_devices(path, fast, slow, groups):
     with open(path, "w", encoding="ascii") as record:
-        record.write("# device group path fast_rms_rad_per_s_rthz " + " ".join(
-            f"slow_{offset:g}_hz_rthz" for offset in OFFSETS) + "\n")
+        record.write("# OKALO device noise densities, written by okalo.phase_noise\n")
+        record.write("# device group path white_rad_per_s_rthz " + " ".join(
+            f"slow_{offset:.0f}_hz_rthz" for offset in OFFSETS) + "\n")
         for device in sorted(groups):
             group, path_name = groups[device]
             record.write(f"{device} {group.replace(' ', '_')} {path_name.replace(' ', '_')} "
