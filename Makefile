@@ -119,5 +119,10 @@ build/mc/%.log:
 	mv $@.part $@; \
 	echo "mc: finished startup at $*, $(MC_SAMPLES) samples (exit status $$status)"
 
+# Impulse sensitivity against an injected tone at tt, outside CI
+.PHONY: isf-check
+isf-check:
+	signoff sim signoff/checks/okalo_isf_check.toml isf_check --corner tt --at mode=1 -j 1 --out build/isf-check
+
 clean:
 	rm -rf build

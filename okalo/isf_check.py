@@ -1,0 +1,146 @@
+"""Impulse sensitivity against an injected tone"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from okalo.contributions import ContributionError
+from okalo.frequency import RecordError, amplitude, find_frequency, read_record
+from okalo.isf import SensitivityError, excess_phase, extract_paired_isf
+from okalo.model import ModelError
+from okalo.phase_noise import (IMPULSE_TIME, IMPULSE_WIDTH, SKIP, BenchError, deck_head, impulse_plan, run_decks,
+                               write_impulse_deck, write_step_deck)
+
+OFFSET = 20e6
+TONE = 10e-6
+TONE_START = 40e-9
+TONE_CYCLES = 3
+# Leave the tone's own start-up out of the fit
+FIT_START = 60e-9
+LIMIT_DB = 1.0
+
+
+class CheckError(ValueError):
+    """A tone record from which no sideband can be read."""
+
+
+def log(message):
+    print(f"okalo.isf_check: {message}", file=sys.stderr, flush=True)
+
+
+def write_tone_deck(folder, name, strength, frequency, header, netlist, root):
+    stop = TONE_START + TONE_CYCLES / OFFSET
+    text = deck_head(f"OKALO impulse sensitivity check, tone ({name})", header, netlist, root)
+    text += f""".include {root}/benches/running.spice
+
+* Tone
+* The reference keeps the tone at zero, so both runs share their breakpoints.
+itone 0 xdut.tp sin(0 {{{strength}*{TONE:g}}} {frequency + OFFSET:.6e} {TONE_START:g} 0 0)
+
+.control
+set num_threads=1
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn)
+tran {IMPULSE_TIME:g} {stop:.6e} 0 {IMPULSE_TIME:g}
+wrdata tone_{name}.txt v(xdut.tp) v(xdut.tn)
+rusage totalcputime
+.endc
+.end
+"""
+    (folder / f"tone_{name}.spice").write_text(text)
+
+
+def tone_phase(reference, injected, offset, start):
+    """Return the peak excess phase in rad at offset Hz, fitted from start seconds on.
+
+    The excess phase of the injected record against the reference is
+    fitted with a sinusoid at the offset plus a constant and a slope, so a
+    small frequency pull does not leak into the sideband.
+    """
+    crossing, excess = excess_phase(reference, injected)
+    time = crossing[:, 0]
+    keep = time >= start
+    cycles = (time[keep][-1] - start) * offset if np.any(keep) else 0
+    if cycles < 1:
+        raise CheckError(f"{cycles:.2f} cycles of the offset after {start * 1e9:g} ns, at least 1 is needed")
+    time, excess = time[keep], excess[keep]
+    omega = 2 * math.pi * offset
+    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), np.ones_like(time), time - start])
+    solution, *_ = np.linalg.lstsq(basis, excess, rcond=None)
+    return float(math.hypot(solution[0], solution[1]))
+
+
+def predicted_phase(isf, tone, offset):
+    """Return the peak excess phase in rad that the ISF's first harmonic gives for a tone near the carrier.
+
+    dphi/dt = h(theta) i(t), and the product of c1 cos(theta) with a tone of
+    peak I at f0 + offset leaves c1 I / 2 at the offset.
+    """
+    c1 = math.hypot(isf.a[0], isf.b[0])
+    return c1 * tone / (2 * 2 * math.pi * offset)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="okalo.isf_check", description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        log("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the model header and the blocks")
+        return 1
+    root = Path.cwd().resolve()
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return run(folder, header, netlist, root)
+    except (BenchError, CheckError, RecordError, SensitivityError, ModelError, ContributionError, OSError) as error:
+        log(str(error))
+        return 1
+
+
+def run(folder, header, netlist, root):
+    # Find the carrier
+    write_step_deck(folder, "reference", "", header, netlist, root)
+    run_decks(folder, ["step_reference.spice"])
+    reference = read_record(folder / "step_reference.txt")
+    frequency = find_frequency(*reference, skip=SKIP)
+    swing = amplitude(*reference, skip=SKIP)
+    log(f"carrier {frequency / 1e9:.4f} GHz, {swing * 1e3:.0f} mV differential peak")
+
+    # Take the ISF at tp and inject the tone
+    plan = impulse_plan(1 / frequency, swing)
+    for name, strength in (("reference", 0), ("injected", 1)):
+        write_impulse_deck(folder, name, strength, plan, header, netlist, root, 1 / frequency)
+        write_tone_deck(folder, name, strength, frequency, header, netlist, root)
+    log(f"running the impulse chains and a {TONE * 1e6:g} uA tone at {OFFSET / 1e6:g} MHz above the carrier")
+    run_decks(folder, ["impulse_reference.spice", "impulse_injected.spice", "tone_reference.spice",
+                       "tone_injected.spice"])
+    times, charges, nodes = plan
+    at_tp = np.array([node == "tp" for node in nodes])
+    isf = extract_paired_isf(read_record(folder / "impulse_reference.txt"),
+                             read_record(folder / "impulse_injected.txt"), times + IMPULSE_WIDTH / 2, charges,
+                             select=at_tp)
+
+    # Compare the sidebands
+    measured = tone_phase(read_record(folder / "tone_reference.txt"), read_record(folder / "tone_injected.txt"),
+                          OFFSET, FIT_START)
+    predicted = predicted_phase(isf, TONE, OFFSET)
+    error = 20 * math.log10(measured / predicted)
+    log(f"peak phase {measured * 1e3:.3f} mrad from the transistors, {predicted * 1e3:.3f} mrad from the ISF "
+        f"(c1 {math.hypot(isf.a[0], isf.b[0]):.3e} rad/C), {error:+.2f} dB against a limit of {LIMIT_DB:g} dB")
+    print(f"sideband_sim_dbc = {20 * math.log10(measured / 2):.2f}")
+    print(f"sideband_isf_dbc = {20 * math.log10(predicted / 2):.2f}")
+    print(f"sideband_error_db = {error:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
