@@ -54,7 +54,7 @@ First review
      - Separate impulse transients would take the phase-noise bench to 290 to 520 CPU-minutes.
      - Serious
      - Impulses are to be chained in one transient per node.
-     - The phase-noise model is not built. Every bench's CPU time in the CI run is recorded in the CI cost table: in the CI run of 2026-12-23 at 22:58 UTC all benches took 48.3 CPU-minutes, 30.5 of them in ``startup`` (eight mismatch samples, two runs each) and 12.0 in ``tuning``.
+     - The ``phase_noise`` bench chains sixteen impulses at ``tp`` and sixteen at ``top`` in one transient beside one reference, and a run costs 2.0 to 2.3 CPU-minutes at every corner and mode (the model's Cost section), the bypassed filter case included. Every bench's CPU time in the CI run is recorded in the CI cost table: in the CI run of 2026-12-23 at 22:58 UTC all benches took 48.3 CPU-minutes, 30.5 of them in ``startup`` (eight mismatch samples, two runs each) and 12.0 in ``tuning``.
    * - DR-9
      - 2.22 to 2.68 GHz needs a capacitance ratio of 1.457.
      - Minor
@@ -64,17 +64,17 @@ First review
      - The phase-noise budget lines add to -118.9 dBc/Hz.
      - Minor
      - Totals corrected in the budget.
-     - Not covered yet, because the phase-noise model is not built.
+     - The ``phase_noise`` bench prints every group's share beside its budget line at 1 MHz.
    * - DR-11
      - A 10 kOhm tuning resistor alone gives -120 to -116 dBc/Hz.
      - Minor
      - The tuning resistor is 710 Ohm, so with 500 Ohm from the loop filter the total stays under 1.5 kOhm at every corner.
-     - Not covered yet. The phase-noise model, which is to include every poly resistor, is not built. The noise of the 1.2 MOhm varactor gate-bias resistors has not been estimated.
+     - The ``phase_noise`` bench counts every poly resistor and stops if one makes no noise. At tt in high-performance mode the tuning source and varactor bias give -121.4 dBc/Hz at 1 MHz, of which -124.4 come through ``vtune`` and -124.4 through the varactor gates, at a measured K_VCO of 211 MHz/V.
    * - DR-12
      - An impulse of 1% of the tank charge moves the ISF's mean by less than the step-to-step noise of two transients.
      - Minor
      - Antisymmetric impulse pairs in one transient.
-     - Not covered yet, because the sensitivity extractor is not built.
+     - ``test_isf`` holds the paired extractor to the ideal tank's answer at 1% of the tank charge with a second-order term that single impulses keep, and the bench's pairs at ``tp`` are 1% of the tank charge.
    * - DR-13
      - A kicked tank that cannot oscillate rings for 13 ns and is read as an oscillator.
      - Minor

@@ -83,7 +83,7 @@ The swing row is taken at the code and end with the least swing. `signoff sim si
 | 4 | 353.6 mV | 334.6 mV |
 | 7 | 301.9 mV | 284.6 mV |
 
-Not measured, because what they need is not built yet: `model_agreement`, `phase_noise_hp`, `phase_noise_lp`, the stretch row `tail_filter`, and the seven rows of the control logic. These, the missed design row `supply_current_lp` and the parts not yet built are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`.
+Not measured, because what they need is not built yet: `model_agreement` and the seven rows of the control logic. The phase-noise rows were measured by the `phase_noise` bench in `signoff sim` runs at every corner and mode outside a CI run: `phase_noise_lp` is met (at worst -108.35 dBc/Hz at ff_cold), `phase_noise_hp` is missed (-108.95 dBc/Hz at tt, -103.84 at ff_cold), and the stretch row `tail_filter` gives -0.54 dB at tt. `doc/model.md` has the figures and shares. These, the missed design row `supply_current_lp` and the parts not yet built are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`.
 
 ## Using the project
 
@@ -110,7 +110,7 @@ Two longer runs close the corners outside CI, and each writes a record in `doc/`
 | `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | about 1 h 47 min wall with `JOBS=6 TUNING_JOBS=2` on 8 cores, beside a 2-job `make mc`: the start-up runs first, then the tuning benches in a second pass on `TUNING_JOBS` jobs, since each runs four ngspice sessions |
 | `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | about 17 minutes on 8 cores with the extracted core; 90 minutes with `JOBS=2` beside the crossing run |
 
-`JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run.
+`JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run. `make isf-check` compares the phase-noise bench's impulse sensitivity with a tone injected 20 MHz from the carrier at tt (about 2.6 CPU-minutes), and its record is `doc/isf-check.md`.
 
 ## Layout of the repository
 

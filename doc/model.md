@@ -14,4 +14,109 @@ The bench writes `model_table.txt` beside `tuning_table.txt`, with the transisto
 
 ## Phase noise
 
-The phase-noise model is not complete. Its parts are product code with unit tests: the impulse sensitivity extractor (`okalo/isf.py`), which takes the excess phase of an injected transient against its reference from interpolated zero crossings, and the combination of white, slow, near-harmonic and tuning-node noise sources through the sensitivity (`okalo/pnoise.py`). The `phase_noise` bench that runs the impulse transients and `.noise` at the sampled phases is not built yet, so the rows `phase_noise_hp`, `phase_noise_lp` and the stretch row `tail_filter` have no figure.
+The `phase_noise` bench (`python3 -m okalo.phase_noise`) estimates the phase noise at 100 kHz and 1 MHz from the carrier at its own corner and mode, on the extracted core with the schematic bias, buffer and inductor. ngspice has no periodic steady-state or periodic noise analysis, and its devices make no noise in a transient, so the estimate is built from `.noise` runs at operating points frozen at 16 phases of the cycle, weighted by sensitivities that transients give. It is an estimate, not a simulation of the noisy oscillator.
+
+### What is simulated
+
+Every run is at code 4 and `vtune` = 0.8 V, the band centre, where K_VCO is largest. The oscillator is started as in the running benches (enabled from the start, a differential kick, `fs` held for 25 ns) and read from 35 ns on.
+
+1. Static sensitivities. Six transients of 70 ns, each started from its own operating point, differ only by one DC step: none (the reference), 0.1 mA drawn out of `top`, +50 mV on `vtune`, both varactor gate taps (`tvp`, `tvn`) held 50 mV above `vss`, `vbp` held at 50 mV, and +50 mV on the supply. Each sensitivity is the frequency change over the step, read from the rising crossings of the same 35 to 70 ns window (about 85 cycles). The taps' step is shared by the two gates, so each gate is given half of it, and `vbp` reaches both PMOS gates, so each is given half as well.
+2. Impulse sensitivity. Two transients of about 120 ns from the same start, with a 2 ps step limit and the same breakpoints, one with current impulses and one with the impulse sources at zero. Sixteen triangular impulses of 20 ps go into `tp`, then sixteen into `top`, six cycles apart. They come in pairs of opposite sign one whole number of cycles apart, so each pair sits at one phase and the next pair an eighth of a cycle later. The charge at `tp` is 1% of C_d A_d, with C_d = 1.40 pF and A_d the differential peak of the reference (12.4 fC at tt in high-performance mode). The charge at `top` is four times larger, because the sensitivity there is about a third of the tank's and its mean is compared with the step's df/dI.
+3. Device densities. The last cycle of the reference is sampled at 16 phases, and at each phase a `.noise` run holds every node that carries the swing or an AC-coupled bias at its sampled value through a 1 MH inductor. `tp`, `tn` and `top` are held through 0 V sources instead, whose currents are the nodes' short-circuit noise. A chain of controlled sources forms one weighted output from those currents and from the voltages of the slow nodes, so the noise of a device that reaches several nodes adds with its correlation. ngspice then reports every device's share of that output. In high-performance mode the same runs are repeated with a 0 V source from `pbias` to the tail gate, which bypasses the filter resistor and changes nothing else (in particular not `fs`, which would also short the varactor gate taps). The sensitivities are reused in that case, because the bypass carries no DC current and leaves the operating point as it was.
+
+### The estimate
+
+The impulse sensitivity h(theta) in rad/C is taken from each pair as
+
+    h = (dphi_a - dphi_b) / (q_a - q_b)
+
+where dphi is the excess phase gained across an impulse, averaged over the last three cycles before the next one. The part of dphi that is even in q cancels. A Fourier series with the mean h0 and three harmonics is fitted to the eight pairs of each node. The sensitivity at `tn` is not simulated. By the tank's symmetry it is h_tn(theta) = h_tp(theta + pi).
+
+Every device d is counted once in each of two parts, and the estimate is their sum over devices:
+
+    L(f_m) = sum over d of [ L_white,d(f_m) + L_offset,d(f_m) ]
+
+White noise near the carrier and its harmonics enters through the harmonics of the sensitivity, without its mean. At phase theta_j the output of the carrier run is
+
+    y_j = sum over k in {tp, tn, top} of (h_k(theta_j) - h0_k) i_k
+
+with i_k the short-circuit current of node k at f_0. If D_d,j is device d's density in y_j (rad/s per sqrt(Hz)), then
+
+    L_white,d(f_m) = mean over j of D_d,j^2 / (2 (2 pi f_m)^2)
+
+Noise at the offset itself (flicker, and the filtered noise of the slow nodes) enters through the static sensitivities and, at the tank nodes, through h0. A device that sits behind one of the slow voltage nodes is read from
+
+    z_v = K_vt v(vwell) + (K_tap / 2) (v(vgp) + v(vgn)) + (K_vbp / 2) (v(gp1) + v(gp2)) + K_vdd v(vdd)
+
+and every other device from
+
+    z_i = K_top i_top + (h0_tp / 2 pi) (i_tp + i_tn)
+
+both taken at f_m, with each K the step's df/dx in Hz per V or per A (injected). If A_d,j is device d's density in z at phase theta_j (Hz per sqrt(Hz)), then
+
+    L_offset,d(f_m) = (mean over j of A_d,j)^2 / (2 f_m^2)
+
+The amplitude is averaged before it is squared, because a slow noise source is the same process at every phase of the cycle. The tuning resistor, the PLL's 500 Ohm source and the tuning wire sit behind `vwell`; the varactor gate and tap resistors and the tap switches behind the gates; the PMOS gate resistors and the `vbp` tie behind the PMOS gates; the supply's 0.3 Ohm behind `vdd`. Their white noise at the offset is already in K, so they are not read from z_i, and no device's noise at the offset is taken through h0 and K both.
+
+Each device is put in one group by the nets of its extracted instance (a resistor drawn as a chain of segments takes the nets at the chain's ends): pairs (with the PMOS gate resistors), tail and filter (with the fast-settle switch and its dummies), tuning source and varactor bias, bank switches, inductor, bias and buffer, and the fixture and load (the bench's pin resistors, supply resistance and prescaler). A noise print whose device totals do not add up to its output density, a device that belongs to no group, or a poly resistor that makes no noise in any run stops the bench.
+
+### Figures
+
+The bench prints these figures, and writes the share table to `pn_shares.txt` in its run folder.
+
+| Figure | Meaning |
+| --- | --- |
+| `pn_1m_dbc` | L at 1 MHz, filter in place (rows `phase_noise_hp` and `phase_noise_lp`) |
+| `pn_100k_dbc` | L at 100 kHz, filter in place |
+| `filter_gain_100k_db` | L at 100 kHz with the filter bypassed less L with it in place (high-performance mode only, stretch row `tail_filter`) |
+| `top_dfdi_mhz_per_ma` | df/dI of a current injected into `top`, from the step |
+| `top_h0_mhz_per_ma` | the impulse sensitivity's mean at `top`, h0 / (2 pi) |
+| `kvco_mhz_per_v` | df/dV of `vtune`, from the step |
+
+For a plot of L against offset, the folder also holds `pn_isf.txt` (the pairs' phases, sensitivities, steps and charges, and the fitted series of `tp` and `top`), `pn_curve_filter.txt` and `pn_curve_bypass.txt` (L in total, white, at the offset and by group at 10 kHz, 100 kHz, 1 MHz and 10 MHz), and `pn_devices_*.txt` (every device's group, path, white density and offset densities). The white part falls exactly as 1/f_m^2, so the curve between the four offsets can be drawn from the white part and the offset part separately.
+
+### Results
+
+These runs were made with `signoff sim signoff/okalo.toml phase_noise --corner CORNER --at mode=MODE -j 1` on the extracted core, one after another (2026-12-24, 17:38 to 17:46 UTC). Levels are in dBc/Hz.
+
+| Corner | Mode | `pn_1m_dbc` | `pn_100k_dbc` | `filter_gain_100k_db` | df/dI at `top` (MHz/mA) | h0/(2 pi) at `top` (MHz/mA) | K_VCO (MHz/V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | -108.95 | -70.61 | -0.54 | -45.85 | -21.41 | -210.9 |
+| tt | 0 | -112.24 | -75.66 | | -33.18 | -13.42 | -249.0 |
+| ss_hot | 1 | -113.42 | -77.88 | -0.23 | -21.12 | -8.90 | -195.8 |
+| ss_hot | 0 | -113.15 | -80.39 | | -18.48 | -9.32 | -216.2 |
+| ss_cold | 1 | -109.64 | -70.80 | 0.24 | -51.51 | -21.43 | -208.7 |
+| ss_cold | 0 | -113.15 | -76.28 | | -36.04 | -27.59 | -256.2 |
+| ff_cold | 1 | -103.84 | -65.37 | -0.86 | -73.45 | -42.21 | -207.8 |
+| ff_cold | 0 | -108.35 | -70.63 | | -55.44 | -20.84 | -253.5 |
+
+The shares at 1 MHz in high-performance mode are below, against the plan's budget lines (6 dB higher in low-power mode). The tail's share is almost all noise at the offset carried through df/dI at `top`, from the filter resistor and the bias mirror behind it.
+
+| Group | Budget | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| pairs | -121 (with the inductor) | -118.0 | -117.2 | -119.6 | -116.6 |
+| inductor | | -127.6 | -125.8 | -128.9 | -127.8 |
+| tail and filter | -126 | -110.3 | -118.4 | -110.8 | -104.6 |
+| tuning source and varactor bias | -128 | -121.4 | -120.9 | -122.2 | -122.3 |
+| bank switches | -130 | -141.7 | -138.5 | -142.5 | -142.7 |
+| bias and buffer | | -120.7 | -129.3 | -121.7 | -114.1 |
+| white part, every device | | -118.8 | -117.9 | -121.2 | -117.7 |
+
+At tt in high-performance mode the noise at the offset splits by path into -109.7 dBc/Hz through the current into `top`, -124.4 through `vtune`, -124.4 through the varactor gates, -127.6 through the PMOS gates, -135.7 through h0 at the tank nodes and -184.9 through `vdd`. The tail gate carries 5.03 nV/sqrt(Hz) at 1 MHz and 46.6 nV/sqrt(Hz) at 100 kHz with the filter in place, and 19.4 and 43.9 nV/sqrt(Hz) with it bypassed.
+
+The high-performance row misses at every corner (design failure note phase-noise-tail-path). The low-power row is met at every corner, with 0.35 dB to spare at ff_cold. The filter gains nothing at 100 kHz (design failure note tail-filter-gain).
+
+### What is left out
+
+- The white noise is taken at f_0 only and applied to the bands near every harmonic. That is exact for a source whose path to a held node does not change with frequency, such as the pairs' channels, and approximate for one behind a capacitor.
+- The sensitivity's series stops at the third harmonic.
+- A device's noise at the offset is averaged over the cycle as an amplitude with constant weights. This is exact where the device's transfer to the output keeps its sign over the cycle, which holds for the tail, the filter, the bias and every device behind a slow node. The correlation of a pair device's modulation with h(theta) (the mean of the effective sensitivity) is not carried beyond h0.
+- The phase is read three to six cycles after an impulse, before the amplitude has settled, so the impulse sensitivity misses the slow conversion through the amplitude. At `top` it reads about half of the step's df/dI (-21.4 against -45.9 MHz/mA at tt), which is why the slow nodes enter through the steps. This is not scatter. Two more pairs of impulse chains at tt in high-performance mode, started 1.3 and 3.7 ns later, gave h0/(2 pi) at `top` of -21.5 and -21.7 MHz/mA, and the rms of h at `tp` within 6%.
+- The steps are DC steps, each from its own operating point, so every bias node has settled to the step. The varactor gate taps settle with about 4 us, so at 1 MHz the gates partly follow `vtune` through the varactors, and the `vtune` and varactor gate shares there are upper bounds.
+- The supply is noiseless apart from the fixture's 0.3 Ohm. Noise that the PLL or the supply bring is for the system budget, through `kvco_mhz_per_v` and the pushing row.
+
+### Cost
+
+In the runs above a run cost 1.8 to 2.4 CPU-minutes of ngspice (1.9 to 2.5 minutes of the whole command): 50 to 60 s for the six step transients (4 ps step limit), 55 to 62 s for the two impulse chains (2 ps), and 3 to 23 s for the `.noise` runs (240 analyses a case, two cases in high-performance mode, slowest at ff_cold). The bench runs at most three ngspice sessions at once and takes about one minute of wall time. At 4 corners and 2 modes that is about 17 CPU-minutes a CI run, and the planted fault on `phase_noise_lp` adds four low-power runs, about 8 CPU-minutes.
+
+The impulse chains of the tt high-performance run were run again with a 1 ps step limit (60 and 61 s of CPU, 18:00 UTC, under signoff's ngspice start-up file). h0 at `tp` moved by 1.6%, the first harmonic at `tp` by 0.2% and h0 at `top` by 0.2%, so the 2 ps step was kept.
