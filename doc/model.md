@@ -56,7 +56,7 @@ both taken at f_m, with each K the step's df/dx in Hz per V or per A (injected).
 
     L_offset,d(f_m) = (mean over j of A_d,j)^2 / (2 f_m^2)
 
-The amplitude is averaged before it is squared, because a slow noise source is the same process at every phase of the cycle. The tuning resistor, the PLL's 500 Ohm source and the tuning wire sit behind `vwell`; the varactor gate and tap resistors and the tap switches behind the gates; the PMOS gate resistors and the `vbp` tie behind the PMOS gates; the supply's 0.3 Ohm behind `vdd`. Their white noise at the offset is already in K, so they are not read from z_i, and no device's noise at the offset is taken through h0 and K both.
+The amplitude is averaged before it is squared, because a slow noise source is the same process at every phase of the cycle. The tuning resistor, the PLL's 500 Ohm source, the tuning wire and the varactors sit behind `vwell`. The varactor gate and tap resistors and the tap switches sit behind the varactor gates, the PMOS gate resistors and the `vbp` tie behind the PMOS gates, and the supply's 0.3 Ohm behind `vdd`. The step behind each K already holds everything that such a device's noise does to the frequency, so these devices are not read from z_i, and no noise at the offset is counted through a slow node and again through the node currents.
 
 Each device is put in one group by the nets of its extracted instance (a resistor drawn as a chain of segments takes the nets at the chain's ends): pairs (with the PMOS gate resistors), tail and filter (with the fast-settle switch and its dummies), tuning source and varactor bias, bank switches, inductor, bias and buffer, and the fixture and load (the bench's pin resistors, supply resistance and prescaler). A noise print whose device totals do not add up to its output density, a device that belongs to no group, or a poly resistor that makes no noise in any run stops the bench.
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first runs of the `phase_noise` bench, `signoff sim signoff/okalo.toml phase_noise --corner CORNER --at mode=1 -j 1` on the extracted core (2026-12-24, 17:21 to 17:31 UTC, outside CI), gave `pn_1m_dbc` of -108.9 dBc/Hz at tt, -113.4 at ss_hot, -109.6 at ss_cold and -103.8 at ff_cold against the -114 dBc/Hz row. The low-power runs met their -108 dBc/Hz row at every corner, with the least margin at ff_cold (-108.3 dBc/Hz).
+The first runs of the `phase_noise` bench, `signoff sim signoff/okalo.toml phase_noise --corner CORNER --at mode=1 -j 1` on the extracted core (2026-12-24, 17:38 to 17:46 UTC, outside CI), gave `pn_1m_dbc` of -108.95 dBc/Hz at tt, -113.42 at ss_hot, -109.64 at ss_cold and -103.84 at ff_cold against the -114 dBc/Hz row. The low-power runs met their -108 dBc/Hz row at every corner, with the least margin at ff_cold (-108.35 dBc/Hz).
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The `phase_noise` bench runs the high-performance estimate a second time with a 0 V source across the tail filter's resistor (from `pbias` to the tail gate). In the runs of 2026-12-24 (17:21 to 17:31 UTC, `signoff sim signoff/okalo.toml phase_noise --at mode=1`, extracted core), `filter_gain_100k_db` was -0.54 dB at tt, -0.23 at ss_hot, +0.24 at ss_cold and -0.86 at ff_cold, against the stretch row's 4 dB. At tt the tail gate carried 46.6 nV/sqrt(Hz) at 100 kHz with the filter and 43.9 without it, and 5.0 against 19.4 nV/sqrt(Hz) at 1 MHz, so the filter gains 10 dB at 1 MHz.
+The `phase_noise` bench runs the high-performance estimate a second time with a 0 V source across the tail filter's resistor (from `pbias` to the tail gate). In the runs of 2026-12-24 (17:38 to 17:46 UTC, `signoff sim signoff/okalo.toml phase_noise --at mode=1`, extracted core), `filter_gain_100k_db` was -0.54 dB at tt, -0.23 at ss_hot, +0.24 at ss_cold and -0.86 at ff_cold, against the stretch row's 4 dB. At tt the tail gate carried 46.6 nV/sqrt(Hz) at 100 kHz with the filter and 43.9 without it, and 5.0 against 19.4 nV/sqrt(Hz) at 1 MHz, so the filter gains 10 dB at 1 MHz.
 
 ## Cause
 
