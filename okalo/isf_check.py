@@ -12,8 +12,9 @@ from okalo.contributions import ContributionError
 from okalo.frequency import RecordError, amplitude, find_frequency, read_record
 from okalo.isf import SensitivityError, excess_phase, extract_paired_isf
 from okalo.model import ModelError
-from okalo.phase_noise import (IMPULSE_TIME, IMPULSE_WIDTH, SKIP, BenchError, deck_head, impulse_plan, run_decks,
-                               write_impulse_deck, write_step_deck)
+from okalo.phase_noise import (IMPULSE_TIME, IMPULSE_WIDTH, SKIP, STEP_TIME, STEPS, BenchError, deck_head,
+                               impulse_plan, run_decks, write_impulse_deck, write_step_deck)
+from okalo.sensitivity import step_sensitivity
 
 OFFSET = 20e6
 TONE = 10e-6
@@ -22,6 +23,12 @@ TONE_CYCLES = 3
 # Leave the tone's own start-up out of the fit
 FIT_START = 60e-9
 LIMIT_DB = 1.0
+
+# Slow tone into top, two periods after the same start
+TOP_OFFSET = 1e6
+TOP_TONE = 5e-6
+TOP_CYCLES = 2
+TOP_FIT_START = 100e-9
 
 
 class CheckError(ValueError):
@@ -54,6 +61,30 @@ rusage totalcputime
 .end
 """
     (folder / f"tone_{name}.spice").write_text(text)
+
+
+def write_top_tone_deck(folder, name, strength, header, netlist, root):
+    stop = TONE_START + TOP_CYCLES / TOP_OFFSET
+    text = deck_head(f"OKALO impulse sensitivity check, tone into top ({name})", header, netlist, root)
+    text += f""".include {root}/benches/running.spice
+
+* Tone
+* The reference keeps the tone at zero, so both runs share their breakpoints.
+itone 0 xdut.top sin(0 {{{strength}*{TOP_TONE:g}}} {TOP_OFFSET:g} {TONE_START:g} 0 0)
+
+.control
+set num_threads=1
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tp) v(xdut.tn)
+tran {STEP_TIME:g} {stop:.6e} 0 {STEP_TIME:g}
+wrdata top_tone_{name}.txt v(xdut.tp) v(xdut.tn)
+rusage totalcputime
+.endc
+.end
+"""
+    (folder / f"top_tone_{name}.spice").write_text(text)
 
 
 def tone_phase(reference, injected, offset, start):
@@ -107,27 +138,34 @@ def main(argv=None):
 
 
 def run(folder, header, netlist, root):
-    # Find the carrier
-    write_step_deck(folder, "reference", "", header, netlist, root)
-    run_decks(folder, ["step_reference.spice"])
+    # Find the carrier and the step's df/dI at top
+    for name, extra, _, _ in STEPS[:2]:
+        write_step_deck(folder, name, extra, header, netlist, root)
+    run_decks(folder, ["step_reference.spice", "step_top.spice"])
     reference = read_record(folder / "step_reference.txt")
     frequency = find_frequency(*reference, skip=SKIP)
     swing = amplitude(*reference, skip=SKIP)
-    log(f"carrier {frequency / 1e9:.4f} GHz, {swing * 1e3:.0f} mV differential peak")
+    slope, _ = step_sensitivity(reference, read_record(folder / "step_top.txt"), STEPS[1][2], SKIP)
+    log(f"carrier {frequency / 1e9:.4f} GHz, {swing * 1e3:.0f} mV differential peak, "
+        f"df/dI at top {slope / 1e9:+.2f} MHz/mA")
 
     # Take the ISF at tp and inject the tone
     plan = impulse_plan(1 / frequency, swing)
     for name, strength in (("reference", 0), ("injected", 1)):
         write_impulse_deck(folder, name, strength, plan, header, netlist, root, 1 / frequency)
         write_tone_deck(folder, name, strength, frequency, header, netlist, root)
-    log(f"running the impulse chains and a {TONE * 1e6:g} uA tone at {OFFSET / 1e6:g} MHz above the carrier")
-    run_decks(folder, ["impulse_reference.spice", "impulse_injected.spice", "tone_reference.spice",
-                       "tone_injected.spice"])
+        write_top_tone_deck(folder, name, strength, header, netlist, root)
+    log(f"running the impulse chains, a {TONE * 1e6:g} uA tone at {OFFSET / 1e6:g} MHz above the carrier into tp "
+        f"and a {TOP_TONE * 1e6:g} uA tone at {TOP_OFFSET / 1e6:g} MHz into top")
+    run_decks(folder, ["top_tone_reference.spice", "top_tone_injected.spice", "impulse_reference.spice",
+                       "impulse_injected.spice", "tone_reference.spice", "tone_injected.spice"])
     times, charges, nodes = plan
     at_tp = np.array([node == "tp" for node in nodes])
-    isf = extract_paired_isf(read_record(folder / "impulse_reference.txt"),
-                             read_record(folder / "impulse_injected.txt"), times + IMPULSE_WIDTH / 2, charges,
-                             select=at_tp)
+    centres = times + IMPULSE_WIDTH / 2
+    impulse_reference = read_record(folder / "impulse_reference.txt")
+    impulse_injected = read_record(folder / "impulse_injected.txt")
+    isf = extract_paired_isf(impulse_reference, impulse_injected, centres, charges, select=at_tp)
+    isf_top = extract_paired_isf(impulse_reference, impulse_injected, centres, charges, select=~at_tp)
 
     # Compare the sidebands
     measured = tone_phase(read_record(folder / "tone_reference.txt"), read_record(folder / "tone_injected.txt"),
@@ -139,6 +177,17 @@ def run(folder, header, netlist, root):
     print(f"sideband_sim_dbc = {20 * math.log10(measured / 2):.2f}")
     print(f"sideband_isf_dbc = {20 * math.log10(predicted / 2):.2f}")
     print(f"sideband_error_db = {error:.2f}")
+
+    # Compare the slow tone at top with the step and with the ISF's mean
+    top_phase = tone_phase(read_record(folder / "top_tone_reference.txt"),
+                           read_record(folder / "top_tone_injected.txt"), TOP_OFFSET, TOP_FIT_START)
+    transistors = top_phase * TOP_OFFSET / TOP_TONE
+    log(f"tone into top: peak phase {top_phase * 1e3:.2f} mrad, {transistors / 1e9:.2f} MHz/mA in size, against "
+        f"{abs(slope) / 1e9:.2f} MHz/mA from the step and {abs(isf_top.h0) / (2 * math.pi) / 1e9:.2f} MHz/mA "
+        f"from the ISF's mean")
+    print(f"top_tone_mhz_per_ma = {transistors / 1e9:.2f}")
+    print(f"top_step_mhz_per_ma = {abs(slope) / 1e9:.2f}")
+    print(f"top_h0_mhz_per_ma = {abs(isf_top.h0) / (2 * math.pi) / 1e9:.2f}")
     return 0
 
 

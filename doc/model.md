@@ -111,7 +111,7 @@ The high-performance row misses at every corner (design failure note phase-noise
 - The white noise is taken at f_0 only and applied to the bands near every harmonic. That is exact for a source whose path to a held node does not change with frequency, such as the pairs' channels, and approximate for one behind a capacitor.
 - The sensitivity's series stops at the third harmonic.
 - A device's noise at the offset is averaged over the cycle as an amplitude with constant weights. This is exact where the device's transfer to the output keeps its sign over the cycle, which holds for the tail, the filter, the bias and every device behind a slow node. The correlation of a pair device's modulation with h(theta) (the mean of the effective sensitivity) is not carried beyond h0.
-- The phase is read three to six cycles after an impulse, before the amplitude has settled, so the impulse sensitivity misses the slow conversion through the amplitude. At `top` it reads about half of the step's df/dI (-21.4 against -45.9 MHz/mA at tt), which is why the slow nodes enter through the steps. This is not scatter. Two more pairs of impulse chains at tt in high-performance mode, started 1.3 and 3.7 ns later, gave h0/(2 pi) at `top` of -21.5 and -21.7 MHz/mA, and the rms of h at `tp` within 6%.
+- The phase is read three to six cycles after an impulse, before the amplitude has settled, so the impulse sensitivity misses the slow conversion through the amplitude. At `top` it reads about half of the step's df/dI (-21.4 against -45.9 MHz/mA at tt), which is why the slow nodes enter through the steps. A 1 MHz current tone into `top` at tt moved the frequency by 41.7 MHz/mA, so the step's path reads 0.8 dB high there (`doc/isf-check.md`). The gap to h0 is not scatter. Two more pairs of impulse chains at tt in high-performance mode, started 1.3 and 3.7 ns later, gave h0/(2 pi) at `top` of -21.5 and -21.7 MHz/mA, and the rms of h at `tp` within 6%.
 - The steps are DC steps, each from its own operating point, so every bias node has settled to the step. The varactor gate taps settle with about 4 us, so at 1 MHz the gates partly follow `vtune` through the varactors, and the `vtune` and varactor gate shares there are upper bounds.
 - The supply is noiseless apart from the fixture's 0.3 Ohm. Noise that the PLL or the supply bring is for the system budget, through `kvco_mhz_per_v` and the pushing row.
 
