@@ -1,4 +1,4 @@
-"""Impulse sensitivity against an injected tone"""
+"""Impulse sensitivity against injected tones"""
 
 import argparse
 import math

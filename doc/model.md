@@ -69,6 +69,8 @@ The bench prints these figures, and writes the share table to `pn_shares.txt` in
 | `pn_1m_dbc` | L at 1 MHz, filter in place (rows `phase_noise_hp` and `phase_noise_lp`) |
 | `pn_100k_dbc` | L at 100 kHz, filter in place |
 | `filter_gain_100k_db` | L at 100 kHz with the filter bypassed less L with it in place (high-performance mode only, stretch row `tail_filter`) |
+| `tail_gate_1m_nv`, `tail_gate_100k_nv` | the tail gate's noise density in nV/sqrt(Hz), rms over the phases, filter in place |
+| `tail_gate_bypass_1m_nv`, `tail_gate_bypass_100k_nv` | the same with the filter bypassed (high-performance mode only) |
 | `top_dfdi_mhz_per_ma` | df/dI of a current injected into `top`, from the step |
 | `top_h0_mhz_per_ma` | the impulse sensitivity's mean at `top`, h0 / (2 pi) |
 | `kvco_mhz_per_v` | df/dV of `vtune`, from the step |
