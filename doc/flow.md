@@ -59,14 +59,14 @@ The divided clock is counted in Gray code and crosses to `clk` through two flip-
 
 ## Results
 
-The last run was `signoff sim signoff/okalo.toml flow --out /tmp/flow-run`, started at 17:35:14 UTC on 2026-12-24, on the RTL of commit 2abd202. The flow gave 612 cells after synthesis (6600 um^2, 114 flip-flops) and 7506 um^2 placed, 41% of the core, with one hold buffer inserted after the tree.
+The last run was `signoff sim signoff/okalo.toml flow --out /work/runs/flow105`, started at 18:27 UTC on 2026-12-24 with `div_clk` at 10.5 ns, on the RTL of commit 2abd202. An earlier run at 17:35 UTC with `div_clk` at 11.905 ns gave 6.3388 ns of slow setup slack and 10.2279 ns of fast setup slack, and the same hold slack. The flow gave 612 cells after synthesis (6600 um^2, 114 flip-flops) and 7506 um^2 placed, 41% of the core, with one hold buffer inserted after the tree.
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
 | `route_violations` | 0 | at most 0 | |
-| `setup_slack_slow_ns` | 6.3388 | at least 0 | `div_binary[0]` to `div_binary[10]`, the divided count's carry |
-| `hold_slack_slow_ns` | 0.2813 | at least 0 | `reset_pipe[1]` to `state[3]`, removal |
-| `setup_slack_fast_ns` | 10.2279 | at least 0 | `div_binary[0]` to `div_binary[10]` |
-| `hold_slack_fast_ns` | 0.1220 | at least 0 | `reset_pipe[1]` to `state[3]`, removal |
+| `setup_slack_slow_ns` | 4.9179 | at least 0 | `div_binary[0]` to `div_binary[10]`, the divided count's carry |
+| `hold_slack_slow_ns` | 0.283 | at least 0 | `reset_pipe[1]` to `state[3]`, removal |
+| `setup_slack_fast_ns` | 8.817 | at least 0 | `div_binary[0]` to `div_binary[10]` |
+| `hold_slack_fast_ns` | 0.1244 | at least 0 | `reset_pipe[1]` to `state[3]`, removal |
 
-The run took 145 s of wall time and 232 s of CPU time on two threads. Routing took most of it (23 s of global and 81 s of detailed routing).
+The run took 158 s of wall time and 250 s of CPU time on two threads. Routing took most of it (23 s of global and 81 s of detailed routing).
