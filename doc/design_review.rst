@@ -89,7 +89,7 @@ First review
      - A mode change shifts the frequency at a fixed code by more than the overlap.
      - Minor
      - The logic is to hold ``fs`` and trim again after every mode change.
-     - Not covered yet, because the control logic and the mode-toggle bench are not built.
+     - The logic bench toggles ``mode_req`` during a window, during the hold and after ``ready``, and checks that ``fs`` is held and a trim starts each time. The ``mode_toggle`` bench runs the logic through ``d_cosim`` beside the transistors at tt, and the rows ``mode_settle_low_power`` and ``mode_settle_high_performance`` hold the amplitude's settling after each change to 300 ns (14.0 and 42.9 ns in ``signoff sim signoff/okalo.toml mode_toggle --corner tt``, 2026-12-24, 17:32 UTC).
 
 Second review
 -------------
