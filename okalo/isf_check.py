@@ -39,14 +39,14 @@ def log(message):
     print(f"okalo.isf_check: {message}", file=sys.stderr, flush=True)
 
 
-def write_tone_deck(folder, name, strength, frequency, header, netlist, root):
-    stop = TONE_START + TONE_CYCLES / OFFSET
-    text = deck_head(f"OKALO impulse sensitivity check, tone ({name})", header, netlist, root)
+def write_tone_deck(folder, record, title, node, amplitude, frequency, step, stop, header, netlist, root):
+    """Write a running deck with a sinusoidal current into node, saving the tank to record."""
+    text = deck_head(f"OKALO impulse sensitivity check, {title}", header, netlist, root)
     text += f""".include {root}/benches/running.spice
 
 * Tone
 * The reference keeps the tone at zero, so both runs share their breakpoints.
-itone 0 xdut.tp sin(0 {{{strength}*{TONE:g}}} {frequency + OFFSET:.6e} {TONE_START:g} 0 0)
+itone 0 xdut.{node} sin(0 {amplitude} {frequency:.6e} {TONE_START:g} 0 0)
 
 .control
 set num_threads=1
@@ -54,37 +54,21 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn)
-tran {IMPULSE_TIME:g} {stop:.6e} 0 {IMPULSE_TIME:g}
-wrdata tone_{name}.txt v(xdut.tp) v(xdut.tn)
+tran {step:g} {stop:.6e} 0 {step:g}
+wrdata {record}.txt v(xdut.tp) v(xdut.tn)
 rusage totalcputime
 .endc
 .end
 """
-    (folder / f"tone_{name}.spice").write_text(text)
+    (folder / f"{record}.spice").write_text(text)
 
 
-def write_top_tone_deck(folder, name, strength, header, netlist, root):
-    stop = TONE_START + TOP_CYCLES / TOP_OFFSET
-    text = deck_head(f"OKALO impulse sensitivity check, tone into top ({name})", header, netlist, root)
-    text += f""".include {root}/benches/running.spice
-
-* Tone
-* The reference keeps the tone at zero, so both runs share their breakpoints.
-itone 0 xdut.top sin(0 {{{strength}*{TOP_TONE:g}}} {TOP_OFFSET:g} {TONE_START:g} 0 0)
-
-.control
-set num_threads=1
-set numdgt=10
-set wr_singlescale
-set wr_vecnames
-save v(xdut.tp) v(xdut.tn)
-tran {STEP_TIME:g} {stop:.6e} 0 {STEP_TIME:g}
-wrdata top_tone_{name}.txt v(xdut.tp) v(xdut.tn)
-rusage totalcputime
-.endc
-.end
-"""
-    (folder / f"top_tone_{name}.spice").write_text(text)
+def write_tone_decks(folder, name, strength, frequency, header, netlist, root):
+    """Write the tank tone's and the top tone's decks of one run."""
+    write_tone_deck(folder, f"tone_{name}", f"tone ({name})", "tp", f"{{{strength}*{TONE:g}}}",
+                    frequency + OFFSET, IMPULSE_TIME, TONE_START + TONE_CYCLES / OFFSET, header, netlist, root)
+    write_tone_deck(folder, f"top_tone_{name}", f"tone into top ({name})", "top", f"{{{strength}*{TOP_TONE:g}}}",
+                    TOP_OFFSET, STEP_TIME, TONE_START + TOP_CYCLES / TOP_OFFSET, header, netlist, root)
 
 
 def tone_phase(reference, injected, offset, start):
@@ -153,8 +137,7 @@ def run(folder, header, netlist, root):
     plan = impulse_plan(1 / frequency, swing)
     for name, strength in (("reference", 0), ("injected", 1)):
         write_impulse_deck(folder, name, strength, plan, header, netlist, root, 1 / frequency)
-        write_tone_deck(folder, name, strength, frequency, header, netlist, root)
-        write_top_tone_deck(folder, name, strength, header, netlist, root)
+        write_tone_decks(folder, name, strength, frequency, header, netlist, root)
     log(f"running the impulse chains, a {TONE * 1e6:g} uA tone at {OFFSET / 1e6:g} MHz above the carrier into tp "
         f"and a {TOP_TONE * 1e6:g} uA tone at {TOP_OFFSET / 1e6:g} MHz into top")
     run_decks(folder, ["top_tone_reference.spice", "top_tone_injected.spice", "impulse_reference.spice",

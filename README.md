@@ -2,7 +2,7 @@
 
 OKALO is a 2.4 GHz LC voltage-controlled oscillator, delivered as a hard macro on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It runs from 1.62 to 1.98 V over -20 to 85 C. A complementary cross-coupled core reuses one tail current in an nfet_01v8_lvt pair and a pfet_01v8 pair across one differential 3 nH inductor. The PMOS tail's gate is fed through an RC low-pass, and a capacitor on the common node shorts the tail's noise near twice the carrier. A 3-bit bank of switched MIM capacitors sets the band and a pair of inversion-mode PMOS varactors tunes within it. A source-follower buffer drives the first divide-by-two latch of the PLL prescaler. The `mode` pin selects high-performance mode (2 mA of core current) or low-power mode (1 mA).
 
-This release has the drawn core: pairs, tail and tank are one cell drawn by a gdstk script, checked with KLayout, Magic and netgen, and every row on the whole oscillator is simulated with the core's extraction beside the schematic bias, buffer and inductor. The frequency model is built into the `tuning` bench (`doc/model.md`). The phase-noise bench and the control logic are not built yet.
+This release has the drawn core: pairs, tail and tank are one cell drawn by a gdstk script, checked with KLayout, Magic and netgen, and every row on the whole oscillator is simulated with the core's extraction beside the schematic bias, buffer and inductor. The frequency model is built into the `tuning` bench and the phase-noise estimate into the `phase_noise` bench (`doc/model.md`). The control logic (`rtl/okalo_ctrl.sv`, `doc/control-logic.md`) sequences `en`, `mode` and `fs` and trims the bank. It has its own self-checking bench, a reset test and a stock OpenROAD flow (`doc/flow.md`), and runs through `d_cosim` beside the transistors in the `mode_toggle` bench. The datasheet (`doc/datasheet.md`) is the user's guide to the macro.
 
 ## Block diagram
 
@@ -87,7 +87,7 @@ Not measured, because what they need is not built yet: `model_agreement` and the
 
 ## Using the project
 
-You need ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, GNU make, and `signoff`, the project's sign-off command, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+You need ngspice 45, Magic, netgen and KLayout, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest, gdstk and matplotlib, GNU make, and `signoff`, the project's sign-off command, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 To run the main job (the `main` bench at the typical corner):
 
@@ -95,7 +95,7 @@ To run the main job (the `main` bench at the typical corner):
 make main
 ```
 
-To pass the tests (the unit tests, the core's GDS and its extraction, then `signoff run` on every configuration in `signoff/`):
+To pass the tests (the unit tests, the core's GDS and its extraction, the control logic compiled for `d_cosim`, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make test
