@@ -11,14 +11,25 @@ from pathlib import Path
 # process's user and system time since it started, under the label
 # 'Total elapsed time'.
 PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
-LOGS = ("run.log", "tuning.log", "tuning_*.log")
 BUDGET_MINUTES = 240
 
 
-def cpu_seconds(log):
-    """Return the last CPU time that ngspice reported in log, or None."""
-    found = PATTERN.findall(log.read_text(errors="replace"))
-    return float(found[-1]) if found else None
+def cpu_seconds(run):
+    """Return the CPU time that the ngspice runs of a run folder reported, or None.
+
+    A deck's folder holds one ngspice log (run.log). A command bench's
+    folder holds one log for each ngspice session that it started, beside
+    its own command.log, and each session's last report counts.
+    """
+    logs = [run / "run.log"] if (run / "run.sp").is_file() else sorted(run.glob("*.log"))
+    found = []
+    for log in logs:
+        if log.name == "command.log" or not log.is_file():
+            continue
+        reports = PATTERN.findall(log.read_text(errors="replace"))
+        if reports:
+            found.append(float(reports[-1]))
+    return sum(found) if found else None
 
 
 def bench_name(run, build):
@@ -32,20 +43,17 @@ def bench_name(run, build):
 def collect(builds):
     """Return bench -> list of (run folder, seconds or None) under the build folders.
 
-    A run.log counts only beside the deck it logs (run.sp); signoff's own
-    log of a fault's nested run is not an ngspice log. With more than one
-    folder, each bench is named with its configuration."""
+    A run folder holds a deck (run.sp) or a command bench's log
+    (command.log). With more than one build folder, each bench is named
+    with its configuration."""
     costs = defaultdict(list)
     for build in builds:
-        for name in LOGS:
-            for log in sorted(build.rglob(name)):
-                run = log.parent
-                if name == "run.log" and not (run / "run.sp").is_file():
-                    continue
-                bench = bench_name(run, build)
-                if len(builds) > 1:
-                    bench = f"{build.name}: {bench}"
-                costs[bench].append((run, cpu_seconds(log)))
+        runs = sorted({marker.parent for name in ("run.sp", "command.log") for marker in build.rglob(name)})
+        for run in runs:
+            bench = bench_name(run, build)
+            if len(builds) > 1:
+                bench = f"{build.name}: {bench}"
+            costs[bench].append((run, cpu_seconds(run)))
     return costs
 
 
@@ -81,22 +89,26 @@ def main(argv=None):
     ]
     for bench in sorted(costs):
         seconds = [value for _, value in costs[bench] if value is not None]
-        missing += [str(run) for run, value in costs[bench] if value is None]
+        if len(seconds) < len(costs[bench]):
+            missing.append(f"`{bench}` ({len(costs[bench]) - len(seconds)} of {len(costs[bench])})")
+        if not seconds:
+            continue
         minutes = sum(seconds) / 60
         total += minutes
         longest = max(seconds) if seconds else 0.0
         lines.append(f"| `{bench}` | {len(costs[bench])} | {minutes:.1f} | {longest:.1f} |")
-    lines.append(f"| all | {sum(len(runs) for runs in costs.values())} | {total:.1f} | |")
+    counted = sum(1 for runs in costs.values() for _, value in runs if value is not None)
+    lines.append(f"| all | {counted} | {total:.1f} | |")
     lines.append("")
     lines.append(f"Source: {args.title}. The plan allows {BUDGET_MINUTES} CPU-minutes for every configuration "
                  f"together; this run used {total:.1f}.")
     lines.append("")
     lines.append("Counted: the user and system time of each ngspice process, as its last 'rusage totalcputime' "
-                 "line reports it. Not counted: the Python post-processing and signoff's own work.")
+                 "line reports it, summed over the sessions of a command bench. Not counted: the Python post-processing, "
+                 "Icarus Verilog, Yosys and OpenROAD, and signoff's own work.")
     if missing:
         lines.append("")
-        lines.append(f"{len(missing)} runs reported no CPU time and are not counted: "
-                     + ", ".join(missing) + ".")
+        lines.append("Runs with no ngspice report, which are not counted: " + ", ".join(missing) + ".")
     print("\n".join(lines))
     return 0
 

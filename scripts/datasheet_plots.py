@@ -170,13 +170,18 @@ def read_tuning_table(path):
 def read_noise_curve(path):
     """Return (offset_hz, L in dBc/Hz) from the offset_hz and total_dbc columns of a curve record."""
     lines = [line for line in read_lines(path, PlotError, "noise curve") if line.strip()]
-    if not lines or not lines[0].startswith("#"):
+
+    # Skip title lines down to the column header
+    comments = 0
+    while comments < len(lines) and lines[comments].startswith("#"):
+        comments += 1
+    if comments == 0:
         raise PlotError(f"{path}: line 1: a '# offset_hz ...' header is expected")
-    names = lines[0].lstrip("#").split()
+    names = lines[comments - 1].lstrip("#").split()
     if "offset_hz" not in names or "total_dbc" not in names:
-        raise PlotError(f"{path}: line 1: the header lacks offset_hz or total_dbc")
+        raise PlotError(f"{path}: line {comments}: the header lacks offset_hz or total_dbc")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines[comments:], start=comments + 1):
         fields = line.split()
         if len(fields) != len(names):
             raise PlotError(f"{path}: line {number}: {len(fields)} fields where {len(names)} are expected")

@@ -46,34 +46,47 @@ The core's layout, its area and the matching of its pairs are described in `doc/
 
 ## Results
 
-Figures from `make signoff` (`signoff run` on each configuration in `signoff/`), started on 2026-12-24 at 06:14 UTC on the sources of commit d7e6d60, the varactor wells on `vdd`. Every row on the whole oscillator was simulated with the drawn core's extraction (capacitance only, fingers merged) beside the schematic bias, buffer and inductor, which keep their estimated wire loads. The verdict of `signoff/okalo.toml` was SIGNOFF OPEN, with every failure on the pending list; `signoff/okalo_core.toml` and `signoff/okalo_settle.toml` gave SIGNOFF PASS. The worst value over the row's corners, modes and mismatch samples is given.
+Figures from the CI run of commit 99e219b: `.ci/run` in a clean clone with an empty HOME, which ran `make test` and so `signoff run` on each configuration in `signoff/`, started on 2026-12-24 at 18:44 UTC and finished at 19:01 UTC (17 minutes on 8 cores, exit status 0). Every row on the whole oscillator was simulated with the drawn core's extraction (capacitance only, fingers merged) beside the schematic bias, buffer and inductor, which keep their estimated wire loads. The verdict of `signoff/okalo.toml` was SIGNOFF OPEN, with every failure on the pending list, and `signoff/okalo_core.toml` and `signoff/okalo_settle.toml` gave SIGNOFF PASS. The worst value over the row's corners, modes and mismatch samples is given. Each figure names whether it comes from the transistors or the model.
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
-| `main_typical`, frequency at code 4 and `vtune` = 0.8 V | 2.4 to 2.4835 GHz | 2.4530 GHz, met | tt, high-performance |
-| `main_corners`, prescaler frequency error | at most 1% | 0.0014%, met | ss_cold, low-power |
-| `band_low`, lowest trimmed frequency | at most 2.38 GHz | 2.3393 GHz, met | ff_cold, low-power |
-| `band_high`, highest trimmed frequency | at least 2.5 GHz | 2.5952 GHz, met | ss_cold, low-power |
-| `band_overlap`, least overlap of adjacent codes | at least 15 MHz | 68.3 MHz, met | ss_hot, high-performance |
-| `startup`, time to 90% amplitude | at most 300 ns | 95.1 ns, met | ss_hot, low-power, sample 1 of 4 |
-| `swing`, peak differential output at code 7, `vtune` = 1.4 V | at least 250 mV | 331.7 mV, met | ss_hot, low-power |
-| `pushing`, frequency change per volt of supply | at most 30 MHz/V | 15.6 MHz/V, met | tt, low-power |
-| `supply_current` | at most 5.2 mA | 4.77 mA, met | tt, high-performance |
+| `main_typical`, frequency at code 4 and `vtune` = 0.8 V (transistors) | 2.4 to 2.4835 GHz | 2.4530 GHz, met | tt, high-performance |
+| `main_corners`, prescaler frequency error (transistors) | at most 1% | 0.0018%, met | ss_hot, low-power |
+| `band_low`, lowest trimmed frequency (transistors) | at most 2.38 GHz | 2.3393 GHz, met | ff_cold, low-power |
+| `band_high`, highest trimmed frequency (transistors) | at least 2.5 GHz | 2.5952 GHz, met | ss_cold, low-power |
+| `band_overlap`, least overlap of adjacent codes (transistors) | at least 15 MHz | 68.3 MHz, met | ss_hot, high-performance |
+| `model_agreement`, model against transistors over every code and `vtune` end | at most 1% | 0.980%, met | ss_cold, high-performance |
+| `startup`, time to 90% amplitude (transistors) | at most 300 ns | 95.1 ns, met | ss_hot, low-power, sample 1 of 4 |
+| `swing`, peak differential output at code 7, `vtune` = 1.4 V (transistors) | at least 250 mV | 331.7 mV, met | ss_hot, low-power |
+| `phase_noise_hp`, 1 MHz offset (model estimate) | at most -114 dBc/Hz | -103.84 dBc/Hz, missed at every corner (best -113.42 at ss_hot) | ff_cold |
+| `phase_noise_lp`, 1 MHz offset (model estimate) | at most -108 dBc/Hz | -108.35 dBc/Hz, met | ff_cold |
+| `tail_filter`, stretch row, 100 kHz gain of the filter (model estimate) | at least 4 dB | -0.86 dB, missed (stretch, gates nothing) | ff_cold |
+| `pushing`, frequency change per volt of supply (transistors) | at most 30 MHz/V | 15.6 MHz/V, met | tt, low-power |
+| `supply_current` (transistors) | at most 5.2 mA | 4.77 mA, met | tt, high-performance |
+| `logic_bench`, failed checks of the logic's bench | 0 | 0, met | 272 trims at eight corner tables |
+| `logic_reset`, unknown outputs after reset in Icarus Verilog | 0 | 0, met | |
+| `logic_routed`, violations after detailed routing | 0 | 0, met | sky130hd |
+| `logic_setup_slow`, `logic_hold_slow` (5% derate) | at least 0 ns | 4.918 ns and 0.283 ns, met | ss_100C_1v60 |
+| `logic_setup_fast`, `logic_hold_fast` (5% derate) | at least 0 ns | 8.817 ns and 0.124 ns, met | ff_n40C_1v95 |
 | `startup_gain`, pairs' gm over the tank's loss at code 7 (design row) | at least 2 | 2.15, met | ss_hot, low-power |
-| `fast_settle`, tail current error at the release of `fs` (design row) | within 2% | 0.255%, met | ss_hot, low-power, sample 4 of 4 |
+| `fast_settle`, tail current error at the release of `fs` (design row) | within 2% | 0.264%, met | ss_cold, low-power, sample 4 of 4 |
 | `startup_frequency`, frequency 300 ns after `en` against the settled one (design row) | within 2 MHz | 1.29 MHz, met | ss_hot, low-power, sample 3 of 4 |
 | `sink_headroom`, buffer sinks' lowest V_DS over their V_DS,sat (design row) | at least 50 mV | 123.6 mV, met | ss_hot, high-performance |
 | `varactor_transition`, middle of the varactor C-V (design row) | 0.2 to 1.4 V | 0.771 to 0.940 V, met | every corner |
 | `varactor_monotonic`, C-V rises monotonically over 0.2 to 1.4 V (design row) | 1 | 1, met | every corner |
 | `supply_current_lp`, low-power supply current (design row) | at most 2.4 mA | 3.68 mA, missed | tt |
+| `mode_settle_low_power`, amplitude within 5% after the low-power request, under the control logic (design row) | at most 300 ns | 14.0 ns, met | tt |
+| `mode_settle_high_performance`, the same after the high-performance request (design row) | at most 300 ns | 42.9 ns, met | tt |
 | `core_gain`, the core alone at code 7 with the lumped inductor (`signoff/okalo_core.toml`) | at least 2 | 2.29, met | ss_hot, low-power tail current |
 | `core_area` (`signoff/okalo_core.toml`) | at most 0.15 mm2 | 0.0751 mm2, met | drawn |
 | `varactor_gate_bias`, varactor gates' mean 2 us after release (`signoff/okalo_settle.toml`, design row) | within 20 mV | -9.04 mV, met | ff_hot, high-performance |
 | `pmos_gate_bias`, PMOS gates' mean 2 us after release (`signoff/okalo_settle.toml`, design row) | within 20 mV | -0.21 mV, met | ff_hot, high-performance |
 
-The drawn core has no DRC error in KLayout's deck or Magic's full rules, and LVS matches 94 devices and 12 ports. The planted faults were caught: the reversed bank bit order by `main_typical` (2.649 GHz) and the missing gate via on the NMOS pair by LVS. An 8 us run of the settle bench outside CI showed the varactor gates' mean still falling after 2 us (-17.6 mV at 8 us, near -19.5 mV by extrapolation against the 20 mV row); its cause is open (design review FC-10).
+The drawn core has no DRC error in KLayout's deck or Magic's full rules, and LVS matches 94 devices and 12 ports. Every planted fault was caught in that run: the reversed bank bit order by `main_typical`, the tuning wire drawn as 50 kOhm by `phase_noise_lp`, the `fs` hold one reference cycle short by `logic_bench`, and the missing gate via on the NMOS pair by LVS.
 
-Outside CI, `make crossings` ran every short bench at the seven crossing corners in both modes on the same sources (2026-12-24, 06:33 UTC), and `make mc` ran the start-up bench on 20 samples at each slow corner (06:53 UTC); both records are in `doc/`. Every crossing run printed its figures, and every row met its limit wherever it applies; only `main_typical` and `supply_current_lp`, which are set for tt, miss elsewhere, as expected of a centring check and of the pending low-power budget. No crossing binds, so none was added to CI.
+The phase-noise estimate misses the high-performance row because the tail's noise at the offset reaches the frequency through the amplitude (df/dI at `top` of -45.9 MHz/mA at tt and -73.5 MHz/mA at ff_cold), and the tail filter, whose corner lies near 65 kHz, removes nothing at 100 kHz. This is the first recorded attempt; the shares at every corner and the next steps are in the phase-noise part of `doc/model.md` and in the design failure notes. The low-power row holds only 0.35 dB of margin at ff_cold. `model_agreement` was met on its second attempt, with 0.02% of margin at ss_cold in high-performance mode and the model reading high by 0.24 to 0.98% everywhere (design failure note model-agreement-ff-cold).
+
+An 8 us run of the settle bench outside CI showed the varactor gates' mean still falling after 2 us (-17.6 mV at 8 us, near -19.5 mV by extrapolation against the 20 mV row); its cause is open (design review FC-10). The crossing and mismatch records in `doc/` (`make crossings` at 06:33 UTC and `make mc` at 06:53 UTC) were made on the same analog netlists before the frequency model, the phase-noise bench and the logic were added, and were not run again.
 
 The swing row is taken at the code and end with the least swing. `signoff sim signoff/okalo.toml swing --corner ss_hot --at mode=0 --at code=0,4,7 --at vt=0.2,1.4` on the extracted core, before the low-power tail current was raised and before the varactor wells moved to `vdd`, gave these figures. The row's own run at code 7 and 1.4 V now gives 331.7 mV.
 
@@ -83,7 +96,7 @@ The swing row is taken at the code and end with the least swing. `signoff sim si
 | 4 | 353.6 mV | 334.6 mV |
 | 7 | 301.9 mV | 284.6 mV |
 
-Not measured, because what they need is not built yet: `model_agreement` and the seven rows of the control logic. The phase-noise rows were measured by the `phase_noise` bench in `signoff sim` runs at every corner and mode outside a CI run: `phase_noise_lp` is met (at worst -108.35 dBc/Hz at ff_cold), `phase_noise_hp` is missed (-108.95 dBc/Hz at tt, -103.84 at ff_cold), and the stretch row `tail_filter` gives -0.54 dB at tt. `doc/model.md` has the figures and shares. These, the missed design row `supply_current_lp` and the parts not yet built are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`.
+The rows not met (`phase_noise_hp`, `supply_current_lp`) and the project's own open items are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`; the logic bench and the flow run no ngspice and are not in it (the flow took 154 s of wall time and 239 s of CPU time in that run).
 
 ## Using the project
 
@@ -103,12 +116,13 @@ make test
 
 `.ci/run` installs what the tests need and runs `make test`. `make layout` draws the core into `build/layout/okalo_core.gds` (`PLOT=1` also redraws `doc/okalo_core_layout.png`), and `make extract` extracts it and merges its fingers into `build/extracted/okalo_core_merged.spice`, which the benches use.
 
-Two longer runs close the corners outside CI, and each writes a record in `doc/`:
+Three longer runs are made outside CI, and each has a record in `doc/`:
 
 | Target | Runs | Record | CPU time |
 | --- | --- | --- | --- |
 | `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | about 1 h 47 min wall with `JOBS=6 TUNING_JOBS=2` on 8 cores, beside a 2-job `make mc`: the start-up runs first, then the tuning benches in a second pass on `TUNING_JOBS` jobs, since each runs four ngspice sessions |
 | `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | about 17 minutes on 8 cores with the extracted core; 90 minutes with `JOBS=2` beside the crossing run |
+| `make isf-check` | the phase-noise bench's sensitivities against a 20 MHz tone into `tp` and a 1 MHz tone into `top`, at tt in high-performance mode | `doc/isf-check.md` | about 12 CPU-minutes, 5.5 minutes of wall time |
 
 `JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run. `make isf-check` compares the phase-noise bench's sensitivities with a tone 20 MHz above the carrier into `tp` and a 1 MHz tone into `top` at tt (about 12 CPU-minutes), and its record is `doc/isf-check.md`.
 

@@ -6,19 +6,24 @@ CPU time of every bench in one sign-off run, against the plan's budget (design r
 
 | Bench | Runs | CPU minutes | Longest run (s) |
 | --- | ---: | ---: | ---: |
-| `okalo: current` | 2 | 2.1 | 71.0 |
-| `okalo: gain` | 1 | 0.0 | 1.3 |
-| `okalo: main` | 8 | 10.0 | 90.3 |
-| `okalo: main (fault bank_bit_order)` | 1 | 0.7 | 39.6 |
-| `okalo: pushing` | 2 | 7.8 | 238.0 |
-| `okalo: startup` | 8 | 23.2 | 190.4 |
-| `okalo: swing` | 1 | 1.1 | 68.1 |
-| `okalo: tuning` | 32 | 165.9 | 320.4 |
-| `okalo: varactor_cv` | 4 | 0.1 | 1.3 |
-| `okalo_core: core_gm` | 1 | 0.1 | 3.5 |
-| `okalo_settle: settle_taps` | 1 | 4.2 | 250.6 |
-| all | 61 | 215.2 | |
+| `okalo: current` | 2 | 0.7 | 24.7 |
+| `okalo: gain` | 1 | 0.0 | 0.7 |
+| `okalo: main` | 8 | 2.7 | 24.2 |
+| `okalo: main (fault bank_bit_order)` | 1 | 0.4 | 21.3 |
+| `okalo: mode_toggle` | 1 | 5.0 | 298.5 |
+| `okalo: phase_noise` | 8 | 41.4 | 342.9 |
+| `okalo: phase_noise (fault vtune_wire_kohm)` | 4 | 8.9 | 144.0 |
+| `okalo: pushing` | 2 | 2.6 | 81.1 |
+| `okalo: startup` | 8 | 9.0 | 72.1 |
+| `okalo: swing` | 1 | 0.8 | 49.4 |
+| `okalo: tuning` | 8 | 74.2 | 579.8 |
+| `okalo: varactor_cv` | 4 | 0.0 | 0.4 |
+| `okalo_core: core_gm` | 1 | 0.0 | 2.1 |
+| `okalo_settle: settle_taps` | 1 | 2.0 | 122.8 |
+| all | 50 | 147.9 | |
 
-Source: make signoff on the sources of commit d7e6d60, 2026-12-24 06:14 UTC (8 cores). The plan allows 240 CPU-minutes for every configuration together; this run used 215.2.
+Source: the clean-clone CI run of commit 99e219b, started 2026-12-24 18:44 UTC (8 cores). The plan allows 240 CPU-minutes for every configuration together; this run used 147.9.
 
-Counted: the user and system time of each ngspice process, as its last 'rusage totalcputime' line reports it. Not counted: the Python post-processing and signoff's own work.
+Counted: the user and system time of each ngspice process, as its last 'rusage totalcputime' line reports it, summed over the sessions of a command bench. Not counted: the Python post-processing, Icarus Verilog, Yosys and OpenROAD, and signoff's own work.
+
+Runs with no ngspice report, which are not counted: `okalo: flow` (1 of 1), `okalo: logic` (1 of 1), `okalo: logic (fault fs_hold_short)` (1 of 1).
