@@ -30,7 +30,7 @@ When your radio raises `enable_req`, the control logic raises `en` and holds `fs
 
 ### Trim
 
-A trim holds `vtune_hold` high, which asks your PLL to hold `vtune` at 0.8 V, and runs a binary search of the bank code. Each step counts the prescaler's divide-by-32 output over 256 reference cycles (8 us), so one count is 4 MHz of oscillator frequency. After the search, the code whose count is nearer the target is kept, which leaves the channel inside that code's varactor range. `ready` then rises and `vtune_hold` falls, and your PLL can close its loop. A trim takes 25.0 us, or 33.3 us when the channel lies above the top of code 1. The target for a channel at frequency f is round(f / 32 x 8 us).
+A trim holds `vtune_hold` high, which asks your PLL to hold `vtune` at 0.8 V, and runs a binary search of the bank code. Each step counts the prescaler's divide-by-32 output over 256 reference cycles (8 us), so one count is 4 MHz of oscillator frequency. After the search, the code whose count is nearer the target is kept, which leaves the channel inside that code's varactor range. `ready` then rises and `vtune_hold` falls, and your PLL can close its loop. A trim takes 25.0 us, or 33.3 us when the search ends at code 0 and one more window counts it. The target for a channel at frequency f is round(f / 32 x 8 us).
 
 ### Mode change and channel change
 
@@ -38,7 +38,47 @@ A change of `mode_req` while enabled switches `mode`, holds `fs` for 156 ns agai
 
 ## Electrical characteristics
 
-FIGURES_PENDING
+Every figure below comes from the CI run of commit 99e219b (`.ci/run` in a clean clone, `signoff run` on every configuration, 2026-12-24, 18:44 to 19:01 UTC). Unless a row says otherwise, it was simulated on transistors with the drawn core's extraction (capacitance only) beside the schematic bias, buffer and inductor, at the four corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), and the worst value is given. The buffer drives a transistor-level CML divide-by-two latch in every bench.
+
+| Parameter | Conditions | Value | Limit | Source |
+| --- | --- | --- | --- | --- |
+| Frequency at code 4, `vtune` = 0.8 V | tt, high-performance | 2.453 GHz | 2.4 to 2.4835 GHz | transistors |
+| Lowest frequency of the trimmed codes | every corner and mode | 2.339 GHz (ff_cold, low-power) | at most 2.38 GHz | transistors |
+| Highest frequency of the trimmed codes | every corner and mode | 2.595 GHz (ss_cold, low-power) | at least 2.5 GHz | transistors |
+| Least overlap of adjacent codes | every corner and mode | 68.3 MHz (ss_hot, high-performance) | at least 15 MHz | transistors |
+| K_VCO at code 4, `vtune` = 0.8 V | every corner and mode | -196 to -256 MHz/V | | transistors, 50 mV step |
+| Phase noise at 1 MHz, high-performance | tt / ss_hot / ss_cold / ff_cold | -108.95 / -113.42 / -109.64 / -103.84 dBc/Hz | at most -114 dBc/Hz, missed | model estimate |
+| Phase noise at 1 MHz, low-power | tt / ss_hot / ss_cold / ff_cold | -112.24 / -113.14 / -113.15 / -108.35 dBc/Hz | at most -108 dBc/Hz | model estimate |
+| Phase noise at 100 kHz, high-performance | tt | -70.6 dBc/Hz | | model estimate |
+| Gain of the tail filter at 100 kHz | high-performance, every corner | -0.86 to 0.24 dB | at least 4 dB (stretch), missed | model estimate |
+| Model frequency against transistors | every code, both `vtune` ends, every corner and mode | 0.98% (ss_cold, high-performance) | at most 1% | model against transistors |
+| Start-up to 90% of the amplitude | ss_hot and ss_cold, low-power, code 7, 4 mismatch samples | 95.1 ns | at most 300 ns | transistors |
+| Frequency 300 ns after `en` against the settled frequency | as above | 1.29 MHz | within 2 MHz | transistors |
+| Tail current at the release of `fs` | as above | 0.26% | within 2% | transistors |
+| Differential output swing at code 7, `vtune` = 1.4 V | ss_hot, low-power | 331.7 mV peak | at least 250 mV | transistors |
+| Supply pushing near 2.44 GHz | tt, both modes | 15.6 MHz/V | at most 30 MHz/V | transistors |
+| Supply current, high-performance | tt | 4.77 mA | at most 5.2 mA | transistors |
+| Supply current, low-power | tt | 3.68 mA | at most 2.4 mA (design budget), missed | transistors |
+| Amplitude after a mode change, within 5% | tt, under the control logic | 14.0 ns to low-power, 42.9 ns to high-performance | at most 300 ns | transistors with the logic in Icarus Verilog |
+| Tank amplitude, differential peak | tt, code 4, `vtune` = 0.8 V | 892 mV high-performance, 700 mV low-power | | transistors with the logic |
+| Core area | drawn | 0.0751 mm2 | at most 0.15 mm2 | layout |
+
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench combines device densities from `.noise` at 16 frozen phases of the cycle with sensitivities from impulse and step transients. The model's description gives the method, the share of each group of devices and what is left out. The high-performance row is missed at every corner because the tail's noise at the offset moves the frequency through the amplitude, and the low-power row holds only 0.35 dB of margin at ff_cold.
+
+The control logic's figures come from its own bench and flow in the same run.
+
+| Parameter | Value | Limit | Source |
+| --- | --- | --- | --- |
+| Failed checks in the logic's bench | 0 of 272 trims and 400 channel checks at eight corner tables | 0 | RTL simulation in Icarus Verilog |
+| Unknown outputs after reset | 0 | 0 | RTL simulation in Icarus Verilog |
+| Shortest `fs` hold | 156.25 ns | at least 150 ns | RTL simulation |
+| First count window after `en` | 500 ns | at least 300 ns plus the divider's settling | RTL simulation |
+| Longest trim | 33.28 us | | RTL simulation |
+| Routing violations | 0 | 0 | OpenROAD flow on sky130hd |
+| Setup and hold slack, slow corner (ss_100C_1v60, 5% derate) | 4.918 ns and 0.283 ns | at least 0 | OpenROAD flow |
+| Setup and hold slack, fast corner (ff_n40C_1v95, 5% derate) | 8.817 ns and 0.124 ns | at least 0 | OpenROAD flow |
+
+The flow constrains the prescaler's divide-by-32 output at 10.5 ns, because the oscillator reaches 2.91 GHz (91 MHz divided) at code 0 and `vtune` = 0.2 V at ff_cold.
 
 ## Plots
 
