@@ -26,7 +26,7 @@ In high-performance mode the core draws about 2 mA and in low-power mode about 1
 
 ### Enable
 
-When your radio raises `enable_req`, the control logic raises `en` and holds `fs` for five reference cycles (156 ns). While `fs` is held, the tail gate settles through the fast-settle switch, and every AC-coupled bias node follows the tank's common mode as the amplitude grows. The first count window of the trim opens 500 ns after `en`. The oscillator reaches 90% of its amplitude within 300 ns of `en` at every corner, so the first count reads a running oscillator.
+When your radio raises `enable_req`, the control logic raises `en` and holds `fs` for five reference cycles (156 ns). While `fs` is held, the tail gate settles through the fast-settle switch, and every AC-coupled bias node follows the tank's common mode as the amplitude grows. The first count window of the trim opens 500 ns after `en`. The oscillator reaches 90% of its amplitude 95 ns after `en` at worst in low-power mode at the slow corners (start-up rows, four mismatch samples), well before the first count.
 
 ### Trim
 
