@@ -12,8 +12,9 @@ from okalo.contributions import ContributionError
 from okalo.frequency import RecordError, amplitude, find_frequency, read_record
 from okalo.isf import SensitivityError, excess_phase, extract_paired_isf
 from okalo.model import ModelError
-from okalo.phase_noise import (IMPULSE_TIME, IMPULSE_WIDTH, SKIP, STEP_TIME, STEPS, BenchError, deck_head,
-                               impulse_plan, run_decks, write_impulse_deck, write_step_deck)
+from okalo.phase_noise import (IMPULSE_TIME, IMPULSE_WIDTH, SESSIONS, SKIP, STEP_TIME, STEPS, BenchError, deck_head,
+                               impulse_plan, write_impulse_deck, write_step_deck)
+from okalo.sessions import SessionError, run_decks
 from okalo.sensitivity import step_sensitivity
 
 OFFSET = 20e6
@@ -116,7 +117,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         return run(folder, header, netlist, root)
-    except (BenchError, CheckError, RecordError, SensitivityError, ModelError, ContributionError, OSError) as error:
+    except (BenchError, SessionError, CheckError, RecordError, SensitivityError, ModelError, ContributionError, OSError) as error:
         log(str(error))
         return 1
 
@@ -125,7 +126,7 @@ def run(folder, header, netlist, root):
     # Find the carrier and the step's df/dI at top
     for name, extra, _, _ in STEPS[:2]:
         write_step_deck(folder, name, extra, header, netlist, root)
-    run_decks(folder, ["step_reference.spice", "step_top.spice"])
+    run_decks(folder, ["step_reference.spice", "step_top.spice"], SESSIONS, "okalo.isf_check")
     reference = read_record(folder / "step_reference.txt")
     frequency = find_frequency(*reference, skip=SKIP)
     swing = amplitude(*reference, skip=SKIP)
@@ -140,8 +141,9 @@ def run(folder, header, netlist, root):
         write_tone_decks(folder, name, strength, frequency, header, netlist, root)
     log(f"running the impulse chains, a {TONE * 1e6:g} uA tone at {OFFSET / 1e6:g} MHz above the carrier into tp "
         f"and a {TOP_TONE * 1e6:g} uA tone at {TOP_OFFSET / 1e6:g} MHz into top")
-    run_decks(folder, ["top_tone_reference.spice", "top_tone_injected.spice", "impulse_reference.spice",
-                       "impulse_injected.spice", "tone_reference.spice", "tone_injected.spice"])
+    decks = ["top_tone_reference.spice", "top_tone_injected.spice", "impulse_reference.spice",
+             "impulse_injected.spice", "tone_reference.spice", "tone_injected.spice"]
+    run_decks(folder, decks, SESSIONS, "okalo.isf_check")
     times, charges, nodes = plan
     at_tp = np.array([node == "tp" for node in nodes])
     centres = times + IMPULSE_WIDTH / 2

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -15,6 +14,7 @@ from okalo.contributions import (GROUPS, INDUCTOR, NODES, PAIR_GATES, PAIRS, PAT
 from okalo.frequency import RecordError, amplitude, read_record
 from okalo.isf import SensitivityError, extract_paired_isf
 from okalo.model import FORCED_NODES, PHASES, ModelError, cycle_samples, forcing_elements, read_nodes
+from okalo.sessions import SessionError, run_decks
 from okalo.sensitivity import step_sensitivity
 
 CODE = 4
@@ -247,39 +247,6 @@ rusage totalcputime
     (folder / f"noise_{case}.spice").write_text(text)
 
 
-def run_decks(folder, decks):
-    """Run ngspice on each deck, SESSIONS at a time, and raise BenchError naming the failed logs."""
-    failed = []
-    pending = list(decks)
-    running = []
-    while pending or running:
-        while pending and len(running) < SESSIONS:
-            deck = pending.pop(0)
-            log_path = folder / deck.replace(".spice", ".log")
-            handle = open(log_path, "w", encoding="ascii", errors="replace")
-            running.append((log_path, handle, subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                                               stderr=subprocess.STDOUT)))
-        log_path, handle, process = running.pop(0)
-        process.wait()
-        handle.close()
-        if process.returncode != 0:
-            failed.append(f"{log_path} (exit {process.returncode})")
-        else:
-            log(f"{log_path.name} done, {cpu_seconds(log_path):.1f} s of CPU")
-    if failed:
-        raise BenchError(f"ngspice failed, see {', '.join(failed)}")
-
-
-def cpu_seconds(log_path):
-    seconds = None
-    for line in log_path.read_text(encoding="ascii", errors="replace").splitlines():
-        if line.startswith("Total elapsed time"):
-            seconds = float(line.split("=")[1].split()[0])
-    if seconds is None:
-        raise BenchError(f"{log_path}: no rusage line")
-    return seconds
-
-
 def sensitivities(folder):
     """Return ({path: df/dx in Hz per A or V}, reference frequency, amplitude, samples)."""
     reference = read_record(folder / "step_reference.txt")
@@ -417,7 +384,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         return run(folder, header, netlist, root, high_performance, started)
-    except (BenchError, RecordError, SensitivityError, ModelError, ContributionError, OSError) as error:
+    except (BenchError, SessionError, RecordError, SensitivityError, ModelError, ContributionError, OSError) as error:
         log(str(error))
         return 1
 
@@ -429,7 +396,7 @@ def run(folder, header, netlist, root, high_performance, started):
     log(f"running {len(STEPS)} step transients at code {CODE}, vtune {VTUNE_CENTRE} V in {folder}")
     for name, extra, _, _ in STEPS:
         write_step_deck(folder, name, extra, header, netlist, root)
-    run_decks(folder, [f"step_{name}.spice" for name, _, _, _ in STEPS])
+    run_decks(folder, [f"step_{name}.spice" for name, _, _, _ in STEPS], SESSIONS, "okalo.phase_noise")
     slopes, frequency, swing, samples = sensitivities(folder)
     period = 1 / frequency
     log(f"reference {frequency / 1e9:.4f} GHz, {swing * 1e3:.0f} mV differential peak")
@@ -439,7 +406,7 @@ def run(folder, header, netlist, root, high_performance, started):
     for name, strength in (("reference", 0), ("injected", 1)):
         write_impulse_deck(folder, name, strength, plan, header, netlist, root, period)
     log(f"running the impulse chains, {IMPULSES} impulses at tp and {IMPULSES} at top")
-    run_decks(folder, ["impulse_reference.spice", "impulse_injected.spice"])
+    run_decks(folder, ["impulse_reference.spice", "impulse_injected.spice"], SESSIONS, "okalo.phase_noise")
 
     # Extract the ISF at tp and top
     times, charges, nodes = plan
@@ -460,7 +427,7 @@ def run(folder, header, netlist, root, high_performance, started):
     for case, bypass in cases:
         write_noise_deck(folder, case, header, netlist, root, samples, frequency, weights, bypass)
     log(f"running .noise at {PHASES} phases for {', '.join(case for case, _ in cases)}")
-    run_decks(folder, [f"noise_{case}.spice" for case, _ in cases])
+    run_decks(folder, [f"noise_{case}.spice" for case, _ in cases], SESSIONS, "okalo.phase_noise")
 
     # Combine and report
     results = {}

@@ -2,21 +2,19 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from okalo.frequency import RecordError, find_frequency, read_record
 from okalo.model import (FORCED_NODES, PHASES, ModelError, cycle_samples, forced_lines, forcing_elements, inductor,
                          model_frequency, read_admittance, read_nodes)
+from okalo.sessions import SessionError, run_decks
 from okalo.tank import TankError
 from okalo.trim import CODES, TrimError, trim
 
 VTUNE_ENDS = (0.2, 1.4)
 DECK = "tuning_{group}.spice"
-LOG = "tuning_{group}.log"
 MODEL_DECK = "model_{group}.spice"
-MODEL_LOG = "model_{group}.log"
 VCO_WITHOUT_INDUCTOR = "okalo_vco_tank_only.spice"
 
 # Split the transients over this many ngspice runs of one thread each, so
@@ -113,26 +111,6 @@ def write_vco_without_inductor(root, folder):
     (folder / VCO_WITHOUT_INDUCTOR).write_text("\n".join(kept) + "\n")
 
 
-def run_sessions(folder, deck, log):
-    """Run the GROUPS decks named by the deck and log patterns, one ngspice
-    session each, and return False, naming the failed logs, if any failed."""
-    runs = []
-    for group in range(GROUPS):
-        deck_name, log_name = deck.format(group=group), log.format(group=group)
-        handle = open(folder / log_name, "w", encoding="ascii", errors="replace")
-        runs.append((log_name, handle, subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder,
-                                                        stdout=handle, stderr=subprocess.STDOUT)))
-    failed = []
-    for log_name, handle, process in runs:
-        process.wait()
-        handle.close()
-        if process.returncode != 0:
-            failed.append(f"{folder / log_name} (exit {process.returncode})")
-    if failed:
-        print(f"okalo.tuning: ngspice failed, see {', '.join(failed)}", file=sys.stderr)
-    return not failed
-
-
 def measure(folder):
     """Return code -> (f at vtune 0.2 V, f at 1.4 V) in Hz from the records in folder."""
     ranges = {}
@@ -173,7 +151,10 @@ def main(argv=None):
         write_deck(folder / DECK.format(group=group), header, netlist, root, members)
     print(f"okalo.tuning: running {len(points)} transients in {GROUPS} ngspice sessions in {folder}",
           file=sys.stderr)
-    if not run_sessions(folder, DECK, LOG):
+    try:
+        run_decks(folder, [DECK.format(group=group) for group in range(GROUPS)], GROUPS, "okalo.tuning")
+    except SessionError as error:
+        print(f"okalo.tuning: {error}", file=sys.stderr)
         return 1
 
     # Measure and trim
@@ -206,7 +187,10 @@ def main(argv=None):
         print(f"okalo.tuning: {error}", file=sys.stderr)
         return 1
     print(f"okalo.tuning: taking the tank's admittance at {PHASES} phases of {len(points)} points", file=sys.stderr)
-    if not run_sessions(folder, MODEL_DECK, MODEL_LOG):
+    try:
+        run_decks(folder, [MODEL_DECK.format(group=group) for group in range(GROUPS)], GROUPS, "okalo.tuning")
+    except SessionError as error:
+        print(f"okalo.tuning: {error}", file=sys.stderr)
         return 1
 
     # Compare the model with the transistors

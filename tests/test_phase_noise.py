@@ -7,7 +7,7 @@ import stat
 import numpy as np
 import pytest
 
-from okalo import phase_noise
+from okalo import phase_noise, sessions
 from okalo.contributions import NODES, PAIRS, TAIL, VTUNE, TUNING
 
 PERIOD = 1 / 2.45e9
@@ -83,14 +83,14 @@ def test_failed_simulation(monkeypatch, tmp_path):
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     (tmp_path / "a.spice").write_text("* a\n")
-    with pytest.raises(phase_noise.BenchError, match="ngspice failed"):
-        phase_noise.run_decks(tmp_path, ["a.spice"])
-    print("failed session raises BenchError")
+    with pytest.raises(sessions.SessionError, match="ngspice failed"):
+        sessions.run_decks(tmp_path, ["a.spice"], 1, "test")
+    print("failed session raises SessionError")
 
 
 def test_log_without_cpu_line(tmp_path):
     log = tmp_path / "a.log"
     log.write_text("Note: Simulation executed from .control section\n")
-    with pytest.raises(phase_noise.BenchError, match="no rusage line"):
-        phase_noise.cpu_seconds(log)
+    with pytest.raises(sessions.SessionError, match="no rusage line"):
+        sessions.cpu_seconds(log)
     print("log without rusage rejected")
