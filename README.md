@@ -96,7 +96,7 @@ The swing row is taken at the code and end with the least swing. `signoff sim si
 | 4 | 353.6 mV | 334.6 mV |
 | 7 | 301.9 mV | 284.6 mV |
 
-The rows not met (`phase_noise_hp`, `supply_current_lp`) and the project's own open items are listed with their reasons in `signoff/pending`. The CPU time of each bench in the same run is in the CI cost table in `doc/`; the logic bench and the flow run no ngspice and are not in it (the flow took 154 s of wall time and 239 s of CPU time in that run).
+The rows not met (`phase_noise_hp`, `supply_current_lp`) and the project's own open items are listed with their reasons in `signoff/pending`, which `.ci/run` prints before it runs the tests. The CPU time of each bench in the same run is in the CI cost table in `doc/`; the logic bench and the flow run no ngspice and are not in it (the flow took 154 s of wall time and 239 s of CPU time in that run).
 
 ## Using the project
 
