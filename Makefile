@@ -17,9 +17,11 @@ layout:
 	$(PYTHON) layout/okalo_core.py $(if $(PLOT),--plot)
 
 # The core's extraction, with its parallel fingers merged for the benches
+# and held to the schematic's widths, lengths and finger counts
 extract: layout
 	signoff extract signoff/okalo_core.toml okalo_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/okalo_core.spice build/extracted/okalo_core_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/okalo_core.spice build/extracted/okalo_core_merged.spice \
+		--schematic netlist/okalo_core.spice
 
 # The control logic for the mode-toggle bench's d_cosim instance
 cosim:

@@ -125,12 +125,51 @@ def merge(text, max_fingers=MAX_FINGERS):
     return "\n".join(out) + "\n", sum(len(fingers) for fingers in groups.values()), len(merged)
 
 
+def geometry(text, cell):
+    """Return {(model, gate, bulk, drain and source, l, finger w): sorted finger counts} of a subcircuit's MOS instances.
+
+    Dummies with gate, drain and source on one net are left out, because
+    the schematic does not list the drawn ones.
+    """
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise NetlistError(f"no {cell} subcircuit")
+    shapes = defaultdict(list)
+    for number, line in enumerate(join_lines(body.group(0)), start=1):
+        parsed = parse_mos(line, number)
+        if parsed is None:
+            continue
+        _, (drain, gate, source, bulk), model, params = parsed
+        if drain == gate == source:
+            continue
+        fingers = round(params.get("nf", 1))
+        key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), round(params["l"], 4),
+               round(params["w"] / fingers, 4))
+        shapes[key].append(fingers)
+    return {key: sorted(counts) for key, counts in shapes.items()}
+
+
+def compare(merged, schematic, cell):
+    """Return the differences in finger geometry between a merged extraction and its schematic."""
+    drawn, drawn_in_schematic = geometry(merged, cell), geometry(schematic, cell)
+    differences = []
+    for key in sorted(set(drawn) | set(drawn_in_schematic)):
+        model, gate, bulk, nets, length, finger = key
+        where = f"{model} gate {gate} on {'/'.join(nets)}, bulk {bulk}, L {length:g}, finger W {finger:g}"
+        ours, theirs = drawn.get(key), drawn_in_schematic.get(key)
+        if ours != theirs:
+            differences.append(f"{where}: drawn fingers {ours or 'none'}, schematic fingers {theirs or 'none'}")
+    return differences
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="merge_fingers", description=__doc__)
     parser.add_argument("source", help="extracted netlist")
     parser.add_argument("output", help="merged netlist to write")
     parser.add_argument("--max-fingers", type=int, default=MAX_FINGERS,
                         help=f"most fingers in one instance (default {MAX_FINGERS})")
+    parser.add_argument("--schematic", help="schematic whose instances the merged ones must match, finger by finger")
+    parser.add_argument("--cell", default="okalo_core", help="subcircuit compared with --schematic")
     args = parser.parse_args(argv)
     try:
         text = Path(args.source).read_text(encoding="ascii")
@@ -146,6 +185,20 @@ def main(argv=None):
               f"{fingers} MOS fingers merged into {instances} instances\n")
     Path(args.output).write_text(header + merged, encoding="ascii")
     print(f"merge_fingers: {fingers} fingers into {instances} instances, written to {args.output}")
+
+    # Compare the merged instances with the schematic's
+    if args.schematic:
+        try:
+            differences = compare(merged, Path(args.schematic).read_text(encoding="ascii"), args.cell)
+        except (OSError, UnicodeDecodeError, NetlistError) as error:
+            print(f"merge_fingers: cannot compare with {args.schematic}: {error}", file=sys.stderr)
+            return 1
+        for line in differences:
+            print(f"merge_fingers: {line}", file=sys.stderr)
+        if differences:
+            print(f"merge_fingers: {len(differences)} device groups differ from {args.schematic}", file=sys.stderr)
+            return 1
+        print(f"merge_fingers: every instance matches {args.schematic} in width, length and finger count")
     return 0
 
 

@@ -1,12 +1,13 @@
 """Finger merge tests"""
 
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from merge_fingers import NetlistError, merge  # noqa: E402
+from merge_fingers import NetlistError, compare, merge  # noqa: E402
 
 
 def instances(text):
@@ -65,3 +66,29 @@ def test_splits_long_groups_evenly():
 def test_garbled_netlists_fail(text, message):
     with pytest.raises(NetlistError, match=message):
         merge(text)
+
+
+def test_merged_fingers_match_the_schematic(cases):
+    merged, _, _ = merge((cases / "extracted_fingers.spice").read_text())
+    differences = compare(merged, (cases / "schematic_fingers.spice").read_text(), "cell")
+    print(f"{len(differences)} differences")
+    assert differences == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=6 l=0.15 nf=3", "w=6 l=0.15 nf=6", "finger W 1: drawn fingers none, schematic fingers \\[6\\]"),
+    ("w=4 l=0.5", "w=4 l=1", "L 1, finger W 4: drawn fingers none"),
+    ("xp b g vdd vdd", "xp b g a vdd", "gate g on a/b"),
+])
+def test_other_geometry_is_listed(cases, old, new, message):
+    merged, _, _ = merge((cases / "extracted_fingers.spice").read_text())
+    schematic = (cases / "schematic_fingers.spice").read_text().replace(old, new)
+    differences = compare(merged, schematic, "cell")
+    print("\n".join(differences))
+    assert any(re.search(message, line) for line in differences)
+
+
+def test_compare_needs_the_cell(cases):
+    merged, _, _ = merge((cases / "extracted_fingers.spice").read_text())
+    with pytest.raises(NetlistError, match="no other subcircuit"):
+        compare(merged, (cases / "schematic_fingers.spice").read_text(), "other")
