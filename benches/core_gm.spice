@@ -9,7 +9,7 @@ vvt vtune 0 0.8
 * One unit of the tail's diode at 10.2 uA, so the tail mirrors the 1.1 mA
 * of low-power mode, where the gain is least
 ibias pbias 0 10.2u
-xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Two cores, the second with its tail off
 * Each has an ideal inductor for a DC short across its tank. The difference

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Device sizes from netlist/okalo_core.spice
 NMOS_PAIR = dict(w=168, l=0.15, finger_w=7)
 PMOS_PAIR = dict(w=240, l=0.15, finger_w=5)
-TAIL = dict(w=864, l=0.5, finger_w=16)
+TAIL = dict(w=1728, l=1.0, finger_w=16)
 BANK_SWITCH_W = [120, 240, 480]
 BANK_SWITCH_FINGER_W = 8
 BANK_UNIT_CAP = 9.9
@@ -24,13 +24,14 @@ VARACTOR_DRAWN_FINGER_W = 6
 COUPLING_CAP = 37
 VARACTOR_COUPLING_CAP = 35.2
 TOP_CAP = 44
-FILTER_CAP = 55
-TAP_CAP = 22
+FILTER_CAP = 64
+TAP_CAP = 42
 GATE_BIAS_R = dict(w=0.69, l=12.3)
 VARACTOR_GATE_R = dict(w=0.35, l=3)
 VARACTOR_BIAS_R = dict(w=0.35, l=1200)
-FILTER_R = dict(w=0.35, l=228)
-TUNING_R = dict(w=2.85, l=5)
+FILTER_R = dict(w=0.35, l=7296)
+FILTER_SEGMENT = 60
+TUNING_R = dict(w=8, l=5)
 SWITCH_W = 8
 SWITCH_DUMMY_W = 4
 SMALL_N_W = 1
@@ -695,7 +696,7 @@ def build(tally):
 
     # Common-node and filter capacitors under the tail
     cap_top = tring[1] - 3.0
-    ctop = mim(c, -TOP_CAP - 1.0, cap_top - TOP_CAP, TOP_CAP, TOP_CAP)
+    ctop = mim(c, min(-TOP_CAP - 1.0, tail_x0), cap_top - TOP_CAP, TOP_CAP, TOP_CAP)
     cfilt = mim(c, 1.0, cap_top - FILTER_CAP, FILTER_CAP, FILTER_CAP)
     vline(c, "m4", tail_x0 + 1.0, ctop["top"][3] - 1.0, top_y, 2.0)
     track("vss", ctop["bottom"][1] + TOP_CAP / 2, ctop["bottom"][0] + 1.0)
@@ -712,7 +713,9 @@ def build(tally):
     c.via("m1", "m4", gx - 0.5, bar[1] - 0.1, gx + 0.5, bar[3] + 0.2)
     vline(c, "m4", gx, cfilt["top"][3] - 1.0, gy + 0.5, 1.0)
     pb_x, pb_y = psw["box"][0] + 0.4, fy + 1.0
-    rfilt = resistor(c, cfilt["bottom"][2] + 3.0, pb_y + 1.15 - resistor_height(FILTER_R["l"]), FILTER_R["w"], FILTER_R["l"])
+    # Long segments, so that the resistor's far end comes down beside the filter capacitor's plate
+    rfilt = resistor(c, max(cfilt["bottom"][2], tring[2]) + 3.0, pb_y + 1.15 - resistor_height(FILTER_R["l"], FILTER_SEGMENT),
+                     FILTER_R["w"], FILTER_R["l"], segment=FILTER_SEGMENT)
     hx, hy = centre(rfilt["b"])
     c.via("m2", "m3", pb_x - 0.35, pb_y - 0.5, pb_x + 0.35, pb_y + 0.5)
     c.via("m1", "m3", rfilt["b"][0] - 0.3, rfilt["b"][1], rfilt["b"][2] + 0.3, rfilt["b"][3])

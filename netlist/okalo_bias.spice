@@ -12,7 +12,7 @@ ximo_p mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * Reference diode
 * The PLL draws 20 uA out of iref. 8/0.5 is the unit of every PMOS
-* mirror here and of the tail.
+* mirror here except the tail's, which is 16/1.
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS reference, also the buffer's sink bias
@@ -33,17 +33,17 @@ xmrep vbb vbb rep_s rep_s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58
 xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=42
 
 * Tail mirror diode
-* Twenty units at 400 uA in high-performance mode. Twelve more join in
-* low-power mode, which sets the tail to 1.3 mA, so the pairs keep twice
-* the tank's loss in gm at ss_hot and code 7. The
-* diode slews the 10 pF tail gate from vdd in about 30 ns and settles it
-* through the fast-settle switch with a 5 ns time constant, so it also
-* serves as the fast-settle replica.
+* Twenty units of the tail's 16/1 at 400 uA in high-performance mode.
+* Twelve more join in low-power mode, which sets the tail to 1.3 mA, so
+* the pairs keep twice the tank's loss in gm at ss_hot and code 7. The
+* diode pulls the tail gate and its filter capacitor from vdd and settles
+* them through the fast-settle switch while fs is held, so it also serves
+* as the fast-settle replica.
 * A separate replica switched in while fs is held left the tail 5% off
 * at release in mismatch samples, because the tail then settles to a
 * different diode from the one that set it.
-xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=20 ad=23.2 as=25.52 pd=181.8 ps=199.98
-xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=109.08 ps=127.26
+xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=20 ad=46.4 as=51.04 pd=351.3 ps=386.4
+xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=12 ad=27.84 as=32.48 pd=210.8 ps=245.9
 xswlp lp_d mode_b pbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 
 * Diode sink

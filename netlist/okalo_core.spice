@@ -46,14 +46,16 @@ xrb2 gp2 vbp vss sky130_fd_pr__res_high_po w=0.69 l=12.3
 * 18.7 uA at tt, so this gives 2 mA in high-performance mode.
 * L = 0.5 keeps its flicker corner low, and V_DS,sat is 0.2 V at ss_cold
 * (gm/ID tables), well inside the 0.6 V that the core leaves it.
-xmtail top gate vdd vdd sky130_fd_pr__pfet_01v8 w=864 l=0.5 nf=108 ad=125.28 as=127.6 pd=895.32 ps=911.9
+xmtaila top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=106.186 pd=1192.1 ps=604.714
+xmtailb top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=106.186 pd=1192.1 ps=604.714
+xmtailc top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=106.186 pd=1192.1 ps=604.714
 
 * Gate filter
 * 250 kOhm with 6 pF to vdd plus the tail's own 3.5 pF puts the corner
 * near 65 kHz. The capacitor goes to vdd so that supply steps do not
 * move V_SG.
-xrfilt pbias gate vss sky130_fd_pr__res_high_po w=0.35 l=228
-xcfilt gate vdd sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrfilt pbias gate vss sky130_fd_pr__res_high_po w=0.35 l=7296
+xcfilt gate vdd sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * Fast-settle switch across the filter resistor
 * Complementary so that its charge cancels. Half-size dummies with
@@ -83,7 +85,12 @@ xctop top vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * switch scales with the capacitor to hold the branch Q, so change both
 * together. The drawn tank wiring takes the place of a fixed capacitor, so
 * retune the band centre with the unit capacitor and the tuning span with
-* the number of varactor cells.
+* the varactor width.
+* The switches have 8 um fingers and the varactors 6 um fingers, as drawn.
+* Against the 2 um and 1 um fingers of the first schematic they gave 1%
+* less tank loss at code 7 (3.02 against 3.05 mS) and 4% more varactor
+* span (168 against 161 fF), gain and varactor_cv benches on the
+* schematic at tt.
 
 * Bit drivers
 * n0 to n2 return the pull resistors and g0 to g2 drive the switch gates.
@@ -110,7 +117,7 @@ xd2p2 g2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * third of the swing to them, so they load the tank by under 1%.
 xc0p tp s0p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc0n tn s0n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-xsw0 s0p g0 s0n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98
+xsw0 s0n g0 s0p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=23.04 as=23.04 pd=133.76 ps=133.76
 xr0p s0p n0 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 xr0n s0n n0 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 
@@ -119,7 +126,7 @@ xc1pa tp s1p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1pb tp s1p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1na tn s1n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1nb tn s1n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-xsw1 s1p g1 s1n vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xsw1 s1n g1 s1p vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=30 ad=43.2 as=46.08 pd=250.8 ps=267.52
 xr1p s1p n1 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 xr1n s1n n1 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 
@@ -132,7 +139,8 @@ xc2na tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2nb tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2nc tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2nd tn s2n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-xsw2 s2p g2 s2n vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
+xsw2a s2n g2 s2p vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=30 ad=43.2 as=44.64 pd=250.8 ps=259.16
+xsw2b s2n g2 s2p vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=30 ad=43.2 as=44.64 pd=250.8 ps=259.16
 xr2p s2p n2 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 xr2n s2n n2 vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 
@@ -150,8 +158,8 @@ xccn tn vgn sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 * pump their mean. The 3 kOhm costs about 4% of the tank Q.
 xrgp vgp tvp vss sky130_fd_pr__res_high_po w=0.35 l=3
 xrgn vgn tvn vss sky130_fd_pr__res_high_po w=0.35 l=3
-xctp tvp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xctn tvn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xctp tvp vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xctn tvn vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrbp tvp vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
 xrbn tvn vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
 xfsp tvp fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -165,46 +173,21 @@ xfsn tvn fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * ss_cold. The supply now reaches the well and moves |Vth| by body effect,
 * which raises the frequency with vdd and partly cancels the pairs' own
 * pushing (design failure note varactor-depletion-dip, attempt 3).
-* 600 fingers of 1/0.15 a side, cut from 720 once the drawn tank wiring
-* had added its capacitance, which put code 4 back near 2.43 GHz. At L = 0.15 the overlap capacitance
-* fills most of the small-signal dip in depletion. The model puts a
-* fixed 50 Ohm body network on every instance whatever its width, so the
-* array is split into cells of 40 fingers, each with its own well tap. One
-* instance of 600 fingers would show a Q of about 10 in depletion.
-xvp0 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp1 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp2 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp3 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp4 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp5 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp6 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp7 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp8 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp9 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp10 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp11 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp12 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp13 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvp14 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-
-xvn0 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn1 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn2 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn3 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn4 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn5 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn6 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn7 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn8 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn9 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn10 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn11 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn12 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn13 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xvn14 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
+* 600 um of 6/0.15 fingers a side, as drawn. At L = 0.15 the overlap
+* capacitance fills most of the small-signal dip in depletion. Three
+* instances a side of 33 or 34 fingers, each with its own well tap row,
+* so that no one instance carries the model's fixed body network for the
+* whole array (one instance of 600 um showed a Q of about 10 in
+* depletion).
+xvp0 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=204 l=0.15 nf=34 ad=28.0908 as=28.0908 pd=165.424 ps=165.424
+xvp1 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=33 ad=27.2646 as=27.2646 pd=160.558 ps=160.558
+xvp2 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=33 ad=27.2646 as=27.2646 pd=160.558 ps=160.558
+xvn0 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=204 l=0.15 nf=34 ad=28.0908 as=28.0908 pd=165.424 ps=165.424
+xvn1 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=33 ad=27.2646 as=27.2646 pd=160.558 ps=160.558
+xvn2 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=33 ad=27.2646 as=27.2646 pd=160.558 ps=160.558
 
 * Tuning resistor
 * 710 Ohm (830 Ohm at ss_hot), so the sum with the PLL's 500 Ohm source
 * stays under 1.5 kOhm
-xrt vtune vwell vss sky130_fd_pr__res_high_po w=2.85 l=5
+xrt vtune vwell vss sky130_fd_pr__res_high_po w=8 l=5
 .ends okalo_core

@@ -9,7 +9,7 @@ vsense vdd vdd_core 0
 xcore vdd_core vss tp tn top pbias vbp fs vtune_in b0 b1 b2 okalo_core
 xbias vdd vss iref en mode pbias vbp vbb vbn okalo_bias
 xbuf vdd vss tp tn vbb vbn mode outp outn okalo_buffer
-xind tp tn vss okalo_inductor
+xind tp_ind tn_ind vss okalo_inductor
 
 * Wire loads
 * Estimated from the floorplan for the nets between the drawn core and
@@ -24,5 +24,13 @@ cw_vbn vbn vss 15f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 rw_vtune vtune vtune_in 5
+
+* Tank wiring
+* The extraction is capacitance only, so the tank loop's series
+* resistance enters here, half on each side between the core's tank pins
+* and the inductor. 0.937 Ohm is the worst branch that layout/okalo_core.py
+* prints as "tank loop series resistance".
+rw_tp tp tp_ind 0.4685
+rw_tn tn tn_ind 0.4685
 cw_vtune vtune_in vss 10f
 .ends okalo_vco

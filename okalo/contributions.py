@@ -147,7 +147,7 @@ def assign(device, core):
         return BIAS, PAIR_GATES
     if path.startswith(("xdut.xbias.", "xdut.xbuf.")):
         return BIAS, NODES
-    if path.startswith("xdut.xind."):
+    if path.startswith("xdut.xind.") or path in ("xdut.rw_tp", "xdut.rw_tn"):
         return INDUCTOR, NODES
     if path in ("xdut.rw_vtune", "rvt"):
         return TUNING, VTUNE
