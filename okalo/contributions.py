@@ -21,13 +21,15 @@ GROUPS = (PAIRS, TAIL, TUNING, SWITCHES, INDUCTOR, BIAS, FIXTURE)
 # Paths by which noise at the offset reaches the frequency
 NODES = "tank and common nodes"
 VTUNE = "vtune"
-VARACTOR_GATES = "varactor gates"
+GATE_P = "varactor gate vgp"
+GATE_N = "varactor gate vgn"
 PAIR_GATES = "pmos gates (vbp)"
 SUPPLY = "vdd"
-PATHS = (NODES, VTUNE, VARACTOR_GATES, PAIR_GATES, SUPPLY)
+PATHS = (NODES, VTUNE, GATE_P, GATE_N, PAIR_GATES, SUPPLY)
 
 TUNING_NETS = {"vtune", "vwell"}
-VARACTOR_NETS = {"vgp", "vgn", "tvp", "tvn"}
+GATE_P_NETS = {"vgp", "tvp"}
+GATE_N_NETS = {"vgn", "tvn"}
 SWITCH_NETS = {"s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "g0", "g1", "g2", "n0", "n1", "n2", "b0", "b1", "b2"}
 PAIR_GATE_NETS = {"gp1", "gp2", "vbp"}
 PAIR_NETS = {"tp", "tn"}
@@ -161,8 +163,12 @@ def assign(device, core):
 def _core_group(device, nets):
     if nets & TUNING_NETS:
         return TUNING, VTUNE
-    if nets & VARACTOR_NETS:
-        return TUNING, VARACTOR_GATES
+    if nets & GATE_P_NETS and nets & GATE_N_NETS:
+        raise ContributionError(f"{device}: nets {sorted(nets)} reach both varactor gates")
+    if nets & GATE_P_NETS:
+        return TUNING, GATE_P
+    if nets & GATE_N_NETS:
+        return TUNING, GATE_N
     if nets & SWITCH_NETS:
         return SWITCHES, NODES
     if nets & PAIR_GATE_NETS and not nets & PAIR_NETS:

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from okalo.contributions import (GROUPS, INDUCTOR, NODES, PAIR_GATES, PAIRS, PATHS, SUPPLY, SWITCHES, TAIL, TUNING,
-                                 VARACTOR_GATES, VTUNE, ContributionError, assign, core_nets, read_contributions)
+from okalo.contributions import (GATE_N, GATE_P, GROUPS, INDUCTOR, NODES, PAIR_GATES, PAIRS, PATHS, SUPPLY, SWITCHES,
+                                 TAIL, TUNING, VTUNE, ContributionError, assign, core_nets, read_contributions)
 from okalo.frequency import RecordError, amplitude, read_record
 from okalo.isf import SensitivityError, extract_paired_isf
 from okalo.model import FORCED_NODES, PHASES, ModelError, cycle_samples, forcing_elements, read_nodes
@@ -48,21 +48,40 @@ JUDGED = {1e6: "1m", 1e5: "100k"}
 BUDGET = {PAIRS: -121, INDUCTOR: -121, TAIL: -126, TUNING: -128, SWITCHES: -130}
 LOW_POWER_EXTRA = 6
 
+# The tuning line assumes this K_VCO
+PLAN_KVCO = 100e6
+# The noise through vbp must stay this far below the pairs' own
+PAIR_GATE_MARGIN = 20
+
 SESSIONS = 3
 HELD = ("tp", "tn", "top")
 SAVED = " ".join(f"v(xdut.{node})" for node in FORCED_NODES)
 TANK = "v(xdut.tp) v(xdut.tn)"
 
 # Steps of the static sensitivities: name, extra netlist lines, step size,
-# and the slow path they feed
+# and the slow path they feed. Each varactor gate is stepped at its own tap,
+# because the gates face opposite tank nodes and need not move the
+# frequency alike.
+TOP = "top"
 STEPS = [
     ("reference", "", None, None),
-    ("top", f"istep xdut.top 0 dc {STEP_CURRENT:g}", -STEP_CURRENT, "top"),
+    ("top", f"istep xdut.top 0 dc {STEP_CURRENT:g}", -STEP_CURRENT, TOP),
     ("vtune", f".param vt={VTUNE_CENTRE + STEP_VOLTAGE:g}", STEP_VOLTAGE, VTUNE),
-    ("taps", f"vstepp xdut.xcore.tvp 0 dc {STEP_VOLTAGE:g}\nvstepn xdut.xcore.tvn 0 dc {STEP_VOLTAGE:g}",
-     STEP_VOLTAGE, VARACTOR_GATES),
+    ("tvp", f"vstep xdut.xcore.tvp 0 dc {STEP_VOLTAGE:g}", STEP_VOLTAGE, GATE_P),
+    ("tvn", f"vstep xdut.xcore.tvn 0 dc {STEP_VOLTAGE:g}", STEP_VOLTAGE, GATE_N),
     ("vbp", f"vstep xdut.vbp 0 dc {STEP_VOLTAGE:g}", STEP_VOLTAGE, PAIR_GATES),
     ("vdd", f".param dvdd={STEP_VOLTAGE:g}", STEP_VOLTAGE, SUPPLY),
+]
+
+# Slow sources of the share table: name, label, path, unit of the
+# sensitivity with its scale, and the budget line that holds the source
+SOURCES = [
+    ("top", "current into top", TOP, ("MHz/mA", 1e9), TAIL),
+    ("vtune", "vtune", VTUNE, ("MHz/V", 1e6), TUNING),
+    ("vgp", "varactor gate vgp", GATE_P, ("MHz/V", 1e6), TUNING),
+    ("vgn", "varactor gate vgn", GATE_N, ("MHz/V", 1e6), TUNING),
+    ("vbp", "vbp", PAIR_GATES, ("MHz/V", 1e6), PAIRS),
+    ("vdd", "vdd", SUPPLY, ("MHz/V", 1e6), None),
 ]
 
 
@@ -254,7 +273,10 @@ def sensitivities(folder):
     frequency = None
     for name, _, step, path in STEPS[1:]:
         stepped = read_record(folder / f"step_{name}.txt")
-        slope, frequency = step_sensitivity(reference, stepped, step, SKIP)
+        try:
+            slope, frequency = step_sensitivity(reference, stepped, step, SKIP)
+        except RecordError as error:
+            raise BenchError(f"{name} step (step_{name}.txt against step_reference.txt): {error}") from None
         result[path] = slope
     time, nodes = read_nodes(folder / "step_reference.txt", len(FORCED_NODES))
     return result, frequency, amplitude(*reference, skip=SKIP), cycle_samples(time, nodes)
@@ -263,9 +285,9 @@ def sensitivities(folder):
 def slow_weights(slopes, isf_tp):
     """Return (top, tank, voltage) weights in Hz per A or V for the slow runs."""
     tank_weight = isf_tp.h0 / (2 * math.pi)
-    top = [0.0, 0.0, slopes["top"]] + [0.0] * len(VOLTAGE_TERMS)
+    top = [0.0, 0.0, slopes[TOP]] + [0.0] * len(VOLTAGE_TERMS)
     tank = [tank_weight, tank_weight, 0.0] + [0.0] * len(VOLTAGE_TERMS)
-    voltage = [0.0] * len(CURRENT_TERMS) + [slopes[VTUNE], slopes[VARACTOR_GATES] / 2, slopes[VARACTOR_GATES] / 2,
+    voltage = [0.0] * len(CURRENT_TERMS) + [slopes[VTUNE], slopes[GATE_P], slopes[GATE_N],
                                             slopes[PAIR_GATES] / 2, slopes[PAIR_GATES] / 2, slopes[SUPPLY]]
     return top, tank, voltage
 
@@ -328,6 +350,11 @@ def combine(folder, case, core):
     return fast, slow, groups, alone, gate
 
 
+def spoken(offset):
+    """Return an offset as it is written, such as 100 kHz or 1 MHz."""
+    return f"{offset / 1e6:g} MHz" if offset >= 1e6 else f"{offset / 1e3:g} kHz"
+
+
 def dbc(power):
     with np.errstate(divide="ignore"):
         return float(10 * np.log10(power)) if power > 0 else -math.inf
@@ -362,6 +389,77 @@ def summarize(fast, slow, groups, offset):
     total = white_total + low_total
     return (dbc(total), {k: dbc(v) for k, v in by_group.items()}, {k: dbc(v) for k, v in by_path.items()},
             dbc(white_total), dbc(low_total))
+
+
+def source_shares(slow, groups, alone, offset):
+    """Return {source: L in 1/Hz} of the slow sources at one offset.
+
+    The current into top is read from its own run, over the devices that
+    no slow voltage node carries. Every voltage node takes the devices
+    behind it, read from the weighted output.
+    """
+    shares = {name: 0.0 for name, *_ in SOURCES}
+    by_path = {path: name for name, _, path, _, _ in SOURCES if path != TOP}
+    for device, (_, path) in groups.items():
+        if path in by_path:
+            shares[by_path[path]] += slow[offset].get(device, 0.0) ** 2 / (2 * offset ** 2)
+    shares["top"] = sum(value ** 2 for value in alone["top"][offset].values()) / (2 * offset ** 2)
+    return shares
+
+
+def pairs_own(fast, slow, groups, offset):
+    """Return the pairs' L in 1/Hz at one offset, leaving out what reaches the frequency through vbp."""
+    parts = estimate(fast, slow, groups, offset)
+    return sum(white + low for device, (white, low) in parts.items() if groups[device] == (PAIRS, NODES))
+
+
+def tuning_line(shares, kvco):
+    """Return the tuning line's L in 1/Hz as measured and at the plan's K_VCO.
+
+    The varactor gates' slopes follow the varactors' C-V slope as K_VCO
+    does, so the whole line is scaled by (PLAN_KVCO / K_VCO)^2.
+    """
+    measured = shares["vtune"] + shares["vgp"] + shares["vgn"]
+    return measured, measured * (PLAN_KVCO / kvco) ** 2
+
+
+def against(share, line):
+    """Return how far a share in dBc/Hz lies over or below a line."""
+    return f"{share - line:.1f} dB over" if share > line else f"{line - share:.1f} dB below"
+
+
+def share_table(fast, slow, groups, alone, slopes, offset, extra):
+    """Return the lines of the slow sources' shares at one offset, each beside its budget line."""
+    shares = source_shares(slow, groups, alone, offset)
+    at_1m = offset == 1e6
+    lines = ["    slow sources, each through its static sensitivity:",
+             f"      {'source':<20} {'sensitivity':>17} {'dBc/Hz':>8}   budget line"]
+    for name, label, path, (unit, scale), line in SOURCES:
+        share = dbc(shares[name])
+        head = f"      {label:<20} {slopes[path] / scale:+9.2f} {unit:<7} {share:8.1f}"
+        if line == TAIL:
+            budget = BUDGET[TAIL] + extra
+            note = f"tail and filter, {budget} at 1 MHz, {against(share, budget)}" if at_1m else "tail and filter"
+        elif line == TUNING:
+            note = "tuning source and varactor bias (below)"
+        elif line == PAIRS:
+            own = dbc(pairs_own(fast, slow, groups, offset))
+            limit = own - PAIR_GATE_MARGIN
+            note = (f"pairs' gate bias, at most the pairs' own {own:.1f} less {PAIR_GATE_MARGIN} dB, "
+                    f"{against(share, limit)}")
+        else:
+            note = "none"
+        lines.append(f"{head}   {note}")
+
+    # Tuning line, as measured and at the plan's K_VCO
+    measured, planned = tuning_line(shares, slopes[VTUNE])
+    budget = BUDGET[TUNING] + extra
+    held = f", {budget} at 1 MHz, {against(dbc(measured), budget)}" if at_1m else ""
+    cost = 20 * math.log10(abs(slopes[VTUNE]) / PLAN_KVCO)
+    lines.append(f"      tuning source and varactor bias line, vtune and both gates: {dbc(measured):.1f}{held}")
+    lines.append(f"        {dbc(planned):.1f} at the plan's K_VCO of {PLAN_KVCO / 1e6:.0f} MHz/V, so the measured "
+                 f"{slopes[VTUNE] / 1e6:+.1f} MHz/V costs {cost:.1f} dB")
+    return lines
 
 
 def main(argv=None):
@@ -450,16 +548,28 @@ def write_isf(path, isf_tp, isf_top):
             record.write(f"series {node} {isf.h0:.6e} {terms}\n")
 
 
+def gate_density(gate, offset):
+    """Return the tail gate's density in V/sqrt(Hz), rms over the phases."""
+    return math.sqrt(np.mean(np.square(gate[offset])))
+
+
+def top_ratio_db(slopes, isf_top):
+    """Return 20 log10 of the ISF's mean at top over the step's df/dI, in size."""
+    return 20 * math.log10(abs(isf_top.h0 / (2 * math.pi)) / abs(slopes[TOP]))
+
+
 def report(folder, results, slopes, isf_tp, isf_top, frequency, high_performance, started):
     extra = 0 if high_performance else LOW_POWER_EXTRA
     lines = []
     figures = {}
+    shares = {}
     for case, (fast, slow, groups, alone, gate) in results.items():
         lines.append(f"{case}: filter resistor {'in place' if case == 'filter' else 'bypassed'}")
         for offset, label in JUDGED.items():
             total, by_group, by_path, white, low = summarize(fast, slow, groups, offset)
             figures[(case, label)] = total
-            lines.append(f"  {offset / 1e3:g} kHz: total {total:.1f} dBc/Hz (white near the carrier {white:.1f}, "
+            shares[(case, label)] = source_shares(slow, groups, alone, offset)
+            lines.append(f"  {spoken(offset)}: total {total:.1f} dBc/Hz (white near the carrier {white:.1f}, "
                          f"at the offset {low:.1f})")
             for group in GROUPS:
                 budget = BUDGET.get(group)
@@ -468,33 +578,59 @@ def report(folder, results, slopes, isf_tp, isf_top, frequency, high_performance
             lines.append("    at the offset, by path:")
             for path in PATHS:
                 lines.append(f"      {path:<32} {by_path[path]:8.1f}")
-            for name, run in (("top current alone", "top"), ("tank nodes through h0 alone", "tank")):
-                power = sum(value ** 2 for value in alone[run][offset].values()) / (2 * offset ** 2)
-                lines.append(f"      {name:<32} {dbc(power):8.1f}")
-            lines.append(f"    tail gate density {1e9 * math.sqrt(np.mean(np.square(gate[offset]))):.2f} nV/sqrt(Hz)")
+            power = sum(value ** 2 for value in alone["tank"][offset].values()) / (2 * offset ** 2)
+            lines.append(f"      {'tank nodes through h0 alone':<32} {dbc(power):8.1f}")
+            lines += share_table(fast, slow, groups, alone, slopes, offset, extra)
+            lines.append(f"    tail gate density {1e9 * gate_density(gate, offset):.2f} nV/sqrt(Hz)")
         write_curve(folder / f"pn_curve_{case}.txt", fast, slow, groups)
         write_devices(folder / f"pn_devices_{case}.txt", fast, slow, groups)
-    lines.append(f"static sensitivities at {frequency / 1e9:.4f} GHz: top {slopes['top'] / 1e9:+.2f} MHz/mA, "
-                 f"vtune {slopes[VTUNE] / 1e6:+.1f} MHz/V, both varactor taps {slopes[VARACTOR_GATES] / 1e6:+.1f} MHz/V, "
-                 f"vbp {slopes[PAIR_GATES] / 1e6:+.1f} MHz/V, vdd {slopes[SUPPLY] / 1e6:+.1f} MHz/V")
-    lines.append(f"ISF mean at top as h0/(2 pi): {isf_top.h0 / (2 * math.pi) / 1e9:+.2f} MHz/mA")
+
+    # Sensitivities and the tail gate in both states
+    lines.append(f"static sensitivities at {frequency / 1e9:.4f} GHz: top {slopes[TOP] / 1e9:+.2f} MHz/mA, "
+                 f"vtune {slopes[VTUNE] / 1e6:+.1f} MHz/V, varactor gate vgp {slopes[GATE_P] / 1e6:+.1f} MHz/V, "
+                 f"varactor gate vgn {slopes[GATE_N] / 1e6:+.1f} MHz/V, vbp {slopes[PAIR_GATES] / 1e6:+.1f} MHz/V, "
+                 f"vdd {slopes[SUPPLY] / 1e6:+.1f} MHz/V")
+    sign = "" if isf_top.h0 * slopes[TOP] > 0 else ", of opposite sign"
+    lines.append(f"current into top: df/dI {slopes[TOP] / 1e9:+.2f} MHz/mA from the step, ISF mean h0/(2 pi) "
+                 f"{isf_top.h0 / (2 * math.pi) / 1e9:+.2f} MHz/mA, ratio {top_ratio_db(slopes, isf_top):+.1f} dB{sign}")
+    for offset in JUDGED:
+        states = [f"{1e9 * gate_density(results[case][4], offset):.2f} {name}"
+                  for case, name in (("filter", "with the filter"), ("bypass", "bypassed")) if case in results]
+        lines.append(f"tail gate at {spoken(offset)}: {', '.join(states)} (nV/sqrt(Hz))")
     table = "\n".join(lines)
     (folder / "pn_shares.txt").write_text(table + "\n")
     print(table, file=sys.stderr)
     log(f"done in {clock.time() - started:.0f} s")
 
     # Figures
-    print(f"pn_1m_dbc = {figures[('filter', '1m')]:.2f}")
-    print(f"pn_100k_dbc = {figures[('filter', '100k')]:.2f}")
+    figure("pn_1m_dbc", figures[("filter", "1m")])
+    figure("pn_100k_dbc", figures[("filter", "100k")])
     if "bypass" in results:
-        print(f"filter_gain_100k_db = {figures[('bypass', '100k')] - figures[('filter', '100k')]:.2f}")
+        figure("filter_gain_100k_db", figures[("bypass", "100k")] - figures[("filter", "100k")])
     for case, (_, _, _, _, gate) in results.items():
         prefix = "tail_gate" if case == "filter" else "tail_gate_bypass"
         for offset, label in JUDGED.items():
-            print(f"{prefix}_{label}_nv = {1e9 * math.sqrt(np.mean(np.square(gate[offset]))):.2f}")
-    print(f"top_dfdi_mhz_per_ma = {slopes['top'] / 1e9:.2f}")
-    print(f"top_h0_mhz_per_ma = {isf_top.h0 / (2 * math.pi) / 1e9:.2f}")
-    print(f"kvco_mhz_per_v = {slopes[VTUNE] / 1e6:.1f}")
+            figure(f"{prefix}_{label}_nv", 1e9 * gate_density(gate, offset))
+    figure("top_dfdi_mhz_per_ma", slopes[TOP] / 1e9)
+    figure("top_h0_mhz_per_ma", isf_top.h0 / (2 * math.pi) / 1e9)
+    figure("top_h0_ratio_db", top_ratio_db(slopes, isf_top))
+    figure("kvco_mhz_per_v", slopes[VTUNE] / 1e6, 1)
+    figure("gate_vgp_mhz_per_v", slopes[GATE_P] / 1e6, 1)
+    figure("gate_vgn_mhz_per_v", slopes[GATE_N] / 1e6, 1)
+    at_1m = shares[("filter", "1m")]
+    for name, *_ in SOURCES:
+        figure(f"share_{name}_1m_dbc", dbc(at_1m[name]))
+    measured, planned = tuning_line(at_1m, slopes[VTUNE])
+    figure("share_tuning_1m_dbc", dbc(measured))
+    figure("share_tuning_plan_kvco_1m_dbc", dbc(planned))
+
+
+def figure(name, value, digits=2):
+    """Print one figure, or log why it has no value."""
+    if math.isfinite(value):
+        print(f"{name} = {value:.{digits}f}")
+    else:
+        log(f"{name} is {value}, not printed")
 
 
 def write_curve(path, fast, slow, groups):

@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from okalo.contributions import (BIAS, FIXTURE, INDUCTOR, NODES, PAIR_GATES, PAIRS, SUPPLY, SWITCHES, TAIL, TUNING,
-                                 VARACTOR_GATES, VTUNE, ContributionError, assign, core_nets, read_contributions)
+from okalo.contributions import (BIAS, FIXTURE, GATE_N, GATE_P, INDUCTOR, NODES, PAIR_GATES, PAIRS, SUPPLY, SWITCHES,
+                                 TAIL, TUNING, VTUNE, ContributionError, assign, core_nets, read_contributions)
 
 MOS = "m.xdut.xcore.xm3_0.msky130_fd_pr__nfet_01v8_lvt"
 RESISTOR = "r.xdut.xcore.x18.x0.rbody"
@@ -81,7 +81,10 @@ def test_resistor_chains(cases):
     ("m.xdut.xcore.xm6_0.msky130_fd_pr__pfet_01v8", (TAIL, NODES)),
     ("m.xdut.xcore.xm1_0.msky130_fd_pr__pfet_01v8", (TUNING, VTUNE)),
     ("r.xdut.xcore.x40.x0.rbody", (TUNING, VTUNE)),
-    ("r.xdut.xcore.x121.x0.rhead", (TUNING, VARACTOR_GATES)),
+    ("r.xdut.xcore.x121.x0.rhead", (TUNING, GATE_P)),
+    ("r.xdut.xcore.x123.x0.rbody", (TUNING, GATE_N)),
+    ("r.xdut.xcore.x125.x0.rbody", (TUNING, GATE_N)),
+    ("m.xdut.xcore.xm30_0.msky130_fd_pr__nfet_01v8", (TUNING, GATE_P)),
     ("r.xdut.xcore.x30.x0.rbody", (PAIRS, PAIR_GATES)),
     ("r.xdut.xcore.x5.x0.rbody", (SWITCHES, NODES)),
     ("m.xdut.xcore.xm19_0.msky130_fd_pr__nfet_01v8_lvt", (PAIRS, NODES)),
@@ -105,6 +108,14 @@ def test_unknown_device(cases, device):
     with pytest.raises(ContributionError):
         assign(device, nets)
     print(f"{device} rejected")
+
+
+def test_device_on_both_gates():
+    # A resistor across the two taps has no one gate to be read through
+    nets = core_nets(".subckt okalo_core vdd vss\nX1 tvp tvn vss sky130_fd_pr__res_high_po_0p35 l=1\n.ends\n")
+    with pytest.raises(ContributionError, match="both varactor gates"):
+        assign("r.xdut.xcore.x1.x0.rbody", nets)
+    print("device on both varactor gates rejected")
 
 
 def test_no_core():

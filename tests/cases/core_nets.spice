@@ -9,6 +9,11 @@ XM6_0 top gate vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=0.5 nf=27
 XM1_0 vwell vgp vwell vdd sky130_fd_pr__pfet_01v8 w=204 l=0.15 nf=34
 X120 tvp net_9 vss sky130_fd_pr__res_high_po_0p35 l=38.71
 X121 net_9 vss vss sky130_fd_pr__res_high_po_0p35 l=38.71
+X122 tvn net_10 vss sky130_fd_pr__res_high_po_0p35 l=38.71
+X123 net_10 vss vss sky130_fd_pr__res_high_po_0p35 l=38.71
+X124 vgn net_11 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+X125 net_11 tvn vss sky130_fd_pr__res_high_po_0p35 l=1.5
+XM30_0 tvp fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X30 gp1 net_7 vss sky130_fd_pr__res_high_po_0p35 l=6.1
 X31 net_7 vbp vss sky130_fd_pr__res_high_po_0p35 l=6.1
 X4 s1p net_5 vss sky130_fd_pr__res_high_po_0p35 l=2.835
