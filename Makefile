@@ -134,10 +134,18 @@ build/mc/%.log:
 	mv $@.part $@; \
 	echo "mc: finished startup at $*, $(MC_SAMPLES) samples (exit status $$status)"
 
-# Impulse sensitivity against an injected tone at tt, outside CI
+# Impulse sensitivity against injected tones, outside CI
+# One run a corner in high-performance mode, each into its own folder, one
+# after the other. Every corner runs even when an earlier one fails.
+ISF_CORNERS ?= tt ss_hot
 .PHONY: isf-check
 isf-check:
-	signoff sim signoff/checks/okalo_isf_check.toml isf_check --corner tt --at mode=1 -j 1 --out build/isf-check
+	@status=0; for corner in $(ISF_CORNERS); do \
+		echo "isf-check: starting at $$corner"; \
+		signoff sim signoff/checks/okalo_isf_check.toml isf_check --corner $$corner --at mode=1 -j 1 \
+			--out build/isf-check/$$corner || status=1; \
+		echo "isf-check: finished at $$corner"; \
+	done; exit $$status
 
 clean:
 	rm -rf build

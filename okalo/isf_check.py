@@ -102,6 +102,32 @@ def predicted_phase(isf, tone, offset):
     return c1 * tone / (2 * 2 * math.pi * offset)
 
 
+def step_sideband_dbc(slope, tone, offset):
+    """Return each sideband in dBc that a static df/dI of slope Hz/A gives for a current tone.
+
+    A tone of peak I at the offset moves the frequency by K I in peak, so
+    the phase swings by beta = K I / f_m and each sideband lies at beta / 2.
+    """
+    beta = abs(slope) * tone / offset
+    if not beta > 0:
+        raise CheckError(f"df/dI of {slope:.4g} Hz/A gives no sideband")
+    return 20 * math.log10(beta / 2)
+
+
+def sideband_dbc(phase):
+    """Return each sideband in dBc of a fitted peak phase in rad."""
+    if not phase > 0:
+        raise CheckError(f"peak phase of {phase:.4g} rad gives no sideband")
+    return 20 * math.log10(phase / 2)
+
+
+def top_sidebands(phase, slope):
+    """Return (transistors' sideband in dBc, step's sideband in dBc, their difference in dB) of the tone into top."""
+    simulated = sideband_dbc(phase)
+    stepped = step_sideband_dbc(slope, TOP_TONE, TOP_OFFSET)
+    return simulated, stepped, simulated - stepped
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="okalo.isf_check", description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
@@ -170,6 +196,15 @@ def run(folder, header, netlist, root):
     log(f"tone into top: peak phase {top_phase * 1e3:.2f} mrad, {transistors / 1e9:.2f} MHz/mA in size, against "
         f"{abs(slope) / 1e9:.2f} MHz/mA from the step and {abs(isf_top.h0) / (2 * math.pi) / 1e9:.2f} MHz/mA "
         f"from the ISF's mean")
+
+    # Report a miss of the top sideband without failing on it
+    simulated, stepped, top_error = top_sidebands(top_phase, slope)
+    verdict = "within" if abs(top_error) <= LIMIT_DB else "outside"
+    log(f"tone into top: sideband {simulated:.2f} dBc from the transistors, {stepped:.2f} dBc from the step's df/dI, "
+        f"{top_error:+.2f} dB, {verdict} the {LIMIT_DB:g} dB limit")
+    print(f"top_sideband_sim_dbc = {simulated:.2f}")
+    print(f"top_sideband_step_dbc = {stepped:.2f}")
+    print(f"top_sideband_error_db = {top_error:.2f}")
     print(f"top_tone_mhz_per_ma = {transistors / 1e9:.2f}")
     print(f"top_step_mhz_per_ma = {abs(slope) / 1e9:.2f}")
     print(f"top_h0_mhz_per_ma = {abs(isf_top.h0) / (2 * math.pi) / 1e9:.2f}")

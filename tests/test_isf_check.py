@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from okalo.isf import Sensitivity
-from okalo.isf_check import CheckError, predicted_phase, tone_phase
+from okalo.isf_check import (TOP_OFFSET, TOP_TONE, CheckError, predicted_phase, step_sideband_dbc, tone_phase,
+                             top_sidebands)
 
 F_CARRIER = 2.45e9
 OFFSET = 20e6
@@ -66,3 +67,32 @@ def test_garbled_record():
     with pytest.raises(ValueError):
         tone_phase(modulated(0.0), (time, signal), OFFSET, 60e-9)
     print("record with a NaN rejected")
+
+
+# Sidebands of the tone into top
+
+def test_step_sideband():
+    # 45.85 MHz/mA and 5 uA at 1 MHz swing the phase by 229.25 mrad
+    expected = 20 * math.log10(45.85e9 * 5e-6 / 1e6 / 2)
+    assert step_sideband_dbc(-45.85e9, 5e-6, 1e6) == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(-18.81, abs=0.01)
+    assert step_sideband_dbc(45.85e9, 5e-6, 2e6) == pytest.approx(expected - 20 * math.log10(2), abs=1e-9)
+    print(f"step sideband {expected:.2f} dBc")
+
+
+@pytest.mark.parametrize("phase, error", [(0.2084, -0.83), (0.02084, -20.83)], ids=["close", "far"])
+def test_top_sidebands(phase, error):
+    # A large miss is reported as a number, never raised
+    simulated, stepped, difference = top_sidebands(phase, -45.85e9)
+    assert simulated == pytest.approx(20 * math.log10(phase / 2), abs=1e-9)
+    assert stepped == pytest.approx(step_sideband_dbc(-45.85e9, TOP_TONE, TOP_OFFSET), abs=1e-9)
+    assert difference == pytest.approx(error, abs=0.01)
+    print(f"{simulated:.2f} against {stepped:.2f} dBc, {difference:+.2f} dB")
+
+
+@pytest.mark.parametrize("phase, slope", [(0.0, -45.85e9), (0.2, 0.0), (float("nan"), -45.85e9)],
+                         ids=["no_phase", "no_slope", "nan_phase"])
+def test_top_sidebands_unusable(phase, slope):
+    with pytest.raises(CheckError):
+        top_sidebands(phase, slope)
+    print(f"phase {phase}, slope {slope}: rejected")
