@@ -451,7 +451,7 @@ def share_table(fast, slow, groups, alone, slopes, offset, extra):
             note = "none"
         lines.append(f"{head}   {note}")
 
-    # Tuning line, as measured and at the plan's K_VCO
+    # Add the tuning line, as measured and at the plan's K_VCO
     measured, planned = tuning_line(shares, slopes[VTUNE])
     budget = BUDGET[TUNING] + extra
     held = f", {budget} at 1 MHz, {against(dbc(measured), budget)}" if at_1m else ""
@@ -585,7 +585,7 @@ def report(folder, results, slopes, isf_tp, isf_top, frequency, high_performance
         write_curve(folder / f"pn_curve_{case}.txt", fast, slow, groups)
         write_devices(folder / f"pn_devices_{case}.txt", fast, slow, groups)
 
-    # Sensitivities and the tail gate in both states
+    # Add the sensitivities and the tail gate in both states
     lines.append(f"static sensitivities at {frequency / 1e9:.4f} GHz: top {slopes[TOP] / 1e9:+.2f} MHz/mA, "
                  f"vtune {slopes[VTUNE] / 1e6:+.1f} MHz/V, varactor gate vgp {slopes[GATE_P] / 1e6:+.1f} MHz/V, "
                  f"varactor gate vgn {slopes[GATE_N] / 1e6:+.1f} MHz/V, vbp {slopes[PAIR_GATES] / 1e6:+.1f} MHz/V, "
