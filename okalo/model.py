@@ -67,6 +67,26 @@ def inductor(netlist_text):
     return values["l"][0], values["r"][0], values["c"][0]
 
 
+def tank_wiring(vco_text):
+    """Return the series resistance of the tank wiring in the okalo_vco subcircuit, both sides together.
+
+    The wiring is one resistor on each tank net, named rw_tp and rw_tn.
+    """
+    body = re.search(r"^\.subckt\s+okalo_vco\b.*?^\.ends", vco_text, re.M | re.S | re.I)
+    if not body:
+        raise ModelError("no okalo_vco subcircuit in the top level")
+    values = {}
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in ("rw_tp", "rw_tn"):
+            if len(fields) < 4:
+                raise ModelError(f"okalo_vco: unexpected line '{line.strip()}'")
+            values[fields[0].lower()] = spice_number(fields[3])
+    if sorted(values) != ["rw_tn", "rw_tp"]:
+        raise ModelError("okalo_vco must hold the tank wiring as rw_tp and rw_tn")
+    return values["rw_tp"] + values["rw_tn"]
+
+
 def read_nodes(path, count):
     """Read a wrdata record of time and count node voltages, as (time, columns)."""
     rows = []

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from okalo.frequency import MIN_CROSSINGS, RecordError, checked_record, find_frequency, read_record
 from okalo.model import (FORCED_NODES, PHASES, ModelError, cycle_samples, forced_lines, forcing_elements, inductor,
-                         model_frequency, read_admittance, read_nodes)
+                         model_frequency, read_admittance, read_nodes, tank_wiring)
 from okalo.sensitivity import step_sensitivity
 from okalo.sessions import SessionError, run_decks
 from okalo.tank import TankError
@@ -323,7 +323,10 @@ def main(argv=None):
 
     # Sample every point's last cycle and take the tank's admittance there
     try:
-        tank = inductor(Path(netlist).read_text(encoding="ascii", errors="replace"))
+        # Add the tank wiring to the inductor's series loss, since the model leaves the top level's copy out
+        inductance, loss, pad = inductor(Path(netlist).read_text(encoding="ascii", errors="replace"))
+        wiring = tank_wiring((root / "netlist" / "okalo_vco.spice").read_text(encoding="ascii", errors="replace"))
+        tank = (inductance, loss + wiring, pad)
         write_vco_without_inductor(root, folder)
         samples = {}
         for point in points:

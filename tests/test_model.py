@@ -1,13 +1,14 @@
 """Frequency model tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from okalo.frequency import RecordError
 from okalo.model import (AC_POINTS, AC_START, AC_STOP, ModelError, cycle_samples, inductor, model_frequency,
-                         read_admittance, spice_number)
+                         read_admittance, spice_number, tank_wiring)
 
 INDUCTOR = """* lumped inductor
 .subckt okalo_inductor tp tn vss
@@ -113,3 +114,20 @@ def test_admittance_garbled(tmp_path):
         read_admittance(tmp_path / "y.txt")
     with pytest.raises(RecordError):
         read_admittance(tmp_path / "missing.txt")
+
+
+def test_tank_wiring_adds_both_sides():
+    text = Path(__file__).resolve().parent.parent.joinpath("netlist", "okalo_vco.spice").read_text()
+    ohms = tank_wiring(text)
+    print(f"tank wiring {ohms:.4f} Ohm")
+    assert ohms == pytest.approx(0.937)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* no top level\n", "no okalo_vco"),
+    (".subckt okalo_vco a b\nrw_tp tp tp_ind 0.4\n.ends okalo_vco\n", "rw_tp and rw_tn"),
+    (".subckt okalo_vco a b\nrw_tp tp tp_ind 0.4\nrw_tn tn tn_ind ohms\n.ends okalo_vco\n", "not a SPICE number"),
+])
+def test_garbled_tank_wiring_fails(text, message):
+    with pytest.raises(ModelError, match=message):
+        tank_wiring(text)
