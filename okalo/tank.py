@@ -177,20 +177,28 @@ def cycle_slopes(time, signal, theta, count=15):
 
 def harmonic_shift(v_harmonics):
     """Return the Groszkowski shift df / f from the tank voltage's harmonic
-    amplitudes V_1, V_2, ...: -1/2 sum over n >= 2 of ((n^2 - 1) / n) (V_n / V_1)^2."""
+    amplitudes V_1, V_2, ...: -1/2 sum over n >= 2 of (n^2 - 1) (V_n / V_1)^2.
+
+    A core current that is a function of the tank voltage traces a closed
+    loop against it, so sum over n of n Im(V_n I_n*) = 0. The tank's
+    susceptance at harmonic n is w C (n^2 - 1) / n, so each harmonic
+    detunes the fundamental by n times its own reactive power. Balancing
+    the plain sum of reactive powers instead gives the weight (n^2 - 1) / n,
+    which reads a third of the van der Pol oscillator's shift.
+    """
     ratio, n = _ratios(v_harmonics, "voltage")
-    return float(-0.5 * np.sum((n ** 2 - 1) / n * ratio ** 2))
+    return float(-0.5 * np.sum((n ** 2 - 1) * ratio ** 2))
 
 
 def current_harmonic_shift(i_harmonics, Q):
     """Return the Groszkowski shift df / f from the core current's harmonic
     amplitudes I_1, I_2, ... into a tank of quality Q:
-    -1 / (2 Q^2) sum over n >= 2 of (n / (n^2 - 1)) (I_n / I_1)^2.
+    -1 / (2 Q^2) sum over n >= 2 of (n^2 / (n^2 - 1)) (I_n / I_1)^2.
     This equals harmonic_shift of V_n / V_1 = (I_n / I_1) n / ((n^2 - 1) Q)."""
     if not (math.isfinite(Q) and Q > 0):
         raise TankError(f"Q = {Q} must be finite and above 0")
     ratio, n = _ratios(i_harmonics, "current")
-    return float(-np.sum(n / (n ** 2 - 1) * ratio ** 2) / (2 * Q ** 2))
+    return float(-np.sum(n ** 2 / (n ** 2 - 1) * ratio ** 2) / (2 * Q ** 2))
 
 
 def harmonics(time, signal, frequency, count=5):

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from okalo.frequency import find_frequency
 from okalo.tank import (TankError, current_harmonic_shift, cycle_slopes, differential_capacitance, harmonic_shift,
                         harmonics, large_signal_capacitance, zero_phase_frequency)
 
@@ -185,11 +186,13 @@ def square_harmonics(count):
 
 
 def test_square_current_shift():
-    # Give the core a square current, (I_n / I_1) = 1 / n at odd n
-    current = square_harmonics(2001)
+    # Give the core a square current, (I_n / I_1) = 1 / n at odd n, whose sum
+    # of 1 / (n^2 - 1) over odd n from 3 to M is 1/4 - 1 / (2 (M + 1))
+    count = 2001
+    current = square_harmonics(count)
     found = current_harmonic_shift(current, Q_TANK)
-    expected = -(0.75 - math.log(2)) / (2 * Q_TANK ** 2)
-    assert abs(found / expected - 1) < 1e-5
+    expected = -(0.25 - 1 / (2 * (count + 1))) / (2 * Q_TANK ** 2)
+    assert abs(found / expected - 1) < 1e-9
 
     # Form the tank voltage's harmonics and compare
     n = np.arange(1, current.size + 1)
@@ -200,6 +203,38 @@ def test_square_current_shift():
     print(f"square current into Q = 9: df/f = {found:+.4e}, expected {expected:+.4e}")
 
 
+def van_der_pol(epsilon, step=0.01, periods=60):
+    # Integrate x'' + x = epsilon (1 - x^2) x' by fixed-step Runge-Kutta from the limit cycle's amplitude
+    def rate(state):
+        x, y = state
+        return np.array([y, epsilon * (1 - x * x) * y - x])
+
+    count = int(periods * 2 * math.pi / step)
+    state = np.array([2.0, 0.0])
+    record = np.empty(count)
+    for index in range(count):
+        k1 = rate(state)
+        k2 = rate(state + step / 2 * k1)
+        k3 = rate(state + step / 2 * k2)
+        k4 = rate(state + step * k3)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        record[index] = state[0]
+    return np.arange(1, count + 1) * step, record
+
+
+def test_van_der_pol_shift():
+    # The van der Pol oscillator runs at 1 - epsilon^2 / 16 of its tank's frequency
+    epsilon = 0.2
+    time, record = van_der_pol(epsilon)
+    frequency = find_frequency(time, record, skip=time[-1] / 2)
+    measured = 2 * math.pi * frequency - 1
+    keep = time > time[-1] / 2
+    found = harmonic_shift(harmonics(time[keep], record[keep], frequency, count=7))
+    assert abs(measured / (-epsilon ** 2 / 16) - 1) < 0.01
+    assert abs(found / measured - 1) < 0.02
+    print(f"van der Pol at epsilon {epsilon}: df/f = {measured:+.4e}, from the harmonics {found:+.4e}")
+
+
 def test_pure_sine_shift():
     assert harmonic_shift([0.6, 0.0, 0.0, 0.0]) == 0.0
     assert current_harmonic_shift([1e-3], Q_TANK) == 0.0
@@ -207,9 +242,9 @@ def test_pure_sine_shift():
 
 
 def test_second_harmonic_shift():
-    # Put 5 % second harmonic on the tank voltage, giving -3/4 (0.05)^2
+    # Put 5 % second harmonic on the tank voltage, giving -3/2 (0.05)^2
     found = harmonic_shift([1.0, 0.05])
-    assert abs(found / (-0.75 * 0.05 ** 2) - 1) < 1e-12
+    assert abs(found / (-1.5 * 0.05 ** 2) - 1) < 1e-12
     print(f"5 % second harmonic: df/f = {found:+.4e}")
 
 
