@@ -1,4 +1,4 @@
-"""Oscillator frequency model from the tank's admittance over the cycle"""
+"""Oscillator frequency model from the tank's current along the cycle"""
 
 import math
 import re
@@ -6,14 +6,14 @@ import re
 import numpy as np
 
 from okalo.frequency import RecordError, find_frequency
-from okalo.tank import cycle_slopes, harmonic_shift, harmonics, large_signal_capacitance, zero_phase_frequency
+from okalo.tank import cycle_slopes, harmonic_shift, harmonics, path_capacitance, zero_phase_frequency
 from okalo.textio import finite_numbers, is_number, read_lines
 
 PHASES = 16
 
 # Every node that carries the swing or an AC-coupled bias, as seen from the
 # bench's oscillator instance. Each is held at its value from the running
-# transient while the admittance is taken.
+# transient while the tank's current is taken.
 FORCED_NODES = [
     "tp", "tn", "top",
     "xcore.gp1", "xcore.gp2", "xcore.vgp", "xcore.vgn", "xcore.tvp", "xcore.tvn",
@@ -22,7 +22,7 @@ FORCED_NODES = [
     "xbuf.gp", "xbuf.gn",
 ]
 
-# The admittance is read over this span, which holds every code's frequency
+# The current is read over this span, which holds every code's frequency
 AC_START = 2.0e9
 AC_STOP = 3.0e9
 AC_POINTS = 11
@@ -122,26 +122,57 @@ def cycle_samples(time, nodes, phases=PHASES):
     return np.array([[np.interp(moment, time, nodes[:, j]) for j in range(nodes.shape[1])] for moment in times])
 
 
+def sample_slopes(samples):
+    """Return the slope dv/dtheta in V/rad of every node at its sampled phases.
+
+    The rows of samples span one whole cycle evenly, so each column's slope
+    comes from its trigonometric interpolation. The term at half the
+    sampling rate has no defined slope and is left out.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 4:
+        raise ModelError(f"samples must hold 4 or more phases of every node, got shape {samples.shape}")
+    count = samples.shape[0]
+    order = np.fft.fftfreq(count, 1 / count)
+    if count % 2 == 0:
+        order[count // 2] = 0
+    spectrum = np.fft.fft(samples, axis=0)
+    return np.real(np.fft.ifft(1j * order[:, None] * spectrum, axis=0))
+
+
 def forced_lines(samples, record_name):
-    """Return the ngspice control lines that take the admittance at each sampled phase."""
+    """Return the ngspice control lines that take the tank's current at each sampled phase.
+
+    Every forced node is held at its sample and driven at its own slope over
+    the cycle, so the .ac moves the circuit along the transient's path. A
+    test current between tp and tn would let the tank's common mode and top
+    answer it through the conducting half of each pair, which they never do
+    in the cycle, and reads the capacitance low at high codes and at cold.
+    The record holds (I_tp - I_tn) / 2 into the tank nets, whose Im / w is
+    the charge that the tank takes per radian of the cycle.
+    """
+    tp, tn = FORCED_NODES.index("tp"), FORCED_NODES.index("tn")
     lines = []
-    for index, values in enumerate(samples):
-        for node, value in enumerate(values):
+    for index, (values, slopes) in enumerate(zip(samples, sample_slopes(samples))):
+        for node, (value, slope) in enumerate(zip(values, slopes)):
             lines.append(f"alter @vforce{node}[dc] = {value:.6f}")
+            lines.append(f"alter @vforce{node}[acmag] = {slope:.6e}")
         lines.append(f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}")
-        lines.append("let admittance = 1 / (v(xdut.tp) - v(xdut.tn))")
-        lines.append(f"wrdata {record_name(index)} real(admittance) imag(admittance)")
+        lines.append(f"let current = (i(vhold{tp}) - i(vhold{tn})) / 2")
+        lines.append(f"wrdata {record_name(index)} real(current) imag(current)")
         lines.append("destroy all")
     return lines
 
 
-def forcing_elements(held=(), probe=True):
+def forcing_elements(held=tuple(FORCED_NODES), probe=False):
     """Return the netlist lines that hold each forced node at a DC value.
 
-    The 1 MH inductors pass the DC value and open at the carrier, so each
-    node keeps its own capacitive coupling in the AC analysis. A node named
-    in held is tied to its source through a 0 V source vhold<index> instead,
-    which holds it at every frequency and carries its short-circuit current.
+    A node named in held is tied to its source vforce<index> through a 0 V
+    source vhold<index>, which holds it at every frequency and carries its
+    current. Any other node is tied through a 1 MH inductor, which passes
+    the DC value and opens at the carrier, so the node keeps its own
+    capacitive coupling in the AC analysis. The probe drives 1 A into tp
+    and out of tn.
     """
     unknown = sorted(set(held) - set(FORCED_NODES))
     if unknown:
@@ -159,9 +190,13 @@ def forcing_elements(held=(), probe=True):
 
 
 def read_admittance(path):
-    """Read a wrdata record of frequency, Re(Y) and Im(Y), as (f, C) with C = Im(Y) / w."""
+    """Read a wrdata record of frequency, Re(I) and Im(I) of the tank's current.
+
+    Return (f, dq/dtheta), the charge in C/rad that the tank takes along the
+    cycle, Im(I) / w.
+    """
     rows = []
-    for number, line in enumerate(read_lines(path, RecordError, "admittance record"), start=1):
+    for number, line in enumerate(read_lines(path, RecordError, "current record"), start=1):
         fields = line.split()
         if not fields:
             continue
@@ -174,24 +209,24 @@ def read_admittance(path):
     return data[:, 0], data[:, 2] / (2 * math.pi * data[:, 0])
 
 
-def model_frequency(capacitance_tables, time, differential, tank, skip):
+def model_frequency(charge_tables, time, differential, tank, skip):
     """Return (model frequency, transistors' frequency) in Hz for one point.
 
-    capacitance_tables holds, for each sampled phase, the (f, C) arrays of
-    the admittance. The capacitance over the swing is each frequency's
-    phase samples weighted by the swing's own slope against its
-    fundamental's, both from the record's last cycle, which the samples
-    were taken from. The tank's zero-phase frequency then comes less the
-    harmonic shift of the record's own waveform.
+    charge_tables holds, for each sampled phase, the (f, dq/dtheta) arrays
+    of the tank's current. The capacitance over the swing is the part of
+    that charge along the slope of the swing's fundamental, taken from the
+    record's last cycle, which the samples came from. The tank's zero-phase
+    frequency then comes less the harmonic shift of the record's own
+    waveform.
     """
-    frequency = capacitance_tables[0][0]
-    for other, _ in capacitance_tables[1:]:
+    frequency = charge_tables[0][0]
+    for other, _ in charge_tables[1:]:
         if not np.array_equal(other, frequency):
-            raise ModelError("the admittance records do not share their frequencies")
-    theta = 2 * math.pi * np.arange(len(capacitance_tables)) / len(capacitance_tables)
-    stack = np.array([capacitance for _, capacitance in capacitance_tables])
-    slope, fundamental_slope = cycle_slopes(time, differential, theta)
-    effective = np.array([large_signal_capacitance(theta, stack[:, column], slope, fundamental_slope)
+            raise ModelError("the current records do not share their frequencies")
+    theta = 2 * math.pi * np.arange(len(charge_tables)) / len(charge_tables)
+    stack = np.array([charge for _, charge in charge_tables])
+    _, fundamental_slope = cycle_slopes(time, differential, theta)
+    effective = np.array([path_capacitance(theta, stack[:, column], fundamental_slope)
                           for column in range(frequency.size)])
     inductance, series, pad = tank
     resonance = zero_phase_frequency(inductance, series, np.column_stack([frequency, effective]), pad)

@@ -113,40 +113,41 @@ def large_signal_capacitance(theta, C_theta, slope=None, fundamental_slope=None)
 
     Given the swing's own slope dv/dtheta at the phases and the slope of its
     fundamental alone, the harmonics of the swing count too. C_eff is then
-    the part of the current C v' that lies along the fundamental's v1',
-    mean(C v' v1') / mean(v1'^2), which is the sinusoid's value when v' = v1'.
+    the path_capacitance of the charge C v', which is the sinusoid's value
+    when v' = v1'.
     """
-    theta = np.asarray(theta, dtype=float)
+    theta = _even_phases(theta)
     C_theta = np.asarray(C_theta, dtype=float)
-    if theta.ndim != 1 or theta.shape != C_theta.shape or theta.size < 4:
-        raise TankError(f"phases and capacitances must be 1-D, of one length and at least 4, got "
-                        f"{theta.shape} and {C_theta.shape}")
-    if not np.all(np.isfinite(theta)):
-        raise TankError("phases hold a non-finite value")
+    if theta.shape != C_theta.shape:
+        raise TankError(f"phases and capacitances must be of one length, got {theta.shape} and {C_theta.shape}")
     C_theta = _capacitance(C_theta, "C(theta)")
-
-    # Check the phases cover one cycle evenly
-    spacing = np.diff(np.sort(np.mod(theta, 2 * math.pi)))
-    gaps = np.append(spacing, 2 * math.pi - spacing.sum())
-    if np.max(np.abs(gaps - 2 * math.pi / theta.size)) > 1e-6:
-        raise TankError(f"the {theta.size} phases are not evenly spaced over one cycle")
     if slope is None and fundamental_slope is None:
         return float(np.mean(2 * C_theta * np.cos(theta) ** 2))
 
     # Weight by the swing's own slope
     if slope is None or fundamental_slope is None:
         raise TankError("the swing's slope needs its fundamental's slope too")
-    slope = np.asarray(slope, dtype=float)
-    fundamental_slope = np.asarray(fundamental_slope, dtype=float)
-    if slope.shape != theta.shape or fundamental_slope.shape != theta.shape:
-        raise TankError(f"slopes must have the phases' shape {theta.shape}, got {slope.shape} and "
-                        f"{fundamental_slope.shape}")
-    if not (np.all(np.isfinite(slope)) and np.all(np.isfinite(fundamental_slope))):
-        raise TankError("slopes hold a non-finite value")
+    slope = _slope(slope, theta, "slope")
+    return path_capacitance(theta, C_theta * slope, fundamental_slope)
+
+
+def path_capacitance(theta, charge_slope, fundamental_slope):
+    """Return the effective capacitance in F from the charge taken along one cycle.
+
+    charge_slope holds dq/dtheta (C/rad) at N evenly spaced phases theta,
+    the charge that a network takes while every node follows its own
+    waveform, and fundamental_slope the slope dv1/dtheta (V/rad) of the
+    swing's fundamental there. The capacitive current w dq/dtheta has a
+    part along v1' of w C_eff v1', so C_eff = mean(q' v1') / mean(v1'^2).
+    For a one-port capacitance q' = C(theta) v'.
+    """
+    theta = _even_phases(theta)
+    charge_slope = _slope(charge_slope, theta, "charge slope")
+    fundamental_slope = _slope(fundamental_slope, theta, "fundamental slope")
     power = np.mean(fundamental_slope ** 2)
     if power == 0:
         raise TankError("the fundamental's slope is 0 at every phase")
-    return float(np.mean(C_theta * slope * fundamental_slope) / power)
+    return float(np.mean(charge_slope * fundamental_slope) / power)
 
 
 def cycle_slopes(time, signal, theta, count=15):
@@ -234,6 +235,28 @@ def harmonics(time, signal, frequency, count=5):
     cosine = 2 / span * np.trapezoid(signal * np.cos(n * angle), time, axis=1)
     sine = 2 / span * np.trapezoid(signal * np.sin(n * angle), time, axis=1)
     return np.hypot(cosine, sine)
+
+
+def _even_phases(theta):
+    theta = np.asarray(theta, dtype=float)
+    if theta.ndim != 1 or theta.size < 4:
+        raise TankError(f"phases must be 1-D and at least 4, got shape {theta.shape}")
+    if not np.all(np.isfinite(theta)):
+        raise TankError("phases hold a non-finite value")
+    spacing = np.diff(np.sort(np.mod(theta, 2 * math.pi)))
+    gaps = np.append(spacing, 2 * math.pi - spacing.sum())
+    if np.max(np.abs(gaps - 2 * math.pi / theta.size)) > 1e-6:
+        raise TankError(f"the {theta.size} phases are not evenly spaced over one cycle")
+    return theta
+
+
+def _slope(values, theta, name):
+    values = np.asarray(values, dtype=float)
+    if values.shape != theta.shape:
+        raise TankError(f"{name} must have the phases' shape {theta.shape}, got {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise TankError(f"{name} holds a non-finite value")
+    return values
 
 
 def _capacitance(values, name):

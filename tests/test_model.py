@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from okalo.frequency import RecordError
-from okalo.model import (AC_POINTS, AC_START, AC_STOP, ModelError, cycle_samples, inductor, model_frequency,
-                         read_admittance, spice_number, tank_wiring)
+from okalo.model import (AC_POINTS, AC_START, AC_STOP, FORCED_NODES, ModelError, cycle_samples, forced_lines,
+                         forcing_elements, inductor, model_frequency, read_admittance, sample_slopes, spice_number,
+                         tank_wiring)
 
 INDUCTOR = """* lumped inductor
 .subckt okalo_inductor tp tn vss
@@ -68,24 +69,71 @@ def test_cycle_samples_need_a_cycle():
         cycle_samples(time[:40], nodes[:40])
 
 
-def _admittance_file(path, capacitance, lines=AC_POINTS):
+def test_sample_slopes_of_a_distorted_swing():
+    print("taking the slopes of sampled nodes")
+    theta = 2 * math.pi * np.arange(16) / 16
+    samples = np.column_stack([0.6 + 0.25 * np.sin(theta) + 0.02 * np.sin(3 * theta + 0.4),
+                               0.9 + 0.01 * np.cos(2 * theta)])
+    expected = np.column_stack([0.25 * np.cos(theta) + 0.06 * np.cos(3 * theta + 0.4),
+                                -0.02 * np.sin(2 * theta)])
+    assert np.allclose(sample_slopes(samples), expected, atol=1e-12)
+    with pytest.raises(ModelError):
+        sample_slopes(samples[:3])
+
+
+def test_forced_lines_drive_every_node_at_its_slope():
+    print("driving the held nodes along the cycle")
+    theta = 2 * math.pi * np.arange(16) / 16
+    swing = np.outer(np.sin(theta), 0.1 * np.arange(1, len(FORCED_NODES) + 1))
+    lines = forced_lines(0.5 + swing, lambda phase: f"i{phase}.txt")
+    assert lines.count("destroy all") == 16
+    node = len(FORCED_NODES) - 1
+    phase = 3
+    block = lines[phase * len(lines) // 16:(phase + 1) * len(lines) // 16]
+    slope = 0.1 * (node + 1) * math.cos(theta[phase])
+    assert f"alter @vforce{node}[dc] = {0.5 + 0.1 * (node + 1) * math.sin(theta[phase]):.6f}" in block
+    assert f"alter @vforce{node}[acmag] = {slope:.6e}" in block
+    tp, tn = FORCED_NODES.index("tp"), FORCED_NODES.index("tn")
+    assert f"let current = (i(vhold{tp}) - i(vhold{tn})) / 2" in block
+    assert f"wrdata i{phase}.txt real(current) imag(current)" in block
+
+
+def test_forcing_elements_hold_every_node():
+    print("holding every forced node through a 0 V source")
+    lines = forcing_elements()
+    assert sum(line.startswith("vhold") for line in lines) == len(FORCED_NODES)
+    assert not any(line.startswith(("lforce", "iprobe")) for line in lines)
+    partial = forcing_elements(held=("tp", "tn"), probe=True)
+    assert sum(line.startswith("lforce") for line in partial) == len(FORCED_NODES) - 2
+    assert partial[-1].startswith("iprobe")
+    with pytest.raises(ModelError):
+        forcing_elements(held=("xcore.nowhere",))
+
+
+def _current_file(path, charge, lines=AC_POINTS):
     frequency = np.linspace(AC_START, AC_STOP, AC_POINTS)[:lines]
     with open(path, "w", encoding="ascii") as handle:
         for f in frequency:
-            handle.write(f" {f:.8e} {-1e-3:.8e} {2 * math.pi * f * capacitance:.8e}\n")
+            handle.write(f" {f:.8e} {-1e-3:.8e} {2 * math.pi * f * charge:.8e}\n")
+
+
+def _tank_tables(tmp_path, charge_of_phase):
+    tables = []
+    for phase in range(16):
+        _current_file(tmp_path / f"i{phase}.txt", charge_of_phase(2 * math.pi * phase / 16))
+        tables.append(read_admittance(tmp_path / f"i{phase}.txt"))
+    return tables
 
 
 def test_model_of_a_known_tank(tmp_path):
     print("solving a tank of known capacitance")
     capacitance = 1.40e-12
-    tables = []
-    for phase in range(16):
-        _admittance_file(tmp_path / f"y{phase}.txt", capacitance)
-        tables.append(read_admittance(tmp_path / f"y{phase}.txt"))
+    swing = 0.5
+    tables = _tank_tables(tmp_path, lambda theta: capacitance * swing * math.cos(theta))
     L, R_s, C_pad = 3e-9, 5.13, 40e-15
     expected = math.sqrt(1 / (L * (capacitance + C_pad / 2)) - (R_s / L) ** 2) / (2 * math.pi)
     time = np.arange(200000) * 1e-13
-    differential = 0.5 * np.sin(2 * math.pi * expected * time)
+    differential = swing * np.sin(2 * math.pi * expected * time)
     model, transistors = model_frequency(tables, time, differential, (L, R_s, C_pad), skip=1e-9)
     assert transistors == pytest.approx(expected, rel=1e-5)
     assert model == pytest.approx(expected, rel=1e-5)
@@ -97,17 +145,32 @@ def test_model_of_a_known_tank(tmp_path):
     assert abs(bare / model - 1) > 5e-3
 
 
+def test_model_of_a_nonlinear_tank(tmp_path):
+    print("solving a tank whose capacitance moves with the swing")
+    capacitance = 1.20e-12
+    swing = 0.5
+    effective = capacitance * (1 + swing ** 2 / 4)
+    tables = _tank_tables(tmp_path, lambda theta: capacitance * (1 + (swing * math.sin(theta)) ** 2)
+                          * swing * math.cos(theta))
+    L, R_s, C_pad = 3e-9, 5.13, 40e-15
+    expected = math.sqrt(1 / (L * (effective + C_pad / 2)) - (R_s / L) ** 2) / (2 * math.pi)
+    time = np.arange(200000) * 1e-13
+    differential = swing * np.sin(2 * math.pi * expected * time)
+    model, _ = model_frequency(tables, time, differential, (L, R_s, C_pad), skip=1e-9)
+    assert model == pytest.approx(expected, rel=1e-5)
+
+
 @pytest.mark.parametrize("lines", [0, 5])
-def test_admittance_short(tmp_path, lines):
-    print("rejecting a short admittance record")
-    _admittance_file(tmp_path / "y.txt", 1.4e-12, lines=lines)
+def test_current_record_short(tmp_path, lines):
+    print("rejecting a short current record")
+    _current_file(tmp_path / "y.txt", 1.4e-12, lines=lines)
     with pytest.raises(RecordError):
         read_admittance(tmp_path / "y.txt")
 
 
-def test_admittance_garbled(tmp_path):
-    print("rejecting a garbled admittance record")
-    _admittance_file(tmp_path / "y.txt", 1.4e-12)
+def test_current_record_garbled(tmp_path):
+    print("rejecting a garbled current record")
+    _current_file(tmp_path / "y.txt", 1.4e-12)
     text = (tmp_path / "y.txt").read_text().replace("-1.00000000e-03", "nan", 1)
     (tmp_path / "y.txt").write_text(text)
     with pytest.raises(RecordError):

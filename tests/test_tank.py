@@ -7,7 +7,7 @@ import pytest
 
 from okalo.frequency import find_frequency
 from okalo.tank import (TankError, current_harmonic_shift, cycle_slopes, differential_capacitance, harmonic_shift,
-                        harmonics, large_signal_capacitance, zero_phase_frequency)
+                        harmonics, large_signal_capacitance, path_capacitance, zero_phase_frequency)
 
 L_TANK = 3e-9
 Q_TANK = 9
@@ -178,6 +178,32 @@ def test_slope_weighting_of_a_distorted_swing():
     print(f"distorted swing: {found * 1e12:.4f} pF, expected {expected * 1e12:.4f} pF")
 
 
+# Take the charge along the cycle
+
+def test_path_charge_of_a_nonlinear_capacitance():
+    # Take q(v) = C0 (v + v^3 / 3 V^2), so q' = C0 (1 + v^2) v' and C_eff = C0 (1 + A^2 / 4)
+    voltage = SWING * np.sin(PHASES)
+    slope = SWING * np.cos(PHASES)
+    found = path_capacitance(PHASES, C_TANK * (1 + voltage ** 2) * slope, slope)
+    expected = C_TANK * (1 + SWING ** 2 / 4)
+    assert abs(found / expected - 1) < 1e-12
+    assert abs(found / large_signal_capacitance(PHASES, C_TANK * (1 + voltage ** 2), slope, slope) - 1) < 1e-12
+    print(f"nonlinear charge along the cycle: {found * 1e12:.4f} pF, expected {expected * 1e12:.4f} pF")
+
+
+def test_path_charge_of_a_common_mode_swing():
+    # Let a capacitance C0 k sin(theta) carry a common-mode swing B cos(2 theta),
+    # whose charge -C0 k B (cos theta - cos 3 theta) takes C0 k B / A off
+    k, swing = 0.4, 0.03
+    slope = SWING * np.cos(PHASES)
+    common = -2 * swing * np.sin(2 * PHASES)
+    charge = C_TANK * slope + C_TANK * k * np.sin(PHASES) * common
+    found = path_capacitance(PHASES, charge, slope)
+    expected = C_TANK * (1 - k * swing / SWING)
+    assert abs(found / expected - 1) < 1e-12
+    print(f"common-mode swing moves the tank to {found * 1e12:.4f} pF, expected {expected * 1e12:.4f} pF")
+
+
 # Shift the frequency by harmonics
 
 def square_harmonics(count):
@@ -296,6 +322,10 @@ def test_square_record_shift():
         PHASES, np.full(16, C_TANK), np.cos(PHASES), np.zeros(16)), "is 0"),
     ("nan_slope", lambda: large_signal_capacitance(
         PHASES, np.full(16, C_TANK), np.full(16, float("nan")), np.cos(PHASES)), "non-finite"),
+    ("short_charge", lambda: path_capacitance(PHASES, np.cos(PHASES)[:8], np.cos(PHASES)), "shape"),
+    ("nan_charge", lambda: path_capacitance(PHASES, np.full(16, float("nan")), np.cos(PHASES)), "non-finite"),
+    ("uneven_charge_phases", lambda: path_capacitance(PHASES ** 1.01, np.cos(PHASES), np.cos(PHASES)), "evenly"),
+    ("flat_charge_fundamental", lambda: path_capacitance(PHASES, np.cos(PHASES), np.zeros(16)), "is 0"),
     ("slopes_without_cycle", lambda: cycle_slopes(np.arange(100) * 1e-12, np.sin(np.arange(100) * 0.01), PHASES),
      "no whole cycle"),
     ("empty_harmonics", lambda: harmonic_shift([]), "non-empty"),
