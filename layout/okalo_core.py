@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 NMOS_PAIR = dict(w=168, l=0.15, finger_w=7)
 PMOS_PAIR = dict(w=240, l=0.15, finger_w=5)
 TAIL = dict(w=1728, l=1.0, finger_w=16)
+TAIL_CAP_FINGERS = 46
 BANK_SWITCH_W = [120, 240, 480]
 BANK_SWITCH_FINGER_W = 8
 BANK_UNIT_CAP = 9.9
@@ -24,8 +25,8 @@ VARACTOR_DRAWN_FINGER_W = 6
 COUPLING_CAP = 37
 VARACTOR_COUPLING_CAP = 35.2
 TOP_CAP = 44
-FILTER_CAP = 64
-TAP_CAP = 42
+FILTER_CAP = 48
+TAP_CAP = dict(w=42, l=70)
 GATE_BIAS_R = dict(w=0.69, l=12.3)
 VARACTOR_GATE_R = dict(w=0.35, l=3)
 VARACTOR_BIAS_R = dict(w=0.35, l=1200)
@@ -540,8 +541,8 @@ def settle(canvas, xs, ys, plate, lanes, series_r, bias_r, tap_cap):
 
     # Tap capacitor above, its top plate fed by a met4 riser
     yc = max(bias_top, ring[3]) + 2.5
-    xc = max(xs, tx - tap_cap / 2)
-    cap = mim(canvas, xc, yc, tap_cap, tap_cap)
+    xc = max(xs, tx - tap_cap["w"] / 2)
+    cap = mim(canvas, xc, yc, tap_cap["w"], tap_cap["l"])
     canvas.via("m2", "m4", tx - 0.45, ty - 0.5, tx + 0.45, ty + 0.5)
     vline(canvas, "m4", tx, ty - 0.5, cap["top"][1] + 1.0, 0.9)
 
@@ -671,11 +672,14 @@ def build(tally):
     track("vdd", vdd_y, vdd_rail[0] - 1.0)
 
     # Tail source below the logic, vdd sources and top drains
+    # The gate capacitor's fingers close the row at both ends, sources and drains on vdd
     nf = round(TAIL["w"] / TAIL["finger_w"])
-    width = nf * (TAIL["l"] + 0.36) + 0.36
+    cap_columns = ["vdd"] * (TAIL_CAP_FINGERS // 2)
+    columns = cap_columns + ["vdd" if i % 2 == 0 else "top" for i in range(nf + 1)] + cap_columns
+    width = (len(columns) - 1) * (TAIL["l"] + 0.36) + 0.36
     ty0 = -19.0
-    tail = mos(c, -width / 2, ty0, TAIL["finger_w"], TAIL["l"], ["vdd" if i % 2 == 0 else "top" for i in range(nf + 1)],
-               ["gate"] * nf, "p", top=["gate"])
+    tail = mos(c, -width / 2, ty0, TAIL["finger_w"], TAIL["l"], columns, ["gate"] * (len(columns) - 1), "p",
+               top=["gate"])
     tring = ring_around(c, tail, "n")
     c.rect("nwell", tring[0] - 0.2, tring[1] - 0.2, tring[2] + 0.2, tring[3] + 0.2)
     half = TAIL["finger_w"] / 2

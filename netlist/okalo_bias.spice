@@ -43,7 +43,7 @@ xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=42
 * at release in mismatch samples, because the tail then settles to a
 * different diode from the one that set it.
 xmd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=20 ad=46.4 as=51.04 pd=351.3 ps=386.4
-xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=12 ad=27.84 as=32.48 pd=210.8 ps=245.9
+xmd2 lp_d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=21.65 pd=140.5 ps=163.9
 xswlp lp_d mode_b pbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 
 * Diode sink

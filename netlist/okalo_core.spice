@@ -42,26 +42,36 @@ xrb2 gp2 vbp vss sky130_fd_pr__res_high_po w=0.69 l=12.3
 **** Tail source and noise filter
 
 * Tail source
-* 108 units of the bias diode (8/0.5 each). Each diode unit carries
-* 18.7 uA at tt, so this gives 2 mA in high-performance mode.
-* L = 0.5 keeps its flicker corner low, and V_DS,sat is 0.2 V at ss_cold
-* (gm/ID tables), well inside the 0.6 V that the core leaves it.
-xmtaila top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=106.186 pd=1192.1 ps=604.714
-xmtailb top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=106.186 pd=1192.1 ps=604.714
-xmtailc top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=106.186 pd=1192.1 ps=604.714
+* 108 units of 16/1, the unit of the bias diode. Each unit carries
+* 18.7 uA at tt, so this gives 2 mA in high-performance mode. L = 1 gives
+* a quarter of the flicker noise of the first 8/0.5 units at the same
+* V_SG, and its 10 pF of gate capacitance serves the filter. V_DS,sat is
+* about 0.2 V at ss_cold, well inside the 0.6 V that the core leaves it.
+* Three instances, as drawn.
+xmtaila top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=185.784 pd=1192.1 ps=1057
+xmtailb top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=185.784 pd=1192.1 ps=1057
+xmtailc top gate vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=1 nf=36 ad=207.593 as=185.784 pd=1192.1 ps=1057
 
 * Gate filter
-* 250 kOhm with 6 pF to vdd plus the tail's own 3.5 pF puts the corner
-* near 65 kHz. The capacitor goes to vdd so that supply steps do not
-* move V_SG.
+* 8 MOhm with about 20 pF puts the corner near 1 kHz, a hundred times
+* below 100 kHz. A longer resistor gains nothing at 1 MHz, because its own
+* capacitance to the substrate makes it a distributed line there (design
+* failure note filter-resistor-distributed). The capacitance is the
+* tail's gate, a MOS capacitor of 46 tail fingers with source and drain
+* on vdd, and a MIM. A MOS capacitor only loads the diode's slew once it
+* inverts, in the last few hundred millivolts, where a MIM of the same
+* value loads all of it and left the tail 4% low at the release of fs
+* (design failure note fast-settle-filter-capacitance). Both go to vdd so
+* that supply steps do not move V_SG.
 xrfilt pbias gate vss sky130_fd_pr__res_high_po w=0.35 l=7296
-xcfilt gate vdd sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+xcfilt gate vdd sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+xcgate vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=736 l=1 nf=46 ad=118.695 as=118.695 pd=675.309 ps=675.309
 
 * Fast-settle switch across the filter resistor
 * Complementary so that its charge cancels. Half-size dummies with
 * shorted channels on the gate side take up the rest. W = 8 um keeps the
-* switch's resistance small beside the diode's, so the 10 pF gate
-* settles at the diode's 5 ns time constant while fs is held.
+* switch's resistance small beside the diode's, so the gate settles at
+* the diode's own time constant while fs is held.
 xsw_n pbias fs gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xsw_p pbias fs_b gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xdum_n gate fs_b gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -150,16 +160,18 @@ xccp tp vgp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xccn tn vgn sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * Varactor gate bias
-* The gates reach vss through 3 kOhm to a tap, which 1 pF holds still at
-* the carrier, and 1.2 MOhm from the tap to vss. The switch shorts the
+* The gates reach vss through 3 kOhm to a tap, which 5.9 pF holds still at
+* the carrier, and 1.2 MOhm from the tap to vss. The large tap takes the
+* bias resistor's noise off the gates and holds them closer to their bias
+* after release. The switch shorts the
 * tap while fs is held, which settles the gates in about 11 ns, so they
 * follow the tank's common mode as the amplitude grows. The gates swing
 * 0.5 V below vss in high-performance mode, and a switch on them would
 * pump their mean. The 3 kOhm costs about 4% of the tank Q.
 xrgp vgp tvp vss sky130_fd_pr__res_high_po w=0.35 l=3
 xrgn vgn tvn vss sky130_fd_pr__res_high_po w=0.35 l=3
-xctp tvp vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-xctn tvn vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xctp tvp vss sky130_fd_pr__cap_mim_m3_1 w=42 l=70
+xctn tvn vss sky130_fd_pr__cap_mim_m3_1 w=42 l=70
 xrbp tvp vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
 xrbn tvn vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
 xfsp tvp fs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -187,7 +199,8 @@ xvn1 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=33 ad=27.2646 a
 xvn2 vwell vgn vwell vdd sky130_fd_pr__pfet_01v8 w=198 l=0.15 nf=33 ad=27.2646 as=27.2646 pd=160.558 ps=160.558
 
 * Tuning resistor
-* 710 Ohm (830 Ohm at ss_hot), so the sum with the PLL's 500 Ohm source
-* stays under 1.5 kOhm
+* About 250 Ohm, so that with the PLL's 500 Ohm source its noise through a
+* K_VCO of about 215 MHz/V stays near the tuning line. At 710 Ohm it gave
+* a third of the tuning share at ff_cold.
 xrt vtune vwell vss sky130_fd_pr__res_high_po w=8 l=5
 .ends okalo_core

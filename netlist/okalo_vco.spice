@@ -24,6 +24,7 @@ cw_vbn vbn vss 15f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 rw_vtune vtune vtune_in 5
+cw_vtune vtune_in vss 10f
 
 * Tank wiring
 * The extraction is capacitance only, so the tank loop's series
@@ -32,5 +33,4 @@ rw_vtune vtune vtune_in 5
 * prints as "tank loop series resistance".
 rw_tp tp tp_ind 0.4685
 rw_tn tn tn_ind 0.4685
-cw_vtune vtune_in vss 10f
 .ends okalo_vco
