@@ -44,7 +44,7 @@ INVERTER_N_W = 0.42
 SEGMENT_MAX = 40
 
 # Tank runs on met5, one a side, and the landings that join plates off the run to it
-TANK_RUN_W = 17
+TANK_RUN_W = 22
 LANDING_W = 5.6
 
 # Bank bits from the bottom. Bit 2 has the longest switch stripes, so it sits nearest the ports.

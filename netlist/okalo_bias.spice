@@ -34,8 +34,10 @@ xrrep rep_s vss vss sky130_fd_pr__res_high_po w=0.69 l=42
 
 * Tail mirror diode
 * Twenty units of the tail's 16/1 at 400 uA in high-performance mode.
-* Twelve more join in low-power mode, which sets the tail to 1.3 mA, so
-* the pairs keep twice the tank's loss in gm at ss_hot and code 7. The
+* Eight more join in low-power mode, which sets the tail to about
+* 1.54 mA, so the pairs keep twice the tank's loss in gm at ss_hot and
+* code 7 with the tank wiring's resistance counted (2.11 in the gain bench
+* at ss_hot, against 1.91 with twelve). The
 * diode pulls the tail gate and its filter capacitor from vdd and settles
 * them through the fast-settle switch while fs is held, so it also serves
 * as the fast-settle replica.

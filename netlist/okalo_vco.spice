@@ -29,8 +29,8 @@ cw_vtune vtune_in vss 10f
 * Tank wiring
 * The extraction is capacitance only, so the tank loop's series
 * resistance enters here, half on each side between the core's tank pins
-* and the inductor. 0.937 Ohm is the worst branch that layout/okalo_core.py
+* and the inductor. 0.894 Ohm is the worst branch that layout/okalo_core.py
 * prints as "tank loop series resistance".
-rw_tp tp tp_ind 0.4685
-rw_tn tn tn_ind 0.4685
+rw_tp tp tp_ind 0.447
+rw_tn tn tn_ind 0.447
 .ends okalo_vco

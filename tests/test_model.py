@@ -183,7 +183,7 @@ def test_tank_wiring_adds_both_sides():
     text = Path(__file__).resolve().parent.parent.joinpath("netlist", "okalo_vco.spice").read_text()
     ohms = tank_wiring(text)
     print(f"tank wiring {ohms:.4f} Ohm")
-    assert ohms == pytest.approx(0.937)
+    assert ohms == pytest.approx(0.894)
 
 
 @pytest.mark.parametrize("text, message", [

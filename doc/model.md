@@ -2,13 +2,17 @@
 
 ## Frequency
 
-The model gives the oscillation frequency of every bank code at both ends of `vtune` from the tank's admittance, not from the period of the transient. The `tuning` bench computes it at its own corner and mode, on the same netlists as its transients (the extracted core beside the schematic bias, buffer and inductor), and prints `model_error_pct`, the largest difference between the model and the transistors over the 16 points.
+The model gives the oscillation frequency of every bank code at both ends of `vtune` from the charge that the tank takes along the cycle, not from the period of the transient. The `tuning` bench computes it at its own corner and mode, on the same netlists as its transients (the extracted core beside the schematic bias, buffer and inductor), and prints `model_error_pct`, the largest difference between the model and the transistors over the 16 points, which the row `model_agreement` limits to 1%.
 
-For each point the model takes the last whole cycle of the running transient and samples every node that carries the swing or an AC-coupled bias at 16 evenly spaced phases, phase 0 being a rising zero crossing of `tp - tn`. The nodes are the tank nets, the common node, the PMOS and varactor gates and their taps, the tail gate, the varactor source and drain, the bank switch nodes and the buffer's gates. At each phase an `.ac` of the whole oscillator without its inductor holds those nodes at their sampled values through 1 MH inductors, which pass the DC value and open at the carrier, and drives a 1 A test current into `tp` out of `tn`. The differential capacitance C = Im(Y)/w is read from 2 to 3 GHz.
+For each point the model takes the last whole cycle of the running transient and samples every node that carries the swing or an AC-coupled bias at 16 evenly spaced phases, phase 0 being a rising zero crossing of `tp - tn`. The nodes are the tank nets, the common node, the PMOS and varactor gates and their taps, the tail gate, the varactor source and drain, the bank switch nodes and the buffer's gates. At each phase an `.ac` of the whole oscillator without its inductor holds every one of those nodes through a 0 V source at its sampled value and drives it at its own slope over the cycle (dv/dtheta in V/rad, from the trigonometric interpolation of its 16 samples), so the circuit moves along the transient's path. The record holds I = (I_tp - I_tn) / 2, the current into the tank nets, and Im(I)/w is the charge q' = dq/dtheta that the tank takes per radian at that phase. It is read from 2 to 3 GHz.
 
-The capacitance over the swing is the phase samples weighted by the square of the swing's slope, C_eff = mean(2 C(theta) cos^2 theta), which is the fundamental charge of a nonlinear capacitance under a sinusoidal swing. The tank's zero-phase frequency then follows from C_eff(f), the inductor's series loss and its pad capacitance (read from the `okalo_inductor` subcircuit), w^2 = 1/(L C) - (R_s/L)^2 at constant C. The harmonic (Groszkowski) shift, df/f = -1/2 sum ((n^2 - 1)/n) (V_n/V_1)^2 over the tank voltage's harmonics 2 to 5, is subtracted last. The harmonics are taken over whole cycles of the same record.
+If you change the deck, keep the nodes driven along the cycle. A test current between `tp` and `tn`, with the other nodes free at AC, is answered by the tank's common mode and `top` through the conducting half of each pair, which never happens in the cycle, and the capacitance over the swing then reads up to 2.6% low at high codes and at cold (design failure note model-agreement-ff-cold).
 
-Averaging C over the cycle matters. The varactors and the pairs' capacitance move strongly with the swing, and the small-signal capacitance at the mean operating point puts the frequency 4 to 10% low (an experiment at tt, high-performance mode, codes 0, 4 and 7).
+The capacitance over the swing is the part of that charge along the slope v1' of the swing's fundamental, C_eff = mean(q' v1') / mean(v1'^2), with v1' taken from the Fourier series of the record's last cycle. For a single nonlinear capacitance under a sinusoidal swing this is mean(2 C(theta) cos^2 theta). The tank's zero-phase frequency then follows from C_eff(f), the inductor, its pad capacitance and a series loss R_s, w^2 = 1/(L C) - (R_s/L)^2 at constant C. L, the pad capacitance and the inductor's own resistance are read from the `okalo_inductor` subcircuit. R_s also holds the tank wiring, `rw_tp` and `rw_tn` in the top level `okalo_vco` (Core layout, Floorplan), because the `.ac` leaves them open once the inductor is taken out. The harmonic (Groszkowski) shift, df/f = -1/2 sum (n^2 - 1) (V_n/V_1)^2 over the tank voltage's harmonics 2 to 5, is subtracted last. The harmonics are taken over whole cycles of the same record. A core current that is a function of the tank voltage balances the reactive power of its harmonics weighted by harmonic number, which gives the weight n^2 - 1. The plain sum, with the weight (n^2 - 1)/n, gives a third of a van der Pol oscillator's shift.
+
+Taking the charge over the cycle matters. The varactors and the pairs' capacitance move strongly with the swing, and the small-signal capacitance at the mean operating point puts the frequency 4 to 10% low (an experiment at tt, high-performance mode, codes 0, 4 and 7).
+
+Replays that re-ran only the model's `.ac` step on the kept transients of the `tuning` runs of 2026-12-25 put the worst error of each of the eight corner and mode runs between 0.09 and 0.32%. At ss_cold and tt in high-performance mode the model reads 0.13 to 0.21% low at every point. That remainder is the harmonic-shift formula, which is an approximation.
 
 The bench writes `model_table.txt` beside `tuning_table.txt`, with the transistors' and the model's frequency of every point.
 

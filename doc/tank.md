@@ -18,28 +18,30 @@ Each branch is a capacitor from each tank node to a floating node, with one NMOS
 
 ## Varactors
 
-The varactors are inversion-mode pfet_01v8 devices: source and drain are tied together at one node (`vsd`), which is fed from `vtune` through a 710 Ohm res_high_po resistor, and the n-well sits on `vdd`. Their gates are AC-coupled from `tp` and `tn` through 2.5 pF MIM capacitors and reach a tap through 3 kOhm. A 1 pF capacitor holds the tap still at the carrier, 1.2 MOhm biases it to vss, and an NMOS switch shorts it to vss while `fs` is held, which settles the gates in about 11 ns. The switch sits on the tap because a gate swings up to 0.5 V below vss, where an off switch on it would conduct and pump the gate's mean. Raising `vtune` inverts the channel, so the capacitance rises with `vtune` and the frequency falls. With the well above the channel the surface can't accumulate, so the capacitance never falls with `vtune`; with the well on the source and drain, as in the first cut, it fell through depletion between 0.2 and 0.3 V at ss_cold (design failure note varactor-depletion-dip). The supply now reaches the channel through the body effect, which raises the frequency with `vdd` and so cancels part of the pairs' own pushing, which lowers it.
+The varactors are inversion-mode pfet_01v8 devices: source and drain are tied together at one node (`vwell`), which is fed from `vtune` through a res_high_po resistor of about 250 Ohm, and the n-well sits on `vdd`. Their gates are AC-coupled from `tp` and `tn` through 2.5 pF MIM capacitors and reach a tap through 3 kOhm. A 5.9 pF MIM capacitor holds the tap still at the carrier, 1.2 MOhm biases it to vss, and an NMOS switch shorts it to vss while `fs` is held, which settles the gates in about 11 ns. The switch sits on the tap because a gate swings up to 0.5 V below vss, where an off switch on it would conduct and pump the gate's mean. The tap capacitor is large so that it takes the bias resistor's noise off the gates and holds them closer to their bias after `fs` is released. Raising `vtune` inverts the channel, so the capacitance rises with `vtune` and the frequency falls. With the well above the channel the surface can't accumulate, so the capacitance never falls with `vtune`; with the well on the source and drain, as in the first cut, it fell through depletion between 0.2 and 0.3 V at ss_cold (design failure note varactor-depletion-dip). The supply now reaches the channel through the body effect, which raises the frequency with `vdd` and so cancels part of the pairs' own pushing, which lowers it.
 
-The varactor array is split into cells of 40 fingers. The PMOS model gives each instance a fixed body resistance network, regardless of its width, so one large instance would show a Q near 10 in depletion. The layout gives each half of the array its own well tap ring on `vdd`, around both of its rows, and the source-drain stripes of every row reach the tuning resistor on the cell's axis.
+Each side has 600 um of varactor in fingers of 6/0.15. The layout draws a side as two rows of 50 fingers, and the schematic lists it as three instances of 34, 33 and 33 fingers, which is how `make extract` merges the drawn fingers. The PMOS model gives each instance a fixed body resistance network, regardless of its width, so a single instance of the whole 600 um would show a Q near 10 in depletion. The layout gives each half of the array its own well tap ring on `vdd`, around both of its rows, and the source-drain stripes of every row reach the tuning resistor on the cell's axis.
 
 ## Sizes
 
 | Element | Size | Reason |
 | --- | --- | --- |
 | Bank unit capacitor | 9.9 x 9.9 um, 0.2 pF, one per side | 80 fF differential step at tt |
-| Bank unit switch | nfet_01v8_lvt, 120/0.15, 60 fingers | on-state branch Q above 50 at ss_hot |
+| Bank unit switch | nfet_01v8_lvt, 120/0.15 in 15 fingers of 8 um, bit 1 in 30 fingers and bit 2 in two instances of 30 | on-state branch Q above 50 at ss_hot |
 | Bank pull resistors | res_high_po 0.35 x 8.5 um, 8 kOhm | settling within the fast-settle hold, under 1% of the tank's loss |
-| Varactor | pfet_01v8, n-well on `vdd`, 15 cells of 40 fingers, 1/0.15 a finger, per side | code 4 near 2.43 GHz at tt once the drawn wiring is counted |
+| Varactor | pfet_01v8, n-well on `vdd`, 600/0.15 per side in fingers of 6 um, three instances of 34, 33 and 33 fingers | code 4 near 2.43 GHz at tt once the drawn wiring is counted |
 | Varactor coupling | 35.2 x 35.2 um, 2.5 pF | 2.5 times the largest varactor capacitance |
 | Varactor gate series resistor | res_high_po 0.35 x 3 um, about 3 kOhm | 11 ns settling while `fs` is held, about 4% of the tank Q |
-| Varactor gate tap | 22 x 22 um MIM, 1 pF, and res_high_po 0.35 x 1200 um, 1.03 to 1.36 MOhm | keeps the swing off the switch, gate corner near 50 kHz |
-| Tuning resistor | res_high_po 2.85 x 5 um, 600 to 830 Ohm | at most 1.33 kOhm with a 500 Ohm PLL source |
+| Varactor gate tap | 42 x 70 um MIM, about 5.9 pF, and res_high_po 0.35 x 1200 um, 1.03 to 1.36 MOhm | keeps the swing off the switch and the bias resistor's noise off the gates |
+| Tuning resistor | res_high_po 8 x 5 um, about 250 Ohm | with the PLL's 500 Ohm source, its noise through a K_VCO of about 215 MHz/V stays near its phase-noise budget line (at 710 Ohm it gave a third of the tuning share at ff_cold) |
 
-To move the band, change the number of varactor cells or the unit capacitor, because the drawn wiring is the fixed capacitance. To change the step, scale the unit capacitors and the unit switch together, so that the branch Q is held. The tuning span scales with the number of varactor cells.
+To move the band, change the varactor width or the unit capacitor, because the drawn wiring is the fixed capacitance. To change the step, scale the unit capacitors and the unit switch together, so that the branch Q is held. The tuning span scales with the varactor width.
+
+The schematic carries the switch and varactor fingers as drawn (8 um and 6 um), and `make extract` fails when a merged instance of the extraction differs from the schematic in width, length or finger count (see Core layout, Verification). On the schematic at tt, the `gain` and `varactor_cv` benches gave 1% less tank loss at code 7 with the drawn fingers than with the 2 um and 1 um fingers of the first schematic (3.02 against 3.05 mS), and 4% more varactor span (168 against 161 fF).
 
 ## Results
 
-The table below comes from the first cut, before the core was drawn, and is kept as a guide to the bank's corner spread. All figures are differential, at 2.44 GHz, from a block-level AC analysis with `tp` and `tn` driven in antiphase around a common mode of 0.65 V and the bit inputs at vdd or 0. That analysis was run once while the block was designed and is not part of the sign-off benches, except for the last two rows, which `varactor_cv` repeats in every sign-off run. It was run with a fixed capacitor of 0.31 pF. The fixed capacitor is now 0.1 pF, which lowers the first five rows by about 0.2 pF, while the pairs, now wider, add capacitance outside the block. The branch Q is taken from the change in admittance between code 2^k and code 0 at vtune = 0.8 V. The frequencies assume 3 nH and 0.3 pF outside the block, as a guide only.
+The table below comes from the first cut, before the core was drawn, and is kept as a guide to the bank's corner spread. All figures are differential, at 2.44 GHz, from a block-level AC analysis with `tp` and `tn` driven in antiphase around a common mode of 0.65 V and the bit inputs at vdd or 0. That analysis was run once while the block was designed and is not part of the sign-off benches, except for the last two rows, which `varactor_cv` repeats in every sign-off run. It was run with a fixed capacitor of 0.31 pF, which the drawn core no longer has, so the first five rows lie about 0.31 pF above the block's own capacitance, while the drawn wiring and the pairs, now wider, add capacitance outside the block. The branch Q is taken from the change in admittance between code 2^k and code 0 at vtune = 0.8 V. The frequencies assume 3 nH and 0.3 pF outside the block, as a guide only.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
