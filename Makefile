@@ -28,11 +28,22 @@ cosim:
 	mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/okalo_ctrl_cosim benches/cosim/okalo_ctrl_cosim.sv rtl/okalo_ctrl.sv
 
+# Run every configuration at once, since the small ones would otherwise wait
+# for the long one, then print each log in turn and fail if any run failed.
 signoff:
+	@mkdir -p build/logs && rm -f build/logs/*.status build/logs/*.log
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, log in build/logs/$$name.log"; \
+		{ signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/logs/$$name.log; \
+		code=$$(cat build/logs/$$name.status 2>/dev/null || echo missing); \
+		echo "signoff run $$config exit status $$code"; \
+		[ "$$code" = 0 ] || status=1; \
+	done; exit $$status
 
 # The main bench at the typical corner
 main:
@@ -56,10 +67,10 @@ RUN ?= signoff run on every configuration in signoff/
 cost:
 	$(PYTHON) scripts/bench_cost.py $(patsubst %.toml,build/signoff/%,$(notdir $(CONFIGS))) --title "$(RUN)" > doc/ci-cost.md
 
-# The datasheet plots in doc/plots from one sign-off run, e.g. make plots RUN=build/signoff/okalo
+# The datasheet plots in doc/plots from the sign-off runs, e.g. make plots RUN="build/signoff/okalo build/signoff/okalo_toggle"
 # RUN above is the cost table's title, so take it here only from the command line.
 plots:
-	$(PYTHON) scripts/datasheet_plots.py $(if $(filter command line,$(origin RUN)),$(RUN),build/signoff/okalo)
+	$(PYTHON) scripts/datasheet_plots.py $(if $(filter command line,$(origin RUN)),$(RUN),build/signoff/okalo build/signoff/okalo_toggle)
 
 # Crossing corners, outside CI
 # Every short bench at every crossing corner in both modes, one signoff sim

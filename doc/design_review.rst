@@ -185,3 +185,48 @@ These cases were found in runs of the first cut's netlists and in its benches. F
      - Moderate
      - None yet. A schematic A/B run ties it to the well; one varactor side driven alone does not show it, and the model gives no gate current (design failure note varactor-gate-drift-well-on-vdd).
      - ``varactor_gate_bias`` at 2 us (met). The 8 us run is recorded in the failure note; it is not part of CI.
+
+Review of the drawn core
+------------------------
+
+These cases were found in runs of the drawn core's extraction, with the tail, the filter, the tuning figures, the tank wiring and the drawn fingers read against the plan. Figures come from ``signoff sim`` runs of single benches on 2026-12-25 and from the sign-off run named in each row, all on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The tail's noise at the offset reaches the frequency through the amplitude. In high-performance mode df/dI at ``top`` was -45.9 MHz/mA at tt and -73.5 MHz/mA at ff_cold, the tail gate carried 5.0 nV/sqrt(Hz) at 1 MHz, and the tail and filter gave -110.3 dBc/Hz at tt and -104.6 at ff_cold against the -126 line, so ``phase_noise_hp`` missed at every corner (-103.84 dBc/Hz at ff_cold). The impulse sensitivity's mean at ``top`` reads about half of the step's df/dI, because the phase is read before the amplitude settles.
+     - Serious
+     - The ``phase_noise`` bench takes every slow source (the current into ``top``, ``vtune``, each varactor gate on its own, ``vbp`` and ``vdd``) through its static sensitivity from two DC steps at its own code, tuning voltage and corner, times its ``.noise`` density, and prints each share beside its budget line and the ISF's mean beside the step's df/dI. The tail's noise was lowered in five recorded attempts (design failure note phase-noise-tail-path): the tail is 108 units of 16/1 in place of 8/0.5, a quarter of the flicker noise, the filter resistor is 8 MOhm, the gate carries a MOS capacitor of 46 tail fingers beside a 4.6 pF MIM, and the tank wiring's resistance (CR-5) lowered the amplitude and df/dI. The tuning resistor went from 710 to 250 Ohm and the varactor taps from 1 to 5.9 pF, which lowered the tuning share.
+     - ``phase_noise_hp`` and ``phase_noise_lp`` at every corner, and the bench's share table. ``make isf-check`` drives a 1 MHz current tone into ``top`` at tt and ss_hot and compares its sidebands with the step's prediction (Impulse sensitivity check against injected tones).
+   * - CR-2
+     - The tail filter's 250 kOhm and 9.5 pF put its corner near 65 kHz, and the resistor's own noise at the gate undid what it removed at 100 kHz (46.3 against 43.9 nV/sqrt(Hz) with the resistor shorted), so ``tail_filter`` could not pass.
+     - Moderate
+     - The corner is now near 1 kHz (8 MOhm with about 20 pF). A longer resistor gained nothing at 1 MHz, because its own distributed capacitance sets the noise there (design failure note filter-resistor-distributed), and a larger MIM left the tail 4% off at the release of ``fs`` (design failure note fast-settle-filter-capacitance), so the rest of the capacitance is a MOS capacitor that only loads the slew once it inverts.
+     - The stretch row ``tail_filter`` and the design's own row ``fast_settle``. The ``phase_noise`` bench prints the gate's density at 100 kHz and 1 MHz with the filter in place and with its resistor shorted, at every corner in high-performance mode.
+   * - CR-3
+     - An off bank switch sees up to 2.4 V across its 1.8 V gate oxide at 1.98 V.
+     - Serious
+     - Not repaired here. The next issue on device stress takes it, with a design row on the largest gate-to-drain and gate-to-source voltage of every core device.
+     - Not covered yet. It is on the pending list.
+   * - CR-4
+     - K_VCO was about 210 MHz/V at ``vtune`` = 0.8 V against the plan's 100 MHz/V, which set the tuning-source and gate-bias noise lines.
+     - Moderate
+     - The ``tuning`` bench prints K_VCO of every code at 0.2, 0.8 and 1.4 V from 50 mV steps in high-performance mode, and the largest and smallest over the band. The noise lines are held to the measured K_VCO rather than a flatter C-V, because both phase-noise rows are met with it at every corner, and offset-biased varactor halves would add a second gate bias network to settle and to count in the noise. The tuning resistor was cut to 250 Ohm and the gate taps raised to 5.9 pF to hold the tuning share. The PLL's loop must take K_VCO over the whole range that the bench prints.
+     - The ``tuning`` bench's ``kvco_max_mhz_per_v``, ``kvco_min_mhz_per_v`` and ``kvco_mid_mhz_per_v`` at every corner, and the ``phase_noise`` bench's tuning share with the K_VCO of its own point, also scaled to the plan's 100 MHz/V.
+   * - CR-5
+     - The tank loop's wiring resistance (0.80 to 0.94 Ohm a branch) reached no bench, while ``startup_gain`` held only 7.5% margin.
+     - Serious
+     - The top level carries the worst branch that the layout script prints as ``rw_tp`` and ``rw_tn``, half on each side between the core's tank pins and the inductor, and the frequency model adds it to the inductor's loss. With it ``startup_gain`` fell to 1.91 at ss_hot, so the low-power tail was raised from about 1.35 to 1.54 mA (design failure note startup-gain-tank-wiring). The quieter tail's taller floorplan raised the worst branch to 1.10 Ohm, so the met5 tank runs were widened from 17 to 22 um, which brought it to 0.894 Ohm.
+     - ``startup_gain``, ``swing``, ``startup``, ``band_low``, ``band_high``, ``model_agreement`` and both phase-noise rows, all with the wiring in place.
+   * - CR-6
+     - The drawing and the schematic used different fingers for the varactors (6 against 1 um), the bank switches (8 against 2 um) and the tail (16 against 8 um).
+     - Moderate
+     - Both now use the drawn geometry, which a run chose: on the schematic at tt, the 6 and 8 um fingers gave 1% less tank loss at code 7 (3.02 against 3.05 mS, ``gain``) and 4% more varactor span (168 against 161 fF, ``varactor_cv``) than the 1 and 2 um fingers. The tail is now 16/1 (CR-1). The schematic lists the instances as the merge writes them, and the reasons beside the devices were restated.
+     - ``make extract`` compares every merged instance of the extraction with the schematic's width, length and finger count and fails on any difference.

@@ -4,7 +4,7 @@ The oscillator core `okalo_core` (pairs, tail with its filter, bank and varactor
 
 ![okalo_core layout](okalo_core_layout.png)
 
-The plot was made by `layout/okalo_core.py --plot` from the drawn GDS. It still shows the floorplan of 0.0751 mm2, before the longer tail, the gate capacitor, the longer filter resistor and the larger varactor taps were drawn, and `make layout PLOT=1` redraws it.
+The plot was made by `layout/okalo_core.py --plot` from the drawn GDS, and `make layout PLOT=1` redraws it.
 
 ## Floorplan
 

@@ -24,7 +24,7 @@ The `phase_noise` bench (`python3 -m okalo.phase_noise`) estimates the phase noi
 
 Every run is at code 4 and `vtune` = 0.8 V, the band centre, where K_VCO is largest. The oscillator is started as in the running benches (enabled from the start, a differential kick, `fs` held for 25 ns) and read from 35 ns on.
 
-1. Static sensitivities. Six transients of 70 ns, each started from its own operating point, differ only by one DC step: none (the reference), 0.1 mA drawn out of `top`, +50 mV on `vtune`, both varactor gate taps (`tvp`, `tvn`) held 50 mV above `vss`, `vbp` held at 50 mV, and +50 mV on the supply. Each sensitivity is the frequency change over the step, read from the rising crossings of the same 35 to 70 ns window (about 85 cycles). The taps' step is shared by the two gates, so each gate is given half of it, and `vbp` reaches both PMOS gates, so each is given half as well.
+1. Static sensitivities. Seven transients of 70 ns, each started from its own operating point, differ only by one DC step: none (the reference), 0.1 mA drawn out of `top`, +50 mV on `vtune`, the tap of the `vgp` varactor gate (`tvp`) held 50 mV above `vss`, the tap of the `vgn` gate (`tvn`) held the same, `vbp` held at 50 mV, and +50 mV on the supply. Each sensitivity is the frequency change over the step, read from the rising crossings of the same 35 to 70 ns window (about 85 cycles). The taps' step is shared by the two gates, so each gate is given half of it, and `vbp` reaches both PMOS gates, so each is given half as well.
 2. Impulse sensitivity. Two transients of about 120 ns from the same start, with a 2 ps step limit and the same breakpoints, one with current impulses and one with the impulse sources at zero. Sixteen triangular impulses of 20 ps go into `tp`, then sixteen into `top`, six cycles apart. They come in pairs of opposite sign one whole number of cycles apart, so each pair sits at one phase and the next pair an eighth of a cycle later. The charge at `tp` is 1% of C_d A_d, with C_d = 1.40 pF and A_d the differential peak of the reference (12.4 fC at tt in high-performance mode). The charge at `top` is four times larger, because the sensitivity there is about a third of the tank's and its mean is compared with the step's df/dI.
 3. Device densities. The last cycle of the reference is sampled at 16 phases, and at each phase a `.noise` run holds every node that carries the swing or an AC-coupled bias at its sampled value through a 1 MH inductor. `tp`, `tn` and `top` are held through 0 V sources instead, whose currents are the nodes' short-circuit noise. A chain of controlled sources forms one weighted output from those currents and from the voltages of the slow nodes, so the noise of a device that reaches several nodes adds with its correlation. ngspice then reports every device's share of that output. In high-performance mode the same runs are repeated with a 0 V source from `pbias` to the tail gate, which bypasses the filter resistor and changes nothing else (in particular not `fs`, which would also short the varactor gate taps). The sensitivities are reused in that case, because the bypass carries no DC current and leaves the operating point as it was.
 
@@ -50,7 +50,7 @@ with i_k the short-circuit current of node k at f_0. If D_d,j is device d's dens
 
 Noise at the offset itself (flicker, and the filtered noise of the slow nodes) enters through the static sensitivities and, at the tank nodes, through h0. A device that sits behind one of the slow voltage nodes is read from
 
-    z_v = K_vt v(vwell) + (K_tap / 2) (v(vgp) + v(vgn)) + (K_vbp / 2) (v(gp1) + v(gp2)) + K_vdd v(vdd)
+    z_v = K_vt v(vwell) + K_vgp v(vgp) + K_vgn v(vgn) + (K_vbp / 2) (v(gp1) + v(gp2)) + K_vdd v(vdd)
 
 and every other device from
 
@@ -66,7 +66,7 @@ Each device is put in one group by the nets of its extracted instance (a resisto
 
 ### Figures
 
-The bench prints these figures, and writes the share table to `pn_shares.txt` in its run folder.
+The bench prints these figures, and writes the share table to `pn_shares.txt` in its run folder. The table gives every group's share and every slow source's share at 1 MHz and 100 kHz, each beside the budget line that holds it: the current into `top` under the tail line, `vtune` and the varactor gates under the tuning-source-and-varactor-bias line, `vbp` against the pairs' own share less 20 dB, and `vdd` under no line. It also gives the tail gate's density with the filter in place and bypassed, and the step's df/dI at `top` beside the impulse sensitivity's mean.
 
 | Figure | Meaning |
 | --- | --- |
@@ -78,6 +78,11 @@ The bench prints these figures, and writes the share table to `pn_shares.txt` in
 | `top_dfdi_mhz_per_ma` | df/dI of a current injected into `top`, from the step |
 | `top_h0_mhz_per_ma` | the impulse sensitivity's mean at `top`, h0 / (2 pi) |
 | `kvco_mhz_per_v` | df/dV of `vtune`, from the step |
+| `top_h0_ratio_db` | the impulse sensitivity's mean at `top` against the step's df/dI, 20 log10 of their ratio |
+| `gate_vgp_mhz_per_v`, `gate_vgn_mhz_per_v` | df/dV of each varactor gate, from the step on its tap |
+| `share_top_1m_dbc`, `share_vtune_1m_dbc`, `share_vgp_1m_dbc`, `share_vgn_1m_dbc`, `share_vbp_1m_dbc`, `share_vdd_1m_dbc` | each slow source's share at 1 MHz: the noise at the offset that reaches the frequency through that node |
+| `share_tuning_1m_dbc` | `vtune` and both varactor gates together, the tuning-source-and-varactor-bias line's slow part |
+| `share_tuning_plan_kvco_1m_dbc` | the same share scaled to the plan's K_VCO of 100 MHz/V, to show what the measured K_VCO costs |
 
 For a plot of L against offset, the folder also holds `pn_isf.txt` (the pairs' phases, sensitivities, steps and charges, and the fitted series of `tp` and `top`), `pn_curve_filter.txt` and `pn_curve_bypass.txt` (L in total, white, at the offset and by group at 10 kHz, 100 kHz, 1 MHz and 10 MHz), and `pn_devices_*.txt` (every device's group, path, white density and offset densities). The white part falls exactly as 1/f_m^2, so the curve between the four offsets can be drawn from the white part and the offset part separately.
 
