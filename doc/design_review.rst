@@ -163,7 +163,7 @@ These cases were found in runs of the first cut's netlists and in its benches. F
    * - FC-6
      - An NMOS settle switch on a gate that swings 0.4 to 0.5 V below ``vss`` conducts on the negative peaks after release and pumps the gate's mean.
      - Serious
-     - The varactor gates' switch sits on a tap behind 3 kOhm and 1 pF, which keeps about 2% of the swing on it. The PMOS gates have no switch.
+     - The varactor gates' switch sits on a tap behind 3 kOhm and the tap capacitor (1 pF then, 5.9 pF since design review CR-1), which keeps about 2% of the swing on it or less. The PMOS gates have no switch.
      - The ``settle_taps`` bench (2 us after release, high-performance mode) and the design's own rows ``varactor_gate_bias`` and ``pmos_gate_bias`` (within 20 mV of their bias) at the corner ff_hot (fast devices, 1.98 V, 85 C, low passives) of ``signoff/okalo_settle.toml``. In the CI run of 2026-12-24 at 04:05 UTC (extracted core) the gates' means were -1.76 mV and -0.24 mV 2 us after release, and drifted by -0.59 mV and +0.09 mV over that time. With the varactor wells on ``vdd`` (``make signoff``, 06:14 UTC) the varactor gates' mean was -9.04 mV at 2 us and had drifted by -7.51 mV, the PMOS gates' -0.21 mV (+0.02 mV).
    * - FC-7
      - The settled reference of the ``startup`` bench started enabled with ``fs`` low, so its own bias nodes were dragged by the growing amplitude.
@@ -204,12 +204,12 @@ These cases were found in runs of the drawn core's extraction, with the tail, th
      - The tail's noise at the offset reaches the frequency through the amplitude. In high-performance mode df/dI at ``top`` was -45.9 MHz/mA at tt and -73.5 MHz/mA at ff_cold, the tail gate carried 5.0 nV/sqrt(Hz) at 1 MHz, and the tail and filter gave -110.3 dBc/Hz at tt and -104.6 at ff_cold against the -126 line, so ``phase_noise_hp`` missed at every corner (-103.84 dBc/Hz at ff_cold). The impulse sensitivity's mean at ``top`` reads about half of the step's df/dI, because the phase is read before the amplitude settles.
      - Serious
      - The ``phase_noise`` bench takes every slow source (the current into ``top``, ``vtune``, each varactor gate on its own, ``vbp`` and ``vdd``) through its static sensitivity from two DC steps at its own code, tuning voltage and corner, times its ``.noise`` density, and prints each share beside its budget line and the ISF's mean beside the step's df/dI. The tail's noise was lowered in five recorded attempts (design failure note phase-noise-tail-path): the tail is 108 units of 16/1 in place of 8/0.5, a quarter of the flicker noise, the filter resistor is 8 MOhm, the gate carries a MOS capacitor of 46 tail fingers beside a 4.6 pF MIM, and the tank wiring's resistance (CR-5) lowered the amplitude and df/dI. The tuning resistor went from 710 to 250 Ohm and the varactor taps from 1 to 5.9 pF, which lowered the tuning share.
-     - ``phase_noise_hp`` and ``phase_noise_lp`` at every corner, and the bench's share table. ``make isf-check`` drives a 1 MHz current tone into ``top`` at tt and ss_hot and compares its sidebands with the step's prediction (Impulse sensitivity check against injected tones).
+     - ``phase_noise_hp`` and ``phase_noise_lp`` at every corner, and the bench's share table. In ``signoff run signoff/okalo.toml`` of commit 83084f8 (2026-12-25, 01:39 UTC) the high-performance row gave -115.32, -114.82, -116.34 and -114.18 dBc/Hz at tt, ss_hot, ss_cold and ff_cold, and the low-power row -115.05, -113.28, -116.27 and -115.47. At ff_cold the current into ``top`` gives -117.1 dBc/Hz (df/dI -66.05 MHz/mA), still 8.9 dB over the tail line, and the row is met because the other lines come in under the plan's sum (design failure note phase-noise-tail-path). ``make isf-check`` drives a 1 MHz current tone into ``top``: the transistors follow the step within 0.1 dB at tt and move 1.35 dB more than it at ss_hot, outside the 1 dB limit and on the pending list (Impulse sensitivity check against injected tones). The ISF's mean at ``top`` still reads 5 to 8 dB under the step, also on the pending list.
    * - CR-2
      - The tail filter's 250 kOhm and 9.5 pF put its corner near 65 kHz, and the resistor's own noise at the gate undid what it removed at 100 kHz (46.3 against 43.9 nV/sqrt(Hz) with the resistor shorted), so ``tail_filter`` could not pass.
      - Moderate
      - The corner is now near 1 kHz (8 MOhm with about 20 pF). A longer resistor gained nothing at 1 MHz, because its own distributed capacitance sets the noise there (design failure note filter-resistor-distributed), and a larger MIM left the tail 4% off at the release of ``fs`` (design failure note fast-settle-filter-capacitance), so the rest of the capacitance is a MOS capacitor that only loads the slew once it inverts.
-     - The stretch row ``tail_filter`` and the design's own row ``fast_settle``. The ``phase_noise`` bench prints the gate's density at 100 kHz and 1 MHz with the filter in place and with its resistor shorted, at every corner in high-performance mode.
+     - The stretch row ``tail_filter`` and the design's own row ``fast_settle``. The ``phase_noise`` bench prints the gate's density at 100 kHz and 1 MHz with the filter in place and with its resistor shorted, at every corner in high-performance mode. In the run named under CR-1 the gate carried 3.45 to 4.16 nV/sqrt(Hz) at 100 kHz with the filter and 40.0 to 43.8 without it, ``tail_filter`` gave 10.11 dB (ss_hot) to 18.56 dB (ff_cold), and ``fast_settle`` at most -0.69% (ss_hot, sample 2).
    * - CR-3
      - An off bank switch sees up to 2.4 V across its 1.8 V gate oxide at 1.98 V.
      - Serious
@@ -219,12 +219,12 @@ These cases were found in runs of the drawn core's extraction, with the tail, th
      - K_VCO was about 210 MHz/V at ``vtune`` = 0.8 V against the plan's 100 MHz/V, which set the tuning-source and gate-bias noise lines.
      - Moderate
      - The ``tuning`` bench prints K_VCO of every code at 0.2, 0.8 and 1.4 V from 50 mV steps in high-performance mode, and the largest and smallest over the band. The noise lines are held to the measured K_VCO rather than a flatter C-V, because both phase-noise rows are met with it at every corner, and offset-biased varactor halves would add a second gate bias network to settle and to count in the noise. The tuning resistor was cut to 250 Ohm and the gate taps raised to 5.9 pF to hold the tuning share. The PLL's loop must take K_VCO over the whole range that the bench prints.
-     - The ``tuning`` bench's ``kvco_max_mhz_per_v``, ``kvco_min_mhz_per_v`` and ``kvco_mid_mhz_per_v`` at every corner, and the ``phase_noise`` bench's tuning share with the K_VCO of its own point, also scaled to the plan's 100 MHz/V.
+     - The ``tuning`` bench's ``kvco_max_mhz_per_v``, ``kvco_min_mhz_per_v`` and ``kvco_mid_mhz_per_v`` at every corner, and the ``phase_noise`` bench's tuning share with the K_VCO of its own point, also scaled to the plan's 100 MHz/V. In the run named under CR-1, K_VCO over every code and the three points lay between 4.3 MHz/V (ss_cold, at an end of ``vtune``) and 282.3 MHz/V (ss_cold, code 0 at 0.8 V), and at code 4 and 0.8 V between 200.0 (ss_hot) and 215.9 MHz/V (tt). The tuning share at ff_cold in high-performance mode was -123.0 dBc/Hz, and would be -129.6 at 100 MHz/V.
    * - CR-5
      - The tank loop's wiring resistance (0.80 to 0.94 Ohm a branch) reached no bench, while ``startup_gain`` held only 7.5% margin.
      - Serious
      - The top level carries the worst branch that the layout script prints as ``rw_tp`` and ``rw_tn``, half on each side between the core's tank pins and the inductor, and the frequency model adds it to the inductor's loss. With it ``startup_gain`` fell to 1.91 at ss_hot, so the low-power tail was raised from about 1.35 to 1.54 mA (design failure note startup-gain-tank-wiring). The quieter tail's taller floorplan raised the worst branch to 1.10 Ohm, so the met5 tank runs were widened from 17 to 22 um, which brought it to 0.894 Ohm.
-     - ``startup_gain``, ``swing``, ``startup``, ``band_low``, ``band_high``, ``model_agreement`` and both phase-noise rows, all with the wiring in place.
+     - ``startup_gain``, ``swing``, ``startup``, ``band_low``, ``band_high``, ``model_agreement`` and both phase-noise rows, all with the wiring in place. In the run named under CR-1, ``startup_gain`` gave 2.12 at ss_hot, ``swing`` 334.3 mV, and ``model_agreement`` 0.31% at worst after the frequency model was corrected (design failure note model-agreement-ff-cold, third attempt).
    * - CR-6
      - The drawing and the schematic used different fingers for the varactors (6 against 1 um), the bank switches (8 against 2 um) and the tail (16 against 8 um).
      - Moderate

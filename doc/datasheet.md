@@ -22,11 +22,11 @@ Every digital input is a CMOS level at `vdd`. Connect the control logic's output
 
 ## Operation
 
-In high-performance mode the core draws about 2 mA and in low-power mode about 1.3 mA. The buffer's sink current follows the mode too. Both modes cover the whole band, but at a fixed code the frequency moves between modes by more than the overlap of two codes, so the bank is trimmed again after every mode change.
+In high-performance mode the core draws about 2 mA and in low-power mode about 1.5 mA. The buffer's sink current follows the mode too. Both modes cover the whole band, but at a fixed code the frequency moves between modes by up to 61 MHz (ff_cold, code 0), which can take the channel out of the range of the code that the last trim chose, so the bank is trimmed again after every mode change.
 
 ### Enable
 
-When your radio raises `enable_req`, the control logic raises `en` and holds `fs` for five reference cycles (156 ns). While `fs` is held, the tail gate settles through the fast-settle switch, and every AC-coupled bias node follows the tank's common mode as the amplitude grows. The first count window of the trim opens 500 ns after `en`. The oscillator reaches 90% of its amplitude 95 ns after `en` at worst in low-power mode at the slow corners (start-up rows, four mismatch samples), well before the first count.
+When your radio raises `enable_req`, the control logic raises `en` and holds `fs` for five reference cycles (156 ns). While `fs` is held, the tail gate settles through the fast-settle switch, and every AC-coupled bias node follows the tank's common mode as the amplitude grows. The first count window of the trim opens 500 ns after `en`. The oscillator reaches 90% of its amplitude 117 ns after `en` at worst in low-power mode at the slow corners (start-up rows, four mismatch samples), well before the first count.
 
 ### Trim
 
@@ -38,34 +38,39 @@ A change of `mode_req` while enabled switches `mode`, holds `fs` for 156 ns agai
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 99e219b (`.ci/run` in a clean clone, `signoff run` on every configuration, 2026-12-24, 18:44 to 19:01 UTC). Unless a row says otherwise, it was simulated on transistors with the drawn core's extraction (capacitance only) beside the schematic bias, buffer and inductor, at the four corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), and the worst value is given. The buffer drives a transistor-level CML divide-by-two latch in every bench.
+Every figure below comes from `signoff run` on a working tree at commit 83084f8, not from a clean-clone CI run. `signoff run signoff/okalo.toml` started on 2026-12-25 at 01:39 UTC (30 min 32 s on 8 cores shared with other runs, verdict SIGNOFF OPEN with only `supply_current_lp` unmet), and it also ran the mode-change bench, which now has its own configuration, `signoff/okalo_toggle.toml`. The core area comes from `signoff run signoff/okalo_core.toml` (01:37 UTC, SIGNOFF PASS). Unless a row says otherwise, it was simulated on transistors with the drawn core's extraction (capacitance only) beside the schematic bias, buffer and inductor, at the four corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), and the worst value is given. The buffer drives a transistor-level CML divide-by-two latch in every bench.
 
 | Parameter | Conditions | Value | Limit | Source |
 | --- | --- | --- | --- | --- |
-| Frequency at code 4, `vtune` = 0.8 V | tt, high-performance | 2.453 GHz | 2.4 to 2.4835 GHz | transistors |
-| Lowest frequency of the trimmed codes | every corner and mode | 2.339 GHz (ff_cold, low-power) | at most 2.38 GHz | transistors |
-| Highest frequency of the trimmed codes | every corner and mode | 2.595 GHz (ss_cold, low-power) | at least 2.5 GHz | transistors |
-| Least overlap of adjacent codes | every corner and mode | 68.3 MHz (ss_hot, high-performance) | at least 15 MHz | transistors |
-| K_VCO at code 4, `vtune` = 0.8 V | every corner and mode | -196 to -256 MHz/V | | transistors, 50 mV step |
-| Phase noise at 1 MHz, high-performance | tt / ss_hot / ss_cold / ff_cold | -108.95 / -113.42 / -109.64 / -103.84 dBc/Hz | at most -114 dBc/Hz, missed | model estimate |
-| Phase noise at 1 MHz, low-power | tt / ss_hot / ss_cold / ff_cold | -112.24 / -113.14 / -113.15 / -108.35 dBc/Hz | at most -108 dBc/Hz | model estimate |
-| Phase noise at 100 kHz, high-performance | tt | -70.6 dBc/Hz | | model estimate |
-| Gain of the tail filter at 100 kHz | high-performance, every corner | -0.86 to 0.24 dB | at least 4 dB (stretch), missed | model estimate |
-| Model frequency against transistors | every code, both `vtune` ends, every corner and mode | 0.98% (ss_cold, high-performance) | at most 1% | model against transistors |
-| Start-up to 90% of the amplitude | ss_hot and ss_cold, low-power, code 7, 4 mismatch samples | 95.1 ns | at most 300 ns | transistors |
-| Frequency 300 ns after `en` against the settled frequency | as above | 1.29 MHz | within 2 MHz | transistors |
-| Tail current at the release of `fs` | as above | 0.26% | within 2% | transistors |
-| Differential output swing at code 7, `vtune` = 1.4 V | ss_hot, low-power | 331.7 mV peak | at least 250 mV | transistors |
-| Supply pushing near 2.44 GHz | tt, both modes | 15.6 MHz/V | at most 30 MHz/V | transistors |
-| Supply current, high-performance | tt | 4.77 mA | at most 5.2 mA | transistors |
-| Supply current, low-power | tt | 3.68 mA | at most 2.4 mA (design budget), missed | transistors |
-| Amplitude after a mode change, within 5% | tt, under the control logic | 14.0 ns to low-power, 42.9 ns to high-performance | at most 300 ns | transistors with the logic in Icarus Verilog |
-| Tank amplitude, differential peak | tt, code 4, `vtune` = 0.8 V | 892 mV high-performance, 700 mV low-power | | transistors with the logic |
-| Core area | drawn | 0.0751 mm2 | at most 0.15 mm2 | layout |
+| Frequency at code 4, `vtune` = 0.8 V | tt, high-performance | 2.449 GHz | 2.4 to 2.4835 GHz | transistors |
+| Lowest frequency of the trimmed codes | every corner and mode | 2.325 GHz (ff_cold, low-power) | at most 2.38 GHz | transistors |
+| Highest frequency of the trimmed codes | every corner and mode | 2.597 GHz (ss_hot, high-performance) | at least 2.5 GHz | transistors |
+| Least overlap of adjacent codes | every corner and mode | 70.1 MHz (ss_cold, high-performance) | at least 15 MHz | transistors |
+| K_VCO at code 4, `vtune` = 0.8 V | every corner, high-performance | -200.0 (ss_hot) to -215.9 MHz/V (tt) | | transistors, 50 mV step (`tuning` bench) |
+| K_VCO at code 4, `vtune` = 0.8 V | every corner, high-performance / low-power | -201.2 to -215.6 / -217.8 to -245.8 MHz/V | | transistors, 50 mV step (`phase_noise` bench) |
+| K_VCO over every code at `vtune` = 0.2, 0.8 and 1.4 V | every corner, high-performance | -4.3 (code 7, 0.2 V) to -282.3 MHz/V (code 0, 0.8 V), both at ss_cold | | transistors, 50 mV step (`tuning` bench) |
+| Phase noise at 1 MHz, high-performance | tt / ss_hot / ss_cold / ff_cold | -115.32 / -114.82 / -116.34 / -114.18 dBc/Hz | at most -114 dBc/Hz | model estimate |
+| Phase noise at 1 MHz, low-power | tt / ss_hot / ss_cold / ff_cold | -115.05 / -113.28 / -116.27 / -115.47 dBc/Hz | at most -108 dBc/Hz | model estimate |
+| Phase noise at 100 kHz, high-performance | tt / ss_hot / ss_cold / ff_cold | -88.65 / -90.33 / -89.66 / -85.51 dBc/Hz | | model estimate |
+| Phase noise at 100 kHz, low-power | tt / ss_hot / ss_cold / ff_cold | -88.99 / -89.62 / -90.94 / -87.47 dBc/Hz | | model estimate |
+| Gain of the tail filter at 100 kHz | tt / ss_hot / ss_cold / ff_cold, high-performance | 16.28 / 10.11 / 17.79 / 18.56 dB | at least 4 dB (stretch) | model estimate |
+| Model frequency against transistors | every code, both `vtune` ends, every corner and mode | 0.31% (ff_cold, high-performance) | at most 1% | model against transistors |
+| Start-up to 90% of the amplitude | ss_hot and ss_cold, low-power, code 7, 4 mismatch samples | 117.4 ns | at most 300 ns | transistors |
+| Frequency 300 ns after `en` against the settled frequency | as above | 1.74 MHz | within 2 MHz | transistors |
+| Tail current at the release of `fs` | as above | -0.69% | within 2% | transistors |
+| Differential output swing at code 7, `vtune` = 1.4 V | ss_hot, low-power | 334.3 mV peak | at least 250 mV | transistors |
+| Supply pushing near 2.44 GHz | tt, both modes | 17.2 MHz/V (low-power) | at most 30 MHz/V | transistors |
+| Supply current, high-performance | tt | 4.84 mA | at most 5.2 mA | transistors |
+| Supply current, low-power | tt | 3.90 mA | at most 2.4 mA (design budget), missed | transistors |
+| Amplitude after a mode change, within 5% | tt, under the control logic | 18.2 ns to low-power, 49.0 ns to high-performance | at most 300 ns | transistors with the logic in Icarus Verilog |
+| Tank amplitude, differential peak | tt, code 4, `vtune` = 0.8 V | 840 mV high-performance, 710 mV low-power | | transistors with the logic |
+| Core area | drawn | 0.1202 mm2 | at most 0.15 mm2 | layout |
 
-The phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench combines device densities from `.noise` at 16 frozen phases of the cycle with sensitivities from impulse and step transients. The model's description gives the method, the share of each group of devices and what is left out. The high-performance row is missed at every corner because the tail's noise at the offset moves the frequency through the amplitude, and the low-power row holds only 0.35 dB of margin at ff_cold.
+The phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench combines device densities from `.noise` at 16 frozen phases of the cycle with sensitivities from impulse and step transients. The model's description gives the method, the share of each group of devices and what is left out. Both rows are met at every corner. The high-performance row holds 0.18 dB of margin at ff_cold, where the tail's noise moves the frequency most through the amplitude. Your PLL's loop must take K_VCO over the whole range above, because near either end of `vtune` it falls to a small part of its value at 0.8 V.
 
-The control logic's figures come from its own bench and flow in the same run.
+The low-power supply current is over the design's own budget. The buffer's sinks take 2.0 mA in low-power mode, and the low-power tail of 1.54 mA is what the start-up gain needs at ss_hot with the tank wiring counted.
+
+The control logic's figures come from its own bench and flow in the run of `signoff/okalo.toml`.
 
 | Parameter | Value | Limit | Source |
 | --- | --- | --- | --- |
@@ -78,7 +83,7 @@ The control logic's figures come from its own bench and flow in the same run.
 | Setup and hold slack, slow corner (ss_100C_1v60, 5% derate) | 4.918 ns and 0.283 ns | at least 0 | OpenROAD flow |
 | Setup and hold slack, fast corner (ff_n40C_1v95, 5% derate) | 8.817 ns and 0.124 ns | at least 0 | OpenROAD flow |
 
-The flow constrains the prescaler's divide-by-32 output at 10.5 ns, because the oscillator reaches 2.91 GHz (91 MHz divided) at code 0 and `vtune` = 0.2 V at ff_cold.
+The flow constrains the prescaler's divide-by-32 output at 10.5 ns, because the oscillator reaches 2.888 GHz (90.3 MHz divided) at code 0 and `vtune` = 0.2 V at ff_cold in low-power mode.
 
 ## Plots
 

@@ -88,46 +88,66 @@ For a plot of L against offset, the folder also holds `pn_isf.txt` (the pairs' p
 
 ### Results
 
-These runs were made with `signoff sim signoff/okalo.toml phase_noise --corner CORNER --at mode=MODE -j 1` on the extracted core, one after another (2026-12-24, 17:38 to 17:46 UTC). Levels are in dBc/Hz.
+These are the `phase_noise` runs of `signoff run signoff/okalo.toml` on a working tree at commit 83084f8 (2026-12-25, started at 01:39 UTC), on the extracted core with the tank loop's 0.894 Ohm of wiring in the top level. Levels are in dBc/Hz.
 
 | Corner | Mode | `pn_1m_dbc` | `pn_100k_dbc` | `filter_gain_100k_db` | df/dI at `top` (MHz/mA) | h0/(2 pi) at `top` (MHz/mA) | K_VCO (MHz/V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | -108.95 | -70.61 | -0.54 | -45.85 | -21.41 | -210.9 |
-| tt | 0 | -112.24 | -75.66 | | -33.18 | -13.42 | -249.0 |
-| ss_hot | 1 | -113.42 | -77.88 | -0.23 | -21.12 | -8.90 | -195.8 |
-| ss_hot | 0 | -113.15 | -80.39 | | -18.48 | -9.32 | -216.2 |
-| ss_cold | 1 | -109.64 | -70.80 | 0.24 | -51.51 | -21.43 | -208.7 |
-| ss_cold | 0 | -113.15 | -76.28 | | -36.04 | -27.59 | -256.2 |
-| ff_cold | 1 | -103.84 | -65.37 | -0.86 | -73.45 | -42.21 | -207.8 |
-| ff_cold | 0 | -108.35 | -70.63 | | -55.44 | -20.84 | -253.5 |
+| tt | 1 | -115.32 | -88.65 | 16.28 | -39.33 | -17.30 | -215.6 |
+| tt | 0 | -115.05 | -88.99 | | -29.27 | -12.81 | -244.7 |
+| ss_hot | 1 | -114.82 | -90.33 | 10.11 | -17.47 | -7.22 | -201.2 |
+| ss_hot | 0 | -113.28 | -89.62 | | -14.07 | -9.89 | -217.8 |
+| ss_cold | 1 | -116.34 | -89.66 | 17.79 | -43.34 | -18.12 | -210.0 |
+| ss_cold | 0 | -116.27 | -90.94 | | -29.45 | -25.54 | -244.6 |
+| ff_cold | 1 | -114.18 | -85.51 | 18.56 | -66.05 | -35.76 | -211.5 |
+| ff_cold | 0 | -115.47 | -87.47 | | -50.84 | -21.12 | -245.8 |
 
-The shares at 1 MHz in high-performance mode are below, against the plan's budget lines (6 dB higher in low-power mode). The tail's share is almost all noise at the offset carried through df/dI at `top`, from the filter resistor and the bias mirror behind it.
+The shares at 1 MHz in high-performance mode are below, against the plan's budget lines (6 dB higher in low-power mode).
 
 | Group | Budget | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| pairs | -121 (with the inductor) | -118.0 | -117.2 | -119.6 | -116.6 |
-| inductor | | -127.6 | -125.8 | -128.9 | -127.8 |
-| tail and filter | -126 | -110.3 | -118.4 | -110.8 | -104.6 |
-| tuning source and varactor bias | -128 | -121.4 | -120.9 | -122.2 | -122.3 |
-| bank switches | -130 | -141.7 | -138.5 | -142.5 | -142.7 |
-| bias and buffer | | -120.7 | -129.3 | -121.7 | -114.1 |
-| white part, every device | | -118.8 | -117.9 | -121.2 | -117.7 |
+| pairs | -121 (with the inductor) | -118.1 | -117.2 | -119.7 | -117.2 |
+| inductor | | -126.6 | -125.0 | -127.8 | -127.2 |
+| tail and filter | -126 | -123.7 | -130.7 | -123.4 | -119.2 |
+| tuning source and varactor bias | -128 | -121.4 | -120.2 | -122.2 | -123.0 |
+| bank switches | -130 | -141.4 | -138.5 | -142.1 | -142.8 |
+| bias and buffer | | -141.9 | -137.7 | -141.9 | -145.7 |
+| white part, every device | | -118.7 | -117.8 | -120.8 | -118.1 |
+| at the offset, every device | | -118.0 | -117.8 | -118.3 | -116.5 |
 
-At tt in high-performance mode the noise at the offset splits by path into -109.7 dBc/Hz through the current into `top`, -124.4 through `vtune`, -124.4 through the varactor gates, -127.6 through the PMOS gates, -135.7 through h0 at the tank nodes and -184.9 through `vdd`. The tail gate carries 5.03 nV/sqrt(Hz) at 1 MHz and 46.6 nV/sqrt(Hz) at 100 kHz with the filter in place, and 19.4 and 43.9 nV/sqrt(Hz) with it bypassed.
+Each slow source's share at 1 MHz in high-performance mode, through its own step:
 
-The high-performance row misses at every corner (design failure note phase-noise-tail-path). The low-power row is met at every corner, with 0.35 dB to spare at ff_cold. The filter gains nothing at 100 kHz (design failure note tail-filter-gain).
+| Source | Budget line | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| current into `top` (`share_top_1m_dbc`) | tail and filter, -126 | -121.53 | -128.32 | -121.74 | -117.07 |
+| `vtune` (`share_vtune_1m_dbc`) | tuning source and varactor bias, -128 with both gates | -125.72 | -125.39 | -126.44 | -126.84 |
+| varactor gate `vgp` (`share_vgp_1m_dbc`) | as above | -126.47 | -124.88 | -127.31 | -128.41 |
+| varactor gate `vgn` (`share_vgn_1m_dbc`) | as above | -126.45 | -124.86 | -127.29 | -128.39 |
+| `vbp` (`share_vbp_1m_dbc`) | the pairs' own share less 20 dB | -126.62 | -122.51 | -125.71 | -132.83 |
+| `vdd` (`share_vdd_1m_dbc`) | none | -185.60 | -176.90 | -197.39 | -187.72 |
+
+Both rows are met at every corner. The high-performance row holds 0.18 dB at ff_cold and the low-power row 5.28 dB at ss_hot. Inside the high-performance row, three lines are still over the plan's budget:
+
+- The tail and filter lie 2.3, 2.6 and 6.8 dB over their -126 line at tt, ss_cold and ff_cold, and 4.7 dB under it at ss_hot, where df/dI at `top` is smallest. The tail's noise at the offset reaches the frequency through the amplitude, so its share follows df/dI, which is largest at ff_cold (-66.05 MHz/mA).
+- The tuning source and varactor bias (`vtune` and both gates, `share_tuning_1m_dbc`) lie 5.0 to 7.7 dB over -128 at every corner. At the plan's K_VCO of 100 MHz/V the same share would be -126.3 to -129.6 dBc/Hz (`share_tuning_plan_kvco_1m_dbc`), so the measured K_VCO of 201 to 216 MHz/V costs 6.1 to 6.7 dB.
+- `vbp`'s share should lie 20 dB under the pairs' own, and it lies 4.5 dB (ff_cold) to 16.2 dB (ss_hot) above that line.
+
+The pairs and inductor together give -116.5 to -119.0 dBc/Hz against their -121 line. The row is met all the same because the plan's lines add to -118.9 dBc/Hz, which leaves 4.9 dB to the -114 dBc/Hz row, and the excess over the lines uses up all but 0.18 dB of it at ff_cold. These lines are on the pending list (design failure note phase-noise-tail-path).
+
+The filter's corner is now near 1 kHz. With the filter in place the tail gate carries 0.60 to 0.73 nV/sqrt(Hz) at 1 MHz and 3.45 to 4.16 nV/sqrt(Hz) at 100 kHz, and 17.19 to 20.11 and 39.99 to 43.83 nV/sqrt(Hz) with its resistor bypassed, so `tail_filter` is met at every corner (design failure note tail-filter-gain). At 100 kHz the tail and filter and the tuning source and varactor bias give the largest shares (-92.6 and -92.2 dBc/Hz at tt).
+
+The impulse sensitivity's mean at `top` reads 5.3 dB (ff_cold) to 7.7 dB (ss_hot) under the step's df/dI in high-performance mode (`top_h0_ratio_db`), and 1.2 to 7.6 dB under it in low-power mode. The phase is read before the amplitude and the AC-coupled bias nodes settle (see What is left out), so `top` enters through the step. The gap is on the pending list.
 
 ### What is left out
 
 - The white noise is taken at f_0 only and applied to the bands near every harmonic. That is exact for a source whose path to a held node does not change with frequency, such as the pairs' channels, and approximate for one behind a capacitor.
 - The sensitivity's series stops at the third harmonic.
 - A device's noise at the offset is averaged over the cycle as an amplitude with constant weights. This is exact where the device's transfer to the output keeps its sign over the cycle, which holds for the tail, the filter, the bias and every device behind a slow node. The correlation of a pair device's modulation with h(theta) (the mean of the effective sensitivity) is not carried beyond h0.
-- The phase is read three to six cycles after an impulse, before the amplitude has settled, so the impulse sensitivity misses the slow conversion through the amplitude. At `top` it reads about half of the step's df/dI (-21.4 against -45.9 MHz/mA at tt), which is why the slow nodes enter through the steps. A 1 MHz current tone into `top` at tt moved the frequency by 41.7 MHz/mA, so the step's path reads 0.8 dB high there (`doc/isf-check.md`). The gap to h0 is not scatter. Two more pairs of impulse chains at tt in high-performance mode, started 1.3 and 3.7 ns later, gave h0/(2 pi) at `top` of -21.5 and -21.7 MHz/mA, and the rms of h at `tp` within 6%.
+- The phase is read three to six cycles after an impulse, before the amplitude has settled, so the impulse sensitivity misses the slow conversion through the amplitude. At `top` it reads 5 to 8 dB under the step's df/dI in high-performance mode (-17.3 against -39.3 MHz/mA at tt), which is why the slow nodes enter through the steps. A 1 MHz current tone into `top` at tt moved the frequency by 41.7 MHz/mA, so the step's path reads 0.8 dB high there (`doc/isf-check.md`). The gap to h0 is not scatter. Two more pairs of impulse chains at tt in high-performance mode, started 1.3 and 3.7 ns later, gave h0/(2 pi) at `top` of -21.5 and -21.7 MHz/mA, and the rms of h at `tp` within 6%.
 - The steps are DC steps, each from its own operating point, so every bias node has settled to the step. The varactor gate taps settle with about 4 us, so at 1 MHz the gates partly follow `vtune` through the varactors, and the `vtune` and varactor gate shares there are upper bounds.
 - The supply is noiseless apart from the fixture's 0.3 Ohm. Noise that the PLL or the supply bring is for the system budget, through `kvco_mhz_per_v` and the pushing row.
 
 ### Cost
 
-In the runs above a run cost 1.8 to 2.4 CPU-minutes of ngspice (1.9 to 2.5 minutes of the whole command): 50 to 60 s for the six step transients (4 ps step limit), 55 to 62 s for the two impulse chains (2 ps), and 3 to 23 s for the `.noise` runs (240 analyses a case, two cases in high-performance mode, slowest at ff_cold). The bench runs at most three ngspice sessions at once and takes about one minute of wall time. At 4 corners and 2 modes that is about 17 CPU-minutes a CI run, and the planted fault on `phase_noise_lp` adds four low-power runs, about 8 CPU-minutes.
+In the sign-off run above, one `phase_noise` run cost 9.1 to 10.4 CPU-minutes of ngspice, summed from the `Total elapsed time` line of each session's log: 248 to 325 s for the seven step transients (4 ps step limit), 219 to 295 s for the two impulse chains (2 ps) and 8 to 101 s for the `.noise` runs (240 analyses a case, two cases in high-performance mode, slowest at ff_cold). The bench runs at most three ngspice sessions at once, and a run took 245 to 324 s of wall time. The eight runs took 75.7 CPU-minutes in all, and the planted fault on `phase_noise_lp` added four low-power runs of 4.1 to 5.8 CPU-minutes, 19.7 in all. Other runs shared the 8 cores while these were made, so these times are not those of an idle machine.
 
-The impulse chains of the tt high-performance run were run again with a 1 ps step limit (60 and 61 s of CPU, 18:00 UTC, under signoff's ngspice start-up file). h0 at `tp` moved by 1.6%, the first harmonic at `tp` by 0.2% and h0 at `top` by 0.2%, so the 2 ps step was kept.
+The impulse chains of the tt high-performance run of 2026-12-24 were run again with a 1 ps step limit (60 and 61 s of CPU, 18:00 UTC, under signoff's ngspice start-up file). h0 at `tp` moved by 1.6%, the first harmonic at `tp` by 0.2% and h0 at `top` by 0.2%, so the 2 ps step was kept.

@@ -24,4 +24,4 @@ After attempt 1 the largest shares at ff_cold were the filter resistor (-119.6 d
 
 ## Result
 
-With attempt 5, and the tank runs widened to keep the wiring at 0.894 Ohm, `signoff run signoff/okalo.toml` (RUN_NAME) met `phase_noise_hp` at every corner: PN_HP. The low-power row gave PN_LP. At ff_cold, the worst corner, the shares at 1 MHz are FF_SHARES.
+With attempt 5, and the tank runs widened to keep the wiring at 0.894 Ohm, `signoff run signoff/okalo.toml` (2026-12-25, 01:39 UTC, commit 83084f8) met `phase_noise_hp` at every corner: -115.32 dBc/Hz at tt, -114.82 at ss_hot, -116.34 at ss_cold and -114.18 at ff_cold. The low-power row gave -115.05, -113.28, -116.27 and -115.47 dBc/Hz. At ff_cold, the worst corner, the white noise near the carrier gives -118.1 dBc/Hz and the noise at the offset -116.5. By group the pairs give -117.2, the tail and filter -119.2, the tuning source and varactor bias -123.0 and the inductor -127.2 dBc/Hz. Of the slow sources the current into `top` gives -117.1 (df/dI of -66.05 MHz/mA), `vtune` -126.8, each varactor gate -128.4, `vbp` -132.8 and `vdd` -187.7 dBc/Hz. Every budget line but the bank switches' is still exceeded: the pairs and inductor together give -116.8 against -121, the tail and filter lie 6.8 dB over -126 and the tuning source and varactor bias 5.0 dB over -128 (at a K_VCO of 211 MHz/V). The row is met because the plan's lines add to -118.9 dBc/Hz, 4.9 dB under it.

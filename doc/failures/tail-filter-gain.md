@@ -10,4 +10,4 @@ The 250 kOhm resistor makes about 64 nV/sqrt(Hz), and at 100 kHz, only 1.5 times
 
 ## Fix
 
-The filter's corner is now near 1 kHz: 8 MOhm with the tail's own gate, a MOS capacitor of 46 tail fingers and a 4.6 pF MIM, about 20 pF in all (design failure note phase-noise-tail-path, attempt 5). In the `phase_noise` runs of `signoff run signoff/okalo.toml` the tail gate carries FILTER_GATE nV/sqrt(Hz) at 100 kHz with the filter in place and FILTER_BYPASS with its resistor shorted, and `filter_gain_100k_db` is FILTER_RANGE dB over the four corners, so the stretch row is met.
+The filter's corner is now near 1 kHz: 8 MOhm with the tail's own gate, a MOS capacitor of 46 tail fingers and a 4.6 pF MIM, about 20 pF in all (design failure note phase-noise-tail-path, attempt 5). In the `phase_noise` runs of `signoff run signoff/okalo.toml` (2026-12-25, 01:39 UTC, commit 83084f8) the tail gate carried 3.45 to 4.16 nV/sqrt(Hz) at 100 kHz with the filter in place and 40.0 to 43.8 with its resistor shorted, and `filter_gain_100k_db` was 10.11 dB at ss_hot to 18.56 dB at ff_cold, so the stretch row is met at every corner.

@@ -2,10 +2,10 @@
 
 # Datasheet plots
 
-These plots were drawn by `scripts/datasheet_plots.py` from the run roots `/work/ci-check/build/signoff/okalo`. You can draw them again from a sign-off run with `make plots RUN=FOLDER`.
+These plots were drawn by `scripts/datasheet_plots.py` from the run roots `/work/runs/full3_signoff/okalo`. You can draw them again from a sign-off run with `make plots RUN=FOLDER`.
 
-- `tuning.png`: The frequency of every bank code against `vtune` at tt, ss_hot, ss_cold and ff_cold, high-performance mode solid and low-power mode dashed, with the BLE band of 2.402 to 2.480 GHz shaded. Each code was simulated at 2 values of `vtune`, and the straight lines only join those points. Drawn from `tuning_table.txt` in `ff_cold_mode_0`, `ff_cold_mode_1`, `ss_cold_mode_0`, `ss_cold_mode_1`, `ss_hot_mode_0`, `ss_hot_mode_1`, `tt_mode_0` and `tt_mode_1` of `/work/ci-check/build/signoff/okalo/spec/tuning`, the last written 2026-12-24 18:47 UTC.
-- `startup.png`: The per-cycle peak of the differential tank voltage after `en` rises at ss_hot and ss_cold in low-power mode, mismatch sample 1. Dotted lines are 90% of each corner's settled amplitude and the dashed line is the 300 ns limit. In this run ss_hot reaches 90% of 500 mV after 95.1 ns and ss_cold reaches 90% of 617 mV after 92.1 ns. Drawn from `startup_run.txt` and `startup_settled.txt` in `ss_cold_mode_0_sample_1` and `ss_hot_mode_0_sample_1` of `/work/ci-check/build/signoff/okalo/spec/startup`, the last written 2026-12-24 18:48 UTC.
-- `mode_toggle.png`: The per-cycle peak of the differential tank voltage at tt from the start of the run, with low-power mode requested from the control logic at 700 ns and high-performance mode again at 1300 ns. The supply current is 4.77 mA in high-performance mode and 3.68 mA in low-power mode. Drawn from `run.log` and `toggle_tank.txt` in `tt` of `/work/ci-check/build/signoff/okalo/spec/mode_toggle`, the last written 2026-12-24 18:56 UTC.
-- `phase_noise.png`: The phase-noise estimate of the `phase_noise` bench at tt in both modes, and in high-performance mode with the tail filter resistor bypassed. The bars at 1 MHz are the limits (-114 and -108 dBc/Hz), and the lines only join the offsets that the bench computes. At 1 MHz this run gives -108.9 dBc/Hz in high-performance mode, -112.2 dBc/Hz in low-power mode and -98.3 dBc/Hz with the filter bypassed. Drawn from `pn_curve_bypass.txt` and `pn_curve_filter.txt` in `tt_mode_0` and `tt_mode_1` of `/work/ci-check/build/signoff/okalo/spec/phase_noise`, the last written 2026-12-24 18:50 UTC.
+- `tuning.png`: The frequency of every bank code against `vtune` at tt, ss_hot, ss_cold and ff_cold, high-performance mode solid and low-power mode dashed, with the BLE band of 2.402 to 2.480 GHz shaded. Each code was simulated at 2 values of `vtune`, and the straight lines only join those points. Drawn from `tuning_table.txt` in `ff_cold_mode_0`, `ff_cold_mode_1`, `ss_cold_mode_0`, `ss_cold_mode_1`, `ss_hot_mode_0`, `ss_hot_mode_1`, `tt_mode_0` and `tt_mode_1` of `/work/runs/full3_signoff/okalo/spec/tuning`, the last written 2026-12-25 02:10 UTC.
+- `startup.png`: The per-cycle peak of the differential tank voltage after `en` rises at ss_hot and ss_cold in low-power mode, mismatch sample 1. Dotted lines are 90% of each corner's settled amplitude and the dashed line is the 300 ns limit. In this run ss_hot reaches 90% of 488 mV after 116.7 ns and ss_cold reaches 90% of 617 mV after 114.5 ns. Drawn from `startup_run.txt` and `startup_settled.txt` in `ss_cold_mode_0_sample_1` and `ss_hot_mode_0_sample_1` of `/work/runs/full3_signoff/okalo/spec/startup`, the last written 2026-12-25 02:10 UTC.
+- `mode_toggle.png`: The per-cycle peak of the differential tank voltage at tt from the start of the run, with low-power mode requested from the control logic at 700 ns and high-performance mode again at 1300 ns. The supply current is 4.77 mA in high-performance mode and 3.90 mA in low-power mode. Drawn from `run.log` and `toggle_tank.txt` in `tt` of `/work/runs/full3_signoff/okalo/spec/mode_toggle`, the last written 2026-12-25 02:10 UTC.
+- `phase_noise.png`: The phase-noise estimate of the `phase_noise` bench at tt in both modes, and in high-performance mode with the tail filter resistor bypassed. The bars at 1 MHz are the limits (-114 and -108 dBc/Hz), and the lines only join the offsets that the bench computes. At 1 MHz this run gives -115.3 dBc/Hz in high-performance mode, -115.1 dBc/Hz in low-power mode and -99.4 dBc/Hz with the filter bypassed. Drawn from `pn_curve_bypass.txt` and `pn_curve_filter.txt` in `tt_mode_0` and `tt_mode_1` of `/work/runs/full3_signoff/okalo/spec/phase_noise`, the last written 2026-12-25 02:10 UTC.
 - `../okalo_core_layout.png`: The drawn core, plotted from `layout/okalo_core.py` by `make layout PLOT=1`.
