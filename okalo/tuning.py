@@ -117,7 +117,7 @@ rusage totalcputime
 
 
 def write_model_deck(path, header, netlist, root, points, samples):
-    """Write one ngspice deck that takes the tank's admittance at every sampled phase of the points."""
+    """Write one ngspice deck that takes the tank's current at every sampled phase of the points."""
     runs = []
     for code, vtune in points:
         runs += [f"alterparam code = {code}", f"alterparam vt = {vtune}", "reset"]
@@ -337,7 +337,7 @@ def main(argv=None):
     except (RecordError, ModelError, OSError) as error:
         print(f"okalo.tuning: {error}", file=sys.stderr)
         return 1
-    print(f"okalo.tuning: taking the tank's admittance at {PHASES} phases of {len(points)} points", file=sys.stderr)
+    print(f"okalo.tuning: taking the tank's current at {PHASES} phases of {len(points)} points", file=sys.stderr)
     try:
         run_decks(folder, [MODEL_DECK.format(group=group) for group in range(GROUPS)], GROUPS, "okalo.tuning")
     except SessionError as error:

@@ -2,7 +2,7 @@
 
 # Crossing corners
 
-OKALO's short benches were run once at each crossing corner of the specification's supply, temperature and process ranges, in both modes, outside CI. They were written by `make crossings CROSS_FLAGS=""`, started at 2026-12-24 06:33 UTC on commit d7e6d60f898a, from `signoff/crossings/okalo_crossings.toml`, and simulated on the extracted netlists of the drawn cells and the schematic netlists of the others. Each figure is shown with the limit of every row of the configuration that judges it, and with what signoff found. A row set for other corners or another mode still gives the specification's limit for its figure, and is marked so. You can run it again with `make crossings`.
+OKALO's short benches were run once at each crossing corner of the specification's supply, temperature and process ranges, in both modes, outside CI. They were written by `make crossings CROSS_FLAGS=""`, started at 2026-12-25 02:11 UTC on commit 1f40c7d34e84 with uncommitted changes, from `signoff/crossings/okalo_crossings.toml`, and simulated on the extracted netlists of the drawn cells and the schematic netlists of the others. Each figure is shown with the limit of every row of the configuration that judges it, and with what signoff found. A row set for other corners or another mode still gives the specification's limit for its figure, and is marked so. You can run it again with `make crossings`.
 
 ## Corners
 
@@ -22,22 +22,22 @@ The worst value of each row over every crossing run, and the runs in which signo
 
 | Row | Kind | Limit | Worst | Where | Not met in |
 | --- | --- | --- | ---: | --- | --- |
-| `band_low` | locked | at most 2.38 GHz | 2.34527 | ss_1v62_cold_low mode=0.0 | none |
-| `band_high` | locked | at least 2.5 GHz | 2.58417 | ff_1v98_cold_high mode=0.0 | none |
-| `band_overlap` | locked | at least 15 MHz | 57.401 | ff_1v62_hot_high mode=1.0 | none |
-| `model_agreement` | locked; pending | at most 1 % | none | no run printed it | ff_1v62_hot_low mode 0 (not measured), ff_1v62_hot_low mode 1 (not measured), ff_1v62_hot_high mode 0 (not measured), ff_1v62_hot_high mode 1 (not measured), ss_1v62_cold_low mode 0 (not measured), ss_1v62_cold_low mode 1 (not measured), ss_1v62_hot_low mode 0 (not measured), ss_1v62_hot_low mode 1 (not measured), ff_1v98_cold_high mode 0 (not measured), ff_1v98_cold_high mode 1 (not measured), ss_1v98_cold_high mode 0 (not measured), ss_1v98_cold_high mode 1 (not measured), ff_1v98_hot_low mode 0 (not measured), ff_1v98_hot_low mode 1 (not measured) |
-| `startup` | locked; set for ss_hot, ss_cold; set for mode 0 | at most 300 ns | 89.89 | ff_1v62_hot_high mode=0.0 sample 3 | none |
-| `swing` | locked; set for ss_hot; set for mode 0 | at least 250 mV | 276.38 | ff_1v62_hot_high mode=0.0 | none |
-| `pushing` | locked; set for tt | at most 30 MHz/V | 27.778 | ss_1v62_hot_low mode=0.0 | none |
-| `supply_current` | locked; set for tt; set for mode 1 | at most 5.2 mA | 4.98483 | ff_1v98_hot_low mode=1.0 | none |
-| `main_typical` | locked; set for tt; set for mode 1 | 2.4 to 2.4835 GHz | 2.60032 | ss_1v62_cold_low mode=0.0 | ff_1v62_hot_low mode 0 (missed), ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (missed), ss_1v62_hot_low mode 0 (missed), ss_1v62_hot_low mode 1 (missed), ff_1v98_hot_low mode 0 (missed) |
-| `main_corners` | locked | at most 1 % | 0.0018 | ss_1v98_cold_high mode=0.0 | none |
-| `varactor_transition` | design; set for mode 1 | 0.2 to 1.4 V | 0.96814 | ss_1v98_cold_high mode=0.0 | none |
+| `band_low` | locked | at most 2.38 GHz | 2.33049 | ss_1v62_cold_low mode=0.0 | none |
+| `band_high` | locked | at least 2.5 GHz | 2.5943 | ff_1v62_hot_high mode=1.0 | none |
+| `band_overlap` | locked | at least 15 MHz | 59.607 | ff_1v62_hot_high mode=1.0 | none |
+| `model_agreement` | locked | at most 1 % | 0.4178 | ff_1v98_hot_low mode=1.0 | none |
+| `startup` | locked; set for ss_hot, ss_cold; set for mode 0 | at most 300 ns | 111.7 | ff_1v62_hot_high mode=0.0 sample 2 | none |
+| `swing` | locked; set for ss_hot; set for mode 0 | at least 250 mV | 277.1 | ff_1v62_hot_high mode=0.0 | none |
+| `pushing` | locked; set for tt | at most 30 MHz/V | 28.705 | ss_1v62_hot_low mode=0.0 | none |
+| `supply_current` | locked; set for tt; set for mode 1 | at most 5.2 mA | 5.01891 | ff_1v98_hot_low mode=1.0 | none |
+| `main_typical` | locked; set for tt; set for mode 1 | 2.4 to 2.4835 GHz | 2.5828 | ss_1v62_cold_low mode=0.0 | ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (missed), ss_1v62_hot_low mode 0 (missed), ss_1v62_hot_low mode 1 (missed) |
+| `main_corners` | locked | at most 1 % | 0.0023 | ss_1v62_hot_low mode=0.0 | none |
+| `varactor_transition` | design; set for mode 1 | 0.2 to 1.4 V | 0.968142 | ss_1v98_cold_high mode=0.0 | none |
 | `varactor_monotonic` | design; set for mode 1 | at least 1 flag | 1 | ff_1v62_hot_low mode=0.0 | none |
-| `fast_settle` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 % | -0.267112 | ss_1v62_cold_low mode=1.0 sample 1 | none |
-| `sink_headroom` | design | at least 50 mV | 58.9836 | ss_1v62_hot_low mode=1.0 | none |
-| `startup_frequency` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 MHz | 0.786 | ff_1v62_hot_high mode=0.0 sample 1 | none |
-| `supply_current_lp` | design; pending; set for tt; set for mode 0 | at most 2.4 mA | 4.98483 | ff_1v98_hot_low mode=1.0 | ff_1v62_hot_low mode 0 (missed), ff_1v62_hot_low mode 1 (missed), ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (missed), ss_1v62_hot_low mode 0 (missed), ss_1v62_hot_low mode 1 (missed), ff_1v98_cold_high mode 0 (missed), ff_1v98_cold_high mode 1 (missed), ss_1v98_cold_high mode 0 (missed), ss_1v98_cold_high mode 1 (missed), ff_1v98_hot_low mode 0 (missed), ff_1v98_hot_low mode 1 (missed) |
+| `fast_settle` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 % | -0.78571 | ss_1v62_cold_low mode=0.0 sample 1 | none |
+| `sink_headroom` | design | at least 50 mV | 70.7682 | ss_1v62_hot_low mode=1.0 | none |
+| `startup_frequency` | design; set for ss_hot, ss_cold; set for mode 0 | -2 to 2 MHz | 2.508 | ss_1v62_cold_low mode=1.0 sample 3 | ss_1v62_cold_low mode 1 (missed), ff_1v98_cold_high mode 1 (missed), ss_1v98_cold_high mode 1 (missed) |
+| `supply_current_lp` | design; pending; set for tt; set for mode 0 | at most 2.4 mA | 5.01891 | ff_1v98_hot_low mode=1.0 | ff_1v62_hot_low mode 0 (missed), ff_1v62_hot_low mode 1 (missed), ff_1v62_hot_high mode 0 (missed), ff_1v62_hot_high mode 1 (missed), ss_1v62_cold_low mode 0 (missed), ss_1v62_cold_low mode 1 (missed), ss_1v62_hot_low mode 0 (missed), ss_1v62_hot_low mode 1 (missed), ff_1v98_cold_high mode 0 (missed), ff_1v98_cold_high mode 1 (missed), ss_1v98_cold_high mode 0 (missed), ss_1v98_cold_high mode 1 (missed), ff_1v98_hot_low mode 0 (missed), ff_1v98_hot_low mode 1 (missed) |
 
 ## Failed runs
 
@@ -51,48 +51,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.846768e-01 | none | | |
-| `main` | `latch_cm_v` | 0.684677 | none | | |
-| `main` | `outp_low` | 5.054954e-01 | none | | |
-| `main` | `outn_low` | 5.054628e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.505463 | none | | |
-| `main` | `sink_sat` | 2.716460e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.271646 | none | | |
-| `main` | `sink_margin_mv` | 233.817 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.486151 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.243066 | none | | |
-| `main` | `div_error_pct` | 0.0008 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 302.68 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.610099e-03 | none | | |
-| `current` | `idd_ma` | 3.6101 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.6101 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.485727 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.486825 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 10.986 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 17.5645 / 17.8132 / 17.5574 / 17.5326 | none | | |
-| `startup` | `i_release` | 1.197067e-03 / 1.239399e-03 / 1.195932e-03 / 1.191806e-03 | none | | |
-| `startup` | `vgate_run` | 2.661358e-05 / 1.371552e-05 / 5.099373e-05 / 6.499846e-05 | none | | |
-| `startup` | `i_final` | 1.198415e-03 / 1.239832e-03 / 1.197210e-03 / 1.192727e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.112232 / -0.0348434 / -0.106915 / -0.0768826 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 9.376264e-01 / 9.336166e-01 / 9.377279e-01 / 9.384580e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 937.626 / 933.617 / 937.728 / 938.458 | none | | |
-| `startup` | `vgate_final` | -3.200449e-04 / -3.067507e-04 / -3.104619e-04 / -3.449747e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.320045 / -0.306751 / -0.310462 / -0.344975 | none | | |
-| `startup` | `vgate_after_enable_mv` | 0.0266136 / 0.0137155 / 0.0509937 / 0.0649985 | none | | |
-| `startup` | `final_mv` | 493.72 / 511.51 / 493.46 / 491.64 | none | | |
-| `startup` | `t90_ns` | 78.74 / 75.70 / 78.32 / 77.87 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.342702 / 2.342203 / 2.342749 / 2.342652 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.342747 / 2.342244 / 2.342797 / 2.342703 | none | | |
-| `startup` | `f_error_mhz` | 0.045 / 0.041 / 0.048 / 0.051 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.311476 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.587574 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 70.299 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_low/mode_0/tuning/spec/tuning/ff_1v62_hot_low_mode_0.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 887.251 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1032.54 | none | | |
-| `varactor_cv` | `cv_span_ff` | 145.292 | none | | |
+| `main` | `latch_cm` | 6.847504e-01 | none | | |
+| `main` | `latch_cm_v` | 0.68475 | none | | |
+| `main` | `outp_low` | 5.022526e-01 | none | | |
+| `main` | `outn_low` | 5.021949e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.502195 | none | | |
+| `main` | `sink_sat` | 2.716453e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.271645 | none | | |
+| `main` | `sink_margin_mv` | 230.55 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.473523 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.236749 | none | | |
+| `main` | `div_error_pct` | 0.0010 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 304.54 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.816612e-03 | none | | |
+| `current` | `idd_ma` | 3.81661 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.81661 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.473018 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.474284 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 12.661 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 18.7708 / 18.778 / 19.0521 / 18.8697 | none | | |
+| `startup` | `i_release` | 1.358740e-03 / 1.360619e-03 / 1.413968e-03 / 1.380168e-03 | none | | |
+| `startup` | `vgate_run` | 2.651270e-05 / 1.826085e-04 / 3.609444e-04 / 4.995292e-04 | none | | |
+| `startup` | `i_final` | 1.366276e-03 / 1.367322e-03 / 1.418449e-03 / 1.384550e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.551572 / -0.490155 / -0.315767 / -0.316348 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 9.252021e-01 / 9.253427e-01 / 9.207438e-01 / 9.236437e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 925.202 / 925.343 / 920.744 / 923.644 | none | | |
+| `startup` | `vgate_final` | -1.679093e-04 / -1.650591e-04 / -1.653925e-04 / -1.676373e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.167909 / -0.165059 / -0.165393 / -0.167637 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.0265127 / 0.182608 / 0.360944 / 0.499529 | none | | |
+| `startup` | `final_mv` | 480.80 / 482.06 / 502.04 / 487.12 | none | | |
+| `startup` | `t90_ns` | 103.41 / 102.58 / 99.18 / 100.53 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.330432 / 2.330574 / 2.330258 / 2.330254 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.330672 / 2.330842 / 2.330595 / 2.330563 | none | | |
+| `startup` | `f_error_mhz` | 0.240 / 0.269 / 0.337 / 0.309 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.299385 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.636077 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 69.797 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | 0.2095 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 896.275 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1041.61 | none | | |
+| `varactor_cv` | `cv_span_ff` | 145.339 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.649133 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.649136 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -100,48 +100,51 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.714450e-01 | none | | |
-| `main` | `latch_cm_v` | 0.671445 | none | | |
-| `main` | `outp_low` | 4.256872e-01 | none | | |
-| `main` | `outn_low` | 4.256239e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.425624 | none | | |
-| `main` | `sink_sat` | 2.716448e-01 | none | | |
+| `main` | `latch_cm` | 6.708689e-01 | none | | |
+| `main` | `latch_cm_v` | 0.670869 | none | | |
+| `main` | `outp_low` | 4.368946e-01 | none | | |
+| `main` | `outn_low` | 4.369024e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.436895 | none | | |
+| `main` | `sink_sat` | 2.716450e-01 | none | | |
 | `main` | `sink_vdsat_v` | 0.271645 | none | | |
-| `main` | `sink_margin_mv` | 153.979 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.472204 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
-| `main` | `f_div_ghz` | 1.236096 | none | | |
-| `main` | `div_error_pct` | 0.0005 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 440.28 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.675795e-03 | none | | |
-| `current` | `idd_ma` | 4.67579 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.67579 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.472079 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.472629 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 5.505 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 21.1991 / 21.4826 / 21.1541 / 21.1849 | none | | |
-| `startup` | `i_release` | 1.896828e-03 / 1.956690e-03 / 1.884600e-03 / 1.894991e-03 | none | | |
-| `startup` | `vgate_run` | -1.792822e-04 / -2.349435e-04 / -1.614552e-04 / -1.225344e-04 | none | | |
-| `startup` | `i_final` | 1.896455e-03 / 1.959496e-03 / 1.886643e-03 / 1.893352e-03 | none | | |
-| `startup` | `tail_release_error_pct` | 0.0197737 / -0.1432 / -0.108288 / 0.0865132 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 8.569920e-01 / 8.502413e-01 / 8.580590e-01 / 8.575727e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 856.992 / 850.241 / 858.059 / 857.573 | none | | |
-| `startup` | `vgate_final` | -3.021779e-04 / -2.914277e-04 / -2.998047e-04 / -2.731667e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.302178 / -0.291428 / -0.299805 / -0.273167 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.179282 / -0.234944 / -0.161455 / -0.122534 | none | | |
-| `startup` | `final_mv` | 702.47 / 714.39 / 700.61 / 701.77 | none | | |
-| `startup` | `t90_ns` | 68.00 / 66.21 / 67.99 / 68.09 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.331639 / 2.330466 / 2.331803 / 2.331560 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.331658 / 2.330476 / 2.331819 / 2.331575 | none | | |
-| `startup` | `f_error_mhz` | 0.019 / 0.010 / 0.016 / 0.015 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.300760 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.628089 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 67.252 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_low/mode_1/tuning/spec/tuning/ff_1v62_hot_low_mode_1.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 887.251 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1032.54 | none | | |
-| `varactor_cv` | `cv_span_ff` | 145.292 | none | | |
+| `main` | `sink_margin_mv` | 165.25 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.464644 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.232318 | none | | |
+| `main` | `div_error_pct` | 0.0003 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 410.10 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.736533e-03 | none | | |
+| `current` | `idd_ma` | 4.73653 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.73653 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.464369 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.465222 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 8.522 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 21.4121 / 21.4244 / 21.6944 / 21.4987 | none | | |
+| `startup` | `i_release` | 1.891958e-03 / 1.891949e-03 / 1.954817e-03 / 1.908910e-03 | none | | |
+| `startup` | `vgate_run` | 1.674955e-04 / 1.245073e-04 / 1.681188e-04 / 2.986916e-04 | none | | |
+| `startup` | `i_final` | 1.901749e-03 / 1.903361e-03 / 1.964594e-03 / 1.921425e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.514737 / -0.599518 / -0.497507 / -0.65134 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 8.720804e-01 / 8.719826e-01 / 8.655992e-01 / 8.702149e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 872.08 / 871.983 / 865.599 / 870.215 | none | | |
+| `startup` | `vgate_final` | -1.573765e-04 / -1.810426e-04 / -1.369811e-04 / -1.234261e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.157376 / -0.181043 / -0.136981 / -0.123426 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.167496 / 0.124507 / 0.168119 / 0.298692 | none | | |
+| `startup` | `final_mv` | 644.03 / 644.99 / 659.01 / 648.04 | none | | |
+| `startup` | `t90_ns` | 94.88 / 95.37 / 92.79 / 93.42 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.324485 / 2.324522 / 2.323737 / 2.324239 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.325074 / 2.325110 / 2.324346 / 2.324843 | none | | |
+| `startup` | `f_error_mhz` | 0.589 / 0.588 / 0.609 / 0.604 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.293205 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.620737 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 67.523 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `kvco_max_mhz_per_v` | 198.322 | none | | |
+| `tuning` | `kvco_min_mhz_per_v` | 8.966 | none | | |
+| `tuning` | `kvco_mid_mhz_per_v` | 151.681 | none | | |
+| `tuning` | `model_error_pct` | 0.3586 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 896.275 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1041.61 | none | | |
+| `varactor_cv` | `cv_span_ff` | 145.339 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.649133 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.649136 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ff_1v62_hot_high
 
@@ -151,48 +154,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 8.102316e-01 | none | | |
-| `main` | `latch_cm_v` | 0.810232 | none | | |
-| `main` | `outp_low` | 6.353384e-01 | none | | |
-| `main` | `outn_low` | 6.352981e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.635298 | none | | |
-| `main` | `sink_sat` | 2.716457e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.271646 | none | | |
-| `main` | `sink_margin_mv` | 363.652 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.366949 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.183458 | none | | |
-| `main` | `div_error_pct` | 0.0014 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 276.38 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.631421e-03 | none | | |
-| `current` | `idd_ma` | 3.63142 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.63142 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.366467 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.367627 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 11.594 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 17.5786 / 17.8266 / 17.5713 / 17.5468 | none | | |
-| `startup` | `i_release` | 1.198602e-03 / 1.240653e-03 / 1.197502e-03 / 1.193390e-03 | none | | |
-| `startup` | `vgate_run` | 5.183880e-03 / 4.605888e-03 / 4.817446e-03 / 4.961975e-03 | none | | |
-| `startup` | `i_final` | 1.197925e-03 / 1.240469e-03 / 1.196918e-03 / 1.192874e-03 | none | | |
-| `startup` | `tail_release_error_pct` | 0.0563474 / 0.0145913 / 0.0486249 / 0.0432569 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 9.403325e-01 / 9.368501e-01 / 9.404279e-01 / 9.411313e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 940.333 / 936.85 / 940.428 / 941.131 | none | | |
-| `startup` | `vgate_final` | -8.747540e-04 / -8.322599e-04 / -8.335487e-04 / -8.597220e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.874754 / -0.83226 / -0.833549 / -0.859722 | none | | |
-| `startup` | `vgate_after_enable_mv` | 5.18388 / 4.60589 / 4.81745 / 4.96197 | none | | |
-| `startup` | `final_mv` | 431.37 / 449.70 / 431.24 / 429.21 | none | | |
-| `startup` | `t90_ns` | 89.56 / 86.64 / 89.89 / 89.45 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.197583 / 2.197428 / 2.197635 / 2.197509 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.198369 / 2.198124 / 2.198365 / 2.198267 | none | | |
-| `startup` | `f_error_mhz` | 0.786 / 0.696 / 0.729 / 0.758 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.275270 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.622882 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 60.279 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_high mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_high/mode_0/tuning/spec/tuning/ff_1v62_hot_high_mode_0.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 916.886 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1075.83 | none | | |
-| `varactor_cv` | `cv_span_ff` | 158.945 | none | | |
+| `main` | `latch_cm` | 8.103467e-01 | none | | |
+| `main` | `latch_cm_v` | 0.810347 | none | | |
+| `main` | `outp_low` | 6.323649e-01 | none | | |
+| `main` | `outn_low` | 6.322808e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.632281 | none | | |
+| `main` | `sink_sat` | 2.716448e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.271645 | none | | |
+| `main` | `sink_margin_mv` | 360.636 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.355623 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.177798 | none | | |
+| `main` | `div_error_pct` | 0.0011 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 277.10 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.838119e-03 | none | | |
+| `current` | `idd_ma` | 3.83812 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.83812 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.355043 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.356405 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 13.622 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 18.7839 / 18.791 / 19.0651 / 18.8828 | none | | |
+| `startup` | `i_release` | 1.362443e-03 / 1.361160e-03 / 1.412075e-03 / 1.380693e-03 | none | | |
+| `startup` | `vgate_run` | 4.967703e-03 / 4.887076e-03 / 4.963457e-03 / 5.545002e-03 | none | | |
+| `startup` | `i_final` | 1.366334e-03 / 1.367177e-03 / 1.417918e-03 / 1.384465e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.284996 / -0.440104 / -0.41173 / -0.272669 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 9.274727e-01 / 9.276162e-01 / 9.235361e-01 / 9.260853e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 927.473 / 927.616 / 923.536 / 926.085 | none | | |
+| `startup` | `vgate_final` | -4.528006e-04 / -4.469173e-04 / -4.533475e-04 / -4.754932e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.452801 / -0.446917 / -0.453348 / -0.475493 | none | | |
+| `startup` | `vgate_after_enable_mv` | 4.9677 / 4.88708 / 4.96346 / 5.545 | none | | |
+| `startup` | `final_mv` | 416.30 / 417.63 / 437.49 / 422.49 | none | | |
+| `startup` | `t90_ns` | 111.61 / 111.70 / 108.97 / 109.60 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.185961 / 2.186130 / 2.186153 / 2.185894 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.186703 / 2.186865 / 2.186929 / 2.186716 | none | | |
+| `startup` | `f_error_mhz` | 0.741 / 0.736 / 0.776 / 0.822 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.263480 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.608266 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 59.950 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | 0.2474 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 925.947 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1084.92 | none | | |
+| `varactor_cv` | `cv_span_ff` | 158.97 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.652763 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.652766 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -200,48 +203,51 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 7.967253e-01 | none | | |
-| `main` | `latch_cm_v` | 0.796725 | none | | |
-| `main` | `outp_low` | 5.410273e-01 | none | | |
-| `main` | `outn_low` | 5.410517e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.541027 | none | | |
-| `main` | `sink_sat` | 2.716532e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.271653 | none | | |
-| `main` | `sink_margin_mv` | 269.374 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.356872 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.178433 | none | | |
-| `main` | `div_error_pct` | 0.0002 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 434.84 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.705325e-03 | none | | |
-| `current` | `idd_ma` | 4.70533 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.70533 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.356574 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.357405 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 8.313 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 21.2099 / 21.4928 / 21.1647 / 21.1958 | none | | |
-| `startup` | `i_release` | 1.900390e-03 / 1.958208e-03 / 1.890701e-03 / 1.893269e-03 | none | | |
-| `startup` | `vgate_run` | 2.860649e-03 / 2.187210e-03 / 2.671956e-03 / 2.728984e-03 | none | | |
-| `startup` | `i_final` | 1.898248e-03 / 1.961043e-03 / 1.888300e-03 / 1.895221e-03 | none | | |
-| `startup` | `tail_release_error_pct` | 0.112841 / -0.144464 / 0.127098 / -0.102943 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 8.690246e-01 / 8.626049e-01 / 8.700110e-01 / 8.695945e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 869.025 / 862.605 / 870.011 / 869.595 | none | | |
-| `startup` | `vgate_final` | -4.152992e-04 / -3.656510e-04 / -4.141554e-04 / -4.136896e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.415299 / -0.365651 / -0.414155 / -0.41369 | none | | |
-| `startup` | `vgate_after_enable_mv` | 2.86065 / 2.18721 / 2.67196 / 2.72898 | none | | |
-| `startup` | `final_mv` | 660.01 / 673.51 / 658.00 / 659.28 | none | | |
-| `startup` | `t90_ns` | 75.84 / 73.88 / 75.83 / 75.92 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.191107 / 2.190275 / 2.191226 / 2.191027 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.191488 / 2.190563 / 2.191580 / 2.191388 | none | | |
-| `startup` | `f_error_mhz` | 0.381 / 0.288 / 0.354 / 0.361 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.266117 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.601884 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 57.401 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v62_hot_high mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v62_hot_high/mode_1/tuning/spec/tuning/ff_1v62_hot_high_mode_1.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 916.886 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1075.83 | none | | |
-| `varactor_cv` | `cv_span_ff` | 158.945 | none | | |
+| `main` | `latch_cm` | 7.958122e-01 | none | | |
+| `main` | `latch_cm_v` | 0.795812 | none | | |
+| `main` | `outp_low` | 5.557741e-01 | none | | |
+| `main` | `outn_low` | 5.556774e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.555677 | none | | |
+| `main` | `sink_sat` | 2.716548e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.271655 | none | | |
+| `main` | `sink_margin_mv` | 284.023 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.349573 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.174768 | none | | |
+| `main` | `div_error_pct` | 0.0015 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 395.59 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.764915e-03 | none | | |
+| `current` | `idd_ma` | 4.76492 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.76492 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.349161 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.350234 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 10.728 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 21.4229 / 21.435 / 21.7051 / 21.5095 | none | | |
+| `startup` | `i_release` | 1.891177e-03 / 1.894115e-03 / 1.955605e-03 / 1.914150e-03 | none | | |
+| `startup` | `vgate_run` | 4.035879e-03 / 4.047111e-03 / 4.181224e-03 / 4.688466e-03 | none | | |
+| `startup` | `i_final` | 1.901959e-03 / 1.903975e-03 / 1.965362e-03 / 1.921875e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.566731 / -0.517601 / -0.496194 / -0.401951 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 8.813371e-01 / 8.812912e-01 / 8.756068e-01 / 8.796651e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 881.337 / 881.291 / 875.607 / 879.665 | none | | |
+| `startup` | `vgate_final` | -3.442338e-04 / -2.897493e-04 / -2.819731e-04 / -3.323039e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.344234 / -0.289749 / -0.281973 / -0.332304 | none | | |
+| `startup` | `vgate_after_enable_mv` | 4.03588 / 4.04711 / 4.18122 / 4.68847 | none | | |
+| `startup` | `final_mv` | 591.40 / 592.60 / 608.23 / 595.81 | none | | |
+| `startup` | `t90_ns` | 103.28 / 102.53 / 99.57 / 100.36 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.183309 / 2.183382 / 2.182916 / 2.183153 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.184219 / 2.184304 / 2.183864 / 2.184140 | none | | |
+| `startup` | `f_error_mhz` | 0.910 / 0.923 / 0.948 / 0.987 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.315806 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.594300 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 59.607 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `kvco_max_mhz_per_v` | 201.829 | none | | |
+| `tuning` | `kvco_min_mhz_per_v` | 8.046 | none | | |
+| `tuning` | `kvco_mid_mhz_per_v` | 141.159 | none | | |
+| `tuning` | `model_error_pct` | 0.3327 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 925.947 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1084.92 | none | | |
+| `varactor_cv` | `cv_span_ff` | 158.97 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.652763 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.652766 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ss_1v62_cold_low
 
@@ -251,48 +257,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.092288e-01 | none | | |
-| `main` | `latch_cm_v` | 0.609229 | none | | |
-| `main` | `outp_low` | 3.508452e-01 | none | | |
-| `main` | `outn_low` | 3.507960e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.350796 | none | | |
-| `main` | `sink_sat` | 2.082543e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.208254 | none | | |
-| `main` | `sink_margin_mv` | 142.542 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.600321 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.300158 | none | | |
-| `main` | `div_error_pct` | 0.0002 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 444.63 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.473276e-03 | none | | |
-| `current` | `idd_ma` | 3.47328 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.47328 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.599697 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.601217 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 15.203 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 15.509 / 15.7647 / 15.5074 / 15.4805 | none | | |
-| `startup` | `i_release` | 1.111765e-03 / 1.157903e-03 / 1.112304e-03 / 1.108803e-03 | none | | |
-| `startup` | `vgate_run` | -7.307019e-04 / -6.518751e-04 / -7.062873e-04 / -7.035695e-04 | none | | |
-| `startup` | `i_final` | 1.112538e-03 / 1.159132e-03 / 1.112027e-03 / 1.106922e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0690313 / -0.106286 / 0.0245498 / 0.16966 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 7.361436e-01 / 7.345902e-01 / 7.361974e-01 / 7.368195e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 736.144 / 734.59 / 736.197 / 736.82 | none | | |
-| `startup` | `vgate_final` | -4.800525e-04 / -4.642535e-04 / -4.787540e-04 / -5.031622e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.480053 / -0.464253 / -0.478754 / -0.503162 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.730702 / -0.651875 / -0.706287 / -0.703569 | none | | |
-| `startup` | `final_mv` | 690.65 / 713.84 / 690.00 / 687.97 | none | | |
-| `startup` | `t90_ns` | 76.73 / 73.65 / 76.00 / 76.06 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.442736 / 2.441404 / 2.442743 / 2.442720 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.442694 / 2.441370 / 2.442705 / 2.442684 | none | | |
-| `startup` | `f_error_mhz` | -0.041 / -0.033 / -0.037 / -0.037 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.345268 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.645764 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 85.145 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_cold_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_cold_low/mode_0/tuning/spec/tuning/ss_1v62_cold_low_mode_0.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 876.06 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1031.06 | none | | |
-| `varactor_cv` | `cv_span_ff` | 154.996 | none | | |
+| `main` | `latch_cm` | 6.095940e-01 | none | | |
+| `main` | `latch_cm_v` | 0.609594 | none | | |
+| `main` | `outp_low` | 3.419906e-01 | none | | |
+| `main` | `outn_low` | 3.419590e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.341959 | none | | |
+| `main` | `sink_sat` | 2.082587e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.208259 | none | | |
+| `main` | `sink_margin_mv` | 133.7 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.582803 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.291400 | none | | |
+| `main` | `div_error_pct` | 0.0001 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 459.62 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.704038e-03 | none | | |
+| `current` | `idd_ma` | 3.70404 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.70404 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.582270 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.583641 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 13.706 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 16.7275 / 16.732 / 17.0137 / 16.822 | none | | |
+| `startup` | `i_release` | 1.290005e-03 / 1.290488e-03 / 1.350203e-03 / 1.309688e-03 | none | | |
+| `startup` | `vgate_run` | 6.019778e-04 / 6.283372e-04 / 2.767427e-04 / 7.422172e-04 | none | | |
+| `startup` | `i_final` | 1.300226e-03 / 1.299875e-03 / 1.358555e-03 / 1.319934e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.78571 / -0.721992 / -0.614992 / -0.776099 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 7.200579e-01 / 7.201808e-01 / 7.181369e-01 / 7.195759e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 720.058 / 720.181 / 718.137 / 719.576 | none | | |
+| `startup` | `vgate_final` | -3.007257e-04 / -3.008714e-04 / -2.857235e-04 / -2.912070e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.300726 / -0.300871 / -0.285724 / -0.291207 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.601978 / 0.628337 / 0.276743 / 0.742217 | none | | |
+| `startup` | `final_mv` | 692.33 / 692.70 / 719.91 / 701.33 | none | | |
+| `startup` | `t90_ns` | 100.54 / 100.34 / 98.09 / 98.53 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.427034 / 2.427141 / 2.425925 / 2.426606 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.428054 / 2.428168 / 2.427111 / 2.427716 | none | | |
+| `startup` | `f_error_mhz` | 1.020 / 1.028 / 1.186 / 1.110 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.330488 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.626185 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 83.764 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | 0.1877 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 885.058 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1040.11 | none | | |
+| `varactor_cv` | `cv_span_ff` | 155.054 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.937374 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.937376 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -300,48 +306,51 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 5.978497e-01 | none | | |
-| `main` | `latch_cm_v` | 0.59785 | none | | |
-| `main` | `outp_low` | 2.740743e-01 | none | | |
-| `main` | `outn_low` | 2.739827e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.273983 | none | | |
-| `main` | `sink_sat` | 2.082460e-01 | none | | |
+| `main` | `latch_cm` | 5.971532e-01 | none | | |
+| `main` | `latch_cm_v` | 0.597153 | none | | |
+| `main` | `outp_low` | 2.811121e-01 | none | | |
+| `main` | `outn_low` | 2.811124e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.281112 | none | | |
+| `main` | `sink_sat` | 2.082456e-01 | none | | |
 | `main` | `sink_vdsat_v` | 0.208246 | none | | |
-| `main` | `sink_margin_mv` | 65.7367 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.560104 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.280039 | none | | |
-| `main` | `div_error_pct` | 0.0010 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 609.13 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.481432e-03 | none | | |
-| `current` | `idd_ma` | 4.48143 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.48143 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.561517 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.559284 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 22.327 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 18.5849 / 18.8648 / 18.545 / 18.5766 | none | | |
-| `startup` | `i_release` | 1.763455e-03 / 1.833970e-03 / 1.755810e-03 / 1.761572e-03 | none | | |
-| `startup` | `vgate_run` | -1.433651e-03 / -1.396289e-03 / -1.457296e-03 / -1.468649e-03 | none | | |
-| `startup` | `i_final` | 1.768173e-03 / 1.837247e-03 / 1.758442e-03 / 1.765250e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.267112 / -0.178365 / -0.149678 / -0.208469 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 6.654522e-01 / 6.561669e-01 / 6.669125e-01 / 6.659510e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 665.452 / 656.167 / 666.913 / 665.951 | none | | |
-| `startup` | `vgate_final` | -8.564151e-04 / -8.332304e-04 / -8.509447e-04 / -8.712874e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.856415 / -0.83323 / -0.850945 / -0.871287 | none | | |
-| `startup` | `vgate_after_enable_mv` | -1.43365 / -1.39629 / -1.4573 / -1.46865 | none | | |
-| `startup` | `final_mv` | 923.17 / 938.36 / 920.51 / 922.55 | none | | |
-| `startup` | `t90_ns` | 68.91 / 66.92 / 69.39 / 69.33 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.413221 / 2.409377 / 2.413819 / 2.413169 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.413221 / 2.409403 / 2.413819 / 2.413173 | none | | |
-| `startup` | `f_error_mhz` | -0.000 / 0.026 / -0.000 / 0.003 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.327010 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.603966 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 78.834 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_cold_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_cold_low/mode_1/tuning/spec/tuning/ss_1v62_cold_low_mode_1.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 876.06 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1031.06 | none | | |
-| `varactor_cv` | `cv_span_ff` | 154.996 | none | | |
+| `main` | `sink_margin_mv` | 72.8665 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.555155 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.277572 | none | | |
+| `main` | `div_error_pct` | 0.0004 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 582.58 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.584612e-03 | none | | |
+| `current` | `idd_ma` | 4.58461 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.58461 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.556219 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.554726 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 14.926 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 18.9447 / 18.9535 / 19.2198 / 19.0219 | none | | |
+| `startup` | `i_release` | 1.798686e-03 / 1.795355e-03 / 1.866133e-03 / 1.817673e-03 | none | | |
+| `startup` | `vgate_run` | -1.151872e-03 / -1.173477e-03 / -1.134794e-03 / -1.032706e-03 | none | | |
+| `startup` | `i_final` | 1.807585e-03 / 1.809410e-03 / 1.879437e-03 / 1.828191e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.492093 / -0.777049 / -0.708031 / -0.575487 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 6.786235e-01 / 6.785368e-01 / 6.711486e-01 / 6.766004e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 678.624 / 678.537 / 671.149 / 676.6 | none | | |
+| `startup` | `vgate_final` | -4.483152e-04 / -4.514113e-04 / -4.335969e-04 / -4.494797e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.448315 / -0.451411 / -0.433597 / -0.44948 | none | | |
+| `startup` | `vgate_after_enable_mv` | -1.15187 / -1.17348 / -1.13479 / -1.03271 | none | | |
+| `startup` | `final_mv` | 869.98 / 870.35 / 888.57 / 875.23 | none | | |
+| `startup` | `t90_ns` | 97.06 / 97.14 / 94.60 / 95.83 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.409887 / 2.409887 / 2.406785 / 2.408992 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.412233 / 2.412238 / 2.409292 / 2.411389 | none | | |
+| `startup` | `f_error_mhz` | 2.346 / 2.351 / 2.508 / 2.396 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | missed on the schematic |
+| `tuning` | `f_low_ghz` | 2.319814 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.597797 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 79.062 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `kvco_max_mhz_per_v` | 272.236 | none | | |
+| `tuning` | `kvco_min_mhz_per_v` | 4.608 | none | | |
+| `tuning` | `kvco_mid_mhz_per_v` | 216.894 | none | | |
+| `tuning` | `model_error_pct` | 0.2521 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 885.058 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1040.11 | none | | |
+| `varactor_cv` | `cv_span_ff` | 155.054 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.937374 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.937376 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ss_1v62_hot_low
 
@@ -351,48 +360,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.419128e-01 | none | | |
-| `main` | `latch_cm_v` | 0.641913 | none | | |
-| `main` | `outp_low` | 4.287587e-01 | none | | |
-| `main` | `outn_low` | 4.286647e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.428665 | none | | |
-| `main` | `sink_sat` | 2.814088e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.281409 | none | | |
-| `main` | `sink_margin_mv` | 147.256 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.512112 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.256036 | none | | |
-| `main` | `div_error_pct` | 0.0016 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 361.13 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.601654e-03 | none | | |
-| `current` | `idd_ma` | 3.60165 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.60165 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.510823 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.513600 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 27.778 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 17.314 / 17.5486 / 17.3085 / 17.2834 | none | | |
-| `startup` | `i_release` | 1.190742e-03 / 1.235450e-03 / 1.193743e-03 / 1.186810e-03 | none | | |
-| `startup` | `vgate_run` | -1.178993e-04 / -2.876192e-04 / -9.438416e-05 / -1.458642e-04 | none | | |
-| `startup` | `i_final` | 1.192182e-03 / 1.232823e-03 / 1.191285e-03 / 1.186894e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.120955 / 0.213088 / 0.20608 / -0.0070773 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 8.347249e-01 / 8.313379e-01 / 8.348420e-01 / 8.355254e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 834.725 / 831.338 / 834.842 / 835.525 | none | | |
-| `startup` | `vgate_final` | -3.969033e-04 / -4.045403e-04 / -3.895642e-04 / -4.018838e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.396903 / -0.40454 / -0.389564 / -0.401884 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.117899 / -0.287619 / -0.0943842 / -0.145864 | none | | |
-| `startup` | `final_mv` | 571.05 / 590.15 / 570.51 / 568.68 | none | | |
-| `startup` | `t90_ns` | 83.12 / 81.09 / 82.18 / 82.50 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.369449 / 2.368922 / 2.369485 / 2.369380 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.369494 / 2.368946 / 2.369541 / 2.369422 | none | | |
-| `startup` | `f_error_mhz` | 0.045 / 0.023 / 0.056 / 0.042 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.312779 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.599662 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 81.576 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_hot_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_hot_low/mode_0/tuning/spec/tuning/ss_1v62_hot_low_mode_0.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 874.909 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1030.5 | none | | |
-| `varactor_cv` | `cv_span_ff` | 155.593 | none | | |
+| `main` | `latch_cm` | 6.420539e-01 | none | | |
+| `main` | `latch_cm_v` | 0.642054 | none | | |
+| `main` | `outp_low` | 4.242795e-01 | none | | |
+| `main` | `outn_low` | 4.242235e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.424224 | none | | |
+| `main` | `sink_sat` | 2.814099e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.28141 | none | | |
+| `main` | `sink_margin_mv` | 142.814 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.498545 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.249244 | none | | |
+| `main` | `div_error_pct` | 0.0023 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 364.82 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.810975e-03 | none | | |
+| `current` | `idd_ma` | 3.81098 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.81098 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.497211 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.500082 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 28.705 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 18.5117 / 18.519 / 18.7766 / 18.6055 | none | | |
+| `startup` | `i_release` | 1.355321e-03 / 1.355385e-03 / 1.407003e-03 / 1.373314e-03 | none | | |
+| `startup` | `vgate_run` | 6.398222e-04 / 6.027860e-04 / 7.770655e-04 / 8.801776e-04 | none | | |
+| `startup` | `i_final` | 1.363205e-03 / 1.364141e-03 / 1.415001e-03 / 1.381863e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.578416 / -0.641503 / -0.565441 / -0.618947 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 8.199788e-01 / 8.201801e-01 / 8.161837e-01 / 8.185634e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 819.979 / 820.18 / 816.184 / 818.563 | none | | |
+| `startup` | `vgate_final` | -2.278546e-04 / -2.240400e-04 / -1.953702e-04 / -1.915297e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.227855 / -0.22404 / -0.19537 / -0.19153 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.639822 / 0.602786 / 0.777066 / 0.880178 | none | | |
+| `startup` | `final_mv` | 559.87 / 560.95 / 582.93 / 567.15 | none | | |
+| `startup` | `t90_ns` | 106.70 / 106.82 / 103.95 / 106.05 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.355686 / 2.355838 / 2.355490 / 2.355446 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.356125 / 2.356288 / 2.356034 / 2.355949 | none | | |
+| `startup` | `f_error_mhz` | 0.440 / 0.450 / 0.544 / 0.503 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.299577 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.646186 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 80.708 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | 0.0784 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 883.918 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1039.57 | none | | |
+| `varactor_cv` | `cv_span_ff` | 155.648 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.766911 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.766914 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -400,48 +409,51 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 6.285548e-01 | none | | |
-| `main` | `latch_cm_v` | 0.628555 | none | | |
-| `main` | `outp_low` | 3.403947e-01 | none | | |
-| `main` | `outn_low` | 3.403863e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.340386 | none | | |
-| `main` | `sink_sat` | 2.814027e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.281403 | none | | |
-| `main` | `sink_margin_mv` | 58.9836 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.492514 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.246247 | none | | |
-| `main` | `div_error_pct` | 0.0008 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 523.07 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.656509e-03 | none | | |
-| `current` | `idd_ma` | 4.65651 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.65651 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.491961 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.493299 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 13.377 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 20.7853 / 21.049 / 20.7444 / 20.7716 | none | | |
-| `startup` | `i_release` | 1.888264e-03 / 1.947944e-03 / 1.879059e-03 / 1.884957e-03 | none | | |
-| `startup` | `vgate_run` | -4.994626e-04 / -6.380935e-04 / -5.304333e-04 / -5.612680e-04 | none | | |
-| `startup` | `i_final` | 1.886928e-03 / 1.947321e-03 / 1.878422e-03 / 1.883118e-03 | none | | |
-| `startup` | `tail_release_error_pct` | 0.0705909 / 0.0317873 / 0.0339647 / 0.0978165 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 7.495616e-01 / 7.419179e-01 / 7.508322e-01 / 7.501946e-01 | none | | |
-| `startup` | `tail_vsd_min_mv` | 749.562 / 741.918 / 750.832 / 750.195 | none | | |
-| `startup` | `vgate_final` | -5.695829e-04 / -5.357977e-04 / -5.178961e-04 / -5.483089e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.569583 / -0.535798 / -0.517896 / -0.548309 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.499463 / -0.638094 / -0.530433 / -0.561268 | none | | |
-| `startup` | `final_mv` | 809.60 / 823.12 / 807.24 / 808.78 | none | | |
-| `startup` | `t90_ns` | 72.89 / 71.20 / 72.67 / 73.05 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.353621 / 2.351950 / 2.353891 / 2.353560 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.353618 / 2.351930 / 2.353883 / 2.353547 | none | | |
-| `startup` | `f_error_mhz` | -0.003 / -0.020 / -0.008 / -0.012 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.299869 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.632892 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 77.587 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v62_hot_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v62_hot_low/mode_1/tuning/spec/tuning/ss_1v62_hot_low_mode_1.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 874.909 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1030.5 | none | | |
-| `varactor_cv` | `cv_span_ff` | 155.593 | none | | |
+| `main` | `latch_cm` | 6.275147e-01 | none | | |
+| `main` | `latch_cm_v` | 0.627515 | none | | |
+| `main` | `outp_low` | 3.522519e-01 | none | | |
+| `main` | `outn_low` | 3.521704e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.35217 | none | | |
+| `main` | `sink_sat` | 2.814022e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.281402 | none | | |
+| `main` | `sink_margin_mv` | 70.7682 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.485649 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | missed on the schematic |
+| `main` | `f_div_ghz` | 1.242827 | none | | |
+| `main` | `div_error_pct` | 0.0002 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 488.32 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.719330e-03 | none | | |
+| `current` | `idd_ma` | 4.71933 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.71933 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.484914 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.486680 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 17.664 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 21.0267 / 21.0386 / 21.2895 / 21.1081 | none | | |
+| `startup` | `i_release` | 1.882963e-03 / 1.885036e-03 / 1.947350e-03 / 1.903571e-03 | none | | |
+| `startup` | `vgate_run` | 5.470991e-04 / 5.520113e-04 / 5.715796e-04 / 8.242330e-04 | none | | |
+| `startup` | `i_final` | 1.895584e-03 / 1.897772e-03 / 1.958298e-03 / 1.915931e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.665969 / -0.670892 / -0.559057 / -0.645169 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 7.664248e-01 / 7.663361e-01 / 7.593048e-01 / 7.642749e-01 | none | | |
+| `startup` | `tail_vsd_min_mv` | 766.425 / 766.336 / 759.305 / 764.275 | none | | |
+| `startup` | `vgate_final` | -2.295823e-04 / -2.388348e-04 / -2.277956e-04 / -2.700424e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.229582 / -0.238835 / -0.227796 / -0.270042 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.547099 / 0.552011 / 0.57158 / 0.824233 | none | | |
+| `startup` | `final_mv` | 743.74 / 744.60 / 760.63 / 748.57 | none | | |
+| `startup` | `t90_ns` | 99.38 / 99.44 / 97.17 / 98.69 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.347199 / 2.347242 / 2.346019 / 2.346760 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.348319 / 2.348377 / 2.347171 / 2.347925 | none | | |
+| `startup` | `f_error_mhz` | 1.120 / 1.135 / 1.152 / 1.165 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.292180 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.626105 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 77.872 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `kvco_max_mhz_per_v` | 268.225 | none | | |
+| `tuning` | `kvco_min_mhz_per_v` | 15.382 | none | | |
+| `tuning` | `kvco_mid_mhz_per_v` | 212.197 | none | | |
+| `tuning` | `model_error_pct` | 0.1377 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 883.918 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1039.57 | none | | |
+| `varactor_cv` | `cv_span_ff` | 155.648 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.766911 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.766914 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ff_1v98_cold_high
 
@@ -451,48 +463,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 8.762564e-01 | none | | |
-| `main` | `latch_cm_v` | 0.876256 | none | | |
-| `main` | `outp_low` | 6.118850e-01 | none | | |
-| `main` | `outn_low` | 6.119432e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.611885 | none | | |
-| `main` | `sink_sat` | 2.032936e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.203294 | none | | |
-| `main` | `sink_margin_mv` | 408.591 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.445086 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
-| `main` | `f_div_ghz` | 1.222522 | none | | |
-| `main` | `div_error_pct` | 0.0017 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 441.97 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.749317e-03 | none | | |
-| `current` | `idd_ma` | 3.74932 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.74932 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.445173 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.445259 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 0.859 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 16.8276 / 17.1246 / 16.8224 / 16.7954 | none | | |
-| `startup` | `i_release` | 1.254278e-03 / 1.308232e-03 / 1.252506e-03 / 1.251213e-03 | none | | |
-| `startup` | `vgate_run` | 2.781186e-04 / 8.136381e-06 / 2.220128e-04 / 1.515197e-04 | none | | |
-| `startup` | `i_final` | 1.254461e-03 / 1.309465e-03 / 1.253424e-03 / 1.248278e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0144285 / -0.0943133 / -0.0729203 / 0.234884 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.173573e+00 / 1.169931e+00 / 1.173701e+00 / 1.174411e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1173.57 / 1169.93 / 1173.7 / 1174.41 | none | | |
-| `startup` | `vgate_final` | -6.979684e-04 / -6.922300e-04 / -6.852559e-04 / -7.078111e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.697968 / -0.69223 / -0.685256 / -0.707811 | none | | |
-| `startup` | `vgate_after_enable_mv` | 0.278119 / 0.00813638 / 0.222013 / 0.15152 | none | | |
-| `startup` | `final_mv` | 667.24 / 687.91 / 666.68 / 664.81 | none | | |
-| `startup` | `t90_ns` | 74.89 / 72.48 / 74.96 / 75.89 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.264042 / 2.262539 / 2.264047 / 2.264025 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.264208 / 2.262649 / 2.264199 / 2.264169 | none | | |
-| `startup` | `f_error_mhz` | 0.166 / 0.110 / 0.152 / 0.144 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.303109 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.584174 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 68.702 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_cold_high mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_cold_high/mode_0/tuning/spec/tuning/ff_1v98_cold_high_mode_0.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 902.016 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1067.8 | none | | |
-| `varactor_cv` | `cv_span_ff` | 165.781 | none | | |
+| `main` | `latch_cm` | 8.763657e-01 | none | | |
+| `main` | `latch_cm_v` | 0.876366 | none | | |
+| `main` | `outp_low` | 6.074620e-01 | none | | |
+| `main` | `outn_low` | 6.072566e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.607257 | none | | |
+| `main` | `sink_sat` | 2.032929e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.203293 | none | | |
+| `main` | `sink_margin_mv` | 403.964 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.432194 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.216119 | none | | |
+| `main` | `div_error_pct` | 0.0018 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 446.82 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.979929e-03 | none | | |
+| `current` | `idd_ma` | 3.97993 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.97993 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.432201 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.432483 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 2.821 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 17.9896 / 17.9929 / 18.319 / 18.0979 | none | | |
+| `startup` | `i_release` | 1.428481e-03 / 1.429027e-03 / 1.496036e-03 / 1.450795e-03 | none | | |
+| `startup` | `vgate_run` | 1.621752e-03 / 1.497819e-03 / 1.389369e-03 / 1.671218e-03 | none | | |
+| `startup` | `i_final` | 1.434946e-03 / 1.434901e-03 / 1.502138e-03 / 1.456769e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.450609 / -0.409157 / -0.405955 / -0.409742 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.160049e+00 / 1.160140e+00 / 1.156352e+00 / 1.159005e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1160.05 / 1160.14 / 1156.35 / 1159.01 | none | | |
+| `startup` | `vgate_final` | -3.376780e-04 / -3.405087e-04 / -3.464958e-04 / -3.451090e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.337678 / -0.340509 / -0.346496 / -0.345109 | none | | |
+| `startup` | `vgate_after_enable_mv` | 1.62175 / 1.49782 / 1.38937 / 1.67122 | none | | |
+| `startup` | `final_mv` | 655.68 / 655.89 / 680.15 / 663.74 | none | | |
+| `startup` | `t90_ns` | 97.71 / 98.24 / 94.94 / 96.47 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.251371 / 2.251437 / 2.250224 / 2.250957 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.252602 / 2.252648 / 2.251555 / 2.252240 | none | | |
+| `startup` | `f_error_mhz` | 1.231 / 1.212 / 1.331 / 1.283 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.289625 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.649762 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 67.612 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | 0.2225 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 911.07 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1076.88 | none | | |
+| `varactor_cv` | `cv_span_ff` | 165.808 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.867777 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.867779 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -500,48 +512,51 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 8.661080e-01 | none | | |
-| `main` | `latch_cm_v` | 0.866108 | none | | |
-| `main` | `outp_low` | 5.441465e-01 | none | | |
-| `main` | `outn_low` | 5.439925e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.543992 | none | | |
-| `main` | `sink_sat` | 2.032911e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.203291 | none | | |
-| `main` | `sink_margin_mv` | 340.701 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.406300 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
-| `main` | `f_div_ghz` | 1.203150 | none | | |
-| `main` | `div_error_pct` | 0.0000 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 588.19 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.875345e-03 | none | | |
-| `current` | `idd_ma` | 4.87535 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.87535 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.407337 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.405520 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 18.175 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 20.2918 / 20.6176 / 20.2435 / 20.2818 | none | | |
-| `startup` | `i_release` | 1.997860e-03 / 2.079949e-03 / 1.986420e-03 / 1.992753e-03 | none | | |
-| `startup` | `vgate_run` | -8.368755e-04 / -1.246053e-03 / -9.750394e-04 / -9.080759e-04 | none | | |
-| `startup` | `i_final` | 1.997727e-03 / 2.079679e-03 / 1.985274e-03 / 1.994619e-03 | none | | |
-| `startup` | `tail_release_error_pct` | 0.00665757 / 0.0130309 / 0.057725 / -0.0937021 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.094519e+00 / 1.085298e+00 / 1.095937e+00 / 1.095054e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1094.52 / 1085.3 / 1095.94 / 1095.05 | none | | |
-| `startup` | `vgate_final` | -1.107205e-03 / -1.126116e-03 / -1.112595e-03 / -1.097244e-03 | none | | |
-| `startup` | `vgate_settled_mv` | -1.1072 / -1.12612 / -1.1126 / -1.09724 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.836876 / -1.24605 / -0.975039 / -0.908076 | none | | |
-| `startup` | `final_mv` | 864.74 / 878.78 / 862.44 / 864.09 | none | | |
-| `startup` | `t90_ns` | 68.11 / 66.18 / 68.68 / 68.80 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.236343 / 2.232386 / 2.236887 / 2.236283 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.236343 / 2.232331 / 2.236865 / 2.236262 | none | | |
-| `startup` | `f_error_mhz` | -0.000 / -0.055 / -0.022 / -0.021 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.274886 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.608723 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 63.086 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_cold_high mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_cold_high/mode_1/tuning/spec/tuning/ff_1v98_cold_high_mode_1.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 902.016 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1067.8 | none | | |
-| `varactor_cv` | `cv_span_ff` | 165.781 | none | | |
+| `main` | `latch_cm` | 8.654397e-01 | none | | |
+| `main` | `latch_cm_v` | 0.86544 | none | | |
+| `main` | `outp_low` | 5.525213e-01 | none | | |
+| `main` | `outn_low` | 5.523584e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.552358 | none | | |
+| `main` | `sink_sat` | 2.032937e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.203294 | none | | |
+| `main` | `sink_margin_mv` | 349.065 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.405403 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.202697 | none | | |
+| `main` | `div_error_pct` | 0.0004 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 558.53 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.956059e-03 | none | | |
+| `current` | `idd_ma` | 4.95606 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.95606 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.406054 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.405057 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 9.969 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 20.4901 / 20.4978 / 20.8093 / 20.5798 | none | | |
+| `startup` | `i_release` | 1.993455e-03 / 1.996338e-03 / 2.081062e-03 / 2.020339e-03 | none | | |
+| `startup` | `vgate_run` | 4.464681e-04 / 4.029523e-04 / 5.191456e-04 / 5.724157e-04 | none | | |
+| `startup` | `i_final` | 2.003446e-03 / 2.004258e-03 / 2.086926e-03 / 2.026110e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.49894 / -0.395059 / -0.281083 / -0.284782 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.113174e+00 / 1.113132e+00 / 1.104516e+00 / 1.110822e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1113.17 / 1113.13 / 1104.52 / 1110.82 | none | | |
+| `startup` | `vgate_final` | -4.935089e-04 / -4.982019e-04 / -5.193755e-04 / -5.293323e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.493509 / -0.498202 / -0.519375 / -0.529332 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.446468 / 0.402952 / 0.519146 / 0.572416 | none | | |
+| `startup` | `final_mv` | 810.92 / 811.14 / 827.45 / 815.62 | none | | |
+| `startup` | `t90_ns` | 93.98 / 93.94 / 90.91 / 92.51 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.235681 / 2.235656 / 2.232687 / 2.234851 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.237967 / 2.237948 / 2.235150 / 2.237195 | none | | |
+| `startup` | `f_error_mhz` | 2.287 / 2.292 / 2.463 / 2.345 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | missed on the schematic |
+| `tuning` | `f_low_ghz` | 2.271733 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.607406 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 63.335 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `kvco_max_mhz_per_v` | 271.099 | none | | |
+| `tuning` | `kvco_min_mhz_per_v` | 8.608 | none | | |
+| `tuning` | `kvco_mid_mhz_per_v` | 204.295 | none | | |
+| `tuning` | `model_error_pct` | 0.3232 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 911.07 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1076.88 | none | | |
+| `varactor_cv` | `cv_span_ff` | 165.808 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.867777 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.867779 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ss_1v98_cold_high
 
@@ -551,48 +566,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 8.319698e-01 | none | | |
-| `main` | `latch_cm_v` | 0.83197 | none | | |
-| `main` | `outp_low` | 5.386682e-01 | none | | |
-| `main` | `outn_low` | 5.387211e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.538668 | none | | |
-| `main` | `sink_sat` | 2.111195e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.21112 | none | | |
-| `main` | `sink_margin_mv` | 327.549 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.474526 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
-| `main` | `f_div_ghz` | 1.237285 | none | | |
-| `main` | `div_error_pct` | 0.0018 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 473.01 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.742921e-03 | none | | |
-| `current` | `idd_ma` | 3.74292 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.74292 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.474078 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.475321 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 12.437 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 16.2137 / 16.4826 / 16.2089 / 16.1831 | none | | |
-| `startup` | `i_release` | 1.246090e-03 / 1.298408e-03 / 1.245209e-03 / 1.240044e-03 | none | | |
-| `startup` | `vgate_run` | 6.412701e-04 / 3.455693e-04 / 6.190748e-04 / 5.401282e-04 | none | | |
-| `startup` | `i_final` | 1.243981e-03 / 1.296974e-03 / 1.243203e-03 / 1.238096e-03 | none | | |
-| `startup` | `tail_release_error_pct` | 0.169536 / 0.110719 / 0.161438 / 0.157015 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.087334e+00 / 1.085614e+00 / 1.087405e+00 / 1.088034e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1087.33 / 1085.61 / 1087.4 / 1088.03 | none | | |
-| `startup` | `vgate_final` | -5.378178e-04 / -5.301589e-04 / -5.424661e-04 / -5.626390e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.537818 / -0.530159 / -0.542466 / -0.562639 | none | | |
-| `startup` | `vgate_after_enable_mv` | 0.64127 / 0.345569 / 0.619075 / 0.540128 | none | | |
-| `startup` | `final_mv` | 691.11 / 715.12 / 690.40 / 688.29 | none | | |
-| `startup` | `t90_ns` | 79.21 / 77.01 / 79.00 / 79.42 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.290724 / 2.289518 / 2.290750 / 2.290717 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.290884 / 2.289635 / 2.290907 / 2.290867 | none | | |
-| `startup` | `f_error_mhz` | 0.160 / 0.117 / 0.157 / 0.150 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.305255 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.595768 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 76.683 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v98_cold_high mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v98_cold_high/mode_0/tuning/spec/tuning/ss_1v98_cold_high_mode_0.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 897.787 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1070.48 | none | | |
-| `varactor_cv` | `cv_span_ff` | 172.692 | none | | |
+| `main` | `latch_cm` | 8.322043e-01 | none | | |
+| `main` | `latch_cm_v` | 0.832204 | none | | |
+| `main` | `outp_low` | 5.323666e-01 | none | | |
+| `main` | `outn_low` | 5.324243e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.532367 | none | | |
+| `main` | `sink_sat` | 2.111188e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.211119 | none | | |
+| `main` | `sink_margin_mv` | 321.248 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.460972 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.230476 | none | | |
+| `main` | `div_error_pct` | 0.0008 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 480.04 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -3.975020e-03 | none | | |
+| `current` | `idd_ma` | 3.97502 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 3.97502 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.460402 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.461772 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 13.703 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 17.3316 / 17.3364 / 17.6306 / 17.4317 | none | | |
+| `startup` | `i_release` | 1.422117e-03 / 1.420572e-03 / 1.486329e-03 / 1.438051e-03 | none | | |
+| `startup` | `vgate_run` | 2.819107e-03 / 2.681898e-03 / 2.586651e-03 / 2.932459e-03 | none | | |
+| `startup` | `i_final` | 1.426312e-03 / 1.427445e-03 / 1.492581e-03 / 1.448789e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.293905 / -0.48163 / -0.418805 / -0.74124 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.071077e+00 / 1.071213e+00 / 1.069383e+00 / 1.070642e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1071.08 / 1071.21 / 1069.38 / 1070.64 | none | | |
+| `startup` | `vgate_final` | -2.897174e-04 / -2.998618e-04 / -3.107898e-04 / -3.103583e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.289717 / -0.299862 / -0.31079 / -0.310358 | none | | |
+| `startup` | `vgate_after_enable_mv` | 2.81911 / 2.6819 / 2.58665 / 2.93246 | none | | |
+| `startup` | `final_mv` | 679.62 / 680.08 / 707.80 / 688.95 | none | | |
+| `startup` | `t90_ns` | 102.42 / 102.59 / 99.17 / 100.78 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.276836 / 2.276954 / 2.275986 / 2.276494 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.278071 / 2.278175 / 2.277376 / 2.277806 | none | | |
+| `startup` | `f_error_mhz` | 1.236 / 1.221 / 1.390 / 1.312 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.291273 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.661525 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 75.334 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | 0.1608 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 906.835 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1079.56 | none | | |
+| `varactor_cv` | `cv_span_ff` | 172.722 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.96814 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.968142 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -600,48 +615,51 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 8.217175e-01 | none | | |
-| `main` | `latch_cm_v` | 0.821717 | none | | |
-| `main` | `outp_low` | 4.530934e-01 | none | | |
-| `main` | `outn_low` | 4.528559e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.452856 | none | | |
-| `main` | `sink_sat` | 2.111204e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.21112 | none | | |
-| `main` | `sink_margin_mv` | 241.736 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.436700 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
-| `main` | `f_div_ghz` | 1.218358 | none | | |
-| `main` | `div_error_pct` | 0.0006 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 659.89 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.863583e-03 | none | | |
-| `current` | `idd_ma` | 4.86358 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.86358 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.437209 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.436451 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 7.581 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 19.4129 / 19.7051 / 19.3689 / 19.4025 | none | | |
-| `startup` | `i_release` | 1.987079e-03 / 2.060767e-03 / 1.971139e-03 / 1.979678e-03 | none | | |
-| `startup` | `vgate_run` | -2.973266e-04 / -5.439836e-04 / -4.200914e-04 / -3.906324e-04 | none | | |
-| `startup` | `i_final` | 1.982238e-03 / 2.063256e-03 / 1.971998e-03 / 1.979621e-03 | none | | |
-| `startup` | `tail_release_error_pct` | 0.244269 / -0.120489 / -0.0435092 / 0.00298037 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.014202e+00 / 1.004350e+00 / 1.015750e+00 / 1.014789e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1014.2 / 1004.35 / 1015.75 / 1014.79 | none | | |
-| `startup` | `vgate_final` | -8.236624e-04 / -7.714290e-04 / -7.744606e-04 / -7.777019e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.823662 / -0.771429 / -0.774461 / -0.777702 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.297327 / -0.543984 / -0.420091 / -0.390632 | none | | |
-| `startup` | `final_mv` | 929.41 / 945.68 / 926.61 / 928.64 | none | | |
-| `startup` | `t90_ns` | 72.08 / 70.04 / 72.58 / 72.55 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.264543 / 2.260915 / 2.265097 / 2.264516 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.264572 / 2.260909 / 2.265113 / 2.264533 | none | | |
-| `startup` | `f_error_mhz` | 0.029 / -0.006 / 0.016 / 0.017 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.283187 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.626431 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 70.079 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ss_1v98_cold_high mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ss_1v98_cold_high/mode_1/tuning/spec/tuning/ss_1v98_cold_high_mode_1.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 897.787 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1070.48 | none | | |
-| `varactor_cv` | `cv_span_ff` | 172.692 | none | | |
+| `main` | `latch_cm` | 8.206512e-01 | none | | |
+| `main` | `latch_cm_v` | 0.820651 | none | | |
+| `main` | `outp_low` | 4.637872e-01 | none | | |
+| `main` | `outn_low` | 4.635218e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.463522 | none | | |
+| `main` | `sink_sat` | 2.111237e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.211124 | none | | |
+| `main` | `sink_margin_mv` | 252.398 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.435280 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.217654 | none | | |
+| `main` | `div_error_pct` | 0.0011 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 621.63 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.944381e-03 | none | | |
+| `current` | `idd_ma` | 4.94438 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.94438 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.435371 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.435391 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 0.200 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 19.633 / 19.6418 / 19.9203 / 19.7156 | none | | |
+| `startup` | `i_release` | 1.980503e-03 / 1.986433e-03 / 2.062474e-03 / 2.001828e-03 | none | | |
+| `startup` | `vgate_run` | 5.149039e-04 / 4.421506e-04 / 6.025597e-04 / 6.550698e-04 | none | | |
+| `startup` | `i_final` | 1.991237e-03 / 1.993298e-03 / 2.072601e-03 / 2.014697e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.539213 / -0.344555 / -0.488806 / -0.638657 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.030683e+00 / 1.030602e+00 / 1.022980e+00 / 1.028539e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1030.68 / 1030.6 / 1022.98 / 1028.54 | none | | |
+| `startup` | `vgate_final` | -4.388350e-04 / -4.413590e-04 / -4.068923e-04 / -4.233663e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.438835 / -0.441359 / -0.406892 / -0.423366 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.514904 / 0.442151 / 0.60256 / 0.65507 | none | | |
+| `startup` | `final_mv` | 864.81 / 865.25 / 884.49 / 870.51 | none | | |
+| `startup` | `t90_ns` | 98.81 / 98.88 / 95.70 / 97.42 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.262547 / 2.262570 / 2.259859 / 2.261750 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.264882 / 2.264911 / 2.262365 / 2.264142 | none | | |
+| `startup` | `f_error_mhz` | 2.335 / 2.341 / 2.506 / 2.392 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | missed on the schematic |
+| `tuning` | `f_low_ghz` | 2.278194 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.623830 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 70.437 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `kvco_max_mhz_per_v` | 260.396 | none | | |
+| `tuning` | `kvco_min_mhz_per_v` | 3.882 | none | | |
+| `tuning` | `kvco_mid_mhz_per_v` | 194.602 | none | | |
+| `tuning` | `model_error_pct` | 0.2262 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 906.835 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1079.56 | none | | |
+| `varactor_cv` | `cv_span_ff` | 172.722 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.96814 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.968142 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
 
 ## ff_1v98_hot_low
 
@@ -651,48 +669,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 7.486247e-01 | none | | |
-| `main` | `latch_cm_v` | 0.748625 | none | | |
-| `main` | `outp_low` | 5.504579e-01 | none | | |
-| `main` | `outn_low` | 5.504249e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.550425 | none | | |
-| `main` | `sink_sat` | 2.752965e-01 | none | | |
+| `main` | `latch_cm` | 7.486193e-01 | none | | |
+| `main` | `latch_cm_v` | 0.748619 | none | | |
+| `main` | `outp_low` | 5.495224e-01 | none | | |
+| `main` | `outn_low` | 5.494482e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.549448 | none | | |
+| `main` | `sink_sat` | 2.752959e-01 | none | | |
 | `main` | `sink_vdsat_v` | 0.275296 | none | | |
-| `main` | `sink_margin_mv` | 275.128 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.489599 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | missed on the schematic |
-| `main` | `f_div_ghz` | 1.244786 | none | | |
-| `main` | `div_error_pct` | 0.0011 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 339.26 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -3.831198e-03 | none | | |
-| `current` | `idd_ma` | 3.8312 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 3.8312 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.489321 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.490148 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 8.272 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 18.2472 / 18.5077 / 18.2375 / 18.2126 | none | | |
-| `startup` | `i_release` | 1.316870e-03 / 1.363102e-03 / 1.316307e-03 / 1.312448e-03 | none | | |
-| `startup` | `vgate_run` | -4.407203e-05 / -1.549339e-04 / -1.051995e-04 / -1.185391e-04 | none | | |
-| `startup` | `i_final` | 1.317546e-03 / 1.363561e-03 / 1.315584e-03 / 1.311253e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.0513075 / -0.0338085 / 0.0551846 / 0.0912867 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.284446e+00 / 1.279595e+00 / 1.284599e+00 / 1.285379e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1284.45 / 1279.6 / 1284.6 / 1285.38 | none | | |
-| `startup` | `vgate_final` | -4.091336e-04 / -3.550041e-04 / -3.647614e-04 / -3.753527e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.409134 / -0.355004 / -0.364761 / -0.375353 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.044072 / -0.154934 / -0.1052 / -0.118539 | none | | |
-| `startup` | `final_mv` | 546.46 / 563.17 / 546.04 / 544.35 | none | | |
-| `startup` | `t90_ns` | 70.93 / 69.40 / 70.61 / 71.27 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.345371 / 2.344639 / 2.345408 / 2.345329 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.345418 / 2.344672 / 2.345455 / 2.345374 | none | | |
-| `startup` | `f_error_mhz` | 0.047 / 0.032 / 0.047 / 0.044 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.310247 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.589902 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 73.082 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_hot_low mode=0.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_hot_low/mode_0/tuning/spec/tuning/ff_1v98_hot_low_mode_0.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 880.135 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1029.77 | none | | |
-| `varactor_cv` | `cv_span_ff` | 149.634 | none | | |
+| `main` | `sink_margin_mv` | 274.152 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.477648 | `main_typical` (locked; set for tt; set for mode 1) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.238821 | none | | |
+| `main` | `div_error_pct` | 0.0002 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 335.92 | `swing` (locked; set for ss_hot) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -4.035183e-03 | none | | |
+| `current` | `idd_ma` | 4.03518 | `supply_current` (locked; set for tt; set for mode 1) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 4.03518 | `supply_current_lp` (design; pending; set for tt) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.477288 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.478277 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 9.886 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 19.3542 / 19.3622 / 19.6476 / 19.4589 | none | | |
+| `startup` | `i_release` | 1.472983e-03 / 1.473204e-03 / 1.525897e-03 / 1.488419e-03 | none | | |
+| `startup` | `vgate_run` | 2.580433e-04 / 2.324932e-04 / 2.397828e-04 / 3.204061e-04 | none | | |
+| `startup` | `i_final` | 1.476629e-03 / 1.477937e-03 / 1.533975e-03 / 1.497441e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.247117 / -0.320514 / -0.52641 / -0.602428 | `fast_settle` (design; set for ss_hot, ss_cold) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.274667e+00 / 1.274772e+00 / 1.269446e+00 / 1.272845e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1274.67 / 1274.77 / 1269.45 / 1272.85 | none | | |
+| `startup` | `vgate_final` | -1.698660e-04 / -2.166696e-04 / -2.099743e-04 / -2.057782e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.169866 / -0.21667 / -0.209974 / -0.205778 | none | | |
+| `startup` | `vgate_after_enable_mv` | 0.258043 / 0.232493 / 0.239783 / 0.320406 | none | | |
+| `startup` | `final_mv` | 526.06 / 527.23 / 546.64 / 532.40 | none | | |
+| `startup` | `t90_ns` | 94.38 / 94.41 / 91.52 / 92.97 | `startup` (locked; set for ss_hot, ss_cold) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.333730 / 2.333835 / 2.333330 / 2.333495 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.334118 / 2.334224 / 2.333768 / 2.333907 | none | | |
+| `startup` | `f_error_mhz` | 0.387 / 0.389 / 0.438 / 0.412 | `startup_frequency` (design; set for ss_hot, ss_cold) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.298676 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.639558 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 72.621 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `model_error_pct` | 0.2160 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 889.157 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1038.84 | none | | |
+| `varactor_cv` | `cv_span_ff` | 149.682 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design; set for mode 1) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.668253 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.668256 | `varactor_transition` (design; set for mode 1) | 0.2 to 1.4 V | met |
 
 ### High-performance (mode = 1)
 
@@ -700,45 +718,48 @@ Where a bench ran several mismatch samples, their values are given in sample ord
 
 | Bench | Figure | Value | Row | Limit | Meets |
 | --- | --- | ---: | --- | --- | --- |
-| `main` | `latch_cm` | 7.349951e-01 | none | | |
-| `main` | `latch_cm_v` | 0.734995 | none | | |
-| `main` | `outp_low` | 4.743011e-01 | none | | |
-| `main` | `outn_low` | 4.742516e-01 | none | | |
-| `main` | `sink_vds_min_v` | 0.474252 | none | | |
-| `main` | `sink_sat` | 2.752933e-01 | none | | |
-| `main` | `sink_vdsat_v` | 0.275293 | none | | |
-| `main` | `sink_margin_mv` | 198.958 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
-| `main` | `f_ghz` | 2.473784 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
-| `main` | `f_div_ghz` | 1.236890 | none | | |
-| `main` | `div_error_pct` | 0.0001 | `main_corners` (locked) | at most 1 % | met on the schematic |
-| `swing` | `vpk_mv` | 470.06 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
-| `current` | `iavg` | -4.984827e-03 | none | | |
-| `current` | `idd_ma` | 4.98483 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
-| `current` | `idd_ma` | 4.98483 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
-| `pushing` | `f_low_supply_ghz` | 2.473724 | none | | |
-| `pushing` | `f_high_supply_ghz` | 2.474087 | none | | |
-| `pushing` | `kvdd_mhz_per_v` | 3.629 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
-| `startup` | `noise_density_pa` | 22.0211 / 22.3159 / 21.9725 / 22.0044 | none | | |
-| `startup` | `i_release` | 2.082851e-03 / 2.159197e-03 / 2.078779e-03 / 2.078795e-03 | none | | |
-| `startup` | `vgate_run` | -3.420913e-04 / -3.709738e-04 / -3.866062e-04 / -3.422217e-04 | none | | |
-| `startup` | `i_final` | 2.087164e-03 / 2.156665e-03 / 2.075020e-03 / 2.082773e-03 | none | | |
-| `startup` | `tail_release_error_pct` | -0.206692 / 0.117543 / 0.181203 / -0.190755 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
-| `startup` | `vsd_min` | 1.194866e+00 / 1.187681e+00 / 1.196032e+00 / 1.195500e+00 | none | | |
-| `startup` | `tail_vsd_min_mv` | 1194.87 / 1187.68 / 1196.03 / 1195.5 | none | | |
-| `startup` | `vgate_final` | -3.934843e-04 / -3.793993e-04 / -3.505097e-04 / -3.518452e-04 | none | | |
-| `startup` | `vgate_settled_mv` | -0.393484 / -0.379399 / -0.35051 / -0.351845 | none | | |
-| `startup` | `vgate_after_enable_mv` | -0.342091 / -0.370974 / -0.386606 / -0.342222 | none | | |
-| `startup` | `final_mv` | 740.56 / 751.93 / 738.73 / 739.83 | none | | |
-| `startup` | `t90_ns` | 63.47 / 61.62 / 63.35 / 63.48 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
-| `startup` | `f_settled_ghz` | 2.332276 / 2.330846 / 2.332459 / 2.332197 | none | | |
-| `startup` | `f_after_enable_ghz` | 2.332275 / 2.330839 / 2.332457 / 2.332195 | none | | |
-| `startup` | `f_error_mhz` | -0.001 / -0.008 / -0.003 / -0.002 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
-| `tuning` | `f_low_ghz` | 2.297708 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
-| `tuning` | `f_high_ghz` | 2.628026 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
-| `tuning` | `overlap_mhz` | 69.810 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
-| `tuning` | `model_error_pct` | not printed | `model_agreement` (locked; pending) | at most 1 % | not measured: 1 of 1 runs gave no value: at ff_1v98_hot_low mode=1.0, no line 'model_error_pct = number' was printed (only: f_low_ghz, f_high_ghz, overlap_mhz); see build/crossings/ff_1v98_hot_low/mode_1/tuning/spec/tuning/ff_1v98_hot_low_mode_1.0/command.log |
-| `varactor_cv` | `cv_c_low_ff` | 880.135 | none | | |
-| `varactor_cv` | `cv_c_high_ff` | 1029.77 | none | | |
-| `varactor_cv` | `cv_span_ff` | 149.634 | none | | |
+| `main` | `latch_cm` | 7.343747e-01 | none | | |
+| `main` | `latch_cm_v` | 0.734375 | none | | |
+| `main` | `outp_low` | 4.862426e-01 | none | | |
+| `main` | `outn_low` | 4.862193e-01 | none | | |
+| `main` | `sink_vds_min_v` | 0.486219 | none | | |
+| `main` | `sink_sat` | 2.752936e-01 | none | | |
+| `main` | `sink_vdsat_v` | 0.275294 | none | | |
+| `main` | `sink_margin_mv` | 210.926 | `sink_headroom` (design) | at least 50 mV | met on the schematic |
+| `main` | `f_ghz` | 2.467531 | `main_typical` (locked; set for tt) | 2.4 to 2.4835 GHz | met on the schematic |
+| `main` | `f_div_ghz` | 1.233762 | none | | |
+| `main` | `div_error_pct` | 0.0003 | `main_corners` (locked) | at most 1 % | met on the schematic |
+| `swing` | `vpk_mv` | 438.26 | `swing` (locked; set for ss_hot; set for mode 0) | at least 250 mV | met on the schematic |
+| `current` | `iavg` | -5.018914e-03 | none | | |
+| `current` | `idd_ma` | 5.01891 | `supply_current` (locked; set for tt) | at most 5.2 mA | met on the schematic |
+| `current` | `idd_ma` | 5.01891 | `supply_current_lp` (design; pending; set for tt; set for mode 0) | at most 2.4 mA | missed on the schematic |
+| `pushing` | `f_low_supply_ghz` | 2.467308 | none | | |
+| `pushing` | `f_high_supply_ghz` | 2.468010 | none | | |
+| `pushing` | `kvdd_mhz_per_v` | 7.022 | `pushing` (locked; set for tt) | at most 30 MHz/V | met on the schematic |
+| `startup` | `noise_density_pa` | 22.0925 / 22.1056 / 22.3867 / 22.1849 | none | | |
+| `startup` | `i_release` | 2.048826e-03 / 2.051963e-03 / 2.118373e-03 / 2.077128e-03 | none | | |
+| `startup` | `vgate_run` | -1.458181e-04 / -1.577189e-04 / -1.684700e-04 / -1.259663e-04 | none | | |
+| `startup` | `i_final` | 2.059117e-03 / 2.061627e-03 / 2.129720e-03 / 2.081170e-03 | none | | |
+| `startup` | `tail_release_error_pct` | -0.499583 / -0.468902 / -0.532934 / -0.194122 | `fast_settle` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 % | met on the schematic |
+| `startup` | `vsd_min` | 1.214946e+00 / 1.214803e+00 / 1.207860e+00 / 1.212856e+00 | none | | |
+| `startup` | `tail_vsd_min_mv` | 1214.95 / 1214.8 / 1207.86 / 1212.86 | none | | |
+| `startup` | `vgate_final` | -1.682317e-04 / -2.045739e-04 / -2.218378e-04 / -2.074421e-04 | none | | |
+| `startup` | `vgate_settled_mv` | -0.168232 / -0.204574 / -0.221838 / -0.207442 | none | | |
+| `startup` | `vgate_after_enable_mv` | -0.145818 / -0.157719 / -0.16847 / -0.125966 | none | | |
+| `startup` | `final_mv` | 680.96 / 681.79 / 695.23 / 684.95 | none | | |
+| `startup` | `t90_ns` | 88.59 / 88.59 / 86.17 / 87.58 | `startup` (locked; set for ss_hot, ss_cold; set for mode 0) | at most 300 ns | met on the schematic |
+| `startup` | `f_settled_ghz` | 2.326395 / 2.326398 / 2.325462 / 2.326107 | none | | |
+| `startup` | `f_after_enable_ghz` | 2.327010 / 2.327017 / 2.326105 / 2.326729 | none | | |
+| `startup` | `f_error_mhz` | 0.614 / 0.619 / 0.643 / 0.622 | `startup_frequency` (design; set for ss_hot, ss_cold; set for mode 0) | -2 to 2 MHz | met on the schematic |
+| `tuning` | `f_low_ghz` | 2.291279 | `band_low` (locked) | at most 2.38 GHz | met on the schematic |
+| `tuning` | `f_high_ghz` | 2.622400 | `band_high` (locked) | at least 2.5 GHz | met on the schematic |
+| `tuning` | `overlap_mhz` | 70.191 | `band_overlap` (locked) | at least 15 MHz | met on the schematic |
+| `tuning` | `kvco_max_mhz_per_v` | 216.887 | none | | |
+| `tuning` | `kvco_min_mhz_per_v` | 9.953 | none | | |
+| `tuning` | `kvco_mid_mhz_per_v` | 166.148 | none | | |
+| `tuning` | `model_error_pct` | 0.4178 | `model_agreement` (locked) | at most 1 % | met on the schematic |
+| `varactor_cv` | `cv_c_low_ff` | 889.157 | none | | |
+| `varactor_cv` | `cv_c_high_ff` | 1038.84 | none | | |
+| `varactor_cv` | `cv_span_ff` | 149.682 | none | | |
 | `varactor_cv` | `cv_monotonic` | 1 | `varactor_monotonic` (design) | at least 1 flag | met |
-| `varactor_cv` | `cv_v_mid` | 0.668253 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
+| `varactor_cv` | `cv_v_mid` | 0.668256 | `varactor_transition` (design) | 0.2 to 1.4 V | met |
