@@ -201,11 +201,29 @@ def test_failed_simulation(monkeypatch, tmp_path):
     print("failed session raises SessionError")
 
 
-def test_log_without_cpu_line(tmp_path):
+def test_session_reports_cpu_and_elapsed_time(monkeypatch, tmp_path, capsys):
+    # Put an ngspice on PATH that burns a little CPU and reports its end
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 400000 ]; do i=$((i + 1)); done\n"
+                    "echo 'Total elapsed time (seconds) = 12.5'\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "a.spice").write_text("* a\n")
+    sessions.run_decks(tmp_path, ["a.spice"], 1, "test")
+    line = capsys.readouterr().err.strip()
+    print(line)
+    cpu = float(line.split("done, ")[1].split(" s of CPU")[0])
+    assert 0 < cpu < 12.5
+    assert line.endswith("12.5 s elapsed")
+
+
+def test_log_without_rusage_line(tmp_path):
     log = tmp_path / "a.log"
     log.write_text("Note: Simulation executed from .control section\n")
     with pytest.raises(sessions.SessionError, match="no rusage line"):
-        sessions.cpu_seconds(log)
+        sessions.elapsed_seconds(log)
     print("log without rusage rejected")
 
 

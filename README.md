@@ -124,11 +124,11 @@ make test
 
 Three longer runs are made outside CI, and each has a record in `doc/`:
 
-| Target | Runs | Record | CPU time |
+| Target | Runs | Record | Time |
 | --- | --- | --- | --- |
-| `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | about 1 h 47 min wall with `JOBS=6 TUNING_JOBS=2` on 8 cores, beside a 2-job `make mc`: the start-up runs first, then the tuning benches in a second pass on `TUNING_JOBS` jobs, since each runs four ngspice sessions |
-| `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | about 17 minutes on 8 cores with the extracted core; 90 minutes with `JOBS=2` beside the crossing run |
-| `make isf-check` | the phase-noise bench's sensitivities against a 20 MHz tone into `tp` and a 1 MHz tone into `top`, at tt in high-performance mode | `doc/isf-check.md` | about 12 CPU-minutes, 5.5 minutes of wall time |
+| `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | 61 minutes of wall time on 2026-12-25 (02:06 to 03:07 UTC) with `JOBS=5 TUNING_JOBS=2` on 8 cores, beside a 4-job `make mc`: the start-up runs first, then the tuning benches in a second pass on `TUNING_JOBS` jobs, since each runs four ngspice sessions |
+| `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | 21 minutes of wall time with `JOBS=4` beside the crossing run (02:06 to 02:27 UTC) |
+| `make isf-check` | the phase-noise bench's sensitivities against a 20 MHz tone into `tp` and a 1 MHz tone into `top`, at tt and then ss_hot in high-performance mode | `doc/isf-check.md` | 31 minutes of wall time for both corners on 2026-12-25, beside a sign-off run |
 
 `JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run. `make isf-check` compares the phase-noise bench's sensitivities with a tone 20 MHz above the carrier into `tp` and a 1 MHz tone into `top` at tt (about 12 CPU-minutes), and its record is `doc/isf-check.md`.
 

@@ -148,6 +148,6 @@ The impulse sensitivity's mean at `top` reads 5.3 dB (ff_cold) to 7.7 dB (ss_hot
 
 ### Cost
 
-In the sign-off run above, one `phase_noise` run cost 9.1 to 10.4 CPU-minutes of ngspice, summed from the `Total elapsed time` line of each session's log: 248 to 325 s for the seven step transients (4 ps step limit), 219 to 295 s for the two impulse chains (2 ps) and 8 to 101 s for the `.noise` runs (240 analyses a case, two cases in high-performance mode, slowest at ff_cold). The bench runs at most three ngspice sessions at once, and a run took 245 to 324 s of wall time. The eight runs took 75.7 CPU-minutes in all, and the planted fault on `phase_noise_lp` added four low-power runs of 4.1 to 5.8 CPU-minutes, 19.7 in all. Other runs shared the 8 cores while these were made, so these times are not those of an idle machine.
+In the sign-off run above, one `phase_noise` run took 9.1 to 10.4 minutes of ngspice elapsed time, summed from the `Total elapsed time` line of each session's log, which bounds its CPU time from above because other runs shared the cores: 248 to 325 s for the seven step transients (4 ps step limit), 219 to 295 s for the two impulse chains (2 ps) and 8 to 101 s for the `.noise` runs (240 analyses a case, two cases in high-performance mode, slowest at ff_cold). The bench runs at most three ngspice sessions at once, and a run took 245 to 324 s of wall time. The eight runs took 75.7 CPU-minutes in all, and the planted fault on `phase_noise_lp` added four low-power runs of 4.1 to 5.8 CPU-minutes, 19.7 in all. Other runs shared the 8 cores while these were made, so these times are not those of an idle machine.
 
 The impulse chains of the tt high-performance run of 2026-12-24 were run again with a 1 ps step limit (60 and 61 s of CPU, 18:00 UTC, under signoff's ngspice start-up file). h0 at `tp` moved by 1.6%, the first harmonic at `tp` by 0.2% and h0 at `top` by 0.2%, so the 2 ps step was kept.
