@@ -102,7 +102,7 @@ The swing row is taken at the code and end with the least swing. `signoff sim si
 | 4 | 353.6 mV | 334.6 mV |
 | 7 | 301.9 mV | 284.6 mV |
 
-The unmet row `supply_current_lp` and the project's own open items, among them the impulse sensitivity's mean at `top` and the phase-noise budget lines, are listed with their reasons in `signoff/pending`, which `.ci/run` prints before it runs the tests. The CI cost table in `doc/` still holds the CI run of 99e219b, because `make cost` was not run on these runs. In `signoff/okalo.toml` the flow took 184 s of wall time and 278 s of CPU time, and each `phase_noise` run 9.1 to 10.4 CPU-minutes.
+The unmet row `supply_current_lp` and the project's own open items, among them the impulse sensitivity's mean at `top` and the phase-noise budget lines, are listed with their reasons in `signoff/pending`, which `.ci/run` prints before it runs the tests. The clean-clone CI run of commit 23a5db8 (`.ci/run` with an empty HOME, 2026-12-25, 03:43 to 04:11 UTC, 27 min 34 s on 8 cores, exit status 0) gave the same figures as the runs above in every configuration, and its processes took 172.7 minutes of CPU time in all (170.9 user and 1.8 system, as `.ci/run` prints it), against the plan's 240. The CI cost table in `doc/` gives each bench's share from that run. In `signoff/okalo.toml` the flow took 184 s of wall time and 278 s of CPU time, and each `phase_noise` run 9.1 to 10.4 CPU-minutes.
 
 ## Using the project
 

@@ -2,28 +2,28 @@
 
 # CI cost
 
-CPU time of every bench in one sign-off run, against the plan's budget (design review, DR-8).
+Time of every bench's ngspice runs in one sign-off run, against the plan's budget (design review, DR-8).
 
-| Bench | Runs | CPU minutes | Longest run (s) |
-| --- | ---: | ---: | ---: |
-| `okalo: current` | 2 | 0.7 | 24.7 |
-| `okalo: gain` | 1 | 0.0 | 0.7 |
-| `okalo: main` | 8 | 2.7 | 24.2 |
-| `okalo: main (fault bank_bit_order)` | 1 | 0.4 | 21.3 |
-| `okalo: mode_toggle` | 1 | 5.0 | 298.5 |
-| `okalo: phase_noise` | 8 | 41.4 | 342.9 |
-| `okalo: phase_noise (fault vtune_wire_kohm)` | 4 | 8.9 | 144.0 |
-| `okalo: pushing` | 2 | 2.6 | 81.1 |
-| `okalo: startup` | 8 | 9.0 | 72.1 |
-| `okalo: swing` | 1 | 0.8 | 49.4 |
-| `okalo: tuning` | 8 | 74.2 | 579.8 |
-| `okalo: varactor_cv` | 4 | 0.0 | 0.4 |
-| `okalo_core: core_gm` | 1 | 0.0 | 2.1 |
-| `okalo_settle: settle_taps` | 1 | 2.0 | 122.8 |
-| all | 50 | 147.9 | |
+| Bench | Runs | Elapsed minutes | CPU minutes | Longest run, elapsed (s) |
+| --- | ---: | ---: | ---: | ---: |
+| `okalo: current` | 2 | 1.6 | not measured | 53.2 |
+| `okalo: gain` | 1 | 0.0 | not measured | 1.2 |
+| `okalo: main` | 8 | 6.0 | not measured | 70.5 |
+| `okalo: main (fault bank_bit_order)` | 1 | 0.7 | not measured | 39.2 |
+| `okalo: phase_noise` | 8 | 73.1 | 37.5 | 598.4 |
+| `okalo: phase_noise (fault vtune_wire_kohm)` | 4 | 16.9 | 16.9 | 256.3 |
+| `okalo: pushing` | 2 | 6.9 | not measured | 209.4 |
+| `okalo: startup` | 8 | 34.1 | not measured | 292.3 |
+| `okalo: swing` | 1 | 1.3 | not measured | 77.5 |
+| `okalo: tuning` | 8 | 229.1 | 62.0 | 2236.7 |
+| `okalo: varactor_cv` | 4 | 0.0 | not measured | 0.9 |
+| `okalo_core: core_gm` | 1 | 0.5 | not measured | 29.8 |
+| `okalo_settle: settle_taps` | 1 | 11.5 | not measured | 692.9 |
+| `okalo_toggle: mode_toggle` | 1 | 18.4 | not measured | 1102.5 |
+| all | 50 | 400.1 | 116.4 (command benches) | |
 
-Source: the clean-clone CI run of commit 99e219b, started 2026-12-24 18:44 UTC (8 cores). The plan allows 240 CPU-minutes for every configuration together; this run used 147.9.
+Source: the clean-clone CI run of commit 23a5db8, started 2026-12-25 03:43 UTC. The plan allows 240 CPU-minutes for every configuration together. The ngspice processes of this run took 400.1 minutes of elapsed time in all, which bounds their CPU time from above.
 
-Counted: the user and system time of each ngspice process, as its last 'rusage totalcputime' line reports it, summed over the sessions of a command bench. Not counted: the Python post-processing, Icarus Verilog, Yosys and OpenROAD, and signoff's own work.
+Counted: the elapsed time of each ngspice process, as its last 'rusage totalcputime' line reports it, summed over the sessions of a command bench. Several benches share the 8 cores at once, so a process's elapsed time runs longer than its CPU time. The CPU time is the kernel's account of each session, which the command benches' session runner writes to their command.log; a deck's ngspice runs under signoff and has no such account here. `.ci/run` prints the CPU time of every process that `make test` ran. Not counted: the Python post-processing, Icarus Verilog, Yosys and OpenROAD, and signoff's own work.
 
 Runs with no ngspice report, which are not counted: `okalo: flow` (1 of 1), `okalo: logic` (1 of 1), `okalo: logic (fault fs_hold_short)` (1 of 1).
