@@ -125,20 +125,29 @@ def _tank_tables(tmp_path, charge_of_phase):
     return tables
 
 
+TANK = (3e-9, 5.13, 40e-15)
+
+
+def _sine_swing(capacitance, swing):
+    """Return the zero-phase frequency of TANK with capacitance, and a sinusoidal record at it."""
+    L, R_s, C_pad = TANK
+    expected = math.sqrt(1 / (L * (capacitance + C_pad / 2)) - (R_s / L) ** 2) / (2 * math.pi)
+    time = np.arange(200000) * 1e-13
+    return expected, time, swing * np.sin(2 * math.pi * expected * time)
+
+
 def test_model_of_a_known_tank(tmp_path):
     print("solving a tank of known capacitance")
     capacitance = 1.40e-12
     swing = 0.5
     tables = _tank_tables(tmp_path, lambda theta: capacitance * swing * math.cos(theta))
-    L, R_s, C_pad = 3e-9, 5.13, 40e-15
-    expected = math.sqrt(1 / (L * (capacitance + C_pad / 2)) - (R_s / L) ** 2) / (2 * math.pi)
-    time = np.arange(200000) * 1e-13
-    differential = swing * np.sin(2 * math.pi * expected * time)
-    model, transistors = model_frequency(tables, time, differential, (L, R_s, C_pad), skip=1e-9)
+    expected, time, differential = _sine_swing(capacitance, swing)
+    model, transistors = model_frequency(tables, time, differential, TANK, skip=1e-9)
     assert transistors == pytest.approx(expected, rel=1e-5)
     assert model == pytest.approx(expected, rel=1e-5)
 
     # A halved series loss or a lost pad must show
+    L, R_s, C_pad = TANK
     half = model_frequency(tables, time, differential, (L, R_s / 2, C_pad), skip=1e-9)[0]
     bare = model_frequency(tables, time, differential, (L, R_s, 0.0), skip=1e-9)[0]
     assert abs(half / model - 1) > 1e-3
@@ -152,11 +161,8 @@ def test_model_of_a_nonlinear_tank(tmp_path):
     effective = capacitance * (1 + swing ** 2 / 4)
     tables = _tank_tables(tmp_path, lambda theta: capacitance * (1 + (swing * math.sin(theta)) ** 2)
                           * swing * math.cos(theta))
-    L, R_s, C_pad = 3e-9, 5.13, 40e-15
-    expected = math.sqrt(1 / (L * (effective + C_pad / 2)) - (R_s / L) ** 2) / (2 * math.pi)
-    time = np.arange(200000) * 1e-13
-    differential = swing * np.sin(2 * math.pi * expected * time)
-    model, _ = model_frequency(tables, time, differential, (L, R_s, C_pad), skip=1e-9)
+    expected, time, differential = _sine_swing(effective, swing)
+    model, _ = model_frequency(tables, time, differential, TANK, skip=1e-9)
     assert model == pytest.approx(expected, rel=1e-5)
 
 
