@@ -162,3 +162,31 @@ isf-check:
 
 clean:
 	rm -rf build
+
+# Oscillator tables of the logic bench, outside CI
+# The tuning bench at every corner of the specification and at the crossing
+# corners whose trim margins are tightest, in both modes, then the tables.
+# Each tuning run takes four cores, so TABLE_JOBS = 2 fills eight.
+TABLE_CORNERS ?= tt ss_hot ss_cold ff_cold
+TABLE_CROSSINGS ?= ss_1v98_cold_high
+TABLE_JOBS ?= 2
+TABLE_RUNS = $(foreach corner,$(TABLE_CORNERS) $(TABLE_CROSSINGS),$(foreach mode,0 1,build/tables/$(corner)_mode_$(mode).log))
+
+.PHONY: oscillator-tables table-runs
+oscillator-tables:
+	rm -rf build/tables
+	$(MAKE) -j $(TABLE_JOBS) table-runs
+	$(PYTHON) scripts/oscillator_table.py $(TABLE_RUNS:.log=) --output benches/logic/oscillator_tables.txt \
+		--corners $(TABLE_CORNERS) $(TABLE_CROSSINGS)
+
+table-runs: $(TABLE_RUNS)
+
+# Stop at a failed run, since a table with a corner missing must not be written.
+build/tables/%.log:
+	@mkdir -p $(@D)
+	@stem=$*; corner=$${stem%_mode_*}; mode=$${stem##*_mode_}; \
+	case " $(TABLE_CROSSINGS) " in *" $$corner "*) config=$(CROSS_CONFIG);; *) config=signoff/okalo.toml;; esac; \
+	echo "tables: starting tuning at $$corner, mode $$mode"; \
+	signoff sim $$config tuning --corner $$corner --at mode=$$mode -j 1 --out build/tables/$* > $@.part 2>&1; \
+	status=$$?; echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; \
+	echo "tables: finished tuning at $$corner, mode $$mode (exit status $$status)"; exit $$status

@@ -15,6 +15,11 @@ from okalo.tank import TankError
 from okalo.trim import CODES, TrimError, trim
 
 VTUNE_ENDS = (0.2, 1.4)
+
+# The control logic counts with vtune held here, so its trim tables need
+# the transistors' frequency at this point too, in both modes.
+VTUNE_MIDDLE = 0.8
+TABLE_POINTS = (0.2, VTUNE_MIDDLE, 1.4)
 DECK = "tuning_{group}.spice"
 MODEL_DECK = "model_{group}.spice"
 VCO_WITHOUT_INDUCTOR = "okalo_vco_tank_only.spice"
@@ -69,16 +74,18 @@ def high_performance_mode(text):
 def transient_plan(high_performance):
     """Return the sessions' transients, each a list of (code, vtune, stop).
 
-    Every session gets its share of the sweep's ends and then of the K_VCO
-    steps, so the sessions stay about equally long.
+    Every session gets its share of the table's points and then of the K_VCO
+    steps, so the sessions stay about equally long. The middle point runs as
+    long as the ends, since its frequency goes into the table, and the K_VCO
+    step at it reads only its first STEP_STOP seconds.
     """
-    ends = [(code, vtune, STOP) for code in CODES for vtune in VTUNE_ENDS]
+    points = [(code, vtune, STOP) for code in CODES for vtune in TABLE_POINTS]
     steps = []
     if high_performance:
         for code in CODES:
             for pair in KVCO_STEPS:
-                steps += [(code, vtune, STEP_STOP) for vtune in pair if vtune not in VTUNE_ENDS]
-    return [ends[index::GROUPS] + steps[index::GROUPS] for index in range(GROUPS)]
+                steps += [(code, vtune, STEP_STOP) for vtune in pair if vtune not in TABLE_POINTS]
+    return [points[index::GROUPS] + steps[index::GROUPS] for index in range(GROUPS)]
 
 
 def write_deck(path, header, netlist, root, points):
@@ -158,12 +165,12 @@ def write_vco_without_inductor(root, folder):
     (folder / VCO_WITHOUT_INDUCTOR).write_text("\n".join(kept) + "\n")
 
 
-def measure(folder):
-    """Return code -> (f at vtune 0.2 V, f at 1.4 V) in Hz from the records in folder."""
+def measure(folder, points=VTUNE_ENDS):
+    """Return code -> (f at each vtune of points) in Hz from the records in folder."""
     ranges = {}
     for code in CODES:
         ends = []
-        for vtune in VTUNE_ENDS:
+        for vtune in points:
             record = Path(folder) / record_name(code, vtune)
             time, signal = read_record(record)
             try:
@@ -286,12 +293,13 @@ def main(argv=None):
 
     # Measure and trim
     try:
-        ranges = measure(folder)
+        frequencies = measure(folder, TABLE_POINTS)
         with open(folder / TABLE, "w", encoding="ascii") as table:
             table.write("code vtune f_hz\n")
             for code in CODES:
-                for vtune, frequency in zip(VTUNE_ENDS, ranges[code]):
+                for vtune, frequency in zip(TABLE_POINTS, frequencies[code]):
                     table.write(f"{code} {vtune:g} {frequency:.6e}\n")
+        ranges = {code: (values[0], values[-1]) for code, values in frequencies.items()}
         result = trim(ranges)
     except (RecordError, TrimError) as error:
         print(f"okalo.tuning: {error}", file=sys.stderr)

@@ -135,16 +135,27 @@ module okalo_ctrl (
     assign window_pass = {1'b0, window_count} + 1'b1 >= {2'b00, trim_target};
     assign searched_code = window_pass ? code : code & ~(3'b001 << trial_bit);
 
-    // Compare the two neighbouring codes
-    logic signed [COUNT_WIDTH+1:0] pass_offset;
-    logic        [COUNT_WIDTH+1:0] pass_distance;
-    logic        [COUNT_WIDTH+1:0] fail_distance;
-    logic                          take_neighbour;
+    // Choose between the code kept and the code below it
+    // The varactor's reach above and below 0.8 V moves with supply and
+    // temperature, so the nearer count can leave the channel above the lower
+    // code's range. Keep the lower code only while the target lies in the
+    // lowest 11/32 of the step between the two counts, where both reaches
+    // hold it at every corner.
+    localparam int SHARE_NUMERATOR = 11;
+    localparam int SHARE_SHIFT = 5;
+    localparam int PRODUCT_WIDTH = COUNT_WIDTH + SHARE_SHIFT + 2;
 
-    assign pass_offset = $signed({2'b00, pass_count}) - $signed({3'b000, trim_target});
-    assign pass_distance = pass_offset < 0 ? -pass_offset : pass_offset;
+    logic [COUNT_WIDTH+1:0]   fail_distance;
+    logic [COUNT_WIDTH-1:0]   step_count;
+    logic [PRODUCT_WIDTH-1:0] scaled_distance;
+    logic [PRODUCT_WIDTH-1:0] scaled_step;
+    logic                     take_neighbour;
+
     assign fail_distance = {3'b000, trim_target} - {2'b00, fail_count};
-    assign take_neighbour = fail_seen && fail_distance < pass_distance;
+    assign step_count = pass_count - fail_count;
+    assign scaled_distance = PRODUCT_WIDTH'(fail_distance) << SHARE_SHIFT;
+    assign scaled_step = PRODUCT_WIDTH'(step_count) * PRODUCT_WIDTH'(SHARE_NUMERATOR);
+    assign take_neighbour = fail_seen && pass_count > fail_count && scaled_distance <= scaled_step;
 
     // Detect a new request while enabled
     logic restart;

@@ -2,31 +2,32 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_1v98_cold_high")
 MODES = (0, 1)
 CODES = range(8)
-VTUNE_ENDS = (0.2, 1.4)
-HEADER = ["code", "vtune", "f_hz", "f_model_hz"]
-TABLE = "model_table.txt"
+VTUNE_POINTS = (0.2, 0.8, 1.4)
+HEADER = ["code", "vtune", "f_hz"]
+TABLE = "tuning_table.txt"
+BENCH = "tuning"
+
+# signoff names a point's folder CORNER_mode_MODE, with the mode as it was given (0 or 0.0)
+FOLDER = re.compile(r"(?P<corner>[a-z0-9_]+?)_mode_(?P<mode>[01](\.0)?)")
 
 
 class TableError(ValueError):
     """A tuning run whose frequency table cannot be read."""
 
 
-def folder_name(corner, mode):
-    return f"{corner}_mode_{mode}"
-
-
-def read_model_table(path):
-    """Return {code: (f at 0.2 V, f at 1.4 V)} in Hz from the transistors' column of a model table."""
+def read_tuning_table(path):
+    """Return {code: (f at 0.2 V, f at 0.8 V, f at 1.4 V)} in Hz from a tuning bench's table."""
     try:
         lines = Path(path).read_text(encoding="ascii").splitlines()
     except OSError as failure:
-        raise TableError(f"{path}: cannot read the model table ({failure.strerror})") from None
+        raise TableError(f"{path}: cannot read the tuning table ({failure.strerror})") from None
     except UnicodeDecodeError:
         raise TableError(f"{path}: not a text table") from None
 
@@ -43,49 +44,66 @@ def read_model_table(path):
         if len(fields) != len(HEADER):
             raise TableError(f"{where}: expected {len(HEADER)} fields, found {len(fields)}")
         try:
-            code_value, vtune, f_hz, _ = (float(field) for field in fields)
+            code_value, vtune, f_hz = (float(field) for field in fields)
         except ValueError:
             raise TableError(f"{where}: non-numeric field in '{' '.join(fields)}'") from None
         if code_value not in CODES:
             raise TableError(f"{where}: code {fields[0]} is not 0 to 7")
-        ends = [end for end in VTUNE_ENDS if math.isclose(vtune, end, abs_tol=1e-6)]
-        if not ends:
-            raise TableError(f"{where}: vtune {fields[1]} V is not an end of the tuning range")
+        matches = [point for point in VTUNE_POINTS if math.isclose(vtune, point, abs_tol=1e-6)]
+        if not matches:
+            raise TableError(f"{where}: vtune {fields[1]} V is not one of the table's points")
         if not math.isfinite(f_hz) or f_hz <= 0:
             raise TableError(f"{where}: frequency {fields[2]} Hz is not a positive finite number")
-        key = (int(code_value), ends[0])
+        key = (int(code_value), matches[0])
         if key in points:
             raise TableError(f"{where}: code {key[0]} at {key[1]} V is listed twice")
         points[key] = f_hz
 
-    # Check that every code has both ends
+    # Check that every code has every point, falling with vtune
     for code in CODES:
-        for end in VTUNE_ENDS:
-            if (code, end) not in points:
-                raise TableError(f"{path}: code {code} at vtune {end} V is missing")
-    return {code: tuple(points[(code, end)] for end in VTUNE_ENDS) for code in CODES}
+        for point in VTUNE_POINTS:
+            if (code, point) not in points:
+                raise TableError(f"{path}: code {code} at vtune {point} V is missing")
+        values = [points[(code, point)] for point in VTUNE_POINTS]
+        if not values[0] > values[1] > values[2]:
+            raise TableError(f"{path}: code {code} does not fall in frequency from 0.2 to 1.4 V")
+    return {code: tuple(points[(code, point)] for point in VTUNE_POINTS) for code in CODES}
 
 
-def build(root, corners=CORNERS, modes=MODES):
+def find_table(roots, corner, mode):
+    """Return the one tuning table of corner and mode under the run roots (each holding spec/tuning/POINT)."""
+    found = []
+    for root in roots:
+        for folder in sorted((Path(root) / "spec" / BENCH).glob("*")):
+            match = FOLDER.fullmatch(folder.name)
+            if folder.is_dir() and match and match["corner"] == corner and float(match["mode"]) == mode:
+                found.append(folder / TABLE)
+    if not found:
+        raise TableError(f"no {BENCH} run at {corner}, mode {mode} under {', '.join(map(str, roots))}")
+    if len(found) > 1:
+        raise TableError(f"more than one {BENCH} run at {corner}, mode {mode}: {', '.join(map(str, found))}")
+    return found[0]
+
+
+def build(roots, corners=CORNERS, modes=MODES):
     """Return the rows (corner, mode, code, f at 0.2 V, f at 0.8 V, f at 1.4 V) of every corner and mode."""
     rows = []
     for corner in corners:
         for mode in modes:
-            path = Path(root) / folder_name(corner, mode) / TABLE
-            table = read_model_table(path)
-            print(f"read {folder_name(corner, mode)}: {len(table)} codes at both ends")
+            path = find_table(roots, corner, mode)
+            table = read_tuning_table(path)
+            print(f"read {corner} mode {mode}: {len(table)} codes at 0.2, 0.8 and 1.4 V from {path}")
             for code in CODES:
-                f_low_vtune, f_high_vtune = table[code]
-                rows.append((corner, mode, code, f_low_vtune, (f_low_vtune + f_high_vtune) / 2, f_high_vtune))
+                rows.append((corner, mode, code, *table[code]))
     return rows
 
 
-def render(rows, root):
+def render(rows, roots):
     """Return the table's text, generated-file notice first."""
     lines = [
-        f"# Generated by scripts/oscillator_table.py from the {TABLE} files under {root}. Do not edit.",
-        "# The transistors' frequency f_hz at vtune 0.2 and 1.4 V. Only these ends are simulated, so the",
-        "# mid-range frequency (vtune 0.8 V) is estimated as the mean of the two ends.",
+        f"# Generated by scripts/oscillator_table.py from the {TABLE} files of the {BENCH} runs under "
+        f"{', '.join(map(str, roots))}. Do not edit.",
+        "# The transistors' frequency f_hz at vtune 0.2, 0.8 and 1.4 V, extracted core.",
         "# corner mode code f_0v2_hz f_0v8_hz f_1v4_hz",
     ]
     for corner, mode, code, f_low_vtune, f_mid, f_high_vtune in rows:
@@ -95,18 +113,18 @@ def render(rows, root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the logic bench's oscillator tables from tuning runs.")
-    parser.add_argument("root", help="folder holding one CORNER_mode_MODE folder a tuning run")
-    parser.add_argument("output", help="table to write")
+    parser.add_argument("roots", nargs="+", help="run folders, each holding spec/tuning/CORNER_mode_MODE")
+    parser.add_argument("--output", required=True, help="table to write")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--modes", nargs="+", type=int, default=list(MODES))
     args = parser.parse_args(argv)
 
     try:
-        rows = build(args.root, args.corners, args.modes)
+        rows = build(args.roots, args.corners, args.modes)
     except TableError as failure:
         print(f"oscillator_table: {failure}", file=sys.stderr)
         return 1
-    Path(args.output).write_text(render(rows, args.root))
+    Path(args.output).write_text(render(rows, args.roots))
     print(f"wrote {len(rows)} rows to {args.output}")
     return 0
 

@@ -45,6 +45,12 @@ def test_the_other_bench_summary_is_not_read(cases):
         parse_summary(read(cases, "logic_reset_unknown.txt"), BENCH_TOP, BENCH_KEYS)
 
 
+def test_a_bench_without_the_band_sweep_fails(cases):
+    values = parse_summary(read(cases, "logic_bench_no_bins.txt"), BENCH_TOP, BENCH_KEYS)
+    with pytest.raises(LogicError, match="no bin checks were made"):
+        check_bench(values)
+
+
 def test_a_bench_over_fewer_tables_fails(cases):
     values = parse_summary(read(cases, "logic_bench_one_table.txt"), BENCH_TOP, BENCH_KEYS)
     with pytest.raises(LogicError, match="ran 1 corner tables"):

@@ -9,8 +9,8 @@ from okalo import tuning
 from okalo.frequency import NotOscillating, RecordError
 from okalo.sensitivity import StepError
 from okalo.trim import CODES
-from okalo.tuning import (KVCO_STEPS, STEP_STOP, STOP, VTUNE_ENDS, KvcoError, high_performance_mode, kvco,
-                          kvco_figures, kvco_table, record_name, transient_plan, write_deck, write_kvco_table)
+from okalo.tuning import (KVCO_STEPS, STEP_STOP, STOP, TABLE_POINTS, VTUNE_ENDS, KvcoError, high_performance_mode,
+                          kvco, kvco_figures, kvco_table, record_name, transient_plan, write_deck, write_kvco_table)
 
 F_REFERENCE = 2.45e9
 SHIFT = -10.5e6
@@ -192,19 +192,20 @@ def test_figures_garbled(case):
 
 # Plan the sessions
 
-@pytest.mark.parametrize("high_performance, steps", [(True, 32), (False, 0)], ids=["high_performance", "low_power"])
+@pytest.mark.parametrize("high_performance, steps", [(True, 24), (False, 0)], ids=["high_performance", "low_power"])
 def test_plan(high_performance, steps):
     sessions = transient_plan(high_performance)
     assert len(sessions) == tuning.GROUPS
     points = [(code, vtune) for members in sessions for code, vtune, _ in members]
-    ends = [(code, vtune) for code in CODES for vtune in VTUNE_ENDS]
-    assert sorted(points) == sorted(ends + [(code, vtune) for code in CODES for pair in KVCO_STEPS
-                                            for vtune in pair if vtune not in VTUNE_ENDS][:steps])
+    table = [(code, vtune) for code in CODES for vtune in TABLE_POINTS]
+    assert len(table) == 24
+    assert sorted(points) == sorted(table + [(code, vtune) for code in CODES for pair in KVCO_STEPS
+                                             for vtune in pair if vtune not in TABLE_POINTS][:steps])
     assert len({record_name(code, vtune) for code, vtune in points}) == len(points)
-    assert {len(members) for members in sessions} == {(len(ends) + steps) // tuning.GROUPS}
+    assert {len(members) for members in sessions} == {(len(table) + steps) // tuning.GROUPS}
     for members in sessions:
         for _, vtune, stop in members:
-            assert stop == (STOP if vtune in VTUNE_ENDS else STEP_STOP)
+            assert stop == (STOP if vtune in TABLE_POINTS else STEP_STOP)
     print(f"{len(points)} transients, {len(sessions[0])} in each of {len(sessions)} sessions")
 
 
@@ -213,10 +214,10 @@ def test_deck(tmp_path):
     path = tmp_path / "tuning_1.spice"
     write_deck(path, "header.spice", "cells.spice", tmp_path, members)
     text = path.read_text()
-    assert text.count("\ntran 4p 5e-08 0 4p\n") == 4
-    assert text.count("\ntran 4p 4e-08 0 4p\n") == 8
-    assert "wrdata tune_3_800.txt v(xdut.tp) v(xdut.tn)\n" in text
-    assert "wrdata tune_2_1400.txt v(xdut.tp) v(xdut.tn) v(xdut.top)" in text
+    assert text.count("\ntran 4p 5e-08 0 4p\n") == 6
+    assert text.count("\ntran 4p 4e-08 0 4p\n") == 6
+    assert "wrdata tune_0_800.txt v(xdut.tp) v(xdut.tn)\n" in text
+    assert "wrdata tune_1_1400.txt v(xdut.tp) v(xdut.tn) v(xdut.top)" in text
     print(f"deck with {text.count('reset')} transients")
 
 

@@ -12,6 +12,18 @@ module okalo_ctrl_tb;
     localparam int  READY_CYCLES = 3000;
     localparam int  SHOWN_FAILURES = 30;
 
+    // Targets of the band's channels, one count (4 MHz) apart
+    localparam real COUNT_HZ = 32.0 / WINDOW_S;
+    localparam real BAND_LOW_HZ = 2.38e9;
+    localparam real BAND_HIGH_HZ = 2.50e9;
+    localparam int  FIRST_TARGET = 595;
+    localparam int  LAST_TARGET = 625;
+
+    // Skews of the counts: every code up, every code down, and adjacent codes
+    // apart in both senses
+    localparam int  SKEW_PATTERNS = 4;
+    localparam real BRACKET_COUNTS = 3.0;
+
     // A window's count passes two synchroniser flip-flops and the Gray
     // register, so its edges are counted from up to three cycles before the
     // edge that opens it. The start-up check uses that earliest time.
@@ -34,6 +46,7 @@ module okalo_ctrl_tb;
     logic        ready;
     logic [15:0] vtune_mv = 16'd800;
     logic [2:0]  corner = '0;
+    logic [2:0]  count_skew = '0;
 
     okalo_ctrl dut (
         .clk(clk), .rst_n(rst_n), .enable_req(enable_req), .mode_req(mode_req), .target(target),
@@ -42,7 +55,7 @@ module okalo_ctrl_tb;
 
     okalo_oscillator oscillator (
         .en(en), .mode(mode), .code(code), .vtune_hold(vtune_hold), .vtune_mv(vtune_mv), .corner(corner),
-        .div_clk(div_clk)
+        .count_skew(count_skew), .div_clk(div_clk)
     );
 
     always #(CLOCK_PS / 2) clk = ~clk;
@@ -51,6 +64,9 @@ module okalo_ctrl_tb;
     int  failures = 0;
     int  trims = 0;
     int  channel_checks = 0;
+    int  bin_checks = 0;
+    real range_margin_min_hz = 1.0e30;
+    bit  sweeping = 1'b0;
     int  neighbour_trims = 0;
     int  windows = 0;
     int  tables = 0;
@@ -137,7 +153,7 @@ module okalo_ctrl_tb;
 
         if (closing === 1'b1 && en === 1'b1) begin
             windows++;
-            expected = oscillator.frequency(corner, trial_mode, trial, 0.8) / 32.0 * WINDOW_S;
+            expected = oscillator.trim_frequency(corner, trial_mode, trial) / 32.0 * WINDOW_S;
             if (count > expected + 1.0 || count < expected - 1.0)
                 fail($sformatf("window at code %0d counted %0d, the oscillator gives %0.2f", trial, count, expected));
         end
@@ -172,6 +188,58 @@ module okalo_ctrl_tb;
             fail("ready and vtune_hold are both asserted");
     end
 
+    // Check that a frequency lies inside the kept code's varactor range
+    task automatic check_in_range(input real f_channel, input string what);
+        real f_top;
+        real f_bottom;
+        real margin;
+        f_top = oscillator.f_low_vtune[corner][mode][code];
+        f_bottom = oscillator.f_high_vtune[corner][mode][code];
+        if (f_channel > f_top || f_channel < f_bottom)
+            fail($sformatf("%s %0.3f MHz lies outside code %0d (%0.1f to %0.1f MHz)", what, f_channel / 1.0e6, code,
+                           f_bottom / 1.0e6, f_top / 1.0e6));
+        margin = f_top - f_channel < f_channel - f_bottom ? f_top - f_channel : f_channel - f_bottom;
+        if (margin < range_margin_min_hz)
+            range_margin_min_hz = margin;
+    endtask
+
+    // Check that the kept code is one of the two whose mid-range counts bracket the target
+    // Allow three counts for the window's phase, the search's threshold and
+    // the skew.
+    task automatic check_bracket();
+        real count_kept;
+        real count_next;
+        count_kept = oscillator.f_mid_vtune[corner][mode][code] / COUNT_HZ;
+        if (count_kept > target + BRACKET_COUNTS && code < 7) begin
+            count_next = oscillator.f_mid_vtune[corner][mode][code + 1] / COUNT_HZ;
+            if (count_next > target + BRACKET_COUNTS)
+                fail($sformatf("target %0d kept code %0d, but code %0d also counts above it (%0.1f)", target, code,
+                               code + 1, count_next));
+        end
+        if (count_kept < target - BRACKET_COUNTS && code > 0) begin
+            count_next = oscillator.f_mid_vtune[corner][mode][code - 1] / COUNT_HZ;
+            if (count_next < target - BRACKET_COUNTS)
+                fail($sformatf("target %0d kept code %0d, but code %0d also counts below it (%0.1f)", target, code,
+                               code - 1, count_next));
+        end
+    endtask
+
+    // Check both edges of the target's count, inside the band, against the kept code
+    task automatic check_bin();
+        real f_low;
+        real f_high;
+        f_low = (target - 0.5) * COUNT_HZ;
+        f_high = (target + 0.5) * COUNT_HZ;
+        if (f_low < BAND_LOW_HZ)
+            f_low = BAND_LOW_HZ;
+        if (f_high > BAND_HIGH_HZ)
+            f_high = BAND_HIGH_HZ;
+        bin_checks++;
+        check_bracket();
+        check_in_range(f_low, $sformatf("target %0d, skew %0d: channel", target, count_skew));
+        check_in_range(f_high, $sformatf("target %0d, skew %0d: channel", target, count_skew));
+    endtask
+
     // Check the kept code against the channel and tune onto it
     task automatic check_code();
         real f_channel;
@@ -179,32 +247,15 @@ module okalo_ctrl_tb;
         real f_middle;
         real f_bottom;
         real vtune;
-        real distance;
-        real best;
 
         channel_checks++;
         f_channel = channel_mhz * 1.0e6;
         f_top = oscillator.f_low_vtune[corner][mode][code];
         f_middle = oscillator.f_mid_vtune[corner][mode][code];
         f_bottom = oscillator.f_high_vtune[corner][mode][code];
-        if (f_channel > f_top || f_channel < f_bottom)
-            fail($sformatf("channel %0d MHz lies outside code %0d (%0.1f to %0.1f MHz)", channel_mhz, code,
-                           f_bottom / 1.0e6, f_top / 1.0e6));
+        check_in_range(f_channel, "channel");
 
-        // Check that no other code is clearly nearer at mid-range
-        best = 1.0e30;
-        for (int k = 0; k < 8; k++) begin
-            distance = oscillator.f_mid_vtune[corner][mode][k] / 32.0 * WINDOW_S - target;
-            if (distance < 0)
-                distance = -distance;
-            if (distance < best)
-                best = distance;
-        end
-        distance = f_middle / 32.0 * WINDOW_S - target;
-        if (distance < 0)
-            distance = -distance;
-        if (distance > best + 2.0)
-            fail($sformatf("code %0d is %0.1f counts from the target, another code %0.1f", code, distance, best));
+        check_bracket();
 
         // Set vtune as the PLL would
         if (f_channel >= f_middle)
@@ -227,10 +278,12 @@ module okalo_ctrl_tb;
             neighbour_trims++;
         if (target !== dut.trim_target)
             fail("ready rose on a trim of an older target");
-        if (expected_code < 0)
-            check_code();
-        else if (code !== expected_code)
+        if (expected_code >= 0 && code !== expected_code)
             fail($sformatf("target %0d kept code %0d, code %0d expected", target, code, expected_code));
+        else if (expected_code < 0 && sweeping)
+            check_bin();
+        else if (expected_code < 0)
+            check_code();
     end
 
     // Drive requests between clock edges
@@ -300,6 +353,22 @@ module okalo_ctrl_tb;
         check_trim_started("a target change");
         wait_ready();
         expected_code = -1;
+    endtask
+
+    // Trim to every target of the band with each window's count skewed
+    task automatic sweep_targets();
+        sweeping = 1'b1;
+        for (int pattern = 1; pattern <= SKEW_PATTERNS; pattern++) begin
+            count_skew = pattern[2:0];
+            for (int count = FIRST_TARGET; count <= LAST_TARGET; count++) begin
+                @(negedge clk);
+                target = count;
+                check_trim_started("a target change");
+                wait_ready();
+            end
+        end
+        count_skew = '0;
+        sweeping = 1'b0;
     endtask
 
     // Drop enable_req at the given delay after a falling edge and check a cycle later
@@ -382,6 +451,9 @@ module okalo_ctrl_tb;
         trim_to_code(6, -3);
         trim_to_code(7, -10);
 
+        // Trim to every target of the band, each window a count off
+        sweep_targets();
+
         // Disable during the hold, a window and after ready
         disable_at(3000.0);
         enable(mode_value, 2450);
@@ -429,8 +501,10 @@ module okalo_ctrl_tb;
                 run_table(c, m[0]);
 
         // Print -1 for a time that was never seen
-        $display("okalo_ctrl_tb summary: failures %0d tables %0d trims %0d channel_checks %0d neighbour_kept %0d windows %0d trim_max_ps %0d fs_hold_min_ps %0d first_window_min_ps %0d",
-                 failures, tables, trims, channel_checks, neighbour_trims, windows, $rtoi(trim_max_ps),
+        $display("okalo_ctrl_tb summary: failures %0d tables %0d trims %0d channel_checks %0d bin_checks %0d range_margin_min_khz %0d neighbour_kept %0d windows %0d trim_max_ps %0d fs_hold_min_ps %0d first_window_min_ps %0d",
+                 failures, tables, trims, channel_checks, bin_checks,
+                 range_margin_min_hz < 1.0e29 ? $rtoi(range_margin_min_hz / 1000.0) : -1,
+                 neighbour_trims, windows, $rtoi(trim_max_ps),
                  fs_hold_min_ps < 1.0e29 ? $rtoi(fs_hold_min_ps) : -1,
                  first_window_min_ps < 1.0e29 ? $rtoi(first_window_min_ps) : -1);
         $finish;

@@ -5,7 +5,8 @@
 module okalo_oscillator #(
     parameter int MAX_CORNERS = 8,
     parameter real START_PS = 300000.0,
-    parameter real RESPONSE_PS = 30000.0
+    parameter real RESPONSE_PS = 30000.0,
+    parameter real COUNT_HZ = 4.0e6
 ) (
     input  logic        en,
     input  logic        mode,
@@ -13,6 +14,7 @@ module okalo_oscillator #(
     input  logic        vtune_hold,
     input  logic [15:0] vtune_mv,
     input  logic [2:0]  corner,
+    input  logic [2:0]  count_skew,
     output logic        div_clk
 );
 
@@ -20,7 +22,7 @@ module okalo_oscillator #(
     real    f_low_vtune [MAX_CORNERS][2][8];
     real    f_mid_vtune [MAX_CORNERS][2][8];
     real    f_high_vtune [MAX_CORNERS][2][8];
-    logic [8*16-1:0] corner_name [MAX_CORNERS];
+    logic [8*32-1:0] corner_name [MAX_CORNERS];
     logic   filled [MAX_CORNERS][2][8];
     int     corners;
     int     table_errors;
@@ -36,7 +38,7 @@ module okalo_oscillator #(
         real f_low;
         real f_mid;
         real f_high;
-        logic [8*16-1:0] name;
+        logic [8*32-1:0] name;
 
         corners = 0;
         table_errors = 0;
@@ -105,7 +107,7 @@ module okalo_oscillator #(
         end
     endtask
 
-    // Interpolate between the simulated ends through the mid-range estimate
+    // Interpolate between the simulated points
     function automatic real frequency(input int corner_index, input int mode_value, input int code_value,
                                       input real vtune);
         real f_low;
@@ -119,6 +121,30 @@ module okalo_oscillator #(
         return f_mid + (f_high - f_mid) * (vtune - 0.8) / 0.6;
     endfunction
 
+    // Move each code's frequency at 0.8 V by one count up or down
+    // This makes every window read one count above or below what the
+    // oscillator gives, as a margin on the count's own error.
+    localparam logic [2:0] SKEW_NONE = 3'd0;
+    localparam logic [2:0] SKEW_UP = 3'd1;
+    localparam logic [2:0] SKEW_DOWN = 3'd2;
+    localparam logic [2:0] SKEW_EVEN_UP = 3'd3;
+    localparam logic [2:0] SKEW_ODD_UP = 3'd4;
+
+    function automatic real skew_hz(input int code_value);
+        case (count_skew)
+            SKEW_UP: return COUNT_HZ;
+            SKEW_DOWN: return -COUNT_HZ;
+            SKEW_EVEN_UP: return code_value % 2 == 0 ? COUNT_HZ : -COUNT_HZ;
+            SKEW_ODD_UP: return code_value % 2 == 0 ? -COUNT_HZ : COUNT_HZ;
+            default: return 0.0;
+        endcase
+    endfunction
+
+    // Frequency while vtune is held at 0.8 V for the trim
+    function automatic real trim_frequency(input int corner_index, input int mode_value, input int code_value);
+        return frequency(corner_index, mode_value, code_value, 0.8) + skew_hz(code_value);
+    endfunction
+
     // Follow the bank, mode and hold after the tank's response time
     logic [2:0]  code_seen;
     logic        mode_seen;
@@ -130,10 +156,10 @@ module okalo_oscillator #(
     always @(vtune_hold) hold_seen <= #(RESPONSE_PS) vtune_hold;
     always @(vtune_mv) vtune_seen <= #(RESPONSE_PS) vtune_mv;
 
-    function automatic real vtune_now();
+    function automatic real frequency_now();
         if (hold_seen === 1'b1)
-            return 0.8;
-        return vtune_seen / 1000.0;
+            return trim_frequency(corner, mode_seen, code_seen);
+        return frequency(corner, mode_seen, code_seen, vtune_seen / 1000.0);
     endfunction
 
     // Run the divided output, silent through the start-up
@@ -151,7 +177,7 @@ module okalo_oscillator #(
             #1000;
         next_edge = $realtime;
         while (en === 1'b1) begin
-            half_period = 0.5e12 * 32.0 / frequency(corner, mode_seen, code_seen, vtune_now());
+            half_period = 0.5e12 * 32.0 / frequency_now();
             next_edge = next_edge + half_period;
             #(next_edge - $realtime);
             if (en === 1'b1)

@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic (`rtl/okalo_ctrl.sv`, module `okalo_ctrl`) starts and stops the oscillator and chooses its bank code. It runs from the 32 MHz reference clock and drives `en`, `mode`, `fs` and `b2 b1 b0` of the macro, and a request to the PLL to hold `vtune` at mid-range. It measures the oscillator by counting the prescaler's divide-by-32 output, which is a clock of its own. Every output comes straight from a flip-flop on the reference clock. A Yosys run on 2026-12-24 at 17:23 UTC (`read_slang`, `synth`, `dfflibmap` and `abc` with the sky130_fd_sc_hd typical library, no flow) mapped it to 572 cells, 114 of them flip-flops, in 5937 um^2.
+The control logic (`rtl/okalo_ctrl.sv`, module `okalo_ctrl`) starts and stops the oscillator and chooses its bank code. It runs from the 32 MHz reference clock and drives `en`, `mode`, `fs` and `b2 b1 b0` of the macro, and a request to the PLL to hold `vtune` at mid-range. It measures the oscillator by counting the prescaler's divide-by-32 output, which is a clock of its own. Every output comes straight from a flip-flop on the reference clock. A Yosys run on 2026-12-25 at 14:19 UTC (`read_slang`, `synth`, `dfflibmap` and `abc` with the sky130_fd_sc_hd typical library, no flow) mapped it to 630 cells, 114 of them flip-flops, in 6457 um^2.
 
 ## Ports
 
@@ -57,33 +57,32 @@ A trim takes 801 cycles (25.03 us) from its start to `ready`, or 1065 cycles (33
 
 ## The trim
 
-The counter on `div_clk` runs freely. Its Gray code crosses to `clk` through two flip-flops and is turned back into binary there, and a window's count is the difference between two samples taken exactly 256 cycles (8 us) apart. No combinational path crosses between the clocks. The 11-bit count holds 2047 edges, well above the 704 that the fastest table gives in one window at mid-range.
+The counter on `div_clk` runs freely. Its Gray code crosses to `clk` through two flip-flops and is turned back into binary there, and a window's count is the difference between two samples taken exactly 256 cycles (8 us) apart. No combinational path crosses between the clocks. The 11-bit count holds 2047 edges, well above the 703 that the fastest table gives in one window at mid-range.
 
-The search is binary, with `vtune` held at mid-range. It starts at code 4 and tries bits 2, 1 and 0 in turn. A trial code is kept when its count reaches the target less one count, that is, when its frequency is not below the channel's by more than one count. Because code 7 is the lowest band, the search ends at the highest code k whose count reaches the target less one. The last code dropped is then always k + 1, so both counts are already at hand. The code whose count is nearer the target is kept, k on a tie.
+The search is binary, with `vtune` held at 0.8 V. It starts at code 4 and tries bits 2, 1 and 0 in turn. A trial code is kept when its count reaches the target less one count, that is, when its frequency is not below the channel's by more than one count. Because code 7 is the lowest band, the search ends at the highest code k whose count reaches the target less one. The last code dropped is then always k + 1, so both counts are already at hand.
 
-Two cases differ. When every trial fails, code 0 has not been counted, and one more window at code 0 gives its count before the choice. When every trial passes, code 7 is kept, because no lower band exists.
+The choice between k and k + 1 does not take the nearer count, because 0.8 V is not the middle of the varactor's range. The n-well of the varactors sits on `vdd`, so their C-V moves with supply and temperature. At 1.98 V and -20 C the varactor reaches only 31 to 59 MHz above its 0.8 V frequency and 80 to 146 MHz below it, and at 1.62 V and 85 C it reaches 65 to 118 MHz above and 44 to 79 MHz below. Code k + 1 holds a channel above its own count only up to its reach, and code k holds one below its count only down to its reach. In the logic bench's oscillator tables, for every pair of codes that meets the band at every corner and mode, both codes hold a channel that lies between 0.14 and 0.53 of the step above the count of k + 1. The logic therefore keeps k + 1 only when the target lies in the lowest 11/32 of the step, that is, when 32 (target - count of k + 1) is at most 11 (count of k - count of k + 1), and keeps k otherwise. The share sits a little above the middle of that interval, because a count can read up to one count high and the target's bin adds half a count.
+
+Two cases differ. When every trial fails, code 0 has not been counted, and one more window at code 0 gives its count before the choice, which then keeps code 0 because the target lies above both counts. When every trial passes, code 7 is kept, because no lower band exists.
 
 ## Clocks for the flow
 
-`clk` has a period of 31.25 ns. `div_clk` is asynchronous to it. The block budget allows for 84 MHz (2.68 GHz / 32), but the oscillator tables reach 88 MHz at ff_cold in low-power mode (code 0, `vtune` at 0.8 V, during a trim) and 91 MHz at `vtune` = 0.2 V, so constrain `div_clk` at 11 ns or less. The 11 Gray bits from `div_gray` to `gray_meta` must arrive within one `div_clk` period of each other, so bound them with a maximum delay rather than declaring a false path. `rst_n` is asynchronous to both clocks and is released through `reset_pipe` and `div_reset_pipe`.
+`clk` has a period of 31.25 ns. `div_clk` is asynchronous to it. The block budget allows for 84 MHz (2.68 GHz / 32), but the oscillator tables reach 88 MHz at ff_cold in low-power mode (code 0, `vtune` at 0.8 V, during a trim) and 90 MHz at `vtune` = 0.2 V, so constrain `div_clk` at 11 ns or less. The 11 Gray bits from `div_gray` to `gray_meta` must arrive within one `div_clk` period of each other, so bound them with a maximum delay rather than declaring a false path. `rst_n` is asynchronous to both clocks and is released through `reset_pipe` and `div_reset_pipe`.
 
 ## Testbench
 
-The self-checking bench (`benches/logic/okalo_ctrl_tb.sv`) drives the logic against a behavioural oscillator (`benches/logic/okalo_oscillator.sv`). The oscillator gives no edge on `div_clk` for 300 ns after `en` rises, then runs at f(code, `vtune`, `mode`) / 32 from the table of its corner. It follows `code`, `mode` and `vtune_hold` 30 ns after they change. While `vtune_hold` is high it runs at `vtune` = 0.8 V, and after `ready` the bench sets `vtune` to the value that puts it on the channel, as the PLL would.
+The self-checking bench (`benches/logic/okalo_ctrl_tb.sv`) drives the logic against a behavioural oscillator (`benches/logic/okalo_oscillator.sv`). The oscillator gives no edge on `div_clk` for 300 ns after `en` rises, then runs at f(code, `vtune`, `mode`) / 32 from the table of its corner, interpolated linearly between the simulated points. It follows `code`, `mode` and `vtune_hold` 30 ns after they change. While `vtune_hold` is high it runs at `vtune` = 0.8 V, and after `ready` the bench sets `vtune` to the value that puts it on the channel, as the PLL would. For the band sweep the bench can move each code's frequency at 0.8 V by one count (4 MHz) up or down, so that every window reads one count above or below what the oscillator gives.
 
-The tables are generated from the `tuning` bench's run folders by `scripts/oscillator_table.py`, into `benches/logic/oscillator_tables.txt`. They use the transistors' column `f_hz`. Only the two ends of `vtune` (0.2 and 1.4 V) are simulated, so the frequency at 0.8 V is estimated as the mean of the two ends, and the model interpolates linearly between each end and that mean. To regenerate them after a new `tuning` run at every corner, give the script the folder that holds its `CORNER_mode_MODE` run folders:
+The tables hold the transistors' frequency at `vtune` = 0.2, 0.8 and 1.4 V for every code, from the `tuning` bench on the extracted core. They cover the four corners of the specification and ss_1v98_cold_high (slow devices, 1.98 V, -20 C, high resistors and capacitors), where 0.8 V lies nearest the top of the varactor's range, in both modes. `make oscillator-tables` runs the `tuning` bench at these ten points (`build/tables/`, two runs at a time, four cores each) and writes `benches/logic/oscillator_tables.txt` with `scripts/oscillator_table.py`. The committed tables come from that target's runs of 2026-12-25, 13:53 to 14:05 UTC. Note that the `tuning` bench reads each point 35 to 50 ns after its kick. In 600 ns runs of its deck at ss_1v98_cold_high in low-power mode (codes 4 and 5, 2026-12-25, outside any target), the frequency settled 5.6 to 7.1 MHz higher at both 0.2 and 0.8 V by 200 ns, so the counts and the ranges move together and the margins change by about 1 MHz.
 
-```
-python3 scripts/oscillator_table.py RUNS/spec/tuning benches/logic/oscillator_tables.txt
-```
-
-The bench runs every table, four corners in two modes, through the sequence below and checks every cycle as it goes.
+The bench runs every table, five corners in two modes, through the sequence below and checks every cycle as it goes.
 
 | Check | What is done |
 | --- | --- |
 | channel in range | each of the 40 channels from 2.402 to 2.480 GHz lies inside the kept code's varactor range, f(code, 1.4 V) to f(code, 0.2 V); a channel that keeps the target is checked against the code it keeps |
-| nearest code | no code's mid-range count is more than 2 counts nearer the target than the kept code's |
-| window count | each window's count lies within one count of the oscillator's f / 32 x 8 us at that code |
+| band sweep | every target from 595 to 625 (2.38 to 2.50 GHz) is trimmed four times, with every code's count one high, every code's count one low, and the even and odd codes' counts one apart in both senses; both edges of the target's 4 MHz bin, inside the band, lie inside the kept code's varactor range |
+| bracketing code | the kept code is one of the two codes whose mid-range counts bracket the target, within three counts |
+| window count | each window's count lies within one count of the oscillator's f / 32 x 8 us at that code, skew included |
 | hop | 2.402 to 2.480 GHz and back with `enable_req` high, each change starting a trim |
 | restart | a channel change inside a running window or during the `fs` hold starts a new trim, which ends on the new target |
 | mode toggle | `mode_req` toggles during the second window, during the `fs` hold and after `ready`; `mode` follows at the next edge and a trim starts |
