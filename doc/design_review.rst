@@ -108,8 +108,8 @@ These cases concern the control logic. Each rule is written into the control log
    * - SR-1
      - A binary search with a one-sided count comparison can end one code away from the channel. At tt the codes lie 60 to 90 MHz apart and each spans 87 to 156 MHz (``tuning`` bench), so the code chosen can leave the channel outside its varactor range.
      - Serious
-     - After the search, compare the counts of the chosen code and its neighbour and keep the code nearer the target. The logic bench must check that the channel lies inside the chosen code's range.
-     - The ``logic_bench`` row. After every trim at each of the eight corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that no code's mid-range count is more than 2 counts nearer the target. In the ``signoff sim`` run of 2026-12-24 at 17:24 UTC, 272 trims and 400 channel checks gave no failure, and 109 trims kept the neighbour. With the neighbour comparison removed from a copy of the logic (a bench run at 17:23 UTC), 145 nearest-code checks and 8 off-band target checks failed, and no channel fell outside its code's range, since these tables' codes are wide enough to reach every channel from either side.
+     - After the search, compare the counts of the chosen code and its neighbour, and keep the neighbour where its range holds the channel (SR-4). The logic bench must check that the channel lies inside the chosen code's range.
+     - The ``logic_bench`` row. After every trim at each of the ten corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that the kept code is one of the two whose mid-range counts bracket the target. In the ``signoff sim`` run of 2026-12-25 at 14:24 UTC, 1580 trims gave no failure, and 413 kept the neighbour.
    * - SR-2
      - A channel change with ``en`` high and ``mode`` unchanged does not start a trim, so a hop from 2.402 to 2.480 GHz keeps a code that cannot reach the new channel.
      - Serious
@@ -120,6 +120,11 @@ These cases concern the control logic. Each rule is written into the control log
      - Serious
      - Open the first count window at least 300 ns after ``en`` rises, plus the divider's settling. The behavioural oscillator in the logic bench must give no output edges for its first 300 ns.
      - The ``logic_bench`` row. The bench's oscillator gives no edge for 300 ns after ``en``. The bench checks that the first window, less three reference cycles of synchroniser delay, opens at least 300 ns after ``en``, and that every window's count lies within one count of the oscillator's. The first window's opening edge came 500 ns after ``en`` in the run of 2026-12-24 at 17:24 UTC.
+   * - SR-4
+     - Keeping the nearer count left channels above the lower code's range, since 0.8 V sits off the varactor's middle (ss_1v98_cold_high).
+     - Serious
+     - Keep the lower code only in the lowest 11/32 of the step.
+     - ``logic_bench``, band sweep with skewed counts.
 
 Review of the first cut
 -----------------------

@@ -61,7 +61,7 @@ The counter on `div_clk` runs freely. Its Gray code crosses to `clk` through two
 
 The search is binary, with `vtune` held at 0.8 V. It starts at code 4 and tries bits 2, 1 and 0 in turn. A trial code is kept when its count reaches the target less one count, that is, when its frequency is not below the channel's by more than one count. Because code 7 is the lowest band, the search ends at the highest code k whose count reaches the target less one. The last code dropped is then always k + 1, so both counts are already at hand.
 
-The choice between k and k + 1 does not take the nearer count, because 0.8 V is not the middle of the varactor's range. The n-well of the varactors sits on `vdd`, so their C-V moves with supply and temperature. At 1.98 V and -20 C the varactor reaches only 31 to 59 MHz above its 0.8 V frequency and 80 to 146 MHz below it, and at 1.62 V and 85 C it reaches 65 to 118 MHz above and 44 to 79 MHz below. Code k + 1 holds a channel above its own count only up to its reach, and code k holds one below its count only down to its reach. In the logic bench's oscillator tables, for every pair of codes that meets the band at every corner and mode, both codes hold a channel that lies between 0.14 and 0.53 of the step above the count of k + 1. The logic therefore keeps k + 1 only when the target lies in the lowest 11/32 of the step, that is, when 32 (target - count of k + 1) is at most 11 (count of k - count of k + 1), and keeps k otherwise. The share sits a little above the middle of that interval, because a count can read up to one count high and the target's bin adds half a count.
+The choice between k and k + 1 does not take the nearer count, because 0.8 V is not the middle of the varactor's range. The n-well of the varactors sits on `vdd`, so their C-V moves with supply and temperature. At 1.98 V and -20 C the varactor reaches only 31 to 59 MHz above its 0.8 V frequency and 80 to 146 MHz below it, and at 1.62 V and 85 C it reaches 65 to 118 MHz above and 44 to 79 MHz below. Code k + 1 holds a channel above its own count only up to its reach, and code k holds one below its count only down to its reach. In the logic bench's oscillator tables, for every pair of codes that meets the band at every corner and mode, both codes hold a channel that lies between 0.14 and 0.53 of the step above the count of k + 1. The logic therefore keeps k + 1 only when the target lies in the lowest 11/32 of the step, that is, when 32 (target - count of k + 1) is at most 11 (count of k - count of k + 1), and keeps k otherwise. The share sits near the middle of that interval, so that a count read one count off, or a channel at the edge of its target's bin, still leaves a few MHz to the end of the kept code's range.
 
 Two cases differ. When every trial fails, code 0 has not been counted, and one more window at code 0 gives its count before the choice, which then keeps code 0 because the target lies above both counts. When every trial passes, code 7 is kept, because no lower band exists.
 
@@ -73,7 +73,7 @@ Two cases differ. When every trial fails, code 0 has not been counted, and one m
 
 The self-checking bench (`benches/logic/okalo_ctrl_tb.sv`) drives the logic against a behavioural oscillator (`benches/logic/okalo_oscillator.sv`). The oscillator gives no edge on `div_clk` for 300 ns after `en` rises, then runs at f(code, `vtune`, `mode`) / 32 from the table of its corner, interpolated linearly between the simulated points. It follows `code`, `mode` and `vtune_hold` 30 ns after they change. While `vtune_hold` is high it runs at `vtune` = 0.8 V, and after `ready` the bench sets `vtune` to the value that puts it on the channel, as the PLL would. For the band sweep the bench can move each code's frequency at 0.8 V by one count (4 MHz) up or down, so that every window reads one count above or below what the oscillator gives.
 
-The tables hold the transistors' frequency at `vtune` = 0.2, 0.8 and 1.4 V for every code, from the `tuning` bench on the extracted core. They cover the four corners of the specification and ss_1v98_cold_high (slow devices, 1.98 V, -20 C, high resistors and capacitors), where 0.8 V lies nearest the top of the varactor's range, in both modes. `make oscillator-tables` runs the `tuning` bench at these ten points (`build/tables/`, two runs at a time, four cores each) and writes `benches/logic/oscillator_tables.txt` with `scripts/oscillator_table.py`. The committed tables come from that target's runs of 2026-12-25, 13:53 to 14:05 UTC. Note that the `tuning` bench reads each point 35 to 50 ns after its kick. In 600 ns runs of its deck at ss_1v98_cold_high in low-power mode (codes 4 and 5, 2026-12-25, outside any target), the frequency settled 5.6 to 7.1 MHz higher at both 0.2 and 0.8 V by 200 ns, so the counts and the ranges move together and the margins change by about 1 MHz.
+The tables hold the transistors' frequency at `vtune` = 0.2, 0.8 and 1.4 V for every code, from the `tuning` bench on the extracted core. They cover the four corners of the specification and ss_1v98_cold_high (slow devices, 1.98 V, -20 C, high resistors and capacitors), where 0.8 V lies nearest the top of the varactor's range, in both modes. `make oscillator-tables` runs the `tuning` bench at these ten points (`build/tables/`, two runs at a time, four cores each) and writes `benches/logic/oscillator_tables.txt` with `scripts/oscillator_table.py`. The committed tables come from that target's runs of 2026-12-25, 13:53 to 14:05 UTC. Note that the `tuning` bench reads each point 35 to 50 ns after its kick. In 600 ns runs of its deck at ss_1v98_cold_high in low-power mode (codes 4 and 5, 2026-12-25, outside any target), the frequency settled 5.6 to 6.9 MHz higher at both 0.2 and 0.8 V by 200 ns, so the counts and the ranges move together and the margins change by about 1 MHz.
 
 The bench runs every table, five corners in two modes, through the sequence below and checks every cycle as it goes.
 
@@ -96,7 +96,7 @@ The reset test (`benches/logic/okalo_ctrl_reset_tb.sv`) asserts `rst_n`, release
 
 ## Running the bench
 
-The command bench `logic` in `signoff/okalo.toml` runs `python3 -m okalo.logic`, which compiles both benches with `iverilog -g2012`, runs them with `vvp` in the run folder, and prints the figures below. You can also run it directly with `python3 -m okalo.logic --out DIR`. It exits with status 1 and prints no figure when Icarus is missing, a compile fails, a simulation stops early, or a summary line is missing, garbled or covers fewer than eight tables. The bench stops itself after 60 ms of simulated time.
+The command bench `logic` in `signoff/okalo.toml` runs `python3 -m okalo.logic`, which compiles both benches with `iverilog -g2012`, runs them with `vvp` in the run folder, and prints the figures below. You can also run it directly with `python3 -m okalo.logic --out DIR`. It exits with status 1 and prints no figure when Icarus is missing, a compile fails, a simulation stops early, or a summary line is missing, garbled, covers other than ten tables or shows no band sweep. The bench stops itself after 60 ms of simulated time.
 
 | Figure | Meaning |
 | --- | --- |
@@ -104,6 +104,8 @@ The command bench `logic` in `signoff/okalo.toml` runs `python3 -m okalo.logic`,
 | `unknown_outputs` | outputs that were x or z in the reset test (row `logic_reset`) |
 | `trims_checked` | trims that reached `ready` |
 | `channel_checks` | channel and code pairs checked against the varactor range |
+| `bin_checks` | targets of the band sweep whose bin edges were checked against the varactor range |
+| `range_margin_min_mhz` | least distance from a checked channel or bin edge to the end of the kept code's range (negative outside it) |
 | `neighbour_kept` | trims that kept the neighbour of the searched code |
 | `trim_max_us` | longest time from a trim's start to `ready` |
 | `fs_hold_min_ns` | shortest `fs` hold measured from its latest cause |
@@ -111,17 +113,19 @@ The command bench `logic` in `signoff/okalo.toml` runs `python3 -m okalo.logic`,
 
 ## Results
 
-`signoff sim signoff/okalo.toml logic --out /tmp/logic-run` was run on 2026-12-24 at 17:24 UTC on the sources of commit db09500, with the tables of the `tuning` runs finished at 17:04 UTC. It took 9.4 s of CPU time, and both rows were met.
+`signoff sim signoff/okalo.toml logic --out /tmp/logic-run` was run on 2026-12-25 at 14:24 UTC on the sources of commit d006e18, with the tables of the `make oscillator-tables` runs named above. It took 96 s of wall time and 96.6 s of CPU time, and both rows were met.
 
 | Figure | Value |
 | --- | --- |
 | `failures` | 0 |
 | `unknown_outputs` | 0 |
-| `trims_checked` | 272 (34 for each table) |
-| `channel_checks` | 400 (50 for each table) |
-| `neighbour_kept` | 109 |
+| `trims_checked` | 1580 (158 for each table) |
+| `channel_checks` | 500 (50 for each table) |
+| `bin_checks` | 1240 (124 for each table) |
+| `range_margin_min_mhz` | 9.04 |
+| `neighbour_kept` | 413 |
 | `trim_max_us` | 33.28 |
 | `fs_hold_min_ns` | 156.25 |
 | `first_window_min_ns` | 500.00, or 406.25 once the synchroniser's delay is taken off |
 
-The planted fault `tests/faults/fs_hold_short.patch` shortens the `fs` hold to four cycles. In a patched copy, `signoff sim` at 17:24 UTC gave 296 failures, with the shortest hold at 125 ns, so `logic_bench` was missed as intended.
+The planted fault `tests/faults/fs_hold_short.patch` shortens the `fs` hold to four cycles. In a patched clone of the same commit, `signoff sim` at 14:24 UTC gave 1610 failures, with the shortest hold at 125 ns, so `logic_bench` was missed as intended.

@@ -44,7 +44,7 @@ After routing, `flow/corner_timing.tcl` loads `6_final.odb` with one corner's Li
 | Constraint | Value |
 | --- | --- |
 | `clk` | 31.25 ns (32 MHz) |
-| `div_clk` | 10.5 ns (95 MHz), asynchronous to `clk`; the fastest oscillator table reaches 91 MHz at ff_cold in low-power mode, code 0, `vtune` = 0.2 V |
+| `div_clk` | 10.5 ns (95 MHz), asynchronous to `clk`; the fastest oscillator table reaches 90.3 MHz at ff_cold in low-power mode, code 0, `vtune` = 0.2 V |
 | Derate on cells and nets | early 0.95, late 1.05, at both corners |
 | Input delay on `rst_n`, `enable_req`, `mode_req`, `target` | at most 9.375 ns, at least 0.2 ns, against `clk` |
 | Output delay on every output | at most 9.375 ns, at least -0.1 ns, against `clk` |
@@ -59,14 +59,14 @@ The divided clock is counted in Gray code and crosses to `clk` through two flip-
 
 ## Results
 
-The last run was `signoff sim signoff/okalo.toml flow --out /work/runs/flow105`, started at 18:27 UTC on 2026-12-24 with `div_clk` at 10.5 ns, on the RTL of commit 2abd202. An earlier run at 17:35 UTC with `div_clk` at 11.905 ns gave 6.3388 ns of slow setup slack and 10.2279 ns of fast setup slack, and the same hold slack. The flow gave 612 cells after synthesis (6600 um^2, 114 flip-flops) and 7506 um^2 placed, 41% of the core, with one hold buffer inserted after the tree.
+The last run was `signoff sim signoff/okalo.toml flow --out /tmp/flow-run`, started at 14:18 UTC on 2026-12-25 with `div_clk` at 10.5 ns, on the RTL of commit d006e18. The flow gave 643 cells after synthesis (6958 um^2, 114 flip-flops), 7522 um^2 after detailed placement (39% of the core) and 7948 um^2 in the final report (41%), with one hold buffer inserted after the tree.
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
 | `route_violations` | 0 | at most 0 | |
-| `setup_slack_slow_ns` | 4.9179 | at least 0 | `div_binary[0]` to `div_binary[10]`, the divided count's carry |
-| `hold_slack_slow_ns` | 0.283 | at least 0 | `reset_pipe[1]` to `state[3]`, removal |
-| `setup_slack_fast_ns` | 8.817 | at least 0 | `div_binary[0]` to `div_binary[10]` |
-| `hold_slack_fast_ns` | 0.1244 | at least 0 | `reset_pipe[1]` to `state[3]`, removal |
+| `setup_slack_slow_ns` | 4.8987 | at least 0 | `div_binary[0]` to `div_binary[10]`, the divided count's carry |
+| `hold_slack_slow_ns` | 0.3179 | at least 0 | `div_reset_pipe[1]` to `div_binary[5]`, removal |
+| `setup_slack_fast_ns` | 8.8105 | at least 0 | `div_binary[0]` to `div_binary[10]` |
+| `hold_slack_fast_ns` | 0.167 | at least 0 | `div_reset_pipe[1]` to `div_binary[5]`, removal |
 
-The run took 158 s of wall time and 250 s of CPU time on two threads. Routing took most of it (23 s of global and 81 s of detailed routing).
+The run took 267 s of wall time and 426 s of CPU time on two threads. Routing took most of it (38 s of global and 160 s of detailed routing).

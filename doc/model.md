@@ -14,7 +14,7 @@ Taking the charge over the cycle matters. The varactors and the pairs' capacitan
 
 Replays that re-ran only the model's `.ac` step on the kept transients of the `tuning` runs of 2026-12-25 put the worst error of each of the eight corner and mode runs between 0.09 and 0.32%. At ss_cold and tt in high-performance mode the model reads 0.13 to 0.21% low at every point. That remainder is the harmonic-shift formula, which is an approximation.
 
-The bench writes `model_table.txt` beside `tuning_table.txt`, with the transistors' and the model's frequency of every point.
+The bench writes `model_table.txt` beside `tuning_table.txt`, with the transistors' and the model's frequency of every point. `tuning_table.txt` also holds the transistors' frequency of every code at `vtune` = 0.8 V, where the control logic counts, read over the same window as the ends. The model is not run there.
 
 ## Phase noise
 
