@@ -165,20 +165,20 @@ def write_vco_without_inductor(root, folder):
     (folder / VCO_WITHOUT_INDUCTOR).write_text("\n".join(kept) + "\n")
 
 
-def measure(folder, points=VTUNE_ENDS):
+def measure(folder, points=TABLE_POINTS):
     """Return code -> (f at each vtune of points) in Hz from the records in folder."""
-    ranges = {}
+    frequencies = {}
     for code in CODES:
-        ends = []
+        values = []
         for vtune in points:
             record = Path(folder) / record_name(code, vtune)
             time, signal = read_record(record)
             try:
-                ends.append(find_frequency(time, signal, skip=SKIP))
+                values.append(find_frequency(time, signal, skip=SKIP))
             except RecordError as error:
                 raise RecordError(f"code {code} at vtune {vtune:g} V: {error}") from None
-        ranges[code] = tuple(ends)
-    return ranges
+        frequencies[code] = tuple(values)
+    return frequencies
 
 
 def window(record, stop, name="record"):
@@ -293,7 +293,7 @@ def main(argv=None):
 
     # Measure and trim
     try:
-        frequencies = measure(folder, TABLE_POINTS)
+        frequencies = measure(folder)
         with open(folder / TABLE, "w", encoding="ascii") as table:
             table.write("code vtune f_hz\n")
             for code in CODES:

@@ -53,7 +53,7 @@ module okalo_ctrl_tb;
         .div_clk(div_clk), .en(en), .mode(mode), .fs(fs), .code(code), .vtune_hold(vtune_hold), .ready(ready)
     );
 
-    okalo_oscillator oscillator (
+    okalo_oscillator #(.COUNT_HZ(COUNT_HZ)) oscillator (
         .en(en), .mode(mode), .code(code), .vtune_hold(vtune_hold), .vtune_mv(vtune_mv), .corner(corner),
         .count_skew(count_skew), .div_clk(div_clk)
     );

@@ -124,7 +124,6 @@ module okalo_oscillator #(
     // Move each code's frequency at 0.8 V by one count up or down
     // This makes every window read one count above or below what the
     // oscillator gives, as a margin on the count's own error.
-    localparam logic [2:0] SKEW_NONE = 3'd0;
     localparam logic [2:0] SKEW_UP = 3'd1;
     localparam logic [2:0] SKEW_DOWN = 3'd2;
     localparam logic [2:0] SKEW_EVEN_UP = 3'd3;
