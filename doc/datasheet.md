@@ -9,8 +9,8 @@ The control logic in `rtl/okalo_ctrl.sv` sequences `en`, `mode` and `fs` from th
 | Pin | Direction | Function |
 | --- | --- | --- |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `iref` | input | 20 uA reference current, drawn out of the pin by your bias generator |
-| `en` | input | 1 runs the oscillator, 0 turns every branch off |
+| `iref` | input | 20 uA reference current, drawn out of the pin by your bias generator from a source of 10 MOhm or more, with at most 0.2 pF on the pin. The pin rests near `vdd` while `en` is low (1.575 V at ss_hot), so at enable the source must first pull it down by the reference diode's V_SG before the mirrors conduct. The start-up and fast-settle figures hold for this source. |
+| `en` | input | 1 runs the oscillator. 0 turns every branch off, but the tail's gate rises to `vdd` through the 8 MOhm filter, so after `en` falls with `fs` low the tail current takes 25 to 52 us to fall below 1% of its value (52 us at ss_hot), and the oscillator runs on for the first 10 to 20 us |
 | `mode` | input | 1 selects high-performance mode, 0 low-power mode |
 | `fs` | input | 1 shorts the tail filter resistor and the varactor gate taps (fast-settle) |
 | `b2 b1 b0` | input | bank code; code 0 is the highest band and code 7 the lowest |
@@ -19,6 +19,17 @@ The control logic in `rtl/okalo_ctrl.sv` sequences `en`, `mode` and `fs` from th
 | `tp`, `tn` | inductor ports | top-metal pins at the core's edge for the 3 nH inductor (Q of 9 at 2.45 GHz) |
 
 Every digital input is a CMOS level at `vdd`. Connect the control logic's outputs to them directly.
+
+The figures in the `iref` and `en` rows come from ngspice runs made outside the sign-off on 2026-12-25, on commit 31a19c1, with the drawn core's extraction beside the schematic bias, buffer and inductor and the benches' own fixture (the source above at `iref`, 500 Ohm at `vtune`, the prescaler load), at code 4 and `vtune` = 0.8 V. The pin's resting voltage is the mean over 40 to 50 ns of a run with `en` and `fs` low from the start, at ss_hot in high-performance mode (16:15 UTC). For the decay, the oscillator starts enabled, `fs` is held for its first 25 ns, and `en` falls at 200 ns with `fs` low. The core's supply current, which is its tail current once the bank drivers have settled, is averaged over 10 ns every 0.5 us, and the time at which it falls below 1% of its mean over the 50 ns before `en` falls is read between two such windows. The oscillator is taken to have stopped in the first window in which `tp` moves by less than 1 mV.
+
+| Corner | Mode | Tail current before `en` falls | 1 us after | Below 1% after | Oscillation stopped after |
+| --- | --- | --- | --- | --- | --- |
+| tt | high-performance / low-power | 2.000 / 1.436 mA | 1.893 / 1.352 mA | 37.4 / 35.6 us | 17.0 / 13.0 us |
+| ss_hot | high-performance / low-power | 1.934 / 1.396 mA | 1.873 / 1.345 mA | 52.1 / 49.9 us | 20.0 / 14.5 us |
+| ss_cold | high-performance / low-power | 1.854 / 1.336 mA | 1.768 / 1.261 mA | 34.2 / 32.6 us | 16.5 / 12.5 us |
+| ff_cold | high-performance / low-power | 2.061 / 1.478 mA | 1.896 / 1.343 mA | 26.5 / 25.2 us | 13.5 / 10.5 us |
+
+The runs at tt, ss_cold and ff_cold (16:14 to 18:01 UTC) took time steps of at most 10 ps over 45 us. The two at ss_hot (18:03 to 18:41 UTC) took steps of at most 50 ps over 100 us, since below 1% is not reached there within 45 us. A 45 us run at ss_hot in high-performance mode with 10 ps steps gives a tail current within 0.32% of the longer one's in every window that both read. The deck of these runs is not a bench of the project and is not in the repository. After the tail has gone, the macro draws the 20 uA of the reference from `vdd` through the pin's pull-up.
 
 ## Operation
 
