@@ -37,7 +37,7 @@ The core's layout, its area and the matching of its pairs are described in `doc/
 | --- | --- | --- |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `iref` | input | 20 uA reference current, drawn out of the pin by your bias generator from a source of 10 MOhm or more, with at most 0.2 pF on the pin, because the pin rests near `vdd` while `en` is low; the start-up and fast-settle figures hold for this source |
-| `en` | input | 1 runs the oscillator. 0 turns every branch off, but the tail's gate rises through the 8 MOhm filter, so after `en` falls with `fs` low the tail current takes 25 to 52 us (ss_hot) to fall below 1% |
+| `en` | input | 1 runs the oscillator. 0 turns every branch off, but the tail's gate rises through the 8 MOhm filter, so after `en` falls with `fs` low the tail current takes 25 to 52 us to fall below 1%, the longest at ss_hot |
 | `mode` | input | 1 is high-performance, 0 is low-power |
 | `fs` | input | 1 shorts the tail filter resistor and the varactor gate taps, for fast settling after `en` |
 | `b2 b1 b0` | input | bank code, code 7 is the lowest band |
