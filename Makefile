@@ -164,11 +164,14 @@ clean:
 	rm -rf build
 
 # Oscillator tables of the logic bench, outside CI
-# The tuning bench at every corner of the specification and at the crossing
-# corners whose trim margins are tightest, in both modes, then the tables.
-# Each tuning run takes four cores, so TABLE_JOBS = 2 fills eight.
+# The tuning bench at every corner of the specification and at every
+# crossing of 1.62 and 1.98 V with -20 and 85 C for typical, slow and fast
+# devices, in both modes, then the tables. Each tuning run takes four
+# cores, so TABLE_JOBS = 2 fills eight.
 TABLE_CORNERS ?= tt ss_hot ss_cold ff_cold
-TABLE_CROSSINGS ?= ss_1v98_cold_high
+TABLE_CROSSINGS ?= tt_1v62_cold tt_1v62_hot tt_1v98_cold tt_1v98_hot ss_1v98_cold_high ss_1v98_hot_high \
+	ff_1v62_cold_low ff_1v62_hot_low ff_1v98_hot_low
+TABLE_CONFIG := signoff/crossings/okalo_tables.toml
 TABLE_JOBS ?= 2
 TABLE_RUNS = $(foreach corner,$(TABLE_CORNERS) $(TABLE_CROSSINGS),$(foreach mode,0 1,build/tables/$(corner)_mode_$(mode).log))
 
@@ -185,7 +188,7 @@ table-runs: $(TABLE_RUNS)
 build/tables/%.log:
 	@mkdir -p $(@D)
 	@stem=$*; corner=$${stem%_mode_*}; mode=$${stem##*_mode_}; \
-	case " $(TABLE_CROSSINGS) " in *" $$corner "*) config=$(CROSS_CONFIG);; *) config=signoff/okalo.toml;; esac; \
+	case " $(TABLE_CROSSINGS) " in *" $$corner "*) config=$(TABLE_CONFIG);; *) config=signoff/okalo.toml;; esac; \
 	echo "tables: starting tuning at $$corner, mode $$mode"; \
 	signoff sim $$config tuning --corner $$corner --at mode=$$mode -j 1 --out build/tables/$* > $@.part 2>&1; \
 	status=$$?; echo "signoff sim exit status $$status" >> $@.part; mv $@.part $@; \

@@ -21,8 +21,8 @@ BENCH_KEYS = ("failures", "tables", "trims", "channel_checks", "bin_checks", "ra
               "neighbour_kept", "windows", "trim_max_ps", "fs_hold_min_ps", "first_window_min_ps")
 RESET_KEYS = ("unknown_outputs", "samples")
 
-# Five corners in two modes
-EXPECTED_TABLES = 10
+# Thirteen corners in two modes
+EXPECTED_TABLES = 26
 
 NAME = re.compile(r"^[a-z_]+$")
 INTEGER = re.compile(r"^-?[0-9]+$")

@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_1v98_cold_high")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "tt_1v62_cold", "tt_1v62_hot", "tt_1v98_cold", "tt_1v98_hot",
+           "ss_1v98_cold_high", "ss_1v98_hot_high", "ff_1v62_cold_low", "ff_1v62_hot_low", "ff_1v98_hot_low")
 MODES = (0, 1)
 CODES = range(8)
 VTUNE_POINTS = (0.2, 0.8, 1.4)

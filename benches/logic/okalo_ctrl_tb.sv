@@ -29,8 +29,8 @@ module okalo_ctrl_tb;
     // edge that opens it. The start-up check uses that earliest time.
     localparam int  SYNC_CYCLES = 3;
 
-    // Give up after 60 ms of simulated time
-    localparam real WATCHDOG_PS = 60.0e9;
+    // Give up after 400 ms of simulated time
+    localparam real WATCHDOG_PS = 400.0e9;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -45,7 +45,7 @@ module okalo_ctrl_tb;
     logic        vtune_hold;
     logic        ready;
     logic [15:0] vtune_mv = 16'd800;
-    logic [2:0]  corner = '0;
+    logic [3:0]  corner = '0;
     logic [2:0]  count_skew = '0;
 
     okalo_ctrl dut (

@@ -3,7 +3,7 @@
 `timescale 1ps / 1ps
 
 module okalo_oscillator #(
-    parameter int MAX_CORNERS = 8,
+    parameter int MAX_CORNERS = 16,
     parameter real START_PS = 300000.0,
     parameter real RESPONSE_PS = 30000.0,
     parameter real COUNT_HZ = 4.0e6
@@ -13,7 +13,7 @@ module okalo_oscillator #(
     input  logic [2:0]  code,
     input  logic        vtune_hold,
     input  logic [15:0] vtune_mv,
-    input  logic [2:0]  corner,
+    input  logic [3:0]  corner,
     input  logic [2:0]  count_skew,
     output logic        div_clk
 );
