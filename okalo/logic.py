@@ -18,7 +18,7 @@ TABLES = "benches/logic/oscillator_tables.txt"
 BENCH_TOP = "okalo_ctrl_tb"
 RESET_TOP = "okalo_ctrl_reset_tb"
 BENCH_KEYS = ("failures", "tables", "trims", "channel_checks", "bin_checks", "range_margin_min_khz",
-              "neighbour_kept", "windows", "trim_max_ps", "fs_hold_min_ps", "first_window_min_ps")
+              "neighbour_kept", "windows", "fine_windows", "trim_max_ps", "fs_hold_min_ps", "first_window_min_ps")
 RESET_KEYS = ("unknown_outputs", "samples")
 
 # Thirteen corners in two modes
@@ -62,7 +62,7 @@ def check_bench(values):
     """Raise LogicError where the bench's summary shows that part of it did not run."""
     if values["tables"] != EXPECTED_TABLES:
         raise LogicError(f"{BENCH_TOP}: ran {values['tables']} corner tables, {EXPECTED_TABLES} expected")
-    for key in ("trims", "channel_checks", "bin_checks", "windows", "trim_max_ps"):
+    for key in ("trims", "channel_checks", "bin_checks", "windows", "fine_windows", "trim_max_ps"):
         if values[key] <= 0:
             raise LogicError(f"{BENCH_TOP}: no {key.replace('_', ' ')} were made")
     for key in ("fs_hold_min_ps", "first_window_min_ps"):
@@ -136,6 +136,7 @@ def figures(bench, reset):
         f"bin_checks = {bench['bin_checks']}",
         f"range_margin_min_mhz = {bench['range_margin_min_khz'] / 1000:.3f}",
         f"neighbour_kept = {bench['neighbour_kept']}",
+        f"fine_windows = {bench['fine_windows']}",
         f"trim_max_us = {bench['trim_max_ps'] / 1e6:.2f}",
         f"fs_hold_min_ns = {bench['fs_hold_min_ps'] / 1000:.2f}",
         f"first_window_min_ns = {bench['first_window_min_ps'] / 1000:.2f}",

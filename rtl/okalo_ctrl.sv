@@ -19,6 +19,7 @@ module okalo_ctrl (
     // Round the 150 ns fast-settle hold up to five cycles (156.25 ns).
     localparam int FS_CYCLES = 5;
     localparam int WINDOW_CYCLES = 256;
+    localparam int FINE_WINDOW_CYCLES = 1024;
 
     // A window's count reaches the sequencer through the synchroniser, so the
     // window really opens up to three cycles before its opening edge. Open the
@@ -29,7 +30,10 @@ module okalo_ctrl (
     localparam int SETTLE_CYCLES = 8;
 
     // Count width and the middle code
-    localparam int COUNT_WIDTH = 11;
+    // The fine window counts 32 divided edges a microsecond, so a count of
+    // a channel near 4 GHz still fits.
+    localparam int COUNT_WIDTH = 12;
+    localparam int TIMER_WIDTH = 10;
     localparam logic [2:0] MIDDLE_CODE = 3'd4;
 
     typedef enum logic [2:0] {
@@ -107,7 +111,7 @@ module okalo_ctrl (
 
     // Sequencer state
     state_t                 state;
-    logic [7:0]             timer;
+    logic [TIMER_WIDTH-1:0] timer;
     logic [1:0]             trial_bit;
     logic                   last_window;
     logic [9:0]             trim_target;
@@ -116,6 +120,8 @@ module okalo_ctrl (
     logic [COUNT_WIDTH-1:0] fail_count;
     logic                   pass_seen;
     logic                   fail_seen;
+    logic                   fine_window;
+    logic                   neighbour_reaches;
 
     // Measure the window
     logic [COUNT_WIDTH-1:0] count_now;
@@ -128,34 +134,42 @@ module okalo_ctrl (
     assign count_now = gray_to_binary(gray_sync);
     assign window_count = count_now - window_start;
     assign counting = state == WINDOW;
-    assign window_done = counting && timer == 8'd0;
+    assign window_done = counting && timer == '0;
 
     // Compare with the target less one count, so that a target at a code's
     // edge does not keep a code that cannot reach the channel.
-    assign window_pass = {1'b0, window_count} + 1'b1 >= {2'b00, trim_target};
+    assign window_pass = {1'b0, window_count} + 1'b1 >= {{(COUNT_WIDTH-9){1'b0}}, trim_target};
     assign searched_code = window_pass ? code : code & ~(3'b001 << trial_bit);
 
     // Choose between the code kept and the code below it
-    // The varactor's reach above and below 0.8 V moves with supply and
-    // temperature, so the nearer count can leave the channel above the lower
-    // code's range. Keep the lower code only while the target lies in the
-    // lowest 11/32 of the step between the two counts, where both reaches
-    // hold it at every corner.
-    localparam int SHARE_NUMERATOR = 11;
-    localparam int SHARE_SHIFT = 5;
-    localparam int PRODUCT_WIDTH = COUNT_WIDTH + SHARE_SHIFT + 2;
+    // No fixed share of the step holds the channel at every corner, because
+    // the varactor's reach about 0.8 V moves with temperature and process
+    // while the step moves with the MIM capacitance. Keep code k + 1 while
+    // the channel lies at most 28 MHz above its count, since it reaches at
+    // least 33 MHz above, and code k beyond, since it reaches down to within
+    // 21 MHz of that count, at every supply and temperature crossing with
+    // the passives of each process corner. Count k + 1 again over 32 us when
+    // its short count leaves the channel within two counts of 28 MHz.
+    localparam int NEAR_COUNTS = 4;
+    localparam int FAR_COUNTS = 10;
+    localparam int REACH_MHZ = 28;
 
-    logic [COUNT_WIDTH+1:0]   fail_distance;
-    logic [COUNT_WIDTH-1:0]   step_count;
-    logic [PRODUCT_WIDTH-1:0] scaled_distance;
-    logic [PRODUCT_WIDTH-1:0] scaled_step;
-    logic                     take_neighbour;
+    logic [COUNT_WIDTH+1:0]        fail_distance;
+    logic signed [COUNT_WIDTH+2:0] fine_distance;
+    logic                          neighbour_seen;
+    logic                          neighbour_near;
+    logic                          neighbour_far;
+    logic                          keep_neighbour;
 
-    assign fail_distance = {3'b000, trim_target} - {2'b00, fail_count};
-    assign step_count = pass_count - fail_count;
-    assign scaled_distance = PRODUCT_WIDTH'(fail_distance) << SHARE_SHIFT;
-    assign scaled_step = PRODUCT_WIDTH'(step_count) * PRODUCT_WIDTH'(SHARE_NUMERATOR);
-    assign take_neighbour = fail_seen && pass_count > fail_count && scaled_distance <= scaled_step;
+    assign fail_distance = {{(COUNT_WIDTH-8){1'b0}}, trim_target} - {2'b00, fail_count};
+    assign neighbour_seen = fail_seen && pass_count > fail_count;
+    assign neighbour_near = fail_distance <= (COUNT_WIDTH+2)'(NEAR_COUNTS);
+    assign neighbour_far = fail_distance >= (COUNT_WIDTH+2)'(FAR_COUNTS);
+
+    // Compare the fine count, one count to the MHz, with the target in MHz
+    assign fine_distance = $signed({{(COUNT_WIDTH-9){1'b0}}, trim_target, 2'b00})
+                           - $signed({3'b000, window_count});
+    assign keep_neighbour = fine_window ? neighbour_reaches : neighbour_seen && neighbour_near;
 
     // Detect a new request while enabled
     logic restart;
@@ -180,6 +194,8 @@ module okalo_ctrl (
             fail_count <= '0;
             pass_seen <= 1'b0;
             fail_seen <= 1'b0;
+            fine_window <= 1'b0;
+            neighbour_reaches <= 1'b0;
         end else if (!enable_req) begin
             en <= 1'b0;
             mode <= 1'b0;
@@ -194,6 +210,8 @@ module okalo_ctrl (
             trim_target <= '0;
             pass_seen <= 1'b0;
             fail_seen <= 1'b0;
+            fine_window <= 1'b0;
+            neighbour_reaches <= 1'b0;
         end else if (restart) begin
             // Start a trim at the middle code
             en <= 1'b1;
@@ -203,20 +221,22 @@ module okalo_ctrl (
             vtune_hold <= 1'b1;
             ready <= 1'b0;
             state <= SETTLE;
-            timer <= 8'(START_CYCLES - 1);
+            timer <= TIMER_WIDTH'(START_CYCLES - 1);
             trial_bit <= 2'd2;
             last_window <= 1'b0;
             trim_target <= target;
             pass_seen <= 1'b0;
             fail_seen <= 1'b0;
+            fine_window <= 1'b0;
+            neighbour_reaches <= 1'b0;
         end else begin
             case (state)
                 SETTLE: begin
-                    if (fs && timer == 8'(START_CYCLES - FS_CYCLES))
+                    if (fs && timer == TIMER_WIDTH'(START_CYCLES - FS_CYCLES))
                         fs <= 1'b0;
-                    if (timer == 8'd0) begin
+                    if (timer == '0) begin
                         window_start <= count_now;
-                        timer <= 8'(WINDOW_CYCLES - 1);
+                        timer <= fine_window ? TIMER_WIDTH'(FINE_WINDOW_CYCLES - 1) : TIMER_WIDTH'(WINDOW_CYCLES - 1);
                         state <= WINDOW;
                     end else begin
                         timer <= timer - 1'b1;
@@ -224,7 +244,10 @@ module okalo_ctrl (
                 end
 
                 WINDOW: begin
-                    if (window_done) begin
+                    if (window_done && fine_window) begin
+                        neighbour_reaches <= fine_distance <= $signed((COUNT_WIDTH+3)'(REACH_MHZ));
+                        state <= CHOOSE;
+                    end else if (window_done) begin
                         // Keep the counts of the last code kept and the last code dropped
                         if (window_pass || last_window) begin
                             pass_count <= window_count;
@@ -240,13 +263,13 @@ module okalo_ctrl (
                         end else if (trial_bit != 2'd0) begin
                             code <= searched_code | (3'b001 << (trial_bit - 1'b1));
                             trial_bit <= trial_bit - 1'b1;
-                            timer <= 8'(SETTLE_CYCLES - 1);
+                            timer <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                             state <= SETTLE;
                         end else if (!pass_seen && !window_pass) begin
                             // Count code 0 too, which no trial has counted
                             code <= 3'd0;
                             last_window <= 1'b1;
-                            timer <= 8'(SETTLE_CYCLES - 1);
+                            timer <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                             state <= SETTLE;
                         end else begin
                             code <= searched_code;
@@ -259,11 +282,22 @@ module okalo_ctrl (
 
                 CHOOSE: begin
                     // The last code dropped is always one above the code kept
-                    if (take_neighbour)
+                    if (!fine_window && neighbour_seen && !neighbour_near && !neighbour_far) begin
+                        // Count code k + 1 again in the fine window
                         code <= code + 1'b1;
-                    vtune_hold <= 1'b0;
-                    ready <= 1'b1;
-                    state <= DONE;
+                        fine_window <= 1'b1;
+                        timer <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                        state <= SETTLE;
+                    end else begin
+                        // Return to code k when the fine count puts the channel beyond k + 1
+                        if (fine_window && !neighbour_reaches)
+                            code <= code - 1'b1;
+                        else if (!fine_window && keep_neighbour)
+                            code <= code + 1'b1;
+                        vtune_hold <= 1'b0;
+                        ready <= 1'b1;
+                        state <= DONE;
+                    end
                 end
 
                 default: ;

@@ -51,6 +51,12 @@ def test_a_bench_without_the_band_sweep_fails(cases):
         check_bench(values)
 
 
+def test_a_bench_without_the_fine_window_fails(cases):
+    values = parse_summary(read(cases, "logic_bench_no_fine.txt"), BENCH_TOP, BENCH_KEYS)
+    with pytest.raises(LogicError, match="no fine windows were made"):
+        check_bench(values)
+
+
 def test_a_bench_over_fewer_tables_fails(cases):
     values = parse_summary(read(cases, "logic_bench_one_table.txt"), BENCH_TOP, BENCH_KEYS)
     with pytest.raises(LogicError, match="ran 1 corner tables"):

@@ -8,12 +8,14 @@ module okalo_ctrl_tb;
     localparam real FS_HOLD_PS = 150000.0;
     localparam real START_PS = 300000.0;
     localparam real WINDOW_S = 8.0e-6;
+    localparam real FINE_WINDOW_S = 32.0e-6;
     localparam int  CHANNELS = 40;
     localparam int  READY_CYCLES = 3000;
     localparam int  SHOWN_FAILURES = 30;
 
     // Targets of the band's channels, one count (4 MHz) apart
     localparam real COUNT_HZ = 32.0 / WINDOW_S;
+    localparam real FINE_COUNT_HZ = 32.0 / FINE_WINDOW_S;
     localparam real BAND_LOW_HZ = 2.38e9;
     localparam real BAND_HIGH_HZ = 2.50e9;
     localparam int  FIRST_TARGET = 595;
@@ -53,9 +55,9 @@ module okalo_ctrl_tb;
         .div_clk(div_clk), .en(en), .mode(mode), .fs(fs), .code(code), .vtune_hold(vtune_hold), .ready(ready)
     );
 
-    okalo_oscillator #(.COUNT_HZ(COUNT_HZ)) oscillator (
+    okalo_oscillator #(.COUNT_HZ(COUNT_HZ), .FINE_COUNT_HZ(FINE_COUNT_HZ)) oscillator (
         .en(en), .mode(mode), .code(code), .vtune_hold(vtune_hold), .vtune_mv(vtune_mv), .corner(corner),
-        .count_skew(count_skew), .div_clk(div_clk)
+        .count_skew(count_skew), .fine_window(dut.fine_window), .div_clk(div_clk)
     );
 
     always #(CLOCK_PS / 2) clk = ~clk;
@@ -69,6 +71,7 @@ module okalo_ctrl_tb;
     bit  sweeping = 1'b0;
     int  neighbour_trims = 0;
     int  windows = 0;
+    int  fine_windows = 0;
     int  tables = 0;
     int  channel_mhz = 0;
     real fs_event_ps = 0.0;
@@ -137,7 +140,8 @@ module okalo_ctrl_tb;
     always @(posedge clk) begin
         bit          was_counting;
         bit          closing;
-        logic [10:0] count;
+        bit          fine;
+        logic [11:0] count;
         logic [2:0]  trial;
         logic        trial_mode;
         real         edge_ps;
@@ -145,15 +149,18 @@ module okalo_ctrl_tb;
 
         was_counting = dut.counting;
         closing = dut.window_done;
+        fine = dut.fine_window;
         count = dut.window_count;
         trial = code;
         trial_mode = mode;
         edge_ps = $realtime;
+        expected = oscillator.trim_frequency(corner, trial_mode, trial) / 32.0 * (fine ? FINE_WINDOW_S : WINDOW_S);
         #1;
 
         if (closing === 1'b1 && en === 1'b1) begin
             windows++;
-            expected = oscillator.trim_frequency(corner, trial_mode, trial) / 32.0 * WINDOW_S;
+            if (fine)
+                fine_windows++;
             if (count > expected + 1.0 || count < expected - 1.0)
                 fail($sformatf("window at code %0d counted %0d, the oscillator gives %0.2f", trial, count, expected));
         end
@@ -274,7 +281,7 @@ module okalo_ctrl_tb;
         trims++;
         if ($realtime - fs_event_ps > trim_max_ps)
             trim_max_ps = $realtime - fs_event_ps;
-        if (dut.take_neighbour === 1'b1)
+        if (dut.keep_neighbour === 1'b1)
             neighbour_trims++;
         if (target !== dut.trim_target)
             fail("ready rose on a trim of an older target");
@@ -501,10 +508,10 @@ module okalo_ctrl_tb;
                 run_table(c, m[0]);
 
         // Print -1 for a time that was never seen
-        $display("okalo_ctrl_tb summary: failures %0d tables %0d trims %0d channel_checks %0d bin_checks %0d range_margin_min_khz %0d neighbour_kept %0d windows %0d trim_max_ps %0d fs_hold_min_ps %0d first_window_min_ps %0d",
+        $display("okalo_ctrl_tb summary: failures %0d tables %0d trims %0d channel_checks %0d bin_checks %0d range_margin_min_khz %0d neighbour_kept %0d windows %0d fine_windows %0d trim_max_ps %0d fs_hold_min_ps %0d first_window_min_ps %0d",
                  failures, tables, trims, channel_checks, bin_checks,
                  range_margin_min_hz < 1.0e29 ? $rtoi(range_margin_min_hz / 1000.0) : -1,
-                 neighbour_trims, windows, $rtoi(trim_max_ps),
+                 neighbour_trims, windows, fine_windows, $rtoi(trim_max_ps),
                  fs_hold_min_ps < 1.0e29 ? $rtoi(fs_hold_min_ps) : -1,
                  first_window_min_ps < 1.0e29 ? $rtoi(first_window_min_ps) : -1);
         $finish;

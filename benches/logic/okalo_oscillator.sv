@@ -6,7 +6,8 @@ module okalo_oscillator #(
     parameter int MAX_CORNERS = 16,
     parameter real START_PS = 300000.0,
     parameter real RESPONSE_PS = 30000.0,
-    parameter real COUNT_HZ = 4.0e6
+    parameter real COUNT_HZ = 4.0e6,
+    parameter real FINE_COUNT_HZ = 1.0e6
 ) (
     input  logic        en,
     input  logic        mode,
@@ -15,6 +16,7 @@ module okalo_oscillator #(
     input  logic [15:0] vtune_mv,
     input  logic [3:0]  corner,
     input  logic [2:0]  count_skew,
+    input  logic        fine_window,
     output logic        div_clk
 );
 
@@ -122,19 +124,22 @@ module okalo_oscillator #(
     endfunction
 
     // Move each code's frequency at 0.8 V by one count up or down
-    // This makes every window read one count above or below what the
-    // oscillator gives, as a margin on the count's own error.
+    // This makes every window read one of its own counts above or below
+    // what the oscillator gives, as a margin on the count's own error. A
+    // count is 4 MHz in the search's windows and 1 MHz in the fine window.
     localparam logic [2:0] SKEW_UP = 3'd1;
     localparam logic [2:0] SKEW_DOWN = 3'd2;
     localparam logic [2:0] SKEW_EVEN_UP = 3'd3;
     localparam logic [2:0] SKEW_ODD_UP = 3'd4;
 
     function automatic real skew_hz(input int code_value);
+        real count_hz;
+        count_hz = fine_window === 1'b1 ? FINE_COUNT_HZ : COUNT_HZ;
         case (count_skew)
-            SKEW_UP: return COUNT_HZ;
-            SKEW_DOWN: return -COUNT_HZ;
-            SKEW_EVEN_UP: return code_value % 2 == 0 ? COUNT_HZ : -COUNT_HZ;
-            SKEW_ODD_UP: return code_value % 2 == 0 ? -COUNT_HZ : COUNT_HZ;
+            SKEW_UP: return count_hz;
+            SKEW_DOWN: return -count_hz;
+            SKEW_EVEN_UP: return code_value % 2 == 0 ? count_hz : -count_hz;
+            SKEW_ODD_UP: return code_value % 2 == 0 ? -count_hz : count_hz;
             default: return 0.0;
         endcase
     endfunction
