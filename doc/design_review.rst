@@ -109,7 +109,7 @@ These cases concern the control logic. Each rule is written into the control log
      - A binary search with a one-sided count comparison can end one code away from the channel. At tt the codes lie 60 to 90 MHz apart and each spans 87 to 156 MHz (``tuning`` bench), so the code chosen can leave the channel outside its varactor range.
      - Serious
      - After the search, compare the counts of the chosen code and its neighbour, and keep the neighbour where its range holds the channel (SR-4). The logic bench must check that the channel lies inside the chosen code's range.
-     - The ``logic_bench`` row. After every trim at each of the ten corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that the kept code is one of the two whose mid-range counts bracket the target. In the ``signoff sim`` run of 2026-12-25 at 14:24 UTC, 1580 trims gave no failure, and 413 kept the neighbour.
+     - The ``logic_bench`` row. After every trim at each of the 26 corner tables, the logic bench checks that the channel lies inside the kept code's range from ``vtune`` = 1.4 V to 0.2 V, and that the kept code is one of the two whose mid-range counts bracket the target. In the ``signoff sim`` run of 2026-12-26 at 00:43 UTC, 4108 trims gave no failure, and 1637 kept the neighbour.
    * - SR-2
      - A channel change with ``en`` high and ``mode`` unchanged does not start a trim, so a hop from 2.402 to 2.480 GHz keeps a code that cannot reach the new channel.
      - Serious
@@ -123,8 +123,13 @@ These cases concern the control logic. Each rule is written into the control log
    * - SR-4
      - Keeping the nearer count left channels above the lower code's range, since 0.8 V sits off the varactor's middle (ss_1v98_cold_high).
      - Serious
-     - Keep the lower code only in the lowest 11/32 of the step.
+     - Keep the lower code only where its reach holds the channel (SR-5).
      - ``logic_bench``, band sweep with skewed counts.
+   * - SR-5
+     - The fixed 11/32 share kept codes starting above the channel at fast devices and 85 C.
+     - Serious
+     - Keep the lower code within 28 MHz of its count, recounted over 32 us near that.
+     - ``logic_bench``, tables at 13 corners.
 
 Review of the first cut
 -----------------------

@@ -48,7 +48,7 @@ The decay times in the `en` row come from ngspice runs made outside the sign-off
 
 ## Results
 
-The figures below come from three `signoff run`s on a working tree at commit 83084f8. They are not the figures of a clean-clone CI run, and `.ci/run` and `make test`, which also run the unit tests and rebuild the GDS, the extraction and the co-simulated logic, were not part of them. `signoff run signoff/okalo.toml` started on 2026-12-25 at 01:39 UTC and took 30 min 32 s of wall time on 8 cores while other runs shared the machine. Its verdict was SIGNOFF OPEN: 27 of its 28 rows were met, and the one failure, `supply_current_lp`, is on the pending list. `signoff run signoff/okalo_core.toml` (01:37 UTC) and `signoff run signoff/okalo_settle.toml` (started at 01:39 UTC) gave SIGNOFF PASS. At that commit the `mode_toggle` bench was still part of `signoff/okalo.toml`, so its rows come from that configuration's run. It now has a configuration of its own, `signoff/okalo_toggle.toml`. The control logic's rows (`logic_bench`, `logic_reset`, `logic_routed` and the four slack rows) come instead from `signoff sim` runs of the `logic` bench (2026-12-25, 14:24 UTC) and the `flow` bench (14:18 UTC) on commit d006e18, made after the trim's choice between its last two codes was changed (design failure note trim-nearer-count).
+The figures below come from three `signoff run`s on a working tree at commit 83084f8. They are not the figures of a clean-clone CI run, and `.ci/run` and `make test`, which also run the unit tests and rebuild the GDS, the extraction and the co-simulated logic, were not part of them. `signoff run signoff/okalo.toml` started on 2026-12-25 at 01:39 UTC and took 30 min 32 s of wall time on 8 cores while other runs shared the machine. Its verdict was SIGNOFF OPEN: 27 of its 28 rows were met, and the one failure, `supply_current_lp`, is on the pending list. `signoff run signoff/okalo_core.toml` (01:37 UTC) and `signoff run signoff/okalo_settle.toml` (started at 01:39 UTC) gave SIGNOFF PASS. At that commit the `mode_toggle` bench was still part of `signoff/okalo.toml`, so its rows come from that configuration's run. It now has a configuration of its own, `signoff/okalo_toggle.toml`. The control logic's rows (`logic_bench`, `logic_reset`, `logic_routed` and the four slack rows) come instead from `signoff sim` runs of the `logic` and `flow` benches (both started on 2026-12-26 at 00:43 UTC) in a clean checkout of commit 87025df, made after the trim's choice between its last two codes was changed (design failure note trim-fixed-share).
 
 Every row on the whole oscillator was simulated with the drawn core's extraction (capacitance only, fingers merged) beside the schematic bias, buffer and inductor, which keep their estimated wire loads, and the top level carries the tank loop's 0.894 Ohm of wiring. The worst value over the row's corners, modes and mismatch samples is given. Each figure names whether it comes from the transistors or the model.
 
@@ -67,11 +67,11 @@ Every row on the whole oscillator was simulated with the drawn core's extraction
 | `tail_filter`, stretch row, 100 kHz gain of the filter (model estimate) | at least 4 dB | 10.11 dB, met | ss_hot |
 | `pushing`, frequency change per volt of supply (transistors) | at most 30 MHz/V | 17.2 MHz/V, met | tt, low-power |
 | `supply_current` (transistors) | at most 5.2 mA | 4.84 mA, met | tt, high-performance |
-| `logic_bench`, failed checks of the logic's bench | 0 | 0, met | 1580 trims at ten corner tables |
+| `logic_bench`, failed checks of the logic's bench | 0 | 0, met | 4108 trims at 26 corner tables |
 | `logic_reset`, unknown outputs after reset in Icarus Verilog | 0 | 0, met | |
 | `logic_routed`, violations after detailed routing | 0 | 0, met | sky130hd |
-| `logic_setup_slow`, `logic_hold_slow` (5% derate) | at least 0 ns | 4.899 ns and 0.318 ns, met | ss_100C_1v60 |
-| `logic_setup_fast`, `logic_hold_fast` (5% derate) | at least 0 ns | 8.811 ns and 0.167 ns, met | ff_n40C_1v95 |
+| `logic_setup_slow`, `logic_hold_slow` (5% derate) | at least 0 ns | 4.538 ns and 0.357 ns, met | ss_100C_1v60 |
+| `logic_setup_fast`, `logic_hold_fast` (5% derate) | at least 0 ns | 8.707 ns and 0.169 ns, met | ff_n40C_1v95 |
 | `startup_gain`, pairs' gm over the tank's loss at code 7 (design row) | at least 2 | 2.12, met | ss_hot, low-power |
 | `fast_settle`, tail current error at the release of `fs` (design row) | within 2% | -0.692%, met | ss_hot, low-power, sample 2 of 4 |
 | `startup_frequency`, frequency 300 ns after `en` against the settled one (design row) | within 2 MHz | 1.74 MHz, met | ss_hot, low-power, sample 4 of 4 |
@@ -104,7 +104,7 @@ The swing row is taken at the code and end with the least swing. `signoff sim si
 | 4 | 353.6 mV | 334.6 mV |
 | 7 | 301.9 mV | 284.6 mV |
 
-The unmet row `supply_current_lp` and the project's own open items, among them the impulse sensitivity's mean at `top` and the phase-noise budget lines, are listed with their reasons in `signoff/pending`, which `.ci/run` prints before it runs the tests. The clean-clone CI run of commit 23a5db8 (`.ci/run` with an empty HOME, 2026-12-25, 03:43 to 04:11 UTC, 27 min 34 s on 8 cores, exit status 0) gave the same figures as the runs above in every configuration, and its processes took 172.7 minutes of CPU time in all (170.9 user and 1.8 system, as `.ci/run` prints it), against the plan's 240. The CI cost table in `doc/` gives each bench's share from that run. In `signoff/okalo.toml` the flow took 184 s of wall time and 278 s of CPU time, and each `phase_noise` run 9.1 to 10.4 CPU-minutes.
+The unmet row `supply_current_lp` and the project's own open items, among them the impulse sensitivity's mean at `top`, the phase-noise budget lines and the trim at fast devices with high passives, 1.62 V and 85 C, are listed with their reasons in `signoff/pending`, which `.ci/run` prints before it runs the tests. The clean-clone CI run of commit 23a5db8 (`.ci/run` with an empty HOME, 2026-12-25, 03:43 to 04:11 UTC, 27 min 34 s on 8 cores, exit status 0) gave the same figures as the runs above in every configuration, and its processes took 172.7 minutes of CPU time in all (170.9 user and 1.8 system, as `.ci/run` prints it), against the plan's 240. The CI cost table in `doc/` gives each bench's share from that run. In `signoff/okalo.toml` the flow took 184 s of wall time and 278 s of CPU time, and each `phase_noise` run 9.1 to 10.4 CPU-minutes.
 
 ## Using the project
 
@@ -130,7 +130,7 @@ Four longer runs are made outside CI, and each has a record in the repository:
 | --- | --- | --- | --- |
 | `make crossings` | every short bench at the seven crossing corners of `signoff/crossings/okalo_crossings.toml`, in both modes | `doc/crossings.md` | 61 minutes of wall time on 2026-12-25 (02:06 to 03:07 UTC) with `JOBS=5 TUNING_JOBS=2` on 8 cores, beside a 4-job `make mc`: the start-up runs first, then the tuning benches in a second pass on `TUNING_JOBS` jobs, since each runs four ngspice sessions |
 | `make mc` | `startup` at ss_hot and ss_cold in low-power mode, on 20 fixed-seed mismatch samples each | `doc/mc.md` | 21 minutes of wall time with `JOBS=4` beside the crossing run (02:06 to 02:27 UTC) |
-| `make oscillator-tables` | `tuning` at tt, ss_hot, ss_cold, ff_cold and ss_1v98_cold_high in both modes, two runs at a time, then the logic bench's oscillator tables | `benches/logic/oscillator_tables.txt` | 12 minutes of wall time on 8 cores on 2026-12-25 (13:53 to 14:05 UTC) |
+| `make oscillator-tables` | `tuning` at the four corners of the specification and every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff, 13 corners in both modes, two runs at a time, then the logic bench's oscillator tables | `benches/logic/oscillator_tables.txt` | 24 minutes of wall time on 8 cores (2026-12-25 23:57 UTC to 2026-12-26 00:21 UTC) |
 | `make isf-check` | the phase-noise bench's sensitivities against a 20 MHz tone into `tp` and a 1 MHz tone into `top`, at tt and then ss_hot in high-performance mode | `doc/isf-check.md` | 31 minutes of wall time for both corners on 2026-12-25, beside a sign-off run |
 
 `JOBS` sets how many ngspice runs go at once (6 by default, one core each). While you work, narrow a run with `CROSS_CORNERS`, `CROSS_MODES` and `CROSS_BENCHES`, or with `MC_CORNERS` and `MC_SAMPLES`, for example `make crossings CROSS_CORNERS=ff_1v98_hot_low CROSS_MODES=0 CROSS_BENCHES=main JOBS=1`. CI runs only the configurations at the top level of `signoff/`, which leaves the crossing configuration out. It keeps the name `okalo`, because signoff finds the locked limits by that name. Commit a record only from a full run. `make sim BENCH=startup CORNER=ss_cold` runs one bench at one corner while you design, `make gmid` rebuilds the gm/ID tables in `tables/gmid` from ngspice sweeps, and `make cost` writes the CI cost table in `doc/` from the last sign-off run. `make isf-check` compares the phase-noise bench's sensitivities with a tone 20 MHz above the carrier into `tp` and a 1 MHz tone into `top` at tt (about 12 CPU-minutes), and its record is `doc/isf-check.md`.
@@ -150,6 +150,6 @@ Four longer runs are made outside CI, and each has a record in the repository:
 | `tables/gmid/` | generated gm/ID tables |
 | `layout/` | the gdstk script that draws the core |
 | `flow/` | the control logic's OpenROAD flow: its configuration, constraints, post-tree repair and routed timing at each corner |
-| `signoff/` | the sign-off configurations (the whole oscillator, the mode toggle under the control logic, the drawn core, the settle taps at their own corner), the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI |
+| `signoff/` | the sign-off configurations (the whole oscillator, the mode toggle under the control logic, the drawn core, the settle taps at their own corner), the specification's limits, the pending list, and in `crossings/` the crossing corners run outside CI and the further corners of the logic bench's tables |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review, design failures and the CI cost table |

@@ -41,7 +41,7 @@ When your radio raises `enable_req`, the control logic raises `en` and holds `fs
 
 ### Trim
 
-A trim holds `vtune_hold` high, which asks your PLL to hold `vtune` at 0.8 V, and runs a binary search of the bank code. Each step counts the prescaler's divide-by-32 output over 256 reference cycles (8 us), so one count is 4 MHz of oscillator frequency. The search ends at the highest code whose count reaches the target less one count, and the code below it has the last count under the target. The varactor does not reach equally far on both sides of 0.8 V, and which side reaches further depends on the supply and temperature, so the logic keeps the lower of the two codes only when the target lies in the lowest 11/32 of the step between their counts. This leaves every channel from 2.38 to 2.50 GHz inside the kept code's range from `vtune` = 1.4 V to 0.2 V with at least 9 MHz to spare in the logic's bench, even with every count read one count off (the control logic guide gives the rule and the bench). `ready` then rises and `vtune_hold` falls, and your PLL can close its loop. A trim takes 25.0 us, or 33.3 us when the search ends at code 0 and one more window counts it. The target for a channel at frequency f is round(f / 32 x 8 us).
+A trim holds `vtune_hold` high, which asks your PLL to hold `vtune` at 0.8 V, and runs a binary search of the bank code. Each step counts the prescaler's divide-by-32 output over 256 reference cycles (8 us), so one count is 4 MHz of oscillator frequency. The search ends at the highest code whose count reaches the target less one count, and the code below it has the last count under the target. The varactor does not reach equally far on both sides of 0.8 V, and which side reaches further depends mainly on temperature and process. The logic therefore keeps the lower of the two codes while the channel lies at most 28 MHz above that code's count, and the upper code otherwise. Where the search's count leaves the channel within 8 MHz of that threshold, the lower code is counted again over 1024 reference cycles (32 us), in which one count is 1 MHz. This leaves every channel from 2.38 to 2.50 GHz inside the kept code's range from `vtune` = 1.4 V to 0.2 V with at least 5.04 MHz to spare in the logic's bench, at 13 corners with every window read one of its own counts off (the control logic guide gives the rule and the bench). At fast devices with high passives, 1.62 V and 85 C, the rule leaves channels up to 7.1 MHz outside the kept code's range, and that crossing is an open item. `ready` then rises and `vtune_hold` falls, and your PLL can close its loop. A trim takes 25.0 us, or 57.3 us with the fine count, and the extra window when the search ends at code 0 adds 8.25 us to either. The target for a channel at frequency f is round(f / 32 x 8 us).
 
 ### Mode change and channel change
 
@@ -81,21 +81,21 @@ The phase noise is an estimate. ngspice has no periodic noise analysis and its d
 
 The low-power supply current is over the design's own budget. The buffer's sinks take 2.0 mA in low-power mode, and the low-power tail of 1.54 mA is what the start-up gain needs at ss_hot with the tank wiring counted.
 
-The control logic's figures come from `signoff sim` runs of its bench (2026-12-25, 14:24 UTC) and flow (14:18 UTC) on commit d006e18, made after the trim's choice was changed, and not from the sign-off run above.
+The control logic's figures come from `signoff sim` runs of its bench and flow (both started on 2026-12-26 at 00:43 UTC) in a clean checkout of commit 87025df, made after the trim's choice was changed, and not from the sign-off run above.
 
 | Parameter | Value | Limit | Source |
 | --- | --- | --- | --- |
-| Failed checks in the logic's bench | 0 of 1580 trims, 500 channel checks and 1240 band targets at ten corner tables | 0 | RTL simulation in Icarus Verilog |
-| Least distance from a channel to the end of the kept code's range | 9.04 MHz | | RTL simulation against the transistors' tables |
+| Failed checks in the logic's bench | 0 of 4108 trims, 1300 channel checks and 3224 band targets at 26 corner tables | 0 | RTL simulation in Icarus Verilog |
+| Least distance from a channel to the end of the kept code's range | 5.04 MHz | | RTL simulation against the transistors' tables |
 | Unknown outputs after reset | 0 | 0 | RTL simulation in Icarus Verilog |
 | Shortest `fs` hold | 156.25 ns | at least 150 ns | RTL simulation |
 | First count window after `en` | 500 ns | at least 300 ns plus the divider's settling | RTL simulation |
-| Longest trim | 33.28 us | | RTL simulation |
+| Longest trim | 57.31 us | | RTL simulation |
 | Routing violations | 0 | 0 | OpenROAD flow on sky130hd |
-| Setup and hold slack, slow corner (ss_100C_1v60, 5% derate) | 4.899 ns and 0.318 ns | at least 0 | OpenROAD flow |
-| Setup and hold slack, fast corner (ff_n40C_1v95, 5% derate) | 8.811 ns and 0.167 ns | at least 0 | OpenROAD flow |
+| Setup and hold slack, slow corner (ss_100C_1v60, 5% derate) | 4.538 ns and 0.357 ns | at least 0 | OpenROAD flow |
+| Setup and hold slack, fast corner (ff_n40C_1v95, 5% derate) | 8.707 ns and 0.169 ns | at least 0 | OpenROAD flow |
 
-The flow constrains the prescaler's divide-by-32 output at 10.5 ns, because the oscillator reaches 2.888 GHz (90.3 MHz divided) at code 0 and `vtune` = 0.2 V at ff_cold in low-power mode.
+The flow constrains the prescaler's divide-by-32 output at 10.5 ns, because the oscillator reaches 2.892 GHz (90.4 MHz divided) at code 0 and `vtune` = 0.2 V at fast devices, 1.62 V and -20 C in low-power mode (the logic bench's tables).
 
 ## Plots
 

@@ -24,7 +24,7 @@ The script exits with status 1 and prints no figure when a tool is missing, a st
 
 ## Synthesis and floorplan
 
-Yosys reads the SystemVerilog through `read_slang` (`SYNTH_HDL_FRONTEND = slang`), and ABC is given the divided clock's period of 10.5 ns. The core is sized for 35% utilisation, which gives a die 139.3 um square. Note that Yosys merges the top bit of the Gray count with the top bit of the binary count, since the two are equal, so the synchroniser's top bit is fed from `div_binary[10]`. This is still a single register, so the crossing is unchanged.
+Yosys reads the SystemVerilog through `read_slang` (`SYNTH_HDL_FRONTEND = slang`), and ABC is given the divided clock's period of 10.5 ns. The core is sized for 35% utilisation, which gives a die 148.2 um square. Note that Yosys merges the top bit of the Gray count with the top bit of the binary count, since the two are equal, so the synchroniser's top bit is fed from `div_binary[11]`. This is still a single register, so the crossing is unchanged.
 
 ## Corners and repair
 
@@ -44,7 +44,7 @@ After routing, `flow/corner_timing.tcl` loads `6_final.odb` with one corner's Li
 | Constraint | Value |
 | --- | --- |
 | `clk` | 31.25 ns (32 MHz) |
-| `div_clk` | 10.5 ns (95 MHz), asynchronous to `clk`; the fastest oscillator table reaches 90.3 MHz at ff_cold in low-power mode, code 0, `vtune` = 0.2 V |
+| `div_clk` | 10.5 ns (95 MHz), asynchronous to `clk`; the fastest oscillator table reaches 90.4 MHz at ff_1v62_cold_low in low-power mode, code 0, `vtune` = 0.2 V |
 | Derate on cells and nets | early 0.95, late 1.05, at both corners |
 | Input delay on `rst_n`, `enable_req`, `mode_req`, `target` | at most 9.375 ns, at least 0.2 ns, against `clk` |
 | Output delay on every output | at most 9.375 ns, at least -0.1 ns, against `clk` |
@@ -59,14 +59,14 @@ The divided clock is counted in Gray code and crosses to `clk` through two flip-
 
 ## Results
 
-The last run was `signoff sim signoff/okalo.toml flow --out /tmp/flow-run`, started at 14:18 UTC on 2026-12-25 with `div_clk` at 10.5 ns, on the RTL of commit d006e18. The flow gave 643 cells after synthesis (6958 um^2, 114 flip-flops), 7522 um^2 after detailed placement (39% of the core) and 7948 um^2 in the final report (41%), with one hold buffer inserted after the tree.
+The last run was `signoff sim signoff/okalo.toml flow --out /tmp/trim/flow-87`, started at 00:43 UTC on 2026-12-26 with `div_clk` at 10.5 ns, in a clean checkout of commit 87025df. The flow gave 716 cells after synthesis (7476 um^2, 125 flip-flops), 8011 um^2 after detailed placement (38% of the core) and 8409 um^2 in the final report (40%), with one hold buffer inserted after the tree.
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
 | `route_violations` | 0 | at most 0 | |
-| `setup_slack_slow_ns` | 4.8987 | at least 0 | `div_binary[0]` to `div_binary[10]`, the divided count's carry |
-| `hold_slack_slow_ns` | 0.3179 | at least 0 | `div_reset_pipe[1]` to `div_binary[5]`, removal |
-| `setup_slack_fast_ns` | 8.8105 | at least 0 | `div_binary[0]` to `div_binary[10]` |
-| `hold_slack_fast_ns` | 0.167 | at least 0 | `div_reset_pipe[1]` to `div_binary[5]`, removal |
+| `setup_slack_slow_ns` | 4.5382 | at least 0 | `div_binary[0]` to `div_binary[11]`, the divided count's carry |
+| `hold_slack_slow_ns` | 0.3572 | at least 0 | `div_reset_pipe[1]` to `div_binary[6]`, removal |
+| `setup_slack_fast_ns` | 8.7071 | at least 0 | `div_binary[0]` to `div_binary[11]` |
+| `hold_slack_fast_ns` | 0.1687 | at least 0 | `reset_pipe[1]` to `window_start[7]`, removal |
 
-The run took 267 s of wall time and 426 s of CPU time on two threads. Routing took most of it (38 s of global and 160 s of detailed routing).
+The run took 158 s of wall time and 239 s of CPU time on two threads, beside two runs of the logic bench. Routing took most of it (37 s of global and 64 s of detailed routing).

@@ -10,4 +10,4 @@ The logic kept whichever of the two last codes had the count nearer the target. 
 
 ## Fix
 
-The logic keeps the lower code only when the target lies in the lowest 11/32 of the step between the two counts. The varactor's reach and the bank step both scale with the tank's sensitivity to capacitance, so the share of the step that both codes hold is nearly the same at every code. In the tables it runs from 0.14 to 0.53 of the step for every pair of codes that meets the band. The same bench on the mended logic (14:17 UTC) gave no failure, and the least margin from a checked channel to the end of its code's range was 9.04 MHz.
+The logic then kept the lower code only when the target lay in the lowest 11/32 of the step between the two counts. In the five corners' tables of that time, both codes held a channel from 0.14 to 0.53 of the step above the count of the lower code, and the same bench on the mended logic (14:17 UTC) gave no failure, with 9.04 MHz of least margin. Tables at fast devices and 85 C later showed that no fixed share holds there, and the rule that replaced it is in the design failure note trim-fixed-share.
