@@ -154,11 +154,11 @@ module okalo_ctrl_tb;
         trial = code;
         trial_mode = mode;
         edge_ps = $realtime;
-        expected = oscillator.trim_frequency(corner, trial_mode, trial) / 32.0 * (fine ? FINE_WINDOW_S : WINDOW_S);
         #1;
 
         if (closing === 1'b1 && en === 1'b1) begin
             windows++;
+            expected = oscillator.trim_frequency(corner, trial_mode, trial) / 32.0 * (fine ? FINE_WINDOW_S : WINDOW_S);
             if (fine)
                 fine_windows++;
             if (count > expected + 1.0 || count < expected - 1.0)
